@@ -1,0 +1,164 @@
+"""Deck assembly and ngspice runs for the pucora command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Sources and loads around the IP
+REF_EMF_PEAK = 0.225          # 450 mVpp single-ended EMF behind 50 ohm
+CAL_PERIOD = 4e-9             # 250 MHz calibration clock
+EDGE = 50e-12
+VRL = 0.070                   # lock threshold, differential
+VRA = 0.060                   # amplitude threshold, differential
+COARSE_CODE = 4
+HARMONIC = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner and the files that signoff hands to a command bench."""
+
+    def __init__(self):
+        try:
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddd = float(os.environ["SIGNOFF_VDDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"signoff variable {missing} is not set") from None
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        init = self.folder / ".spiceinit"
+        init.write_text("set ng_nomodcheck\n" + "".join(
+            f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}\n" for name in OSDI))
+
+
+def figure(name, value):
+    """Print one figure the way signoff reads it."""
+    if value is None or value != value:
+        raise BenchError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    """Print a line that signoff does not take as a figure."""
+    print("# " + text.replace("=", ":"), flush=True)
+
+
+def top(corner, logic=False):
+    """Header, the signoff cell netlist and the levels above it."""
+    lines = [f"* pucora bench at {corner.name}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT / 'ip/pucora.spice'}"]
+    if logic:
+        lines += [f".include {STDCELL}", f".include {ROOT / 'ip/calibration.spice'}"]
+    return "\n".join(lines) + "\n"
+
+
+def supplies(vdd, vddd, ramp=0.5e-9):
+    return (f"VDD vdd 0 pwl(0 0 {ramp:g} {vdd:g})\n"
+            f"VDDD vddd 0 pwl(0 0 {ramp:g} {vddd:g})\n"
+            "* IBIAS from an outside mirror with 1 Mohm output resistance\n"
+            f"IIB vdd ibias pwl(0 0 {ramp:g} 50u)\n"
+            "RIB vdd ibias 1meg\n")
+
+
+def reference(phase_expression):
+    """REF as 450 mVpp EMF behind 50 ohm, with the phase given as an expression of time."""
+    return (f"BREF refs 0 v={REF_EMF_PEAK:g}*sin({phase_expression})\n"
+            "RREF refs ref 50\n")
+
+
+def phase_steps(steps):
+    """Phase-continuous REF phase for [(start time, REF frequency), ...] from time 0."""
+    terms = []
+    accumulated = 0.0
+    for index, (start, frequency) in enumerate(steps):
+        end = steps[index + 1][0] if index + 1 < len(steps) else None
+        piece = f"({accumulated!r}+6.283185307179586*{frequency!r}*(time-{start!r}))"
+        terms.append((start, end, piece))
+        if end is not None:
+            accumulated += 2 * 3.141592653589793 * frequency * (end - start)
+    expression = terms[-1][2]
+    for start, end, piece in reversed(terms[:-1]):
+        expression = f"(time<{end!r} ? {piece} : {expression})"
+    return expression
+
+
+def clock(name, node, vddd, delay=2e-9, period=CAL_PERIOD):
+    high = period / 2 - EDGE
+    return (f"V{name} {node}_src 0 pulse(0 {vddd:g} {delay:g} {EDGE:g} {EDGE:g} {high:g} {period:g})\n"
+            f"R{name} {node}_src {node} 50\n")
+
+
+def level(name, node, value, start=None):
+    """A logic or reference level through 50 ohm, stepped at start when given."""
+    if start is None:
+        return f"V{name} {node}_src 0 {value:g}\nR{name} {node}_src {node} 50\n"
+    return (f"V{name} {node}_src 0 pwl(0 0 {start:g} 0 {start + EDGE:g} {value:g})\n"
+            f"R{name} {node}_src {node} 50\n")
+
+
+def code_levels(prefix, code, bits, vddd):
+    return "".join(level(f"{prefix}{bit}", f"{prefix}{bit}", vddd if code >> bit & 1 else 0.0)
+                   for bit in range(bits))
+
+
+def loads():
+    """Mixer LO port on each output, and the thresholds of the two comparators."""
+    return ("* mixer LO port, 20 fF gate with 25 ohm a side\n"
+            "CLOP outp lop 20f\nRLOP lop 0 25\nCLON outn lon 20f\nRLON lon 0 25\n"
+            f"VRLP vrl_p 0 {0.30 + VRL / 2:g}\nVRLN vrl_n 0 {0.30 - VRL / 2:g}\n"
+            f"VRAP vra_p 0 {0.30 + VRA / 2:g}\nVRAN vra_n 0 {0.30 - VRA / 2:g}\n")
+
+
+def dut():
+    return ("XDUT vdd 0 vddd ref outp outn ibias coarse2 coarse1 coarse0 cal_clk\n"
+            "+ vra_p vra_n vrl_p vrl_n amp_ok lock_ok inj_en fine3 fine2 fine1 fine0 pucora\n")
+
+
+def run(corner, name, netlist, control, timeout_steps=None):
+    """Write NAME.sp, run ngspice in the corner folder and return its log."""
+    deck = corner.folder / f"{name}.sp"
+    options = ".options method=gear reltol=1e-3 abstol=1e-10\n"
+    deck.write_text(netlist + options + ".control\nset num_threads=1\n" + control
+                    + "\nquit\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    fatal = re.search(r"(?im)^.*(error|timestep too small|aborted|no such vector).*$", log)
+    if result.returncode != 0 or fatal:
+        where = fatal.group(0).strip() if fatal else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice run {name} failed: {where}")
+    return log
+
+
+def waves(corner, name, required):
+    return measure.read_wrdata(corner.folder / f"{name}.txt", required=required)
+
+
+def writer(name, vectors):
+    return ("set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+            f"wrdata {name}.txt " + " ".join(vectors) + "\n")

@@ -1,0 +1,60 @@
+"""Free-running start-up from the supply ramp with injection off, then the locked envelope."""
+
+import sys
+
+import harness as h
+import measure
+
+FINE_CODE = 8
+F_OUT = 60e9
+INJECT_AT = 15e-9
+STOP = 27e-9
+STEP = 0.5e-12
+FREE_WINDOW = (11e-9, 15e-9)
+LOCKED_WINDOW = (21e-9, 27e-9)
+
+
+def main():
+    corner = h.Corner()
+    name = "startup"
+    netlist = (h.top(corner) + h.supplies(corner.vdd, corner.vddd) + h.dut()
+               + h.reference(f"6.283185307179586*{F_OUT / h.HARMONIC!r}*time")
+               + h.clock("CLK", "cal_clk", corner.vddd)
+               + h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT)
+               + h.code_levels("fine", FINE_CODE, 4, corner.vddd)
+               + h.code_levels("coarse", h.COARSE_CODE, 3, corner.vddd)
+               + h.loads())
+    control = (f"save v(outp) v(outn)\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
+               + h.writer(name, ["v(outp)", "v(outn)"]))
+    h.run(corner, name, netlist, control)
+    w = h.waves(corner, name, ("v(outp)", "v(outn)"))
+    t = w["time"]
+    differential = w["v(outp)"] - w["v(outn)"]
+
+    # FREE RUNNING
+    start = measure.startup_time(t, differential, 0.0, *FREE_WINDOW)
+    free = measure.differential_swing(t, w["v(outp)"], w["v(outn)"], *FREE_WINDOW)
+    f_free = measure.frequency(t, differential, *FREE_WINDOW)
+
+    # LOCKED
+    state = measure.lock_state(t, differential, F_OUT / h.HARMONIC, h.HARMONIC, *LOCKED_WINDOW)
+    envelope = measure.envelope(t, differential, *LOCKED_WINDOW)
+    locked = measure.differential_swing(t, w["v(outp)"], w["v(outn)"], *LOCKED_WINDOW)
+    h.note(f"fine code {FINE_CODE}, injection at {INJECT_AT * 1e9:g} ns, "
+           f"locked after it: {state.locked}")
+
+    h.figure("time_ns", start * 1e9)
+    h.figure("free_ghz", f_free / 1e9)
+    h.figure("free_swing_mvpp", free.differential_pp * 1e3)
+    h.figure("free_side_peak_mv", free.peak_max * 1e3)
+    h.figure("locked", int(state.locked))
+    h.figure("locked_swing_mvpp", locked.differential_pp * 1e3)
+    h.figure("locked_ripple_pct", measure.ripple_percent(envelope.amplitudes))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (h.BenchError, measure.MeasurementError) as failure:
+        print(f"startup failed: {failure}", file=sys.stderr)
+        sys.exit(1)

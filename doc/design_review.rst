@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working from the
+requirements and the plan alone. A second reading of the plan and the specification added two
+cases (R2-1 and R2-2). Each row gives the failing case, its severity, the fix and the test or run
+that covers it. "Pending" means that run comes with a later part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A clock taken from REF alone (at most 225 mV peak) is no larger than the 150 mV signal on
+       each switch, so the signal decides conduction and the 60 GHz sampling gain G collapses.
+     - Blocking
+     - An npn13G2 buffer drives the gates. Its load is a transformer whose gate winding carries
+       the gate bias, so the gates swing about their own level (0.52 V peak at typical).
+     - ``track_hold`` bench (G, sampling phase, clock peak) at every corner with the full signal,
+       and the goals on ``track_hold.g`` and ``track_hold.clock_peak_v``. G is 0.32 at typical,
+       under its 0.4 goal, and stays open.
+   * - DR-2
+     - Beyond a lock edge the slip lingers near the edge, so the unlocked detector mean is not
+       zero and can pass the threshold.
+     - Blocking
+     - The RC phase shift puts the sample near the output peak at the lock-range centre, the
+       threshold is one fixed value (70 mV), and the low-pass settles before the decision.
+     - ``lockdet`` (both edges, worse edge) and its mismatch row. The model's slip mean is
+       pending with the model.
+   * - DR-3
+     - A 4 mA tail with a small injection pair gives too little third-harmonic current for the
+       corner lock range.
+     - Serious
+     - Nx = 8 and a 6 mA tail.
+     - ``injection`` bench (I3, tail current, tail VDS) and the ``lockrange`` rows.
+   * - DR-4
+     - With injection off the oscillator runs on a side resonance several GHz away, and a bench
+       that starts injected never shows capture from there.
+     - Serious
+     - Every bench that judges lock starts free running and then enables injection. Headroom
+       is sized for the side-resonance swing.
+     - ``startup`` (free-running frequency and swing), ``lockrange``, ``whole``.
+   * - DR-5
+     - CI time was under-counted.
+     - Serious
+     - Trials are counted per bench and the run time of each bench is recorded.
+     - The measured times in the README's results.
+   * - DR-6
+     - The injection tail leaves saturation at slow_cold when one device carries the whole tail.
+     - Minor
+     - Nx = 8 pair, tail floor taken at the full tail current.
+     - ``injection`` bench, ``tail_vds_min_v`` at slow_cold.
+   * - DR-7
+     - The calibration cycle count had no slack.
+     - Minor
+     - WAIT_AMP times out after 8 cycles, so the worst case is 60 cycles.
+     - Icarus test with AMP_OK never asserted (``tests/rtl``). The cocotb case is pending with
+       the logic bench.
+   * - DR-8
+     - The two swing figures of the plan disagreed.
+     - Minor
+     - Swing is stated per side as peak, for lock and for free running.
+     - ``lockrange`` prints ``side_peak_mv`` beside ``swing_mvpp``, ``startup`` prints the
+       free-running per-side peak.
+   * - R2-1
+     - A 64 ns whole run tests at most three codes. If all of them lie inside the lock range, a
+       lock comparator stuck high matches the model and no row catches it.
+     - Serious
+     - The whole bench sets REF and START per corner so that the first code lies outside the
+       lock range and the third inside. At 60 GHz every code locks at typical, so the run is made
+       at 62 GHz. The check that the model's expected decisions are not all equal comes with the
+       model.
+     - ``whole`` (decisions printed with time and code). The model check is pending.
+   * - R2-2
+     - A resistor-loaded buffer cannot put 0.5 V peak on the gates at 1.14 V, because the
+       collector would have to fall below the emitter.
+     - Serious
+     - Transformer load, as in DR-1. Its phase over corners counts three times at 60 GHz.
+     - ``track_hold`` at every corner, goal ``track_hold.clock_peak_v`` of 0.5 V or more.

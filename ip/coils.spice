@@ -1,0 +1,60 @@
+* Lumped coupled coils of the tank and the clock-buffer load. Drawn apart from the core, so this
+* model keeps the coil leads, the winding resistance and the coupling. Q is set at 60 GHz by a
+* series resistance (it rises with frequency).
+
+.subckt coils P1 P2 CTP S1 S2 CTS B1 B2 CTB G1 G2 CTG
+.param lp=36p ls=54p kpp=0.4 kss=0.4 k=0.12 qc=12 fq=60g
+.param kxs={k} kxo={0.4*k}
+.param rp='6.2832*fq*lp*(1+kpp)/qc' rs='6.2832*fq*ls*(1+kss)/qc'
+
+* PRIMARY HALVES
+LP1 P1 np1 {lp}
+RP1 np1 CTP {rp}
+LP2 CTP np2 {lp}
+RP2 np2 P2 {rp}
+
+* SECONDARY HALVES
+LS1 S1 ns1 {ls}
+RS1 ns1 CTS {rs}
+LS2 CTS ns2 {ls}
+RS2 ns2 S2 {rs}
+
+* COUPLING
+* Same-side halves couple by k and opposite halves by 0.4 k, so with kpp = kss = 0.4 the
+* differential-mode coupling factor is k.
+KPP LP1 LP2 {kpp}
+KSS LS1 LS2 {kss}
+KX1 LP1 LS1 {kxs}
+KX2 LP2 LS2 {kxs}
+KX3 LP1 LS2 {kxo}
+KX4 LP2 LS1 {kxo}
+
+* TANK NOISE
+* Devices are silent in a transient, so the whole tank's noise enters here as one seeded
+* random current across the primary: 40 pA/rtHz at 60 GHz from the noise bench at typical.
+* A piecewise-linear source with steps ts has a density of 2 sigma^2 ts sinc^4(f ts). With
+* 4 ps steps (1 ps steps tripled the run time) that is 0.68 of the low-frequency value at
+* 60 GHz, so sigma = 40p / sqrt(8 ps) / 0.83 = 17 uA.
+.param nts=4p nsigma=17u
+INOISE P1 P2 dc 0 ac 0 trrandom(2 {nts} 0 {nsigma} 0)
+
+* CLOCK TRANSFORMER
+* Buffer load B (2.2 nH differential) and gate winding G with four times the inductance, coupled
+* at 0.6. The gate winding steps the clock up to about 1.2 times the collector swing, and its
+* centre tap carries the gate bias, so the gates need no coupling capacitor.
+.param lb=0.8n kbb=0.4 rbs='6.2832*20g*lb*(1+kbb)/15' kbg=0.6
+LB1 B1 nb1 {lb}
+RB1 nb1 CTB {rbs}
+LB2 CTB nb2 {lb}
+RB2 nb2 B2 {rbs}
+LG1 G1 ng1 {4*lb}
+RG1 ng1 CTG {2*rbs}
+LG2 CTG ng2 {4*lb}
+RG2 ng2 G2 {2*rbs}
+KBB LB1 LB2 {kbb}
+KGG LG1 LG2 {kbb}
+KBG1 LB1 LG1 {kbg}
+KBG2 LB2 LG2 {kbg}
+KBG3 LB1 LG2 {0.4*kbg}
+KBG4 LB2 LG1 {0.4*kbg}
+.ends coils

@@ -1,0 +1,51 @@
+* Subharmonic sampling lock detector: RC phase shift, clock buffer, track-and-hold, RC low-pass.
+
+.subckt lock_detector REF SECP SECN BUFP BUFN GCLK GDUM VBOSC LDP LDN VDD VSS
+
+* FIXED PHASE SHIFT
+* 100 ohm and 40 fF: of 100 and 330 ohm tried in the whole circuit, 100 ohm puts the sample
+* nearer the output peak at the lock-range centre (99 mV held against 50 mV)
+XRPS REF NPS VSS rppd w=2u l=0.5u
+XCPS3 NPS VSS cap_cmim w=5u l=5u
+XCPS NPS BB1 cap_cmim w=8.2u l=8.2u
+XCPS2 BB2 VSS cap_cmim w=8.2u l=8.2u
+* 2.2 kohm from VBOSC: bases sit 0.3 V under VDD, so the collectors can swing 0.6 V below VDD
+* before the base-collector junction conducts
+XRBB1 VBOSC BB1 VSS rppd w=0.5u l=4u
+XRBB2 VBOSC BB2 VSS rppd w=0.5u l=4u
+
+* CLOCK BUFFER
+* Nx=2 pair, switched hard like the injection pair so its delay tracks it
+XQB1 BUFP BB1 EB VSS npn13G2 Nx=2
+XQB2 BUFN BB2 EB VSS npn13G2 Nx=2
+* 35 ohm tail from VBOSC: 2 mA, following VBE like the oscillator pair
+XRTB EB VSS VSS rppd w=5u l=0.42u
+* 2.6 kohm across the coil: loaded Q near 4
+XRQ BUFP BUFN VSS rppd w=1u l=9.7u
+* 24 fF a side tunes the transformer to 20 GHz with the reflected gate load
+XCT1 BUFP VSS cap_cmim w=4u l=4u
+XCT2 BUFN VSS cap_cmim w=4u l=4u
+
+* GATE DRIVE
+* GCLK and GDUM are the ends of the clock transformer's gate winding, biased at its centre tap.
+* GDUM carries dummy gates so that both ends see the same load.
+XMDP VSS GDUM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=9.6u pd=9.6u
+XMDN VSS GDUM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=9.6u pd=9.6u
+
+* TRACK-AND-HOLD
+* 6u switches with 8 fF: about 2.5 ps at the 0.45 V peak clock, so 60 GHz is tracked. Larger
+* switches detune the clock transformer, whose gate winding resonates with this load.
+XMSP SECP GCLK HP VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=9.6u pd=9.6u
+XMSN SECN GCLK HN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=9.6u pd=9.6u
+XCHP HP VSS cap_cmim w=2.2u l=2.2u
+XCHN HN VSS cap_cmim w=2.2u l=2.2u
+
+* LOW-PASS
+* 20 kohm and 150 fF with the 6 kohm of the switched hold cap: about 4 ns. The resistor is
+* large against the hold cap's 40 GHz reactance, so the sample rather than the tracked signal
+* sets the output, and the capacitor takes most of the comparator's kickback.
+XRLP HP LDP VSS rppd w=0.5u l=38u
+XRLN HN LDN VSS rppd w=0.5u l=38u
+XCLP LDP VSS cap_cmim w=9.9u l=9.9u
+XCLN LDN VSS cap_cmim w=9.9u l=9.9u
+.ends lock_detector

@@ -1,0 +1,38 @@
+from .checks import MeasurementError
+from .lock import DetectorMargin, Edge, LockState, bisect_edge, detector_margin, lock_state
+from .logic import Decision, decisions
+from .power import average_power
+from .waveform import (
+    Envelope,
+    Swing,
+    crossing_times,
+    differential_swing,
+    envelope,
+    frequency,
+    ripple_percent,
+    startup_time,
+)
+from .wrdata import Waveforms, read_wrdata
+
+__all__ = [
+    "Decision",
+    "DetectorMargin",
+    "Edge",
+    "Envelope",
+    "LockState",
+    "MeasurementError",
+    "Swing",
+    "Waveforms",
+    "average_power",
+    "bisect_edge",
+    "crossing_times",
+    "decisions",
+    "detector_margin",
+    "differential_swing",
+    "envelope",
+    "frequency",
+    "lock_state",
+    "read_wrdata",
+    "ripple_percent",
+    "startup_time",
+]

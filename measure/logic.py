@@ -1,0 +1,71 @@
+from typing import NamedTuple
+
+import numpy as np
+
+from .checks import MeasurementError, finite_number, positive_number, trace
+from .waveform import crossing_times
+
+LOW_FRACTION = 0.2
+HIGH_FRACTION = 0.8
+
+
+class Decision(NamedTuple):
+    time: float    # clock edge, s
+    code: int      # code before the edge
+    decision: int  # decision read before the edge, 0 or 1
+
+
+def _level(times, values, instant, logic_high, name):
+    fraction = float(np.interp(instant, times, values)) / logic_high
+    if LOW_FRACTION < fraction < HIGH_FRACTION:
+        raise MeasurementError(
+            f"{name} is undecided at {instant:.6e} s "
+            f"({fraction * logic_high:.3f} V, {fraction:.0%} of {logic_high} V)"
+        )
+    return int(fraction >= HIGH_FRACTION)
+
+
+def decisions(
+    t, clock, bits, decision, logic_high, settle, before=20e-12, t_from=None, t_to=None
+):
+    """Comparator decisions at the clock edges where the code changes.
+
+    bits holds the code bits, MSB first, and every signal swings from 0 to
+    logic_high volts. Rising clock edges are taken at half of logic_high. The code
+    is read before seconds ahead of each edge and settle seconds after it, and
+    each edge where the two differ gives a Decision with the edge time, the code
+    before the edge and the decision read before the edge. Edges too close to the
+    record ends for both reads, or outside [t_from, t_to] when given, are skipped.
+    A bit or a recorded decision between 20% and 80% of logic_high at a read
+    instant raises MeasurementError.
+    """
+    times, clock_values = trace(t, clock, "clock")
+    if len(bits) == 0:
+        raise MeasurementError("no code bits given")
+    bit_values = [trace(times, bit, f"bit {index} (MSB first)")[1] for index, bit in enumerate(bits)]
+    _, decision_values = trace(times, decision, "decision")
+    high = positive_number(logic_high, "logic_high")
+    delay = positive_number(settle, "settle")
+    lead = positive_number(before, "before")
+
+    # USABLE EDGES
+    edges = crossing_times(times, clock_values, 0.5 * high, rising=True)
+    first = times[0] + lead if t_from is None else max(times[0] + lead, finite_number(t_from, "t_from"))
+    last = times[-1] - delay if t_to is None else min(times[-1] - delay, finite_number(t_to, "t_to"))
+    edges = edges[(edges >= first) & (edges <= last)]
+
+    def code(instant):
+        value = 0
+        for index, samples in enumerate(bit_values):
+            value = 2 * value + _level(times, samples, instant, high, f"bit {index} (MSB first)")
+        return value
+
+    # CODE CHANGES
+    found = []
+    for edge in edges:
+        old = code(edge - lead)
+        if code(edge + delay) != old:
+            found.append(
+                Decision(float(edge), old, _level(times, decision_values, edge - lead, high, "decision"))
+            )
+    return found

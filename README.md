@@ -1,0 +1,94 @@
+# pucora
+
+pucora is the 60 GHz local-oscillator core of a contactless vital-sign radar on IHP SG13G2. It is
+a subharmonically injection-locked oscillator that locks to the third harmonic of a 20 GHz
+reference. Its tank is a pair of magnetically coupled LC resonators, which hold the tank phase
+near zero over a wider band than one resonator and so widen the lock range. An amplitude detector
+and a sampling lock detector, each read by a StrongARM comparator, let the calibration logic pick
+the fine tank code at power-up without a 60 GHz divider.
+
+```
+               +--> injection pair (INJ_EN) ----------------+
+  REF 20 GHz --+                                            v
+               |    oscillator pair --> primary L1 + coarse bank --> amplitude detector --> StrongARM --> AMP_OK
+               |                              | k                                                          |
+               |                     secondary L2 + fine bank --> OUTP/OUTN --> mixer LO port               |
+               |                              |                                                             v
+               +--> RC phase shift --> buffer --> clock transformer --> track-and-hold --> RC low-pass --> StrongARM --> LOCK_OK --> calibration logic
+                                                                                                       CAL_CLK -->  |
+                                                                     INJ_EN, FINE[3:0], CAL_DONE, CAL_LOCKED  <-----+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The tools are those of this machine: ngspice 45 with XSPICE and its Icarus co-simulation library
+(`ivlng.so`), Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`.
+
+| Command | What it does |
+|---|---|
+| `make typical` | Builds the logic and runs the whole circuit with its logic at typical, printing its figures |
+| `make check` | The test command: builds the logic, runs the unit and RTL tests, prints `signoff/pending`, then runs `signoff run signoff/pucora.toml` |
+| `make bench BENCH=lockrange CORNER=slow_cold` | One bench at one corner while designing |
+
+`bash .ci/run` installs what the checks need and then runs `make check`.
+
+### signoff
+
+The project needs `signoff`, the sign-off command installed on this machine. `make check` ends with
+its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+check that failed stands on `signoff/pending` with its reason, and is not a sign-off.
+
+## Blocks
+
+Every block is a hand-written SPICE subcircuit in `ip/`. The coils are a lumped model in
+`ip/coils.spice` that signoff includes in every simulation. Estimated wire loads sit beside the top
+level in `ip/pucora.spice`.
+
+| Block | File | Contents |
+|---|---|---|
+| `core` | `ip/core.spice` | Cross-coupled npn13G2 pair with a resistor tail, injection pair (Nx = 8, 6 mA tail), 4-bit fine bank of 15 equal units |
+| `coarse_bank` | `ip/coarse_bank.spice` | 3-bit coarse bank on the primary |
+| `bias` | `ip/bias.spice` | IBIAS mirrors, oscillator base reference, injection tail reference with INJ_EN switch, VCT2 divider, track-and-hold gate level |
+| `amp_detector` | `ip/amp_detector.spice` | npn13G2 emitter-follower rectifier with RC hold and replica |
+| `lock_detector` | `ip/lock_detector.spice` | RC phase shift, npn13G2 clock buffer, sg13_lv track-and-hold, RC low-pass |
+| `strongarm` | `ip/strongarm.spice` | PMOS-input StrongARM with signal and reference pairs and an SR latch, used twice |
+| `bank_driver` | `ip/bank_driver.spice` | Inverter pairs from logic levels to bank switch gates |
+| `coils` | `ip/coils.spice` | Coupled primary and secondary (Q = 12 at 60 GHz, k = 0.12), clock transformer, tank noise source |
+| `pucora` | `ip/pucora.spice` | Top level and wire loads |
+| `calibration` | `rtl/calibration.sv`, `ip/calibration.spice` | Calibration logic and its d_cosim wrapper for ngspice |
+
+## Pins
+
+| Pin | Kind | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.14 to 1.26 V) analog supply and ground |
+| VDDD | supply | Comparators and bank drivers, same range as VDD |
+| REF | analog in | 20 GHz sine, 450 mVpp EMF behind 50 ohm, not terminated on chip |
+| OUTP, OUTN | analog out | 60 GHz LO into the mixer LO port (20 fF with 25 ohm a side) |
+| IBIAS | analog in | 50 uA reference current into the pin |
+| COARSE2..0 | digital in | Primary coarse code (4 in every bench) |
+| CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
+| VRA_P, VRA_N | analog in | Amplitude threshold pair (60 mV differential around 0.3 V in the benches) |
+| VRL_P, VRL_N | analog in | Lock threshold pair (70 mV differential around 0.3 V) |
+| AMP_OK, LOCK_OK | digital out | Latched comparator decisions |
+| INJ_EN, FINE3..0 | digital in | From the calibration logic |
+
+The calibration logic adds RST_N and START3..0 as inputs and CAL_DONE and CAL_LOCKED as outputs.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `ip/` | Circuits, one block a file |
+| `rtl/` | Calibration logic and its co-simulation wrapper |
+| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly |
+| `benches/blocks/` | Block benches of the comparator, bank driver and amplitude detector |
+| `measure/` | Waveform measurements (lock, phase, swing, envelope, power, decisions) |
+| `tests/` | Unit tests of `measure`, RTL tests in `tests/rtl/` |
+| `signoff/` | Configuration, the locked limits and the pending list |
+| `doc/` | Design notes and the design review table |

@@ -1,0 +1,85 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and fix. Figures come from schematic
+simulation in ngspice at typical unless an entry says otherwise.
+
+## Oscillator did not start
+
+- Seen: with emitters to ground through 62 ohm each, the tank impedance stayed within +-90 degrees
+  of phase at every frequency, so the pair had no net negative resistance.
+- Cause: the degeneration resistors were sized from a sheet resistance that ignored the rppd
+  contact resistance (about 67 ohm um), so they came out three times larger than intended.
+- Fix: rppd values are now taken from R = 260 l/w + 67/w ohm (w, l in um), checked by simulation.
+
+## Free-running swing of 1.4 V per side
+
+- Seen: with separate emitter resistors of 8.6 ohm the pair ran at 11.8 mA and 2.8 Vpp
+  differential on the secondary, deep in saturation.
+- Cause: nothing limited the current. Base pumping raised the average current with the swing.
+- Fix: a common 25 ohm tail resistor. The pair now switches a current set by VBOSC, and the swing
+  follows that current (0.45 Vpp differential on the secondary when locked).
+
+## Lock range 3.5 GHz below 60 GHz
+
+- Seen: the tank designed by AC analysis with the pair off locked from below 54 to 59 GHz once the
+  whole circuit was attached.
+- Cause: the biased pair, the detectors and the wire loads add about 12% to the tank capacitance.
+- Fix: the coarse bank's fixed capacitor went from 20 fF to 15 fF differential. Tuning is now done
+  with the whole top level in a transient, never with the passive tank alone.
+
+## VBOSC took 15 ns to settle
+
+- Seen: the oscillator started only after 8 ns because VBOSC rose at 0.13 V/ns.
+- Cause: the 100 uA reference charged 0.6 pF of base coupling capacitance through the base
+  resistors, behind a 2 pF decoupling capacitor.
+- Fix: a 200 uA reference on an Nx=2 device at the same current density, 200 fF of decoupling,
+  and smaller coupling capacitors at the clock buffer.
+
+## Injection enable disturbed every mirror
+
+- Seen: switching the 240 um injection tail gate onto the IBIAS diode pulled that node down by
+  0.2 V for several ns.
+- Cause: the 50 uA diode has a high node impedance against the tail gate capacitance.
+- Fix: the tail has its own 200 uA reference diode, which settles the gate within 0.3 ns.
+
+## Transient runs three times slower with the noise source
+
+- Seen: 4 ns of the whole circuit took 61 s with 1 ps noise steps and 22 s without the source.
+- Cause: every step of the random source is a breakpoint.
+- Fix: 4 ps steps with sigma raised for the sinc^4 roll-off at 60 GHz (27 s).
+
+## Clock buffer could not swing the track-and-hold gates
+
+- Seen: 0.13 Vpp at the gates from a resistor-loaded buffer, and 0.36 V peak with a 2.2 nH load and
+  a coupling capacitor. The collector cannot fall much below its base without saturating.
+- Cause: a 1.14 V supply leaves no room for a 1 Vpp collector swing below VDD.
+- Fix: the buffer load is a transformer whose gate winding (four times the inductance, k = 0.6)
+  drives the gates directly and carries their bias at its centre tap. The gates now swing 0.43 V
+  peak. Larger switches detune the gate winding, so the switches stay at 6 um.
+
+## Comparator kickback latched the lock detector
+
+- Seen: with 50 fF at the detector output the common mode jumped by 0.25 V every clock phase, and
+  the differential output moved towards the last decision, a positive feedback.
+- Cause: the comparator's large PMOS input pairs couple the tail and drain steps into a
+  high-impedance node.
+- Fix: one low-pass section of 20 kohm and 150 fF in place of two sections of 50 fF. The kickback
+  is still visible and the lock-detector rows are open.
+
+## Interleaved samplers cancelled
+
+- Seen: a second sampler on the other clock phase, with swapped inputs, gave G = 0.13 where one
+  sampler gave 0.47.
+- Cause: the buffer is driven single ended, so its two collectors are not mirror images and the
+  two sampling instants are not half a 20 GHz cycle apart.
+- Fix: the second sampler was removed.
+
+## Lock detector stepped beyond the edges stayed locked
+
+- Seen: stepping REF from the lock-range centre to 1 GHz below the lower edge kept the oscillator
+  locked.
+- Cause: the hold-in range of the coupled tank is much wider than its capture range from free
+  running.
+- Fix: the lockdet bench drops injection for 1 ns at each frequency step, so each point starts
+  free running as calibration does. The model must carry both ranges, because the calibration
+  sweep steps codes with injection on.
