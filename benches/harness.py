@@ -133,6 +133,32 @@ def loads():
             f"VRAP vra_p 0 {0.30 + VRA / 2:g}\nVRAN vra_n 0 {0.30 - VRA / 2:g}\n")
 
 
+def steady(f_out):
+    """REF phase for an output frequency f_out, locked at the third harmonic."""
+    return f"6.283185307179586*{f_out / HARMONIC!r}*time"
+
+
+def circuit(corner, phase, stimulus, fine_code=None, logic=False):
+    """The IP with its sources and loads: REF with the given phase, CAL_CLK, and the bench's own
+    source lines (INJ_EN, or RST_N when the logic runs). FINE is set to fine_code unless the
+    logic drives it."""
+    text = (top(corner, logic) + supplies(corner.vdd, corner.vddd) + dut() + reference(phase)
+            + clock("CLK", "cal_clk", corner.vddd) + stimulus
+            + code_levels("coarse", COARSE_CODE, 3, corner.vddd) + loads())
+    if fine_code is not None:
+        text += code_levels("fine", fine_code, 4, corner.vddd)
+    return text
+
+
+def entry(main, name):
+    """Run a bench's main and turn a failure into a message and a non-zero exit."""
+    try:
+        main()
+    except (BenchError, measure.MeasurementError) as failure:
+        print(f"{name} failed: {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
 def dut():
     return ("XDUT vdd 0 vddd ref outp outn ibias coarse2 coarse1 coarse0 cal_clk\n"
             "+ vra_p vra_n vrl_p vrl_n amp_ok lock_ok inj_en fine3 fine2 fine1 fine0 pucora\n")

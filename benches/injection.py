@@ -1,6 +1,5 @@
 """Injection pair: third-harmonic collector current and the tail's lowest drain voltage."""
 
-import sys
 
 import numpy as np
 
@@ -49,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (h.BenchError, measure.MeasurementError) as failure:
-        print(f"injection failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    h.entry(main, "injection")

@@ -1,6 +1,5 @@
 """Lock-detector output and lock comparator decisions locked at the centre and 1 GHz beyond each edge."""
 
-import sys
 
 import numpy as np
 
@@ -12,13 +11,14 @@ BEYOND = 1e9
 STEP = 1e-12
 
 # LOCK EDGES
-# Edges of the lock range at fine code 8, coarse code 4, from the lockrange bench on the schematic.
-# They stand in until the model predicts them. The bench checks that the centre locks and that
-# both points beyond the edges do not, so a stale entry fails rather than passes.
+# Edges of the lock range at fine code 8, coarse code 4, from the lockrange bench on the schematic
+# (fast_hot from its first bisection steps, slow_cold, where that bench found no lock at 60 GHz,
+# from typical). They stand in until the model predicts them. The bench checks that the centre
+# locks and that both points beyond the edges do not, so a stale entry fails rather than passes.
 EDGES = {
-    "typical": (58.0e9, 61.5e9),
-    "slow_cold": (58.0e9, 61.5e9),
-    "fast_hot": (58.0e9, 61.5e9),
+    "typical": (56.68e9, 62.46e9),
+    "slow_cold": (56.68e9, 62.46e9),
+    "fast_hot": (59.69e9, 64.69e9),
 }
 
 # SEGMENTS
@@ -53,12 +53,7 @@ def main():
     phase = h.phase_steps([(start, f / h.HARMONIC) for start, f in zip(starts, points)])
 
     name = "lockdet"
-    netlist = (h.top(corner) + h.supplies(corner.vdd, corner.vddd) + h.dut() + h.reference(phase)
-               + h.clock("CLK", "cal_clk", corner.vddd)
-               + injection(corner.vddd)
-               + h.code_levels("fine", FINE_CODE, 4, corner.vddd)
-               + h.code_levels("coarse", h.COARSE_CODE, 3, corner.vddd)
-               + h.loads())
+    netlist = h.circuit(corner, phase, injection(corner.vddd), FINE_CODE)
     vectors = ["v(outp)", "v(outn)", "v(xdut.ldp)", "v(xdut.ldn)", "v(lock_ok)"]
     control = (f"save {' '.join(vectors)}\ntran {STEP:g} {SEGMENT_ENDS[-1]:g} 0 {STEP:g}\n"
                + h.writer(name, vectors))
@@ -98,8 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (h.BenchError, measure.MeasurementError) as failure:
-        print(f"lockdet failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    h.entry(main, "lockdet")

@@ -1,6 +1,5 @@
 """Lock range at 60 GHz: both edges bisected to 100 MHz, swing at the centre and 250 MHz either side."""
 
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import harness as h
@@ -26,13 +25,8 @@ SWING_OFFSET = 250e6
 
 def trial(corner, f_out, fine_code=FINE_CODE):
     name = f"trial_{fine_code}_{f_out / 1e6:.0f}"
-    netlist = (h.top(corner) + h.supplies(corner.vdd, corner.vddd) + h.dut()
-               + h.reference(f"6.283185307179586*{f_out / h.HARMONIC!r}*time")
-               + h.clock("CLK", "cal_clk", corner.vddd)
-               + h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT)
-               + h.code_levels("fine", fine_code, 4, corner.vddd)
-               + h.code_levels("coarse", h.COARSE_CODE, 3, corner.vddd)
-               + h.loads())
+    netlist = h.circuit(corner, h.steady(f_out), h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT),
+                        fine_code)
     control = (f"save v(outp) v(outn)\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
                + h.writer(name, ["v(outp)", "v(outn)"]))
     h.run(corner, name, netlist, control)
@@ -95,8 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (h.BenchError, measure.MeasurementError) as failure:
-        print(f"lockrange failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    h.entry(main, "lockrange")

@@ -1,6 +1,5 @@
 """Supply power while locked, over whole calibration-clock cycles, with IBIAS drawn from VDD."""
 
-import sys
 
 import harness as h
 import measure
@@ -16,13 +15,8 @@ WINDOW = (9.9e-9, 18e-9)
 def main():
     corner = h.Corner()
     name = "power"
-    netlist = (h.top(corner) + h.supplies(corner.vdd, corner.vddd) + h.dut()
-               + h.reference(f"6.283185307179586*{F_OUT / h.HARMONIC!r}*time")
-               + h.clock("CLK", "cal_clk", corner.vddd)
-               + h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT)
-               + h.code_levels("fine", FINE_CODE, 4, corner.vddd)
-               + h.code_levels("coarse", h.COARSE_CODE, 3, corner.vddd)
-               + h.loads())
+    netlist = h.circuit(corner, h.steady(F_OUT), h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT),
+                        FINE_CODE)
     vectors = ["v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "v(vddd)", "i(vddd)", "v(cal_clk)"]
     control = (f"save {' '.join(vectors)}\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
                + h.writer(name, vectors))
@@ -46,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (h.BenchError, measure.MeasurementError) as failure:
-        print(f"power failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    h.entry(main, "power")

@@ -1,6 +1,5 @@
 """Free-running start-up from the supply ramp with injection off, then the locked envelope."""
 
-import sys
 
 import harness as h
 import measure
@@ -17,13 +16,8 @@ LOCKED_WINDOW = (21e-9, 27e-9)
 def main():
     corner = h.Corner()
     name = "startup"
-    netlist = (h.top(corner) + h.supplies(corner.vdd, corner.vddd) + h.dut()
-               + h.reference(f"6.283185307179586*{F_OUT / h.HARMONIC!r}*time")
-               + h.clock("CLK", "cal_clk", corner.vddd)
-               + h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT)
-               + h.code_levels("fine", FINE_CODE, 4, corner.vddd)
-               + h.code_levels("coarse", h.COARSE_CODE, 3, corner.vddd)
-               + h.loads())
+    netlist = h.circuit(corner, h.steady(F_OUT), h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT),
+                        FINE_CODE)
     control = (f"save v(outp) v(outn)\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
                + h.writer(name, ["v(outp)", "v(outn)"]))
     h.run(corner, name, netlist, control)
@@ -53,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (h.BenchError, measure.MeasurementError) as failure:
-        print(f"startup failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    h.entry(main, "startup")

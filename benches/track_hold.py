@@ -1,6 +1,5 @@
 """Track-and-hold gain and sampling phase with the full secondary signal, the clock path and the comparator load."""
 
-import sys
 
 import numpy as np
 
@@ -67,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (h.BenchError, measure.MeasurementError) as failure:
-        print(f"track_hold failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    h.entry(main, "track_hold")

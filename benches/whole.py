@@ -1,6 +1,5 @@
 """Whole circuit with the calibration logic for 64 ns from the supply ramp."""
 
-import sys
 
 import harness as h
 import measure
@@ -29,13 +28,9 @@ def main():
         raise h.BenchError(f"no operating point for corner {corner.name}")
     f_out, start = POINTS[corner.name]
     name = "whole"
-    netlist = (h.top(corner, logic=True) + h.supplies(corner.vdd, corner.vddd) + h.dut()
-               + h.reference(f"6.283185307179586*{f_out / h.HARMONIC!r}*time")
-               + h.clock("CLK", "cal_clk", corner.vddd)
-               + h.level("RST", "rst_n", corner.vddd, start=RELEASE)
+    netlist = (h.circuit(corner, h.steady(f_out), h.level("RST", "rst_n", corner.vddd, start=RELEASE),
+                         logic=True)
                + h.code_levels("start", start, 4, corner.vddd)
-               + h.code_levels("coarse", h.COARSE_CODE, 3, corner.vddd)
-               + h.loads()
                + "XLOGIC cal_clk rst_n amp_ok lock_ok start3 start2 start1 start0\n"
                + "+ inj_en fine3 fine2 fine1 fine0 cal_done cal_locked vddd 0 calibration\n")
     vectors = ["v(outp)", "v(outn)", "v(cal_clk)", "v(fine3)", "v(fine2)", "v(fine1)",
@@ -48,15 +43,22 @@ def main():
     if not (h.ROOT / "build/rtl/calibration_cosim.vvp").is_file():
         raise h.BenchError("build/rtl/calibration_cosim.vvp is missing, so the logic cannot run")
     h.run(corner, name, netlist, control)
-    w = h.waves(corner, name, vectors)
+
+    report(corner, h.waves(corner, name, vectors), f_out, start)
+
+
+def report(corner, w, f_out, start):
     t = w["time"]
 
     # DECISIONS
-    bits = [w[f"v(fine{bit})"] for bit in (3, 2, 1, 0)]
-    made = measure.decisions(t, w["v(cal_clk)"], bits, w["v(lock_ok)"], corner.vddd, SETTLE)
+    # Only edges after injection is enabled: before the supplies and the logic settle, the FINE
+    # lines are undecided.
     injection = measure.crossing_times(t, w["v(inj_en)"], corner.vddd / 2)
     if injection.size == 0:
         raise h.BenchError("INJ_EN never rose, so the oscillator was never injected")
+    bits = [w[f"v(fine{bit})"] for bit in (3, 2, 1, 0)]
+    made = measure.decisions(t, w["v(cal_clk)"], bits, w["v(lock_ok)"], corner.vddd, SETTLE,
+                             t_from=injection[0], t_to=STOP - SETTLE)
     h.note(f"REF at {f_out / h.HARMONIC / 1e9:.4g} GHz, start code {start}, "
            f"injection enabled at {injection[0] * 1e9:.2f} ns")
     for decision in made:
@@ -75,8 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (h.BenchError, measure.MeasurementError) as failure:
-        print(f"whole failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    h.entry(main, "whole")

@@ -46,10 +46,13 @@ module tb_reset;
     // CHECKS
     int passed = 0;
     int failed = 0;
+    int unknowns = 0;           // checks that saw an unknown output
 
     task automatic expect_outputs(input string what, input logic want_inj,
                                   input logic [3:0] want_fine, input logic want_done,
                                   input logic want_locked);
+        if ((^{inj_en, fine, cal_done, cal_locked}) === 1'bx)
+            unknowns++;
         if ((^{inj_en, fine, cal_done, cal_locked}) === 1'bx
             || inj_en !== want_inj || fine !== want_fine
             || cal_done !== want_done || cal_locked !== want_locked) begin
@@ -83,6 +86,7 @@ module tb_reset;
                 break;
         end
 
+        unknowns += unknown_edges;
         if (unknown_edges != 0) begin
             $display("  %s: unknown outputs at %0d edges", what, unknown_edges);
             failed++;
@@ -145,6 +149,7 @@ module tb_reset;
 
         run_from_release("run after reset", 0);
 
+        $display("reset_unknowns = %0d", unknowns);
         $display("tb_reset: %0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "tb_reset failed");

@@ -83,3 +83,53 @@ simulation in ngspice at typical unless an entry says otherwise.
 - Fix: the lockdet bench drops injection for 1 ns at each frequency step, so each point starts
   free running as calibration does. The model must carry both ranges, because the calibration
   sweep steps codes with injection on.
+
+## Single-stage StrongARM offset of 8.8 mV
+
+- Seen: 8.8 mV sigma at 0.17 V common mode and up to 1.4 ns decisions at slow_cold.
+- Cause: the input pair ran at about 0.4 V overdrive, so the latch's own mismatch reached the
+  input nearly undivided. At slow_cold VDDD is below Vtn + |Vtp|, so regeneration ran near
+  threshold.
+- Fix: a current-limited dynamic PMOS preamp ahead of a self-timed NMOS latch (2.6 mV sigma at
+  typical, decisions within 1.3 ns of the falling clock edge).
+
+## Latch mismatch independent of area
+
+- Seen: minimum-length latch devices carried 1.5% current mismatch.
+- Cause: the kit draws a fixed 2 nm length sigma whatever the device area.
+- Fix: latch devices of 0.3 um length or more, 0.5 um on the latch inputs, 1 um on the preamp.
+
+## Clock-timed latch decided on its own load
+
+- Seen: a double-tail variant gave wrong decisions at +-5 mV.
+- Cause: the latch tail, timed by CLK, fired before the preamp difference built up, so the SR
+  latch's state-dependent load decided.
+- Fix: the latch inputs turn on from the preamp outputs themselves, with equal inverters between
+  the latch and the SR latch.
+
+## Bank driver edges of 145 ps
+
+- Seen: 145 ps edges at slow_cold into 150 fF.
+- Cause: single-finger wide devices are slow in PSP (a 32 um single-finger PMOS took 111 ps where
+  16 fingers took 49 ps).
+- Fix: fingers of 2 um at most.
+
+## Amplitude detector outputs out of the comparator range
+
+- Seen: the emitter nodes move from 0.33 to 0.56 V over the corners, so a divider to VSS could
+  not keep both OUT and REF inside 0.17 to 0.45 V.
+- Fix: a three-resistor divider with a 190 kohm lift from VDD, and a two-transistor replica so OUT
+  equals REF with no swing.
+
+## Calibration decision did not fit one cycle
+
+- Seen: a code-by-code scan for the longest run took 14 ns at the slow library, against 4 ns.
+- Fix: the search is written flat as run windows with a constant centre for each length and
+  start (3.6 to 4.0 ns).
+
+## d_cosim could not find the logic image
+
+- Seen: ngspice neither expands `$ROOT` in `sim_args` nor keeps its case, and a second transient
+  in one ngspice process aborts the co-simulation.
+- Fix: benches link `build/rtl/calibration_cosim.vvp` into the run folder before `tran`, and run
+  one transient per ngspice process.
