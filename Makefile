@@ -5,6 +5,7 @@ CONFIG := signoff/pucora.toml
 CORNER ?= typical
 BENCH ?= whole
 export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
 .PHONY: all rtl test-measure test-rtl test typical bench signoff pending check clean
