@@ -1,5 +1,3 @@
-"""Deck assembly and ngspice runs for the pucora command benches."""
-
 import os
 import pathlib
 import re

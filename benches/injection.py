@@ -1,6 +1,3 @@
-"""Injection pair: third-harmonic collector current and the tail's lowest drain voltage."""
-
-
 import numpy as np
 
 import harness as h

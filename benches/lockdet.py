@@ -1,6 +1,3 @@
-"""Lock-detector output and lock comparator decisions locked at the centre and 1 GHz beyond each edge."""
-
-
 import numpy as np
 
 import harness as h

@@ -1,5 +1,3 @@
-"""Lock range at 60 GHz: both edges bisected to 100 MHz, swing at the centre and 250 MHz either side."""
-
 from concurrent.futures import ThreadPoolExecutor
 
 import harness as h

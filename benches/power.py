@@ -1,6 +1,3 @@
-"""Supply power while locked, over whole calibration-clock cycles, with IBIAS drawn from VDD."""
-
-
 import harness as h
 import measure
 

@@ -1,6 +1,3 @@
-"""Free-running start-up from the supply ramp with injection off, then the locked envelope."""
-
-
 import harness as h
 import measure
 

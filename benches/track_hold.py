@@ -1,6 +1,3 @@
-"""Track-and-hold gain and sampling phase with the full secondary signal, the clock path and the comparator load."""
-
-
 import numpy as np
 
 import harness as h

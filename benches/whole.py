@@ -1,6 +1,3 @@
-"""Whole circuit with the calibration logic for 64 ns from the supply ramp."""
-
-
 import harness as h
 import measure
 
@@ -12,7 +9,8 @@ RELEASE = 3e-9
 # The run holds three whole codes after injection is enabled: START, START+1 and START+2,
 # decided at 34, 46 and 58 ns. START and REF are set so that the first code lies outside the
 # lock range and the third inside it, from fine-code trials on the schematic. At 60 GHz every
-# code locks at typical, so the run is made at 62 GHz, where codes 0 to 4 do not lock.
+# code locks at typical, so the run is made at 62 GHz, where codes 0 to 4 do not lock within
+# 7 ns of injection in the lockrange trials.
 POINTS = {
     "typical": (62e9, 4),
     "slow_cold": (62e9, 4),

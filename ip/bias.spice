@@ -1,5 +1,3 @@
-* IBIAS mirrors, oscillator base reference, VCT2 divider and track-and-hold gate level.
-
 .subckt bias IBIAS INJ_EN VBOSC VBINJ VCT2 VGTH VDD VSS
 
 * IBIAS REFERENCE
@@ -24,29 +22,37 @@ XMP7 NI NP0 VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * because VBOSC carries 0.6 pF of base coupling and must settle within 3 ns of the supply ramp.
 XQR NQ NQ NE VSS npn13G2 Nx=2
 XRR NE VSS VSS rppd w=2u l=5.6u
+* 200 fF, the most that 200 uA charges to 0.9 V within 1 ns
 XCF NQ VSS cap_cmim w=11.5u l=11.5u
+* 100 ohm keeps the base current spikes of the pair off the reference diode
 XRF NQ VBOSC VSS rppd w=2u l=0.5u
 
 * INJECTION TAIL REFERENCE
 * 200 uA diode, 8u/0.2u: the tail is 30 of these, and the low node impedance lets INJ_EN
 * switch the 240u gate within 0.3 ns without disturbing the other mirrors
 XMNI NI NI VSS VSS sg13_lv_nmos w=8u l=0.2u ng=2 as=1.52p ad=1.52p ps=17.6u pd=17.6u
+* minimum inverter: it drives one 2u gate
 XMI1 INJ_B INJ_EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI2 INJ_B INJ_EN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8u pass switch: about 150 ohm against the tail gate, well inside 0.3 ns
 XMS1 NI INJ_EN VBINJ VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=17.6u pd=17.6u
+* 2u pull-down holds the tail off while INJ_EN is low
 XMS2 VBINJ INJ_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VCT2 DIVIDER
 * 9.2k over 3.1k: 0.30 V at 97 uA, stiff enough for the replica current
 XRD1 VDD VCT2 VSS rppd w=1u l=35u
 XRD2 VCT2 VSS VSS rppd w=1u l=11.6u
+* 2 pF: the secondary centre tap and the hold-cap charge see a stiff node at 20 GHz
 XCD VCT2 VSS cap_cmim w=36u l=36u
 
 * TRACK-AND-HOLD GATE LEVEL
 * 30 uA in, 17 uA pulled through 33 kohm: VGTH sits 0.55 V under the replica's gate, so the
 * switches conduct only near the clock peak, where the sample is taken
+* replica of a switch finger at the switches' source level and body
 XMRP NA NA VCT2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRG NA VGTH VSS rppd w=0.5u l=64u
+* 0.8u/0.2u: 0.4 of the IBIAS diode, the pull-down current
 XMN2 VGTH IBIAS VSS VSS sg13_lv_nmos w=0.8u l=0.2u as=0.27p ad=0.27p ps=2.28u pd=2.28u
 XCG VGTH VSS cap_cmim w=10u l=10u
 .ends bias

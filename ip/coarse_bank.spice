@@ -1,5 +1,3 @@
-* Three-bit coarse bank across the primary.
-
 .subckt coarse_bank PRIMP PRIMN C2 C1 C0 VSS
 * 15 fF fixed, so code 4 with fine code 8 puts the lock range on 60 GHz
 XCF PRIMP PRIMN cap_cmim w=3u l=3u

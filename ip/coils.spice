@@ -1,8 +1,7 @@
-* Lumped coupled coils of the tank and the clock-buffer load. Drawn apart from the core, so this
+.subckt coils P1 P2 CTP S1 S2 CTS B1 B2 CTB G1 G2 CTG
+* Lumped coupled coils of the tank and the clock transformer. Drawn apart from the core, so this
 * model keeps the coil leads, the winding resistance and the coupling. Q is set at 60 GHz by a
 * series resistance (it rises with frequency).
-
-.subckt coils P1 P2 CTP S1 S2 CTS B1 B2 CTB G1 G2 CTG
 .param lp=36p ls=54p kpp=0.4 kss=0.4 k=0.12 qc=12 fq=60g
 .param kxs={k} kxo={0.4*k}
 .param rp='6.2832*fq*lp*(1+kpp)/qc' rs='6.2832*fq*ls*(1+kss)/qc'

@@ -1,5 +1,3 @@
-* Oscillator pair, injection pair with its tail, and the fine bank on the secondary.
-
 .subckt core PRIMP PRIMN SECP SECN REF VBOSC VBINJ F3 F2 F1 F0 VDD VSS
 
 * OSCILLATOR PAIR

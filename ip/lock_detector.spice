@@ -1,5 +1,3 @@
-* Subharmonic sampling lock detector: RC phase shift, clock buffer, track-and-hold, RC low-pass.
-
 .subckt lock_detector REF SECP SECN BUFP BUFN GCLK GDUM VBOSC LDP LDN VDD VSS
 
 * FIXED PHASE SHIFT

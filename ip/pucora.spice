@@ -1,8 +1,6 @@
-* pucora top level: oscillator core, banks, bias, detectors, comparators and bank drivers.
-* The calibration logic sits outside this subcircuit and drives INJ_EN and FINE3..FINE0.
-
 .subckt pucora VDD VSS VDDD REF OUTP OUTN IBIAS COARSE2 COARSE1 COARSE0 CAL_CLK
 + VRA_P VRA_N VRL_P VRL_N AMP_OK LOCK_OK INJ_EN FINE3 FINE2 FINE1 FINE0
+* The calibration logic sits outside this subcircuit and drives INJ_EN and FINE3..FINE0.
 
 * TANK
 XCOILS PRIMP PRIMN VDD OUTP OUTN VCT2 BUFP BUFN VDD GCLK GDUM VGTH coils
