@@ -179,6 +179,17 @@ def run(corner, name, netlist, control, timeout_steps=None):
     return log
 
 
+def injected(corner, name, f_out, inject_at, fine_code, stop, step, vectors=("v(outp)", "v(outn)")):
+    """Run the IP locked at f_out on REF, free running until INJ_EN rises at inject_at, and return
+    the saved vectors."""
+    netlist = circuit(corner, steady(f_out), level("INJ", "inj_en", corner.vddd, start=inject_at),
+                      fine_code)
+    control = (f"save {' '.join(vectors)}\ntran {step:g} {stop:g} 0 {step:g}\n"
+               + writer(name, list(vectors)))
+    run(corner, name, netlist, control)
+    return waves(corner, name, vectors)
+
+
 def waves(corner, name, required):
     return measure.read_wrdata(corner.folder / f"{name}.txt", required=required)
 

@@ -23,12 +23,7 @@ SWING_OFFSET = 250e6
 
 def trial(corner, f_out, fine_code=FINE_CODE):
     name = f"trial_{fine_code}_{f_out / 1e6:.0f}"
-    netlist = h.circuit(corner, h.steady(f_out), h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT),
-                        fine_code)
-    control = (f"save v(outp) v(outn)\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
-               + h.writer(name, ["v(outp)", "v(outn)"]))
-    h.run(corner, name, netlist, control)
-    w = h.waves(corner, name, ("v(outp)", "v(outn)"))
+    w = h.injected(corner, name, f_out, INJECT_AT, fine_code, STOP, STEP)
     t = w["time"]
     differential = w["v(outp)"] - w["v(outn)"]
     state = measure.lock_state(t, differential, f_out / h.HARMONIC, h.HARMONIC, JUDGE_FROM, STOP)

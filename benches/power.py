@@ -12,13 +12,8 @@ WINDOW = (9.9e-9, 18e-9)
 def main():
     corner = h.Corner()
     name = "power"
-    netlist = h.circuit(corner, h.steady(F_OUT), h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT),
-                        FINE_CODE)
-    vectors = ["v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "v(vddd)", "i(vddd)", "v(cal_clk)"]
-    control = (f"save {' '.join(vectors)}\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
-               + h.writer(name, vectors))
-    h.run(corner, name, netlist, control)
-    w = h.waves(corner, name, vectors)
+    vectors = ("v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "v(vddd)", "i(vddd)", "v(cal_clk)")
+    w = h.injected(corner, name, F_OUT, INJECT_AT, FINE_CODE, STOP, STEP, vectors)
     t = w["time"]
     state = measure.lock_state(t, w["v(outp)"] - w["v(outn)"], F_OUT / h.HARMONIC, h.HARMONIC,
                                *WINDOW)

@@ -13,12 +13,7 @@ LOCKED_WINDOW = (21e-9, 27e-9)
 def main():
     corner = h.Corner()
     name = "startup"
-    netlist = h.circuit(corner, h.steady(F_OUT), h.level("INJ", "inj_en", corner.vddd, start=INJECT_AT),
-                        FINE_CODE)
-    control = (f"save v(outp) v(outn)\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
-               + h.writer(name, ["v(outp)", "v(outn)"]))
-    h.run(corner, name, netlist, control)
-    w = h.waves(corner, name, ("v(outp)", "v(outn)"))
+    w = h.injected(corner, name, F_OUT, INJECT_AT, FINE_CODE, STOP, STEP)
     t = w["time"]
     differential = w["v(outp)"] - w["v(outn)"]
 

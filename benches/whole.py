@@ -7,10 +7,10 @@ RELEASE = 3e-9
 
 # OPERATING POINTS
 # The run holds three whole codes after injection is enabled: START, START+1 and START+2,
-# decided at 34, 46 and 58 ns. START and REF are set so that the first code lies outside the
-# lock range and the third inside it, from fine-code trials on the schematic. At 60 GHz every
-# code locks at typical, so the run is made at 62 GHz, where codes 0 to 4 do not lock within
-# 7 ns of injection in the lockrange trials.
+# decided at 34, 46 and 58 ns. At typical, START and REF put the first code outside the lock
+# range and the third inside it: at 60 GHz every code locks, so the run is made at 62 GHz, where
+# codes 0 to 4 do not lock within 7 ns of injection in the lockrange trials. slow_cold and
+# fast_hot still use the typical point; their own points come with the corner work.
 POINTS = {
     "typical": (62e9, 4),
     "slow_cold": (62e9, 4),

@@ -22,8 +22,8 @@ that covers it. "Pending" means that run comes with a later part.
      - An npn13G2 buffer drives the gates. Its load is a transformer whose gate winding carries
        the gate bias, so the gates swing about their own level (0.52 V peak at typical).
      - ``track_hold`` bench (G, sampling phase, clock peak) at every corner with the full signal,
-       and the goals on ``track_hold.g`` and ``track_hold.clock_peak_v``. G is 0.32 at typical,
-       under its 0.4 goal, and stays open.
+       and the project's own rows ``track_hold_gain`` (G of 0.4 or more) and
+       ``track_hold_clock``. G is 0.32 at typical and stays open (pending).
    * - DR-2
      - Beyond a lock edge the slip lingers near the edge, so the unlocked detector mean is not
        zero and can pass the threshold.
@@ -54,7 +54,9 @@ that covers it. "Pending" means that run comes with a later part.
      - The injection tail leaves saturation at slow_cold when one device carries the whole tail.
      - Minor
      - Nx = 8 pair, tail floor taken at the full tail current.
-     - ``injection`` bench, ``tail_vds_min_v`` at slow_cold.
+     - ``injection`` bench, ``tail_vds_min_v`` at slow_cold. Its run of 2026-12-20 (schematic,
+       outside CI) gave 0.22 V and a tail of 3.24 mA at slow_cold, so the case stays open for
+       the corner work.
    * - DR-7
      - The calibration cycle count had no slack.
      - Minor
@@ -71,14 +73,17 @@ that covers it. "Pending" means that run comes with a later part.
      - A 64 ns whole run tests at most three codes. If all of them lie inside the lock range, a
        lock comparator stuck high matches the model and no row catches it.
      - Serious
-     - The whole bench sets REF and START per corner so that the first code lies outside the
-       lock range and the third inside. At 60 GHz every code locks at typical, so the run is made
-       at 62 GHz. The check that the model's expected decisions are not all equal comes with the
-       model.
-     - ``whole`` (decisions printed with time and code). The model check is pending.
+     - START and REF are set per corner so that the first code lies outside the lock range and
+       the third inside it, and the whole check fails when the model's expected decisions are
+       all equal. At typical the run is made at 62 GHz from START 4 (at 60 GHz every code
+       locks). The slow_cold and fast_hot points and the model check are not built yet.
+     - ``whole``, which prints each decision with its time and code. At typical it decided 0,
+       1, 1; at fast_hot it accepted all three codes and at slow_cold none, so the case stays
+       open there (pending).
    * - R2-2
      - A resistor-loaded buffer cannot put 0.5 V peak on the gates at 1.14 V, because the
        collector would have to fall below the emitter.
      - Serious
      - Transformer load, as in DR-1. Its phase over corners counts three times at 60 GHz.
-     - ``track_hold`` at every corner, goal ``track_hold.clock_peak_v`` of 0.5 V or more.
+     - ``track_hold`` at every corner, the project's own row ``track_hold_clock`` (0.5 V peak or
+       more on the gates).

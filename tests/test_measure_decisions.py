@@ -3,17 +3,15 @@ import pytest
 
 from measure import MeasurementError, decisions
 
+import timebase
+
 HIGH = 1.2
 RAMP = 30e-12
 EDGES = [1e-9, 5e-9, 9e-9, 13e-9, 17e-9, 21e-9]
 
 
 def grid(stop, step=5e-12, seed=5):
-    """Time axis from 0 to stop with steps between 0.6 and 1.4 of step."""
-    rng = np.random.default_rng(seed)
-    count = int(stop / step * 1.1) + 10
-    times = np.concatenate(([0.0], np.cumsum(rng.uniform(0.6 * step, 1.4 * step, count))))
-    return np.append(times[times < stop - 0.5 * step], stop)
+    return timebase.grid(stop, step, seed)
 
 
 def logic(t, initial, changes):

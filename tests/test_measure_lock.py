@@ -5,17 +5,15 @@ import pytest
 
 from measure import MeasurementError, bisect_edge, detector_margin, lock_state
 
+import timebase
+
 F_REF = 20e9
 HARMONIC = 3
 F_LOCK = HARMONIC * F_REF
 
 
 def grid(stop, step=1e-12, seed=11):
-    """Time axis from 0 to stop with steps between 0.6 and 1.4 of step."""
-    rng = np.random.default_rng(seed)
-    count = int(stop / step * 1.1) + 10
-    times = np.concatenate(([0.0], np.cumsum(rng.uniform(0.6 * step, 1.4 * step, count))))
-    return np.append(times[times < stop - 0.5 * step], stop)
+    return timebase.grid(stop, step, seed)
 
 
 def adler_phase(t, detune, lock):

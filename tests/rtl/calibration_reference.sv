@@ -45,4 +45,12 @@ package calibration_reference;
         return leave_wait + 1 + 48 + 1;
     endfunction
 
+    // End of a bench: its count line, which run.sh reads, then a fatal stop if anything failed.
+    task automatic finish_bench(input string name, input int passed, input int failed);
+        $display("%s: %0d passed, %0d failed", name, passed, failed);
+        if (failed != 0)
+            $fatal(1, "%s failed", name);
+        $finish;
+    endtask
+
 endpackage

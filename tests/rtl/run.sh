@@ -24,7 +24,7 @@ record() {
 # RTL TESTS
 for bench in tb_calibration tb_decide tb_reset; do
     status=0
-    iverilog -g2012 -Wall -o "$out/$bench.vvp" \
+    iverilog -g2012 -Wall -I "$here" -o "$out/$bench.vvp" \
         "$here/calibration_reference.sv" "$ROOT/rtl/calibration.sv" "$here/$bench.sv" \
         && vvp -n "$out/$bench.vvp" > "$out/$bench.log" 2>&1 || status=$?
     grep -v '\$finish called' "$out/$bench.log" || true

@@ -12,22 +12,7 @@ module tb_calibration;
     logic       amp_ok = 1'b0;
     logic       lock_ok = 1'b0;
     logic [3:0] start = 4'd0;
-    logic       inj_en;
-    logic [3:0] fine;
-    logic       cal_done;
-    logic       cal_locked;
-
-    calibration dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .amp_ok     (amp_ok),
-        .lock_ok    (lock_ok),
-        .start      (start),
-        .inj_en     (inj_en),
-        .fine       (fine),
-        .cal_done   (cal_done),
-        .cal_locked (cal_locked)
-    );
+    `include "dut.svh"
 
     always #(PERIOD_PS / 2) clk = ~clk;
 
@@ -186,10 +171,7 @@ module tb_calibration;
         end
         $display("random: %0d cases", RANDOM_CASES);
 
-        $display("tb_calibration: %0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1, "tb_calibration failed");
-        $finish;
+        finish_bench("tb_calibration", passed, failed);
     end
 
 endmodule

@@ -6,22 +6,10 @@ module tb_decide;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
-    logic       inj_en;
-    logic [3:0] fine;
-    logic       cal_done;
-    logic       cal_locked;
-
-    calibration dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .amp_ok     (1'b0),
-        .lock_ok    (1'b0),
-        .start      (4'd0),
-        .inj_en     (inj_en),
-        .fine       (fine),
-        .cal_done   (cal_done),
-        .cal_locked (cal_locked)
-    );
+    logic       amp_ok = 1'b0;
+    logic       lock_ok = 1'b0;
+    logic [3:0] start = 4'd0;
+    `include "dut.svh"
 
     // DECISION VECTORS
     // The stored decisions are written straight into the design with the
@@ -70,10 +58,7 @@ module tb_decide;
                 check(16'($random(seed)));
         end
 
-        $display("tb_decide: %0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1, "tb_decide failed");
-        $finish;
+        finish_bench("tb_decide", passed, failed);
     end
 
 endmodule

@@ -11,22 +11,7 @@ module tb_reset;
     logic       amp_ok;
     logic       lock_ok;
     logic [3:0] start = 4'b1010;
-    logic       inj_en;
-    logic [3:0] fine;
-    logic       cal_done;
-    logic       cal_locked;
-
-    calibration dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .amp_ok     (amp_ok),
-        .lock_ok    (lock_ok),
-        .start      (start),
-        .inj_en     (inj_en),
-        .fine       (fine),
-        .cal_done   (cal_done),
-        .cal_locked (cal_locked)
-    );
+    `include "dut.svh"
 
     always #(PERIOD_PS / 2) clk = ~clk;
 
@@ -150,10 +135,7 @@ module tb_reset;
         run_from_release("run after reset", 0);
 
         $display("reset_unknowns = %0d", unknowns);
-        $display("tb_reset: %0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1, "tb_reset failed");
-        $finish;
+        finish_bench("tb_reset", passed, failed);
     end
 
 endmodule

@@ -21,7 +21,52 @@ the fine tank code at power-up without a 60 GHz divider.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn or extracted yet) in the
+`signoff run signoff/pucora.toml` of 2026-12-20 on a clean clone, unless its line names another
+run. "None" means the bench stopped without a figure at that corner; the reason stands in
+`signoff/pending`. The verdict of that run is SIGNOFF OPEN: every row not met is on the pending
+list.
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|---|
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz at typical | 5.78 | | | met, margin 4.28 GHz |
+| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz at typical | 5.78 | | | met |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 5.78 | none | 4.69 | pending |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 517 | none | 627 | pending |
+| whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
+| whole_locks | `whole.locked` | 1 | 1 | 0 | 1 | pending |
+| whole_decisions | `whole.decision_mismatches` | 0 | | | | pending, needs the model |
+| startup | `startup.time_ns` | at most 10 ns | 5.53 | 6.42 | 4.74 | met, margin 3.58 ns |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 2.18 | 11.4 | 85.1 | pending |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 90.0 | none | 88.6 | pending |
+| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 12 of 16 samples correct, sample 13 wrong, 3 none | | | pending |
+| power | `power.total_mw` | at most 20 mW at typical | 14.75 | | | met, margin 5.25 mW |
+| logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
+| track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.292 | 0.425 | 0.197 | pending |
+| track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.581 | 0.538 | 0.602 | met, margin 38 mV |
+| calibration, model_agreement, logic_bench, flow rows | | | | | | not built |
+
+Further figures of the same run, schematic:
+
+- Lock range at typical, fine code 8: 56.68 to 62.46 GHz, centre 59.57 GHz. The swing row takes
+  the smallest of the centre and 250 MHz either side (520 mVpp at the centre), and the largest
+  per-side peak of the three is 130.5 mV. fast_hot: 59.88 to 64.57 GHz.
+- Free running from the supply ramp (startup bench): 64.0 GHz and 678 mVpp at typical, 60.7 GHz
+  at slow_cold, 67.3 GHz at fast_hot.
+- Whole run at typical (62 GHz, START 4): injection enabled at 18.15 ns, codes 4, 5 and 6
+  decided 0, 1 and 1, locked at the end.
+- Lock detector at typical: 99.7 mV locked at the centre, 9.7 mV 1 GHz below the lower edge and
+  -5.2 mV 1 GHz above the upper edge.
+- Injection pair (`signoff sim signoff/pucora.toml injection`, run on 2026-12-20 at each corner,
+  schematic): I3 of 0.53, 0.39 and 0.56 mA, tail of 5.42, 3.24 and 6.52 mA and lowest tail VDS
+  of 0.32, 0.22 and 0.44 V at typical, slow_cold and fast_hot.
+
+### Run times
+
+Measured in the same run, with eight cores shared by all benches: lockrange 23 to 24 min a corner
+(3.8 min at slow_cold, where it stopped), whole 32 to 36 min, startup 9 to 10 min, lockdet 10 to
+12 min a corner and 8 to 10 min a mismatch sample (16 samples), track_hold 6 min, power 5 min,
+logic under 1 min. The sign-off spec check took 48 min and the whole `.ci/run` 53 min.
 
 ## Running it
 
@@ -51,7 +96,7 @@ level in `ip/pucora.spice`.
 
 | Block | File | Contents |
 |---|---|---|
-| `core` | `ip/core.spice` | Cross-coupled npn13G2 pair with a resistor tail, injection pair (Nx = 8, 6 mA tail), 4-bit fine bank of 15 equal units |
+| `core` | `ip/core.spice` | Cross-coupled npn13G2 pair with a resistor tail, injection pair (Nx = 8, tail sized for 6 mA), 4-bit fine bank of 15 equal units |
 | `coarse_bank` | `ip/coarse_bank.spice` | 3-bit coarse bank on the primary |
 | `bias` | `ip/bias.spice` | IBIAS mirrors, oscillator base reference, injection tail reference with INJ_EN switch, VCT2 divider, track-and-hold gate level |
 | `amp_detector` | `ip/amp_detector.spice` | npn13G2 emitter-follower rectifier with RC hold and replica |

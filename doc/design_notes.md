@@ -133,3 +133,62 @@ simulation in ngspice at typical unless an entry says otherwise.
   in one ngspice process aborts the co-simulation.
 - Fix: benches link `build/rtl/calibration_cosim.vvp` into the run folder before `tran`, and run
   one transient per ngspice process.
+
+## Lock range at slow_cold fell below the fixed window's centre
+
+- Seen (signoff run of 2026-12-20, schematic): at slow_cold and fine code 8 the 60 GHz lockrange
+  trial was judged unlocked (phase excursion 0.71 rad over 8 to 12 ns against 0.5, drift 19 MHz),
+  so lockrange gave no value. Trials run outside signoff with the same trial code did not lock at
+  61 GHz (codes 4, 6, 8) or at 60 GHz with code 4. The 60 GHz phase, averaged over 0.5 ns, still
+  moved by 0.45 rad from 8 to 11.5 ns while the swing recovered from 215 to 250 mVpp.
+- Cause: the slow_cold lock range lies 2 to 3 GHz below the typical one (free-running frequency
+  60.7 GHz against 64.0 GHz at typical), so 60 GHz sits near its upper edge, where lock and
+  amplitude settle slowly. The same shift put 55.68 GHz inside the range for lockdet and 62 GHz
+  above it for the whole run.
+- Fix: open. The lockrange fine code and window, the lockdet edges and the whole operating point
+  are to be set per corner with the corner work; listed in `signoff/pending`.
+
+## Start-up bench did not lock at fast_hot
+
+- Seen (same run): at fast_hot, 60 GHz at fine code 8 gave 85% envelope ripple and no lock.
+- Cause: the fast_hot lock range at code 8 is 59.88 to 64.57 GHz, so 60 GHz lies 0.12 GHz inside
+  the lower edge, where the lower-edge slips linger.
+- Fix: open, with the per-corner fine code above.
+
+## Whole run at the corners used the typical operating point
+
+- Seen (same run): at 62 GHz from START 4 the whole run accepted all three codes at fast_hot and
+  none at slow_cold.
+- Cause: the operating point was chosen from typical trials only, so it does not put an unlocked
+  and a locked code in the run at the other corners, and at fast_hot a lock comparator stuck high
+  would pass.
+- Fix: open; the per-corner points and the check on the model's decisions are listed as
+  `whole_model_check`.
+
+## Lock comparator decided high at 17 mV
+
+- Seen (same run, lockdet mismatch sample 13): 1 GHz below the lower edge the detector held
+  17.3 mV, under the 70 mV threshold, yet LOCK_OK was 1.
+- Cause: not found yet. The comparator's offset sigma is 2.6 mV, so the likely causes are the
+  kickback on the detector output seen earlier or a slip that crossed the threshold at the
+  decision instant; the averaged detector figure does not show either.
+- Fix: open; lock_detector_mismatch is listed.
+
+## Track-and-hold gain under 0.4
+
+- Seen (same run): G of 0.292 at typical, 0.197 at fast_hot and 0.425 at slow_cold, with
+  0.54 to 0.60 V of clock peak on the gates.
+- Cause, estimated and not yet simulated: with about 0.1 V of overdrive at a 0.5 V clock peak the
+  switches conduct for about 10 ps of each 20 GHz cycle, more than half a 60 GHz period, so the
+  held value is an average of the signal. The lower threshold at fast_hot widens the window.
+- Fix: open; track_hold_gain is listed. A narrower window needs a gate level that tracks the
+  switch threshold more closely, or a steeper clock edge.
+
+## Injection tail fell to 3.2 mA at slow_cold
+
+- Seen (`signoff sim signoff/pucora.toml injection`, 2026-12-20, schematic): the tail carried
+  3.24 mA at slow_cold against 5.42 mA at typical and 6.52 mA at fast_hot, with its lowest VDS at
+  0.22 V, and I3 fell to 0.39 mA.
+- Cause: not separated yet. The lower VDS at 1.14 V (the case DR-6 foresaw) and the slow
+  devices' lower current at the mirrored gate level both cut the current.
+- Fix: open; it bears on the slow_cold lock range, and is to be taken with the corner work.
