@@ -63,10 +63,17 @@ Further figures of the same run, schematic:
 
 ### Run times
 
-Measured in the same run, with eight cores shared by all benches: lockrange 23 to 24 min a corner
-(3.8 min at slow_cold, where it stopped), whole 32 to 36 min, startup 9 to 10 min, lockdet 10 to
-12 min a corner and 8 to 10 min a mismatch sample (16 samples), track_hold 6 min, power 5 min,
-logic under 1 min. The sign-off spec check took 48 min and the whole `.ci/run` 53 min.
+Measured in the same run, with eight cores shared by all benches: lockrange 22 to 23 min a corner
+(3.9 min at slow_cold, where it stopped), whole 32 to 35 min, startup 8 to 10 min, lockdet 10 to
+11 min a corner and 8 to 10 min a mismatch sample (16 samples), track_hold 6 min, power 5 min,
+logic under 1 min. The sign-off spec check took 48 min and the whole `.ci/run` 56 min; an earlier
+run of the same circuit that day took 53 min.
+
+Summed over the ngspice runs of that check (one thread each, start of deck to end of output, so
+time spent waiting for a core is counted): lockrange 39 runs and 114 core-minutes, lockdet 19 runs
+and 170, whole 3 runs and 100, startup 28, track_hold 18, power 5; 435 in all, against 200
+core-minutes in the plan's CPU budget. The whole run (about 33 min, against 12 in the plan) and
+the lockdet mismatch samples cost the most.
 
 ## Running it
 
