@@ -184,14 +184,18 @@ def injected(corner, name, f_out, inject_at, fine_code, stop, step, vectors=("v(
     the saved vectors."""
     netlist = circuit(corner, steady(f_out), level("INJ", "inj_en", corner.vddd, start=inject_at),
                       fine_code)
-    control = (f"save {' '.join(vectors)}\ntran {step:g} {stop:g} 0 {step:g}\n"
-               + writer(name, list(vectors)))
-    run(corner, name, netlist, control)
+    run(corner, name, netlist, transient(name, vectors, stop, step))
     return waves(corner, name, vectors)
 
 
 def waves(corner, name, required):
     return measure.read_wrdata(corner.folder / f"{name}.txt", required=required)
+
+
+def transient(name, vectors, stop, step):
+    """Control lines that save vectors, run a transient to stop with a fixed step, and write
+    NAME.txt."""
+    return f"save {' '.join(vectors)}\ntran {step:g} {stop:g} 0 {step:g}\n" + writer(name, vectors)
 
 
 def writer(name, vectors):

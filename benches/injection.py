@@ -23,8 +23,7 @@ def main():
                + "XBIAS ibias inj_en vbosc vbinj vct2 vgth vdd 0 bias\n"
                + h.level("INJ", "inj_en", corner.vddd, start=1e-9))
     vectors = ["i(vcp)", "i(vcn)", "v(xcore.ei)"]
-    control = (f"save {' '.join(vectors)}\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
-               + h.writer(name, vectors))
+    control = h.transient(name, vectors, STOP, STEP)
     h.run(corner, name, netlist, control)
     w = h.waves(corner, name, vectors)
     t = w["time"]

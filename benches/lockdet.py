@@ -52,8 +52,7 @@ def main():
     name = "lockdet"
     netlist = h.circuit(corner, phase, injection(corner.vddd), FINE_CODE)
     vectors = ["v(outp)", "v(outn)", "v(xdut.ldp)", "v(xdut.ldn)", "v(lock_ok)"]
-    control = (f"save {' '.join(vectors)}\ntran {STEP:g} {SEGMENT_ENDS[-1]:g} 0 {STEP:g}\n"
-               + h.writer(name, vectors))
+    control = h.transient(name, vectors, SEGMENT_ENDS[-1], STEP)
     h.run(corner, name, netlist, control)
     w = h.waves(corner, name, vectors)
     t = w["time"]

@@ -35,7 +35,13 @@ def main():
     h.figure("free_side_peak_mv", free.peak_max * 1e3)
     h.figure("locked", int(state.locked))
     h.figure("locked_swing_mvpp", locked.differential_pp * 1e3)
-    h.figure("locked_ripple_pct", measure.ripple_percent(envelope.amplitudes))
+    # The ripple row judges the locked envelope, so an unlocked run gives it no figure: a beat
+    # with a steady envelope must not pass as a stable lock.
+    if state.locked:
+        h.figure("locked_ripple_pct", measure.ripple_percent(envelope.amplitudes))
+    else:
+        h.note(f"no lock at {F_OUT / 1e9:g} GHz, so there is no locked ripple; envelope ripple "
+               f"{measure.ripple_percent(envelope.amplitudes):.1f} %")
 
 
 if __name__ == "__main__":

@@ -29,8 +29,7 @@ def deck(corner, phase_deg, amplitude):
 
 def held(corner, name, phase_deg, amplitude):
     vectors = ["v(ldp)", "v(ldn)", "v(gclk)", "v(vgth)"]
-    control = (f"save {' '.join(vectors)}\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
-               + h.writer(name, vectors))
+    control = h.transient(name, vectors, STOP, STEP)
     h.run(corner, name, deck(corner, phase_deg, amplitude), control)
     w = h.waves(corner, name, vectors)
     t = w["time"]

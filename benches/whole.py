@@ -36,8 +36,7 @@ def main():
     # The logic's compiled image is linked into the run folder, because d_cosim opens it by a
     # relative name when the transient starts.
     control = (f"shell ln -sf {h.ROOT / 'build/rtl/calibration_cosim.vvp'} .\n"
-               f"save {' '.join(vectors)}\ntran {STEP:g} {STOP:g} 0 {STEP:g}\n"
-               + h.writer(name, vectors))
+               + h.transient(name, vectors, STOP, STEP))
     if not (h.ROOT / "build/rtl/calibration_cosim.vvp").is_file():
         raise h.BenchError("build/rtl/calibration_cosim.vvp is missing, so the logic cannot run")
     h.run(corner, name, netlist, control)
@@ -57,6 +56,8 @@ def report(corner, w, f_out, start):
     bits = [w[f"v(fine{bit})"] for bit in (3, 2, 1, 0)]
     made = measure.decisions(t, w["v(cal_clk)"], bits, w["v(lock_ok)"], corner.vddd, SETTLE,
                              t_from=injection[0], t_to=STOP - SETTLE)
+    if not made:
+        raise h.BenchError("the logic made no decision after injection, so it did not act")
     h.note(f"REF at {f_out / h.HARMONIC / 1e9:.4g} GHz, start code {start}, "
            f"injection enabled at {injection[0] * 1e9:.2f} ns")
     for decision in made:

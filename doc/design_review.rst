@@ -20,10 +20,12 @@ that covers it. "Pending" means that run comes with a later part.
        each switch, so the signal decides conduction and the 60 GHz sampling gain G collapses.
      - Blocking
      - An npn13G2 buffer drives the gates. Its load is a transformer whose gate winding carries
-       the gate bias, so the gates swing about their own level (0.52 V peak at typical).
+       the gate bias, so the gates swing about their own level.
      - ``track_hold`` bench (G, sampling phase, clock peak) at every corner with the full signal,
        and the project's own rows ``track_hold_gain`` (G of 0.4 or more) and
-       ``track_hold_clock``. G is 0.32 at typical and stays open (pending).
+       ``track_hold_clock``. In the sign-off run of 2026-12-20 (schematic) the clock peak was
+       0.54 to 0.60 V, met, and G was 0.29 at typical and 0.20 at fast_hot, so G stays open
+       (pending).
    * - DR-2
      - Beyond a lock edge the slip lingers near the edge, so the unlocked detector mean is not
        zero and can pass the threshold.
@@ -36,7 +38,8 @@ that covers it. "Pending" means that run comes with a later part.
      - A 4 mA tail with a small injection pair gives too little third-harmonic current for the
        corner lock range.
      - Serious
-     - Nx = 8 and a 6 mA tail.
+     - Nx = 8 and a tail sized for 6 mA (5.42 mA and I3 of 0.53 mA at typical in the injection
+       run of 2026-12-20, schematic).
      - ``injection`` bench (I3, tail current, tail VDS) and the ``lockrange`` rows.
    * - DR-4
      - With injection off the oscillator runs on a side resonance several GHz away, and a bench

@@ -54,5 +54,6 @@ XMRP NA NA VCT2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XRG NA VGTH VSS rppd w=0.5u l=64u
 * 0.8u/0.2u: 0.4 of the IBIAS diode, the pull-down current
 XMN2 VGTH IBIAS VSS VSS sg13_lv_nmos w=0.8u l=0.2u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+* 150 fF: AC ground for the centre tap of the clock gate winding, 53 ohm at 20 GHz
 XCG VGTH VSS cap_cmim w=10u l=10u
 .ends bias

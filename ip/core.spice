@@ -9,7 +9,7 @@ XRT ET VSS VSS rppd w=10u l=0.7u
 * 40 fF: base coupling near 0.5 against the base capacitance
 XCC1 PRIMN B1 cap_cmim w=5.2u l=5.2u
 XCC2 PRIMP B2 cap_cmim w=5.2u l=5.2u
-* 2.6 kohm: keeps the base feed off the tank
+* 2.2 kohm: keeps the base feed off the tank
 XRB1 VBOSC B1 VSS rppd w=0.5u l=4u
 XRB2 VBOSC B2 VSS rppd w=0.5u l=4u
 
@@ -17,7 +17,7 @@ XRB2 VBOSC B2 VSS rppd w=0.5u l=4u
 * Nx=8 carries the whole 6 mA tail at 0.3 of ikf, rich in third harmonic
 XQ3 PRIMP BI1 EI VSS npn13G2 Nx=8
 XQ4 PRIMN BI2 EI VSS npn13G2 Nx=8
-* 2.6 kohm from VDD: bases sit at VDD
+* 2.2 kohm from VDD: bases sit at VDD
 XRI1 VDD BI1 VSS rppd w=0.5u l=4u
 XRI2 VDD BI2 VSS rppd w=0.5u l=4u
 * 400 fF: passes REF to the base with little loss at 20 GHz

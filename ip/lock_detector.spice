@@ -5,6 +5,8 @@
 * nearer the output peak at the lock-range centre (99 mV held against 50 mV)
 XRPS REF NPS VSS rppd w=2u l=0.5u
 XCPS3 NPS VSS cap_cmim w=5u l=5u
+* 100 fF couples the shifted REF onto one buffer base with little loss at 20 GHz, and the
+* same to ground holds the other base still, so the buffer is driven single ended
 XCPS NPS BB1 cap_cmim w=8.2u l=8.2u
 XCPS2 BB2 VSS cap_cmim w=8.2u l=8.2u
 * 2.2 kohm from VBOSC: bases sit 0.3 V under VDD, so the collectors can swing 0.6 V below VDD

@@ -37,7 +37,7 @@ list.
 | whole_locks | `whole.locked` | 1 | 1 | 0 | 1 | pending |
 | whole_decisions | `whole.decision_mismatches` | 0 | | | | pending, needs the model |
 | startup | `startup.time_ns` | at most 10 ns | 5.53 | 6.42 | 4.74 | met, margin 3.58 ns |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 2.18 | 11.4 | 85.1 | pending |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 2.18 | 11.4 | none: not locked (85.1 % envelope ripple) | pending |
 | lock_detector | `lockdet.margin_mv` | at least 40 mV | 90.0 | none | 88.6 | pending |
 | lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 12 of 16 samples correct, sample 13 wrong, 3 none | | | pending |
 | power | `power.total_mw` | at most 20 mW at typical | 14.75 | | | met, margin 5.25 mW |

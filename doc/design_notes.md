@@ -1,7 +1,9 @@
 # Design notes
 
 Each entry is a failure met while designing, with its cause and fix. Figures come from schematic
-simulation in ngspice at typical unless an entry says otherwise.
+simulation in ngspice at typical unless an entry says otherwise. The entries up to "d_cosim could
+not find the logic image" record design-time runs that are not kept; the benches named in the
+README give the figures of the circuit as it stands. The later entries name their run.
 
 ## Oscillator did not start
 
@@ -141,9 +143,9 @@ simulation in ngspice at typical unless an entry says otherwise.
   so lockrange gave no value. Trials run outside signoff with the same trial code did not lock at
   61 GHz (codes 4, 6, 8) or at 60 GHz with code 4. The 60 GHz phase, averaged over 0.5 ns, still
   moved by 0.45 rad from 8 to 11.5 ns while the swing recovered from 215 to 250 mVpp.
-- Cause: the slow_cold lock range lies 2 to 3 GHz below the typical one (free-running frequency
-  60.7 GHz against 64.0 GHz at typical), so 60 GHz sits near its upper edge, where lock and
-  amplitude settle slowly. The same shift put 55.68 GHz inside the range for lockdet and 62 GHz
+- Cause: the slow_cold lock range lies lower than the typical one (upper edge between 60 and
+  61 GHz against 62.46 GHz; free-running frequency 60.7 GHz against 64.0 GHz), so 60 GHz sits
+  near its upper edge, where lock and amplitude settle slowly. The same shift put 55.68 GHz inside the range for lockdet and 62 GHz
   above it for the whole run.
 - Fix: open. The lockrange fine code and window, the lockdet edges and the whole operating point
   are to be set per corner with the corner work; listed in `signoff/pending`.
@@ -151,6 +153,8 @@ simulation in ngspice at typical unless an entry says otherwise.
 ## Start-up bench did not lock at fast_hot
 
 - Seen (same run): at fast_hot, 60 GHz at fine code 8 gave 85% envelope ripple and no lock.
+  The bench then printed that ripple as the locked ripple; it now prints no locked ripple
+  without lock, so a steady beat cannot pass the stability row.
 - Cause: the fast_hot lock range at code 8 is 59.88 to 64.57 GHz, so 60 GHz lies 0.12 GHz inside
   the lower edge, where the lower-edge slips linger.
 - Fix: open, with the per-corner fine code above.
