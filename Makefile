@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench signoff pending check clean
+.PHONY: all rtl test-measure test-rtl test typical bench bands signoff pending check clean
 
 all: rtl
 
@@ -35,6 +35,15 @@ typical: rtl
 # One bench at one corner while designing.
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# DESIGN RUNS
+# Lock band against fine code at every corner, the corners side by side with two trials each.
+bands: rtl
+	mkdir -p build/bands
+	for corner in typical slow_cold fast_hot; do \
+	    BANDS_JOBS=2 signoff sim $(CONFIG) bands --corner $$corner --out build/bands/$$corner \
+	        > build/bands/$$corner.log 2>&1 & \
+	done; wait; cat build/bands/*.log
 
 # SIGN-OFF
 signoff: rtl

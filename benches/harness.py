@@ -1,12 +1,15 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import measure  # noqa: E402
+from points import CROSSED, POINTS  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -19,8 +22,18 @@ CAL_PERIOD = 4e-9             # 250 MHz calibration clock
 EDGE = 50e-12
 VRL = 0.070                   # lock threshold, differential
 VRA = 0.060                   # amplitude threshold, differential
-COARSE_CODE = 4
 HARMONIC = 3
+
+# LOCK TRIAL
+# A trial starts from the supply ramp, runs free until INJ_EN rises and is judged over the last
+# 4 ns before calibration would decide, 10 ns after injection. Injection waits until 10 ns
+# because start-up takes up to 6.4 ns (slow_cold) and the free-running frequency settles after.
+INJECT_AT = 10e-9
+DECIDE_AFTER = 10e-9
+JUDGE_SPAN = 4e-9
+TRIAL_STEP = 1e-12
+
+BLOCKS = ("core", "coarse_bank", "bias", "amp_detector", "lock_detector", "strongarm", "bank_driver")
 
 
 class BenchError(RuntimeError):
@@ -63,12 +76,24 @@ def note(text):
     print("# " + text.replace("=", ":"), flush=True)
 
 
+def point(corner):
+    name = CROSSED.get(corner.name, corner.name)
+    if name not in POINTS:
+        raise BenchError(f"no operating point for corner {corner.name}")
+    return POINTS[name]
+
+
 def top(corner, logic=False):
-    """Header, the signoff cell netlist and the levels above it."""
+    """Header, the signoff cell netlist, the schematics of the blocks that it lacks (a
+    configuration that holds only the drawn core), and the levels above it."""
+    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", corner.netlist.read_text()))
+    defined = {name.lower() for name in defined}
     lines = [f"* pucora bench at {corner.name}",
              f".include {corner.header}",
-             f".include {corner.netlist}",
-             f".include {ROOT / 'ip/pucora.spice'}"]
+             f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'ip' / (block + '.spice')}" for block in BLOCKS
+              if block not in defined]
+    lines += [f".include {ROOT / 'ip/pucora.spice'}"]
     if logic:
         lines += [f".include {STDCELL}", f".include {ROOT / 'ip/calibration.spice'}"]
     return "\n".join(lines) + "\n"
@@ -136,25 +161,32 @@ def steady(f_out):
     return f"6.283185307179586*{f_out / HARMONIC!r}*time"
 
 
-def circuit(corner, phase, stimulus, fine_code=None, logic=False):
+def circuit(corner, phase, stimulus, fine_code=None, logic=False, coarse_code=None):
     """The IP with its sources and loads: REF with the given phase, CAL_CLK, and the bench's own
     source lines (INJ_EN, or RST_N when the logic runs). FINE is set to fine_code unless the
-    logic drives it."""
+    logic drives it, and COARSE to the corner's trim unless coarse_code is given."""
+    coarse = point(corner).coarse if coarse_code is None else coarse_code
     text = (top(corner, logic) + supplies(corner.vdd, corner.vddd) + dut() + reference(phase)
             + clock("CLK", "cal_clk", corner.vddd) + stimulus
-            + code_levels("coarse", COARSE_CODE, 3, corner.vddd) + loads())
+            + code_levels("coarse", coarse, 3, corner.vddd) + loads())
     if fine_code is not None:
         text += code_levels("fine", fine_code, 4, corner.vddd)
     return text
 
 
 def entry(main, name):
-    """Run a bench's main and turn a failure into a message and a non-zero exit."""
+    """Run a bench's main and turn a failure into a message and a non-zero exit. The CPU time of
+    its simulations and its wall time go into the log as a note."""
+    began = time.monotonic()
     try:
         main()
     except (BenchError, measure.MeasurementError) as failure:
         print(f"{name} failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        note(f"{name} cost {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes in simulation, "
+             f"{(time.monotonic() - began) / 60:.1f} minutes of wall time")
 
 
 def dut():
@@ -179,13 +211,26 @@ def run(corner, name, netlist, control, timeout_steps=None):
     return log
 
 
-def injected(corner, name, f_out, inject_at, fine_code, stop, step, vectors=("v(outp)", "v(outn)")):
+def injected(corner, name, f_out, inject_at, fine_code, stop, step, vectors=("v(outp)", "v(outn)"),
+             coarse_code=None):
     """Run the IP locked at f_out on REF, free running until INJ_EN rises at inject_at, and return
     the saved vectors."""
     netlist = circuit(corner, steady(f_out), level("INJ", "inj_en", corner.vddd, start=inject_at),
-                      fine_code)
+                      fine_code, coarse_code=coarse_code)
     run(corner, name, netlist, transient(name, vectors, stop, step))
     return waves(corner, name, vectors)
+
+
+def capture(corner, name, f_out, fine_code, coarse_code=None, vectors=("v(outp)", "v(outn)")):
+    """One lock trial at f_out: returns the saved vectors, the lock state over the judged window
+    and the free-running frequency just before injection."""
+    stop = INJECT_AT + DECIDE_AFTER
+    w = injected(corner, name, f_out, INJECT_AT, fine_code, stop, TRIAL_STEP, vectors, coarse_code)
+    differential = w["v(outp)"] - w["v(outn)"]
+    state = measure.lock_state(w["time"], differential, f_out / HARMONIC, HARMONIC,
+                               stop - JUDGE_SPAN, stop)
+    free = measure.frequency(w["time"], differential, INJECT_AT - 2e-9, INJECT_AT)
+    return w, state, free
 
 
 def waves(corner, name, required):

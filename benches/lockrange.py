@@ -1,80 +1,62 @@
-from concurrent.futures import ThreadPoolExecutor
-
 import harness as h
 import measure
 
-# TRIAL
-# Free running until INJ_EN rises, then judged over the last 4 ns. A slip 100 MHz beyond an edge
-# of a 2 GHz range repeats every 1.6 ns, so the window holds at least two.
-FINE_CODE = 8
-INJECT_AT = 5e-9
-STOP = 12e-9
-JUDGE_FROM = 8e-9
-SWING_FROM = 10e-9
-STEP = 1e-12
-
 # SEARCH
-# A fixed window around 60 GHz. The search fails when 60 GHz does not lock or a window end does.
-CENTRE_GUESS = 60e9
-WINDOW = (55e9, 65e9)
+# Each edge is bisected to 100 MHz inside a window 0.75 GHz either side of its tabled value. The
+# inner end must capture and the outer one must not, so a stale table fails the bench.
+F_TARGET = 60e9
+HALF_WINDOW = 0.75e9
 RESOLUTION = 100e6
 SWING_OFFSET = 250e6
-
-
-def trial(corner, f_out, fine_code=FINE_CODE):
-    name = f"trial_{fine_code}_{f_out / 1e6:.0f}"
-    w = h.injected(corner, name, f_out, INJECT_AT, fine_code, STOP, STEP)
-    t = w["time"]
-    differential = w["v(outp)"] - w["v(outn)"]
-    state = measure.lock_state(t, differential, f_out / h.HARMONIC, h.HARMONIC, JUDGE_FROM, STOP)
-    h.note(f"trial {f_out / 1e9:.3f} GHz: locked {state.locked}, excursion {state.excursion:.3f} rad, "
-           f"drift {state.drift / 1e6:.1f} MHz")
-    return state.locked, (t, w["v(outp)"], w["v(outn)"])
-
-
-def edge(corner, outside):
-    found = measure.bisect_edge(lambda f: trial(corner, f)[0], CENTRE_GUESS, outside,
-                                RESOLUTION, verify=False)
-    return found
+SWING_SPAN = 4e-9
 
 
 def main():
     corner = h.Corner()
-    h.note(f"fine code {FINE_CODE}, coarse code {h.COARSE_CODE}, window {WINDOW[0] / 1e9:g} "
-           f"to {WINDOW[1] / 1e9:g} GHz")
+    point = h.point(corner)
+    h.note(f"coarse code {point.coarse}, fine code {point.fine}, tabled edges "
+           f"{point.edges[0] / 1e9:g} and {point.edges[1] / 1e9:g} GHz")
 
-    # ENDS OF THE SEARCH
-    with ThreadPoolExecutor(3) as pool:
-        centre, low, high = pool.map(lambda f: trial(corner, f)[0], (CENTRE_GUESS, *WINDOW))
-    if not centre:
-        raise h.BenchError(f"no lock at {CENTRE_GUESS / 1e9:g} GHz, so there is no edge to bisect")
-    if low or high:
-        raise h.BenchError("a window end locks, so the lock range is wider than the window")
+    def trial(f_out):
+        w, state, free = h.capture(corner, f"trial_{f_out / 1e6:.0f}", f_out, point.fine)
+        h.note(f"trial {f_out / 1e9:.3f} GHz: locked {state.locked}, excursion "
+               f"{state.excursion:.3f} rad, drift {state.drift / 1e6:.1f} MHz, free running "
+               f"{free / 1e9:.2f} GHz")
+        return state.locked, w
+
+    if not trial(F_TARGET)[0]:
+        raise h.BenchError(f"no capture at {F_TARGET / 1e9:g} GHz with fine code {point.fine}")
 
     # EDGES
-    with ThreadPoolExecutor(2) as pool:
-        lower, upper = pool.map(lambda f: edge(corner, f), WINDOW)
-    lower_edge = (lower.locked + lower.unlocked) / 2
-    upper_edge = (upper.locked + upper.unlocked) / 2
-    middle = (lower_edge + upper_edge) / 2
+    found = []
+    for tabled, sign in zip(point.edges, (-1, 1)):
+        inside, outside = tabled - sign * HALF_WINDOW, tabled + sign * HALF_WINDOW
+        try:
+            edge = measure.bisect_edge(lambda f: trial(f)[0], inside, outside, RESOLUTION)
+        except measure.MeasurementError as stale:
+            raise h.BenchError(f"the tabled edge {tabled / 1e9:g} GHz is stale: {stale}") from None
+        found.append((edge.locked + edge.unlocked) / 2)
+    lower, upper = found
+    middle = (lower + upper) / 2
 
     # SWING
-    points = (middle - SWING_OFFSET, middle, middle + SWING_OFFSET)
-    with ThreadPoolExecutor(3) as pool:
-        results = list(pool.map(lambda f: trial(corner, f), points))
     swings = []
-    for f_out, (locked, (t, outp, outn)) in zip(points, results):
+    for f_out in (middle - SWING_OFFSET, middle, middle + SWING_OFFSET):
+        locked, w = trial(f_out)
         if not locked:
             raise h.BenchError(f"no lock at {f_out / 1e9:.3f} GHz inside the bisected range")
-        swing = measure.differential_swing(t, outp, outn, SWING_FROM, STOP)
+        stop = w["time"][-1]
+        swing = measure.differential_swing(w["time"], w["v(outp)"], w["v(outn)"],
+                                           stop - SWING_SPAN, stop)
         swings.append(swing)
         h.note(f"swing at {f_out / 1e9:.3f} GHz: {swing.differential_pp * 1e3:.0f} mVpp, "
                f"per side {swing.peak_p * 1e3:.0f} and {swing.peak_n * 1e3:.0f} mV peak")
 
-    h.figure("fine_code", FINE_CODE)
-    h.figure("lower_ghz", lower_edge / 1e9)
-    h.figure("upper_ghz", upper_edge / 1e9)
-    h.figure("lr_ghz", (upper_edge - lower_edge) / 1e9)
+    h.figure("coarse_code", point.coarse)
+    h.figure("fine_code", point.fine)
+    h.figure("lower_ghz", lower / 1e9)
+    h.figure("upper_ghz", upper / 1e9)
+    h.figure("lr_ghz", (upper - lower) / 1e9)
     h.figure("centre_ghz", middle / 1e9)
     h.figure("swing_mvpp", min(s.differential_pp for s in swings) * 1e3)
     h.figure("swing_centre_mvpp", swings[1].differential_pp * 1e3)

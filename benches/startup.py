@@ -1,19 +1,21 @@
 import harness as h
 import measure
 
-FINE_CODE = 8
+# Injection waits for a settled free-running amplitude, so start-up and the free-running
+# frequency are read first, then lock is judged 10 ns after injection as in every trial.
 F_OUT = 60e9
 INJECT_AT = 15e-9
-STOP = 27e-9
+STOP = INJECT_AT + h.DECIDE_AFTER
 STEP = 0.5e-12
 FREE_WINDOW = (11e-9, 15e-9)
-LOCKED_WINDOW = (21e-9, 27e-9)
+LOCKED_WINDOW = (STOP - h.JUDGE_SPAN, STOP)
 
 
 def main():
     corner = h.Corner()
+    fine = h.point(corner).fine
     name = "startup"
-    w = h.injected(corner, name, F_OUT, INJECT_AT, FINE_CODE, STOP, STEP)
+    w = h.injected(corner, name, F_OUT, INJECT_AT, fine, STOP, STEP)
     t = w["time"]
     differential = w["v(outp)"] - w["v(outn)"]
 
@@ -26,8 +28,7 @@ def main():
     state = measure.lock_state(t, differential, F_OUT / h.HARMONIC, h.HARMONIC, *LOCKED_WINDOW)
     envelope = measure.envelope(t, differential, *LOCKED_WINDOW)
     locked = measure.differential_swing(t, w["v(outp)"], w["v(outn)"], *LOCKED_WINDOW)
-    h.note(f"fine code {FINE_CODE}, injection at {INJECT_AT * 1e9:g} ns, "
-           f"locked after it: {state.locked}")
+    h.note(f"fine code {fine}, injection at {INJECT_AT * 1e9:g} ns, locked after it: {state.locked}")
 
     h.figure("time_ns", start * 1e9)
     h.figure("free_ghz", f_free / 1e9)

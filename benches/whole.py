@@ -5,26 +5,18 @@ STOP = 64e-9
 STEP = 1e-12
 RELEASE = 3e-9
 
-# OPERATING POINTS
 # The run holds three whole codes after injection is enabled: START, START+1 and START+2,
-# decided at 34, 46 and 58 ns. At typical, START and REF put the first code outside the lock
-# range and the third inside it: at 60 GHz every code locks, so the run is made at 62 GHz, where
-# codes 0 to 4 do not lock within 7 ns of injection in the lockrange trials. slow_cold and
-# fast_hot still use the typical point; their own points come with the corner work.
-POINTS = {
-    "typical": (62e9, 4),
-    "slow_cold": (62e9, 4),
-    "fast_hot": (62e9, 4),
-}
+# decided at about 34, 46 and 58 ns. The corner's REF and START put a rejected and an accepted
+# code among them, and a run whose decisions are all equal fails, because a comparator stuck at
+# one level would pass it.
 LOCK_WINDOW = (52e-9, 58e-9)
 SETTLE = 0.5e-9
 
 
 def main():
     corner = h.Corner()
-    if corner.name not in POINTS:
-        raise h.BenchError(f"no operating point for corner {corner.name}")
-    f_out, start = POINTS[corner.name]
+    point = h.point(corner)
+    f_out, start = point.whole_ref, point.whole_start
     name = "whole"
     netlist = (h.circuit(corner, h.steady(f_out), h.level("RST", "rst_n", corner.vddd, start=RELEASE),
                          logic=True)
@@ -73,6 +65,10 @@ def report(corner, w, f_out, start):
     h.figure("decisions", len(made))
     h.figure("accepted", sum(d.decision for d in made))
     h.figure("locked", int(state.locked))
+    if len({d.decision for d in made}) < 2:
+        raise h.BenchError(f"every decision was {made[0].decision}, so the run cannot tell a "
+                           f"working lock comparator from a stuck one: the operating point is "
+                           f"stale for {corner.name}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,31 @@
+from typing import NamedTuple
+
+
+class Point(NamedTuple):
+    coarse: int         # COARSE trim of this corner
+    fine: int           # fine code that calibration settles on at 60 GHz
+    edges: tuple        # capture edges at that code, Hz
+    whole_ref: float    # whole run: output frequency, Hz
+    whole_start: int    # whole run: first code of the sweep
+
+
+# OPERATING POINTS
+# They stand in until the model predicts them. Every bench that takes an entry checks it against
+# the circuit (the fine code locks 60 GHz, each edge point captures or does not, the whole run
+# holds an accepted and a rejected code), so a stale entry fails the bench.
+POINTS = {
+    "typical": Point(coarse=4, fine=8, edges=(56.68e9, 62.46e9), whole_ref=62e9, whole_start=4),
+    "slow_cold": Point(coarse=4, fine=8, edges=(56.68e9, 62.46e9), whole_ref=62e9, whole_start=4),
+    "fast_hot": Point(coarse=4, fine=8, edges=(59.88e9, 64.57e9), whole_ref=62e9, whole_start=4),
+}
+
+# CROSSED CORNERS
+# A part's COARSE follows its capacitors, so a crossed corner takes the trim and fine code of
+# the locked corner whose capacitors it shares.
+CROSSED = {
+    "ss_cold_high": "slow_cold",
+    "ss_hot": "slow_cold",
+    "ff_hot_low": "fast_hot",
+    "ss_bcs": "fast_hot",
+    "ff_wcs": "slow_cold",
+}
