@@ -24,7 +24,7 @@ XRI2 VDD BI2 VSS rppd w=0.5u l=4u
 XCI1 REF BI1 cap_cmim w=16u l=16u
 * 400 fF: AC ground for the other base
 XCI2 BI2 VSS cap_cmim w=16u l=16u
-* tail 6 mA at VDS of 0.2 V at slow_cold, so a low overdrive
+* 240u/0.2u for 6 mA, mirrored at the pair's emitter level so it holds down to 0.2 V of VDS
 XMT EI VBINJ VSS VSS sg13_lv_nmos w=240u l=0.2u ng=48 as=45.6p ad=45.6p ps=502u pd=502u
 
 * FINE BANK
