@@ -191,8 +191,32 @@ README give the figures of the circuit as it stands. The later entries name thei
 ## Injection tail fell to 3.2 mA at slow_cold
 
 - Seen (`signoff sim signoff/pucora.toml injection`, 2026-12-20, schematic): the tail carried
-  3.24 mA at slow_cold against 5.42 mA at typical and 6.52 mA at fast_hot, with its lowest VDS at
-  0.22 V, and I3 fell to 0.39 mA.
-- Cause: not separated yet. The lower VDS at 1.14 V (the case DR-6 foresaw) and the slow
-  devices' lower current at the mirrored gate level both cut the current.
-- Fix: open; it bears on the slow_cold lock range, and is to be taken with the corner work.
+  3.24 mA at slow_cold against 5.42 mA at typical, with its lowest VDS at 0.22 V, and I3 fell to
+  0.39 mA.
+- Cause: two effects. The 8u pass switch between the reference diode and the tail gate was
+  nearly off passing 0.6 V with 1.14 V on its gate, so ripple through the tail's gate-drain
+  capacitance pulled the gate 30 mV under the diode. The diode also ran at 0.6 V across its
+  channel while the tail had 0.2 to 0.3 V, and a short channel loses current at low VDS.
+- Fix: the pass switch is gone and the tail gate is the diode node itself, pulled down while
+  INJ_EN is low. A cascode holds the diode's drain at a replica of the pair's emitter level (one
+  VBE under VDD from an Nx=1 device), so the tail keeps its 30:1 ratio where it cannot saturate.
+  The same runs after the fix: tail 6.10, 5.49 and 6.94 mA and I3 0.574, 0.554 and 0.583 mA at
+  typical, slow_cold and fast_hot; lowest tail VDS 0.33, 0.22 and 0.44 V.
+- Tried and dropped: a 480u tail gave less current at slow_cold, and 0.5 to 1 pF on the common
+  emitter raised I3 at slow_cold but cut it by 6 to 12% at the other corners.
+
+## Injection enable took 1.6 to 3.2 ns
+
+- Seen (scratch decks with INJ_EN raised after the bias had settled): the tail took 1.6 to
+  3.2 ns to switch on, not the 0.3 ns planned.
+- Cause: the 200 uA reference alone charged the 240u gate.
+- Fix: a buffered INJ_EN drives a 300 fF kick capacitor onto the tail gate, which puts about its
+  charge there (0.22 to 0.47 ns in the injection runs above). It overshoots the tail by up to a
+  quarter for about 1 ns at fast_hot, and must be resized with the tail.
+
+## Injection bench read a settling tail
+
+- Seen: with INJ_EN at 1 ns the slow_cold tail still rose from 3.16 to 3.57 mA inside the 4 to
+  6 ns window, because the IBIAS mirrors settle for several ns after the supply ramp.
+- Fix: INJ_EN rises at 4 ns, the window is 8 to 10 ns, and the bench fails when the tail moves
+  by more than 2% across it.
