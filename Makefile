@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench bands signoff pending check clean
+.PHONY: all rtl test-measure test-rtl test typical bench bands crossed signoff pending check clean
 
 all: rtl
 
@@ -44,6 +44,18 @@ bands: rtl
 	    BANDS_JOBS=2 signoff sim $(CONFIG) bands --corner $$corner --out build/bands/$$corner \
 	        > build/bands/$$corner.log 2>&1 & \
 	done; wait; cat build/bands/*.log
+
+# Each block's shortest bench once at the crossed corners of benches/crossed.toml, four runs
+# side by side. The core is judged by capture at 60 GHz at five fine codes.
+CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ss_bcs ff_wcs
+CROSSED_BENCHES := bands injection track_hold strongarm_block bank_driver_block amp_detector_block
+crossed: rtl
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	    echo "$$bench $$corner"; done; done | BANDS_GRID_GHZ=60 xargs -P 4 -L 1 sh -c \
+	    'signoff sim benches/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 \
+	        > build/crossed/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	cat build/crossed/*.log
 
 # SIGN-OFF
 signoff: rtl
