@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench signoff pending check clean
+.PHONY: all rtl test-measure test-rtl test typical bench signoff pending check clean layout layout-png
 
 all: rtl
 
@@ -35,6 +35,15 @@ typical: rtl
 # One bench at one corner while designing.
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LAYOUT
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py \
+		-rd schematic=ip/core.spice -rd output=build/layout/core.gds
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py \
+		-rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 # SIGN-OFF
 signoff: rtl
