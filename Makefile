@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench bands crossed signoff pending check clean
+.PHONY: all rtl test-measure test-rtl test typical bench bands crossed layout layout-png signoff pending check clean
 
 all: rtl
 
@@ -29,16 +29,16 @@ test: test-measure test-rtl
 
 # SIMULATION
 # The whole circuit with its logic at one corner, printing its figures.
-typical: rtl
+typical: rtl layout
 	signoff sim $(CONFIG) whole --corner typical
 
 # One bench at one corner while designing.
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # DESIGN RUNS
 # Lock band against fine code at every corner, the corners side by side with two trials each.
-bands: rtl
+bands: rtl layout
 	mkdir -p build/bands
 	for corner in typical slow_cold fast_hot; do \
 	    BANDS_JOBS=2 signoff sim $(CONFIG) bands --corner $$corner --out build/bands/$$corner \
@@ -57,18 +57,32 @@ crossed: rtl
 	        > build/crossed/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	cat build/crossed/*.log
 
+# LAYOUT
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py ip/core.spice
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py \
+		-rd schematic=ip/core.spice -rd output=build/layout/core.gds
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py \
+		-rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # Everything CI runs, in order. The sign-off verdict comes last, after the pending list.
-check: rtl test
+check: rtl layout test
 	@$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build

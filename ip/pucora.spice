@@ -23,7 +23,6 @@ XDRVF FINE3 FINE2 FINE1 FINE0 F3 F2 F1 F0 VDDD VSS bank_driver
 XDRVC VSS COARSE2 COARSE1 COARSE0 CSPARE C2 C1 C0 VDDD VSS bank_driver
 
 * WIRE LOADS
-XWCORE PRIMP PRIMN OUTP OUTN REF VBOSC VBINJ VSS core_wires
 XWCOARSE PRIMP PRIMN VSS coarse_bank_wires
 XWLOCK REF BUFP BUFN LDP LDN VSS lock_detector_wires
 XWAMP PRIMP PRIMN ADO ADR VSS amp_detector_wires
@@ -32,20 +31,8 @@ XWDRV F3 F2 F1 F0 C2 C1 C0 VSS bank_driver_wires
 
 * ESTIMATED WIRE LOADS
 * Each subcircuit holds the routing of one block as capacitance to VSS, taken from the planned
-* floorplan at 0.1 fF per um of Metal5 over substrate. Drawing a block removes its own entry.
-
-.subckt core_wires PRIMP PRIMN SECP SECN REF VBOSC VBINJ VSS
-* 25 um from each pair collector to the coil ends
-CPP PRIMP VSS 2.5f
-CPN PRIMN VSS 2.5f
-* 15 um from the fine bank to the secondary taps
-CSP SECP VSS 1.5f
-CSN SECN VSS 1.5f
-* 60 um REF feed, 40 um bias lines
-CREF REF VSS 6f
-CVB VBOSC VSS 4f
-CVI VBINJ VSS 4f
-.ends core_wires
+* floorplan at 0.1 fF per um of Metal5 over substrate. The core is drawn and extracted, so it
+* has no entry here.
 
 .subckt coarse_bank_wires PRIMP PRIMN VSS
 * 20 um across the coarse bank
