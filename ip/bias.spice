@@ -47,13 +47,14 @@ XRD2 VCT2 VSS VSS rppd w=1u l=11.6u
 XCD VCT2 VSS cap_cmim w=36u l=36u
 
 * TRACK-AND-HOLD GATE LEVEL
-* 30 uA in, 17 uA pulled through 33 kohm: VGTH sits 0.55 V under the replica's gate, so the
-* switches conduct only near the clock peak, where the sample is taken
+* NA sits one switch threshold above VCT2, and VGTH takes 0.22 of it, so the switches conduct
+* only in a narrow window at the clock peak. A divider holds the ratio over the rppd corners,
+* where a fixed current through one resistor would move the level by 10%.
 * replica of a switch finger at the switches' source level and body
 XMRP NA NA VCT2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRG NA VGTH VSS rppd w=0.5u l=64u
-* 0.8u/0.2u: 0.4 of the IBIAS diode, the pull-down current
-XMN2 VGTH IBIAS VSS VSS sg13_lv_nmos w=0.8u l=0.2u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+* 52k over 14.7k: 13 uA of the 30 uA, the rest in the replica
+XRG NA VGTH VSS rppd w=0.5u l=99.7u
+XRG2 VGTH VSS VSS rppd w=0.5u l=28u
 * 150 fF: AC ground for the centre tap of the clock gate winding, 53 ohm at 20 GHz
 XCG VGTH VSS cap_cmim w=10u l=10u
 .ends bias

@@ -41,11 +41,11 @@ XCHP HP VSS cap_cmim w=2.2u l=2.2u
 XCHN HN VSS cap_cmim w=2.2u l=2.2u
 
 * LOW-PASS
-* 20 kohm and 150 fF with the 6 kohm of the switched hold cap: about 4 ns. The resistor is
-* large against the hold cap's 40 GHz reactance, so the sample rather than the tracked signal
-* sets the output, and the capacitor takes most of the comparator's kickback.
-XRLP HP LDP VSS rppd w=0.5u l=38u
-XRLN HN LDN VSS rppd w=0.5u l=38u
-XCLP LDP VSS cap_cmim w=9.9u l=9.9u
-XCLN LDN VSS cap_cmim w=9.9u l=9.9u
+* 12 kohm into 20 fF and the comparator preamp gates (about 40 fF). The hold node's own source
+* resistance grows to some 30 kohm at slow_cold, where the switches conduct least, so the
+* capacitance is kept small for the detector to settle within the 10 ns calibration dwell.
+XRLP HP LDP VSS rppd w=0.5u l=22.8u
+XRLN HN LDN VSS rppd w=0.5u l=22.8u
+XCLP LDP VSS cap_cmim w=3.6u l=3.6u
+XCLN LDN VSS cap_cmim w=3.6u l=3.6u
 .ends lock_detector

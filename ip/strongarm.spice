@@ -1,17 +1,41 @@
 .subckt strongarm INP INN REFP REFN CLK OUT VDD VSS
 
-* PREAMP TAIL
-* 3u/0.13u: limits the preamp current so the input pair keeps a small overdrive at 0.17 V common mode
+* PREAMP BIAS
+* 32k under a diode of the tail size: 20 uA, and the output level tracks the load ratio
+XMBD pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XRB pbias VSS VSS rppd w=0.5u l=62u
+
+* PREAMP TAILS
+* The signal and reference pairs each have their own tail, so a difference between their common
+* modes does not move the share of current, and the threshold stays the reference difference.
+* 8u/2u: 20 uA each at 0.15 V overdrive, matched to about 1%
+XMTS ts pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMTR tr pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* PREAMP PAIRS
+* The gates see only a static load, so the detectors are no longer kicked by the clocked stage.
+* 4u/1u: 1.1 mV sigma Vt each and 40 fF on a detector node, gm near 0.25 mS at 10 uA
+XMS1 oa INP ts VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMS2 ob INN ts VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMR1 ob REFP tr VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMR2 oa REFN tr VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* PREAMP LOADS
+* 15k: 0.3 V output level at 20 uA, gain near 4.5, 0.5 ns with the latch input gates
+XRLA oa VSS VSS rppd w=0.5u l=28.6u
+XRLB ob VSS VSS rppd w=0.5u l=28.6u
+
+* LATCH PREAMP TAIL
+* 3u/0.13u: limits the current so the input pair keeps a small overdrive
 XMT tail CLK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
-* INPUT PAIRS
-* 16u/1u each: 0.55 mV sigma Vt, and the kit's 2 nm length mismatch stays at 0.2%
-XMA1 da INP tail VDD sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMA2 da REFN tail VDD sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMB1 db INN tail VDD sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMB2 db REFP tail VDD sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* LATCH PREAMP PAIR
+* Crossed, because oa falls as INP rises. 4u/0.5u: its offset is divided by the preamp gain,
+* and its small gates keep the kick on oa and ob short.
+XMA da ob tail VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMB db oa tail VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* PREAMP RESET
+* LATCH PREAMP RESET
 * 0.5u: clears da and db well within the 2 ns reset phase, with little clock kick
 XRXA da CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRXB db CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

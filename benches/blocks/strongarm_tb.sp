@@ -3,86 +3,128 @@ strongarm comparator block bench
 .include sg13g2_stdcell.spice
 
 .param vddd=1.2
-.param vth=70m step=5m cmlow=0.17 cmhigh=0.45
-.param plow='cmlow+vth/2' nlow='cmlow-vth/2' phigh='cmhigh+vth/2' nhigh='cmhigh-vth/2'
+.param vrl=70m vra=60m step=2m
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vddd}
 vclk clksrc 0 pulse({vddd} 0 2n 50p 50p 1.95n 4n)
 rclk clksrc clk 50
 
-* INPUTS
-* The difference alternates sign every cycle so that each decision flips OUT. Inputs
-* move early in the reset phase and have settled before the next falling edge.
-vrefp refpsrc 0 pwl(0 {plow} 16.3n {plow} 16.4n {phigh})
-vrefn refnsrc 0 pwl(0 {nlow} 16.3n {nlow} 16.4n {nhigh})
-vinp inpsrc 0 pwl(0 {plow-step/2}
-+ 4.3n {plow-step/2} 4.4n {plow+step/2} 8.3n {plow+step/2} 8.4n {plow-step/2}
-+ 12.3n {plow-step/2} 12.4n {plow+step/2} 16.3n {plow+step/2} 16.4n {phigh-step/2}
-+ 20.3n {phigh-step/2} 20.4n {phigh+step/2} 24.3n {phigh+step/2} 24.4n {phigh-step/2}
-+ 28.3n {phigh-step/2} 28.4n {phigh+step/2} 32.3n {phigh+step/2} 32.4n {phigh-step/2})
-vinn innsrc 0 pwl(0 {nlow+step/2}
-+ 4.3n {nlow+step/2} 4.4n {nlow-step/2} 8.3n {nlow-step/2} 8.4n {nlow+step/2}
-+ 12.3n {nlow+step/2} 12.4n {nlow-step/2} 16.3n {nlow-step/2} 16.4n {nhigh+step/2}
-+ 20.3n {nhigh+step/2} 20.4n {nhigh-step/2} 24.3n {nhigh-step/2} 24.4n {nhigh+step/2}
-+ 28.3n {nhigh+step/2} 28.4n {nhigh-step/2} 32.3n {nhigh-step/2} 32.4n {nhigh+step/2})
-rinp inpsrc inp 1k
-rinn innsrc inn 1k
-rrefp refpsrc refp 1k
-rrefn refnsrc refn 1k
+* DETECTOR LEVELS
+* Each level holds for three decisions, 1 mV above and then 1 mV below the threshold, at a
+* detector common mode of 0.30, 0.17 and 0.45 V. Levels move 0.3 ns after a falling edge.
+.param c1=0.30 c2=0.17 c3=0.45
+bdiff diff 0 v=pwl(time, 0,1, 14.3n,1, 14.4n,-1, 26.3n,-1, 26.4n,1, 38.3n,1, 38.4n,-1,
++ 50.3n,-1, 50.4n,1, 62.3n,1, 62.4n,-1, 78n,-1)
+bcm cm 0 v=pwl(time, 0,{c1}, 26.3n,{c1}, 26.4n,{c2}, 50.3n,{c2}, 50.4n,{c3}, 78n,{c3})
+bldp ldpsrc 0 v=v(cm) + ({vrl} + v(diff) * {step} / 2) / 2
+bldn ldnsrc 0 v=v(cm) - ({vrl} + v(diff) * {step} / 2) / 2
+badp adpsrc 0 v=v(cm) + ({vra} + v(diff) * {step} / 2) / 2
+badn adnsrc 0 v=v(cm) - ({vra} + v(diff) * {step} / 2) / 2
 
-* DEVICE AND LOAD
-xdut inp inn refp refn clk out vdd 0 strongarm
-xload sink out vdd 0 sg13g2_inv_1
-cout out 0 10f
+* LOCK DETECTOR SOURCE
+* Hold capacitor as a switched-capacitor resistor (8 fF at 20 GHz), then the low-pass
+rhp ldpsrc hp 6.2k
+rhn ldnsrc hn 6.2k
+chp hp 0 8f
+chn hn 0 8f
+xrlp hp ldp 0 rppd w=0.5u l=22.8u
+xrln hn ldn 0 rppd w=0.5u l=22.8u
+xclp ldp 0 cap_cmim w=3.6u l=3.6u
+xcln ldn 0 cap_cmim w=3.6u l=3.6u
+cwlp ldp 0 5f
+cwln ldn 0 5f
 
-* IDLE COPIES
-* Two more copies with the clock stopped, one held in reset and one in evaluation, show the
-* current drawn once every node has settled. They take their inputs straight from the sources
-* to keep their kickback off the device under test.
-vddreset vddreset 0 {vddd}
-vddeval vddeval 0 {vddd}
-vclkreset clkresetsrc 0 {vddd}
-rclkreset clkresetsrc clkreset 50
-rclkeval clkeval 0 50
-xreset inpsrc innsrc refpsrc refnsrc clkreset outreset vddreset 0 strongarm
-xeval inpsrc innsrc refpsrc refnsrc clkeval outeval vddeval 0 strongarm
+* AMPLITUDE DETECTOR SOURCE
+* Thevenin resistance of the output divider and its filter capacitor
+xado adpsrc ado 0 rppd w=0.5u l=15.2u
+xadr adnsrc adr 0 rppd w=0.5u l=15.2u
+xfao ado 0 cap_cmim w=8.2u l=8.2u
+xfar adr 0 cap_cmim w=8.2u l=8.2u
+cwao ado 0 5f
+cwar adr 0 5f
+
+* THRESHOLDS
+vrlp vrlpsrc 0 {0.30 + vrl / 2}
+vrln vrlnsrc 0 {0.30 - vrl / 2}
+vrap vrapsrc 0 {0.30 + vra / 2}
+vran vransrc 0 {0.30 - vra / 2}
+rrlp vrlpsrc vrlp 50
+rrln vrlnsrc vrln 50
+rrap vrapsrc vrap 50
+rran vransrc vran 50
+
+* DEVICES AND LOADS
+xlock ldp ldn vrlp vrln clk lockok vdd 0 strongarm
+xamp ado adr vrap vran clk ampok vdd 0 strongarm
+xloadl sinkl lockok vdd 0 sg13g2_inv_1
+xloada sinka ampok vdd 0 sg13g2_inv_1
+cll lockok 0 10f
+cla ampok 0 10f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(clk) v(out) i(vdd) i(vddreset) i(vddeval)
-tran 2p 38n
+save v(vdd) v(clk) v(lockok) v(ampok) v(diff) v(ldp) v(ldn) v(ado) v(adr) i(vdd)
+tran 2p 78n
 
 * DECISIONS
-* Cycle k decides at 4k+2 ns. Odd cycles expect OUT high, even cycles low.
+* Cycle k decides at 4k+2 ns and is read 1.9 ns later. The last two decisions of each level
+* are judged, the first one after a step is not.
 let half = v(vdd)[0] / 2
-let right = 0
+let wrong_lock = 0
+let wrong_amp = 0
+let judged = 0
 let cycle = 1
-repeat 8
-  meas tran out_cycle$&cycle find v(out) at=$&cycle*4n+3.9n
-  let expect = cycle - 2 * floor(cycle / 2)
-  if abs(out_cycle$&cycle - expect * 2 * half) lt half / 2
-    let right = right + 1
+repeat 18
+  let position = cycle - 3 * floor(cycle / 3)
+  if position ne 1
+    meas tran expect find v(diff) at=$&cycle*4n+1.9n
+    meas tran lock_level find v(lockok) at=$&cycle*4n+3.9n
+    meas tran amp_level find v(ampok) at=$&cycle*4n+3.9n
+    let want = expect gt 0
+    if abs(lock_level - want * 2 * half) gt half / 2
+      let wrong_lock = wrong_lock + 1
+    end
+    if abs(amp_level - want * 2 * half) gt half / 2
+      let wrong_amp = wrong_amp + 1
+    end
+    let judged = judged + 1
   end
   let cycle = cycle + 1
 end
-let decisions_ok = right eq 8
-print decisions_ok
+let decisions_ok = (wrong_lock eq 0) and (wrong_amp eq 0) and (judged eq 12)
+print wrong_lock wrong_amp decisions_ok
 
 * DELAYS
-meas tran delay_rise_cmlow trig v(clk) val=$&half fall=1 td=5.5n targ v(out) val=$&half rise=1 td=5.5n
-meas tran delay_fall_cmlow trig v(clk) val=$&half fall=1 td=9.5n targ v(out) val=$&half fall=1 td=9.5n
-meas tran delay_rise_cmhigh trig v(clk) val=$&half fall=1 td=21.5n targ v(out) val=$&half rise=1 td=21.5n
-meas tran delay_fall_cmhigh trig v(clk) val=$&half fall=1 td=25.5n targ v(out) val=$&half fall=1 td=25.5n
+meas tran delay_rise trig v(clk) val=$&half fall=1 td=28.5n targ v(lockok) val=$&half rise=1 td=28.5n
+meas tran delay_fall trig v(clk) val=$&half fall=1 td=40.5n targ v(lockok) val=$&half fall=1 td=40.5n
+let delay_worst = delay_rise
+if delay_fall gt delay_worst
+  let delay_worst = delay_fall
+end
+let delay_ok = delay_worst lt 1.5n
+print delay_worst delay_ok
+
+* KICKBACK
+* Peak-to-peak of each detector node over the last cycle of a level, where its source is still
+let ldcm = (v(ldp) + v(ldn)) / 2
+let ldd = v(ldp) - v(ldn)
+let adcm = (v(ado) + v(adr)) / 2
+let add = v(ado) - v(adr)
+meas tran lock_cm_pp pp ldcm from=22n to=26n
+meas tran lock_diff_pp pp ldd from=22n to=26n
+meas tran amp_cm_pp pp adcm from=22n to=26n
+meas tran amp_diff_pp pp add from=22n to=26n
+let lock_cm_kick_mv = lock_cm_pp * 1e3
+let lock_diff_kick_mv = lock_diff_pp * 1e3
+let amp_cm_kick_mv = amp_cm_pp * 1e3
+let amp_diff_kick_mv = amp_diff_pp * 1e3
+print lock_cm_kick_mv lock_diff_kick_mv amp_cm_kick_mv amp_diff_kick_mv
 
 * SUPPLY CURRENT
-meas tran supply_draw avg i(vdd) from=6n to=38n
-meas tran reset_draw avg i(vddreset) from=34n to=38n
-meas tran eval_draw avg i(vddeval) from=34n to=38n
-let supply_current = -supply_draw
-let idle_current_reset = abs(reset_draw)
-let idle_current_eval = abs(eval_draw)
-print supply_current idle_current_reset idle_current_eval
+meas tran supply_draw avg i(vdd) from=6n to=78n
+let supply_current = -supply_draw / 2
+print supply_current
 .endc
 .end
