@@ -20,7 +20,7 @@ STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 REF_EMF_PEAK = 0.225          # 450 mVpp single-ended EMF behind 50 ohm
 CAL_PERIOD = 4e-9             # 250 MHz calibration clock
 EDGE = 50e-12
-VRL = 0.070                   # lock threshold, differential
+VRL = 0.055                   # lock threshold, differential
 VRA = 0.060                   # amplitude threshold, differential
 HARMONIC = 3
 
