@@ -197,7 +197,9 @@ def dut():
 def run(corner, name, netlist, control, timeout_steps=None):
     """Write NAME.sp, run ngspice in the corner folder and return its log."""
     deck = corner.folder / f"{name}.sp"
-    options = ".options method=gear reltol=1e-3 abstol=1e-10\n"
+    # rshunt gives the extracted core's nodes that hang on coupling capacitors alone a DC path;
+    # without it the step control stalls on them and a trial runs four times longer.
+    options = ".options method=gear reltol=1e-3 abstol=1e-10 rshunt=1e12\n"
     deck.write_text(netlist + options + ".control\nset num_threads=1\n" + control
                     + "\nquit\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
