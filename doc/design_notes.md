@@ -66,7 +66,10 @@ README give the figures of the circuit as it stands. The later entries name thei
 - Cause: the comparator's large PMOS input pairs couple the tail and drain steps into a
   high-impedance node.
 - Fix: one low-pass section of 20 kohm and 150 fF in place of two sections of 50 fF. The kickback
-  is still visible and the lock-detector rows are open.
+  was still visible, and the lock comparator's input pairs pulled LDP and LDN to -0.07 V
+  (typical) and -0.10 V (fast_hot). A continuous-time preamp with its own tails for the signal
+  and the reference pair now sits ahead of the dynamic stage, so the detector nodes see static
+  gate loads only; they stay at 0.05 V or above in the track_hold runs on the coupled tank.
 
 ## Interleaved samplers cancelled
 
@@ -171,22 +174,39 @@ README give the figures of the circuit as it stands. The later entries name thei
 
 ## Lock comparator decided high at 17 mV
 
-- Seen (same run, lockdet mismatch sample 13): 1 GHz below the lower edge the detector held
-  17.3 mV, under the 70 mV threshold, yet LOCK_OK was 1.
-- Cause: not found yet. The comparator's offset sigma is 2.6 mV, so the likely causes are the
-  kickback on the detector output seen earlier or a slip that crossed the threshold at the
-  decision instant; the averaged detector figure does not show either.
-- Fix: open; lock_detector_mismatch is listed.
+- Seen (signoff run of 2026-12-20, lockdet mismatch sample 13): 1 GHz below the lower edge the
+  detector held 17.3 mV, under the 70 mV threshold, yet LOCK_OK was 1.
+- Cause: the kickback above. The detector pair sat near 0 V at the decision while the reference
+  pair sat at 0.30 V on stiff sources, so the two input pairs ran at different overdrive and the
+  threshold was not VRL.
+- Fix: the preamp above. lockdet now prints the detector common mode at the decision.
 
 ## Track-and-hold gain under 0.4
 
-- Seen (same run): G of 0.292 at typical, 0.197 at fast_hot and 0.425 at slow_cold, with
-  0.54 to 0.60 V of clock peak on the gates.
-- Cause, estimated and not yet simulated: with about 0.1 V of overdrive at a 0.5 V clock peak the
-  switches conduct for about 10 ps of each 20 GHz cycle, more than half a 60 GHz period, so the
-  held value is an average of the signal. The lower threshold at fast_hot widens the window.
-- Fix: open; track_hold_gain is listed. A narrower window needs a gate level that tracks the
-  switch threshold more closely, or a steeper clock edge.
+- Seen (same run): G of 0.292 at typical, 0.197 at fast_hot and 0.425 at slow_cold.
+- Cause: the gate level VGTH sat a fixed 20 uA times an rppd under the replica, and rppd moves by
+  10% over the corners, so the conduction window widened at fast_hot. The block bench also drove
+  the switches from 40 ohm sources, which read low against the tank (0.305 at typical in the
+  tank-driven bench with the old circuit).
+- Fix: VGTH is a divider off the replica (0.22 of its level), and the bench drives the coupled
+  tank with the mixer load. `signoff sim signoff/pucora.toml track_hold` on the schematic then
+  gave 0.436, 0.515 and 0.345 at typical, slow_cold and fast_hot, so fast_hot is still short.
+- Tried and dropped: a clock-fed replica loop, whose 156 kohm into 500 fF still charged at 30 ns.
+
+## Detector settled slowly at slow_cold
+
+- Seen (track_hold, schematic): 19.5% of a step was left 10 ns after it with 50 fF and 80 fF of
+  preamp gates on the detector node, against the 5% the calibration dwell allows.
+- Cause: the switches conduct weakly at slow_cold, so the hold node has some 30 kohm of source
+  resistance.
+- Fix: 12 kohm with 20 fF and 4u/1u preamp inputs, which left 7.4%.
+
+## Comparator threshold moved with common mode
+
+- Seen (strongarm_block, schematic): +1 mV about the threshold decided 0 at 0.45 V common mode at
+  every corner, and a DC sweep put the threshold at 72.3 mV against 70 there.
+- Cause: the signal pair's tail has about 0.18 V at 0.45 V input, so the two preamp tails carry
+  different currents.
 
 ## Injection tail fell to 3.2 mA at slow_cold
 
@@ -220,3 +240,28 @@ README give the figures of the circuit as it stands. The later entries name thei
   6 ns window, because the IBIAS mirrors settle for several ns after the supply ramp.
 - Fix: INJ_EN rises at 4 ns, the window is 8 to 10 ns, and the bench fails when the tail moves
   by more than 2% across it.
+
+## Drawn core failed DRC and LVS on its first passes
+
+- Abutting rppd stripes left 0.04 um EXTBlock gaps (264 EXTB.b markers), because the PCell
+  narrows EXTBlock at the heads. One EXTBlock and pSD cover now spans each stripe stack.
+- Base Metal2 ran 0.235 um from emitter Metal2 over more than 1 um (M2.e). Metal2 is now drawn in
+  pieces under 1 um and the base lines run on Metal3 and Metal4.
+- All four collectors were open in LVS because the via stack stopped below Via4. It now reaches
+  Metal5.
+- Full-length Metal2 to Metal5 bars beside the emitters put 18 fF on each primary node. Two or
+  three short via towers a bar bring it to 10.5 fF.
+- Isolated via pads failed the minimum-area rules (M2.d to M4.d), and a landing bar left a 1.4 um
+  neck on TopMetal1 (TM1.a). Pads above the first level are 0.4 um, and the bar is aligned to the
+  plate.
+
+## Extracted core ran thirty times slower
+
+- Seen: the injection bench (core and bias, 10 ns) took some 10 s on the schematic and did not
+  finish in 10 minutes with the extracted core. A manual run covered 2 ns in a minute.
+- Cause: 807 of the 1379 extracted capacitors are under 0.1 fF (16.6 of 538 fF), and some of them
+  hang nodes on capacitance alone, where the step control collapses. Dropping them gave 9.5 ns a
+  minute; so did dropping every capacitor, so the rest is the 147 rppd segments and 92 split
+  fingers.
+- Fix: the benches set rshunt=1e12 (1 pA per volt at every node), which gave 7.6 ns a minute with
+  every capacitor kept.
