@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench bands crossed layout layout-png signoff pending check clean
+.PHONY: all rtl test-measure test-rtl test typical bench bands crossed layout extract layout-png signoff pending check clean
 
 all: rtl
 
@@ -29,16 +29,16 @@ test: test-measure test-rtl
 
 # SIMULATION
 # The whole circuit with its logic at one corner, printing its figures.
-typical: rtl layout
+typical: rtl extract
 	signoff sim $(CONFIG) whole --corner typical
 
 # One bench at one corner while designing.
-bench: rtl layout
+bench: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # DESIGN RUNS
 # Lock band against fine code at every corner, the corners side by side with two trials each.
-bands: rtl layout
+bands: rtl extract
 	mkdir -p build/bands
 	for corner in typical slow_cold fast_hot; do \
 	    BANDS_JOBS=2 signoff sim $(CONFIG) bands --corner $$corner --out build/bands/$$corner \
@@ -49,7 +49,7 @@ bands: rtl layout
 # side by side. The core is judged by capture at 60 GHz at five fine codes.
 CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ss_bcs ff_wcs
 CROSSED_BENCHES := bands injection track_hold strongarm_block bank_driver_block amp_detector_block
-crossed: rtl
+crossed: rtl extract
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	    echo "$$bench $$corner"; done; done | BANDS_GRID_GHZ=60 xargs -P 4 -L 1 sh -c \
@@ -65,12 +65,20 @@ build/layout/core.gds: layout/core.py ip/core.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py \
 		-rd schematic=ip/core.spice -rd output=build/layout/core.gds
 
+# Magic's flat extraction, with fingers and resistor stripes joined back into the schematic's
+# devices so that ngspice runs the core at about the schematic's speed.
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds layout/merge.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
+
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py \
 		-rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 # SIGN-OFF
-signoff: rtl layout
+signoff: rtl extract
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
@@ -79,7 +87,7 @@ pending:
 	@cat signoff/pending
 
 # Everything CI runs, in order. The sign-off verdict comes last, after the pending list.
-check: rtl layout test
+check: rtl extract test
 	@$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
