@@ -28,9 +28,10 @@ test-rtl:
 test: test-measure test-rtl
 
 # SIMULATION
-# The whole circuit with its logic at one corner, printing its figures.
+# The whole circuit with its logic at typical, printing its figures and its run time. The design
+# configuration holds no rows, so a row not built yet does not fail the command.
 typical: rtl extract
-	signoff sim $(CONFIG) whole --corner typical
+	signoff sim benches/design.toml whole --corner typical
 
 # One bench at one corner while designing.
 bench: rtl extract
@@ -45,7 +46,7 @@ bands: rtl extract
 	        > build/bands/$$corner.log 2>&1 & \
 	done; wait; cat build/bands/*.log
 
-# Each block's shortest bench once at the crossed corners of benches/crossed.toml, four runs
+# Each block's shortest bench once at the crossed corners of benches/design.toml, four runs
 # side by side. The core is judged by capture at 60 GHz at five fine codes.
 CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ss_bcs ff_wcs
 CROSSED_BENCHES := bands injection track_hold strongarm_block bank_driver_block amp_detector_block
@@ -53,7 +54,7 @@ crossed: rtl extract
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	    echo "$$bench $$corner"; done; done | BANDS_GRID_GHZ=60 xargs -P 4 -L 1 sh -c \
-	    'signoff sim benches/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 \
+	    'signoff sim benches/design.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 \
 	        > build/crossed/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	cat build/crossed/*.log
 
@@ -70,7 +71,7 @@ build/layout/core.gds: layout/core.py ip/core.spice
 extract: build/extracted/core_merged.spice
 
 build/extracted/core_merged.spice: build/layout/core.gds layout/merge.py
-	signoff extract signoff/core.toml core
+	signoff extract layout/extract.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 
 layout-png: layout

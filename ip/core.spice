@@ -29,7 +29,7 @@ XMT EI VBINJ VSS VSS sg13_lv_nmos w=240u l=0.2u ng=48 as=45.6p ad=45.6p ps=502u 
 
 * FINE BANK
 * 10 fF fixed across the secondary, then 15 equal units in binary groups for common-centroid layout
-XCF2 SECP SECN cap_cmim w=2.5u l=2.5u
+XCF2 SECP SECN cap_cmim w=1.3u l=1.3u
 XU0 SECP SECN F0 VSS fine_unit
 XU1A SECP SECN F1 VSS fine_unit
 XU1B SECP SECN F1 VSS fine_unit
