@@ -38,11 +38,11 @@ bench: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # DESIGN RUNS
-# Lock band against fine code at every corner, the corners side by side with two trials each.
+# Lock band against fine code at every corner, the corners side by side with three trials each.
 bands: rtl extract
 	mkdir -p build/bands
 	for corner in typical slow_cold fast_hot; do \
-	    BANDS_JOBS=2 signoff sim $(CONFIG) bands --corner $$corner --out build/bands/$$corner \
+	    BANDS_JOBS=3 signoff sim $(CONFIG) bands --corner $$corner --out build/bands/$$corner \
 	        > build/bands/$$corner.log 2>&1 & \
 	done; wait; cat build/bands/*.log
 

@@ -15,8 +15,8 @@ class Point(NamedTuple):
 # holds an accepted and a rejected code), so a stale entry fails the bench.
 POINTS = {
     "typical": Point(coarse=4, fine=8, edges=(56.68e9, 62.46e9), whole_ref=62e9, whole_start=4),
-    "slow_cold": Point(coarse=4, fine=8, edges=(56.68e9, 62.46e9), whole_ref=62e9, whole_start=4),
-    "fast_hot": Point(coarse=4, fine=8, edges=(59.88e9, 64.57e9), whole_ref=62e9, whole_start=4),
+    "slow_cold": Point(coarse=2, fine=8, edges=(56.68e9, 62.46e9), whole_ref=62e9, whole_start=4),
+    "fast_hot": Point(coarse=6, fine=8, edges=(59.88e9, 64.57e9), whole_ref=62e9, whole_start=4),
 }
 
 # CROSSED CORNERS

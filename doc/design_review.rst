@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working from the
 requirements and the plan alone. A second reading of the plan and the specification added two
-cases (R2-1 and R2-2). Each row gives the failing case, its severity, the fix and the test or run
+cases (R2-1 and R2-2). The first circuit was then reviewed against its own runs (DR-9 to DR-13),
+and the revised plan once more (DR-14 to DR-18). Each row gives the failing case, its severity, the fix and the test or run
 that covers it. "Pending" means that run comes with a later part.
 
 .. list-table::
@@ -90,3 +91,77 @@ that covers it. "Pending" means that run comes with a later part.
      - Transformer load, as in DR-1. Its phase over corners counts three times at 60 GHz.
      - ``track_hold`` at every corner, the project's own row ``track_hold_clock`` (0.5 V peak or
        more on the gates).
+   * - DR-9
+     - The capture edge moves with the tank mode that a trial starts from, so a lockdet point
+       taken after a locked segment locked where a fresh start did not.
+     - Serious
+     - One lock-trial rule: every trial starts from the supply ramp, runs free until INJ_EN
+       rises at 10 ns, and is judged over the 4 ns before 10 ns after injection. lockdet takes
+       each of its three points from its own supply ramp. The hold-in range is not measured as
+       a lock range.
+     - ``lockrange``, ``lockdet`` and its mismatch row, ``startup``, ``jump``. The edge run from
+       both tank modes is pending (not run).
+   * - DR-10
+     - The locked detector output spread from 67 to 116 mV over mismatch against a 70 mV
+       threshold.
+     - Serious
+     - The sampler's gate level follows its replica by a divider, the comparator sits behind a
+       preamp, and the threshold is set midway between the worst locked and the worst
+       unlocked output.
+     - ``lock_detector_mismatch`` (16 samples) and ``lock_detector`` at every corner.
+   * - DR-11
+     - The lock comparator's kickback moved the detector's common mode between 0.34 and 0 V
+       every cycle while its reference pair sat at 0.30 V, so the threshold was not VRL.
+     - Blocking
+     - A continuous-time preamp with separate signal and reference tails isolates both
+       detectors from the dynamic stage.
+     - ``lockdet`` prints the detector common mode at the decision; ``strongarm_block`` decides
+       1 mV either side of both thresholds from the detectors' source impedance at every
+       corner.
+   * - DR-12
+     - The fine bank's reach over corners was not known, and 60 GHz did not lock at slow_cold
+       with COARSE at 4.
+     - Blocking
+     - COARSE is a per-part trim (2, 4 and 6 at slow_cold, typical and fast_hot), and every
+       bench takes the corner's fine code from one table.
+     - ``make bands`` (recorded in the design notes), ``lockrange`` and ``whole_locks`` at every
+       corner.
+   * - DR-13
+     - Command benches ran three ngspice processes in one signoff slot.
+     - Serious
+     - Every bench runs one ngspice process at a time and notes its simulation CPU time.
+     - The CPU and wall times in the README.
+   * - DR-14
+     - The fine bank alone may not reach a process corner.
+     - Blocking
+     - As DR-12: COARSE moves with the process, the fine bank covers temperature, supply and
+       one coarse step.
+     - ``make bands``, ``lockrange`` and ``whole_locks`` at every corner, and the crossed corner
+       of slow transistors hot at the slow_cold COARSE (``make crossed``).
+   * - DR-15
+     - The jump from the sweep's last code to the chosen one is never simulated, and
+       CAL_LOCKED comes from the sweep.
+     - Serious
+     - A jump bench holds code 15 locked, steps to the corner's chosen code with injection on
+       and judges capture 10 ns later. The CONFIRM state of the logic comes with the model.
+     - The project's own row ``jump_locks`` at every corner; the cocotb and calibration benches
+       are pending with the model.
+   * - DR-16
+     - The CPU budget undercounted trials.
+     - Blocking
+     - Trials were measured (about 140 CPU seconds for 20 ns of the whole circuit), and the
+       drawn core is simulated from a netlist whose fingers and stripes are joined, which costs
+       about the schematic's time.
+     - The CPU and wall times in the README.
+   * - DR-17
+     - The model would be fitted to the figure it is checked against.
+     - Serious
+     - The model takes block runs as its inputs and the band run checks it.
+     - Pending with the model.
+   * - DR-18
+     - A fine bank weight slip can no longer be caught once the core is drawn.
+     - Serious
+     - The drawn core's planted fault is a unit left open in the layout script, caught by LVS.
+       The model-moving fault comes with the model.
+     - ``tests/faults/fine_unit_open.patch`` in the core's configuration; the model fault is
+       pending.

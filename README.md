@@ -78,14 +78,17 @@ the lockdet mismatch samples cost the most.
 ## Running it
 
 The tools are those of this machine: ngspice 45 with XSPICE and its Icarus co-simulation library
-(`ivlng.so`), Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`,
-and `signoff`.
+(`ivlng.so`), Icarus Verilog, KLayout with the kit's PCells, Python 3 with NumPy and pytest, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Builds the logic and runs the whole circuit with its logic at typical, printing its figures |
-| `make check` | The test command: builds the logic, runs the unit and RTL tests, prints `signoff/pending`, then runs `signoff run signoff/pucora.toml` |
+| `make typical` | Builds the logic and the drawn core and runs the whole circuit with its logic at typical, printing its figures and its run time |
+| `make check` | The test command: builds the logic and the drawn core, runs the unit and RTL tests, prints `signoff/pending`, then runs `signoff run` on `signoff/pucora.toml` and `signoff/core.toml` |
 | `make bench BENCH=lockrange CORNER=slow_cold` | One bench at one corner while designing |
+| `make layout`, `make extract` | The core's GDS under `build/layout/`, and its extraction with fingers and resistor stripes joined (`build/extracted/core_merged.spice`) |
+| `make bands` | Design run: the capture band against fine code at every corner |
+| `make crossed` | Design run: each block's shortest bench at the crossed corners of `benches/design.toml` |
 
 `bash .ci/run` installs what the checks need and then runs `make check`.
 
@@ -98,17 +101,18 @@ check that failed stands on `signoff/pending` with its reason, and is not a sign
 ## Blocks
 
 Every block is a hand-written SPICE subcircuit in `ip/`. The coils are a lumped model in
-`ip/coils.spice` that signoff includes in every simulation. Estimated wire loads sit beside the top
-level in `ip/pucora.spice`.
+`ip/coils.spice` that signoff includes in every simulation. The core is drawn by `layout/core.py`
+and every bench simulates its extraction. The other blocks are still schematics, with estimated
+wire loads beside the top level in `ip/pucora.spice`.
 
 | Block | File | Contents |
 |---|---|---|
-| `core` | `ip/core.spice` | Cross-coupled npn13G2 pair with a resistor tail, injection pair (Nx = 8, tail sized for 6 mA), 4-bit fine bank of 15 equal units |
+| `core` | `ip/core.spice`, `layout/core.py` | Cross-coupled npn13G2 pair with a resistor tail, injection pair (Nx = 8, 6 mA tail), 4-bit fine bank of 15 equal units; drawn, and simulated from its extraction |
 | `coarse_bank` | `ip/coarse_bank.spice` | 3-bit coarse bank on the primary |
-| `bias` | `ip/bias.spice` | IBIAS mirrors, oscillator base reference, injection tail reference with INJ_EN switch, VCT2 divider, track-and-hold gate level |
+| `bias` | `ip/bias.spice` | IBIAS mirrors, oscillator base reference, injection tail reference held at the pair's emitter level with its INJ_EN switch, VCT2 divider, track-and-hold gate level |
 | `amp_detector` | `ip/amp_detector.spice` | npn13G2 emitter-follower rectifier with RC hold and replica |
 | `lock_detector` | `ip/lock_detector.spice` | RC phase shift, npn13G2 clock buffer, sg13_lv track-and-hold, RC low-pass |
-| `strongarm` | `ip/strongarm.spice` | PMOS-input StrongARM with signal and reference pairs and an SR latch, used twice |
+| `strongarm` | `ip/strongarm.spice` | Continuous-time preamp with separate signal and reference pairs, then a StrongARM and an SR latch, used twice |
 | `bank_driver` | `ip/bank_driver.spice` | Inverter pairs from logic levels to bank switch gates |
 | `coils` | `ip/coils.spice` | Coupled primary and secondary (Q = 12 at 60 GHz, k = 0.12), clock transformer, tank noise source |
 | `pucora` | `ip/pucora.spice` | Top level and wire loads |
@@ -123,7 +127,7 @@ level in `ip/pucora.spice`.
 | REF | analog in | 20 GHz sine, 450 mVpp EMF behind 50 ohm, not terminated on chip |
 | OUTP, OUTN | analog out | 60 GHz LO into the mixer LO port (20 fF with 25 ohm a side) |
 | IBIAS | analog in | 50 uA reference current into the pin |
-| COARSE2..0 | digital in | Primary coarse code (4 in every bench) |
+| COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 2, 4 and 6 at slow_cold, typical and fast_hot) |
 | CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
 | VRA_P, VRA_N | analog in | Amplitude threshold pair (60 mV differential around 0.3 V in the benches) |
 | VRL_P, VRL_N | analog in | Lock threshold pair (70 mV differential around 0.3 V) |
@@ -137,8 +141,9 @@ The calibration logic adds RST_N and START3..0 as inputs and CAL_DONE and CAL_LO
 | Path | Contents |
 |---|---|
 | `ip/` | Circuits, one block a file |
+| `layout/` | The core's layout script, the merge of its extraction, and the picture of it |
 | `rtl/` | Calibration logic and its co-simulation wrapper |
-| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly |
+| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly, `points.py` for the operating point of each corner, `design.toml` for the design runs |
 | `benches/blocks/` | Block benches of the comparator, bank driver and amplitude detector |
 | `measure/` | Waveform measurements (lock, phase, swing, envelope, power, decisions) |
 | `tests/` | Unit tests of `measure`, RTL tests in `tests/rtl/` |
