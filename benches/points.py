@@ -14,9 +14,9 @@ class Point(NamedTuple):
 # the circuit (the fine code locks 60 GHz, each edge point captures or does not, the whole run
 # holds an accepted and a rejected code), so a stale entry fails the bench.
 POINTS = {
-    "typical": Point(coarse=4, fine=8, edges=(56.68e9, 62.46e9), whole_ref=62e9, whole_start=4),
-    "slow_cold": Point(coarse=2, fine=8, edges=(56.68e9, 62.46e9), whole_ref=62e9, whole_start=4),
-    "fast_hot": Point(coarse=6, fine=8, edges=(59.88e9, 64.57e9), whole_ref=62e9, whole_start=4),
+    "typical": Point(coarse=4, fine=8, edges=(56.68e9, 62.46e9), whole_ref=60e9, whole_start=0),
+    "slow_cold": Point(coarse=2, fine=8, edges=(56.68e9, 62.46e9), whole_ref=60e9, whole_start=0),
+    "fast_hot": Point(coarse=6, fine=8, edges=(59.88e9, 64.57e9), whole_ref=62e9, whole_start=0),
 }
 
 # CROSSED CORNERS

@@ -150,8 +150,9 @@ README give the figures of the circuit as it stands. The later entries name thei
   61 GHz against 62.46 GHz; free-running frequency 60.7 GHz against 64.0 GHz), so 60 GHz sits
   near its upper edge, where lock and amplitude settle slowly. The same shift put 55.68 GHz inside the range for lockdet and 62 GHz
   above it for the whole run.
-- Fix: open. The lockrange fine code and window, the lockdet edges and the whole operating point
-  are to be set per corner with the corner work; listed in `signoff/pending`.
+- Fix: COARSE is now a per-part trim set by the benches per corner (see "Tank reach over
+  corners"), and every bench takes its fine code, edges and whole-run point from one table,
+  `benches/points.py`, which each bench checks against the circuit.
 
 ## Start-up bench did not lock at fast_hot
 
@@ -265,3 +266,39 @@ README give the figures of the circuit as it stands. The later entries name thei
   fingers.
 - Fix: the benches set rshunt=1e12 (1 pA per volt at every node), which gave 7.6 ns a minute with
   every capacitor kept.
+
+## Tank reach over corners
+
+The first circuit was run at slow_cold with COARSE at 4 (`BANDS_COARSE=4 signoff sim
+signoff/pucora.toml bands --corner slow_cold`, 2026-12-20, schematic, the first circuit's bias and
+detectors, 2 GHz grid and 250 MHz bisection; the code 15 edges were not bisected before the run was
+stopped). Capture edges in GHz:
+
+| Fine code | 0 | 4 | 8 | 12 | 15 |
+|---|---|---|---|---|---|
+| Lower edge | 55.4 | 54.9 | 54.4 | 54.9 | 55 to 56 |
+| Upper edge | 58.6 | 59.9 | 60.6 | 60.6 | 60 to 62 |
+
+- 60 GHz was captured at codes 8, 12 and 15 but not at 0 and 4, and never more than 0.6 GHz under
+  the upper edge, so COARSE had to move. The fine bank mostly lifts the upper edge, by about
+  2 GHz over its range, while one coarse step moves the band by about 0.5 GHz.
+- The drawn core then put 10.5 fF on each primary node and 12.8 to 13.9 fF on each secondary
+  node against the 2.5 and 1.5 fF of the wire estimate, and the free-running frequency at
+  typical fell from 63.55 to 61.24 GHz (one trial each, fine code 8). The secondary's fixed
+  capacitor went from 2.5 to 1.3 um a side and the coarse bank's from 3 to 2.6 um, which gave
+  62.2 GHz and capture at 56, 60 and 62 GHz.
+- With the drawn core, fine code 8 at slow_cold captured 60 but not 62 GHz with COARSE at 2, and
+  both with COARSE at 0; fast_hot captured 58 and 62 GHz with COARSE at 6 (single trials). The
+  benches use COARSE 2, 4 and 6 at slow_cold, typical and fast_hot, a symmetric trim of two steps.
+
+## Cost of a lock trial
+
+- Seen: a 16 ns trial of the whole circuit (typical, fine code 8) took 66 s of CPU with a 1 ps
+  step, 63 s with 2 ps and 46 s with no tank noise, against the 12 s a ns assumed in the plan.
+  A 20 ns trial under the lock-trial rule takes 130 to 170 s with the drawn core.
+- The tank noise stays in every trial, because capture near an edge depends on it and the run
+  without it started a nanosecond later on another frequency. The step stays at 1 ps, because
+  2 ps saved nothing: the noise source's 4 ps breakpoints already set the pace.
+- The free-running frequency settles within 8 ns of the supply ramp (62.89 GHz from 6 to 30 ns
+  at typical, code 8, in 2 ns windows), so injection at 10 ns starts from the state that
+  calibration starts from.
