@@ -22,8 +22,8 @@ XMR2 oa REFN tr VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.
 
 * PREAMP LOADS
 * 15k: 0.3 V output level at 20 uA, gain near 4.5, 0.5 ns with the latch input gates
-XRLA oa VSS VSS rppd w=0.5u l=28.6u
-XRLB ob VSS VSS rppd w=0.5u l=28.6u
+XPLA oa VSS VSS rppd w=0.5u l=28.6u
+XPLB ob VSS VSS rppd w=0.5u l=28.6u
 
 * LATCH PREAMP TAIL
 * 3u/0.13u: limits the current so the input pair keeps a small overdrive

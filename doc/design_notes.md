@@ -193,6 +193,15 @@ README give the figures of the circuit as it stands. The later entries name thei
   tank with the mixer load. `signoff sim signoff/pucora.toml track_hold` on the schematic then
   gave 0.436, 0.515 and 0.345 at typical, slow_cold and fast_hot, so fast_hot is still short.
 - Tried and dropped: a clock-fed replica loop, whose 156 kohm into 500 fF still charged at 30 ns.
+- Third attempt, not adopted: VGTH a fixed drop (18 kohm carrying 37 uA) under an 8u replica at
+  17 uA, so it follows the switch threshold with unit slope, and full-size dummy switches on
+  GDUM with both ends on the hold node. `signoff sim signoff/pucora.toml track_hold` (schematic,
+  in a branch) gave G of 0.414, 0.536 and 0.380 and a residue of 1.49, 5.10 and 0.87% at typical,
+  slow_cold and fast_hot. G rose only 0.6 per volt of lower gate level, so fast_hot would need
+  VGTH near 0.05 V. The dummies raised the clock peak from 0.70 to 0.91 V at typical, drove
+  GCLK to -0.9 V (some 1.2 V across the switch oxide) and turned the sampling phase from 80 to
+  93 degrees, and lockdet at typical then read -22.6 mV locked at the centre. The RC phase shift
+  would have to be re-centred, so the circuit stays at the second attempt.
 
 ## Detector settled slowly at slow_cold
 
@@ -200,7 +209,11 @@ README give the figures of the circuit as it stands. The later entries name thei
   preamp gates on the detector node, against the 5% the calibration dwell allows.
 - Cause: the switches conduct weakly at slow_cold, so the hold node has some 30 kohm of source
   resistance.
-- Fix: 12 kohm with 20 fF and 4u/1u preamp inputs, which left 7.4%.
+- Fix: 12 kohm with 20 fF and 4u/1u preamp inputs, which left 7.4%, still over the 5%.
+- A later branch found the rest: some 0.25 Vpp of clock feedthrough on the 8 fF hold node makes
+  the sampler rectify, and the side that must rise charges below threshold (about 13 ns). It did
+  not move with VGTH from 0.21 to 0.29 V. Full-size dummy switches on GDUM across the hold nodes
+  took it to 0.7 to 1.1% with the gate level forced, but came with the phase change above.
 
 ## Comparator threshold moved with common mode
 
@@ -208,6 +221,12 @@ README give the figures of the circuit as it stands. The later entries name thei
   every corner, and a DC sweep put the threshold at 72.3 mV against 70 there.
 - Cause: the signal pair's tail has about 0.18 V at 0.45 V input, so the two preamp tails carry
   different currents.
+- Tried, not adopted: 32u/4u tails and well-tied 16u/1u pairs held the preamp's DC error within
+  0.5 mV over each detector's range, but then the comparator stuck high at fast_hot (6 lock and
+  6 amplitude decisions wrong in strongarm_block) for a cause not found, and the common-mode kick
+  on the detector grew from 32 to 80 to 113 mV. The shipped comparator keeps the 8u/2u tails.
+- Also found there: the preamp loads and the latch reset devices shared the names XRLA and XRLB.
+  ngspice expands them with different prefixes, so it ran, but the loads are now XPLA and XPLB.
 
 ## Injection tail fell to 3.2 mA at slow_cold
 
