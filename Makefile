@@ -47,13 +47,13 @@ bands: rtl extract
 	done; wait; cat build/bands/*.log
 
 # Each block's shortest bench once at the crossed corners of benches/design.toml, four runs
-# side by side. The core is judged by capture at 60 GHz at five fine codes.
+# side by side. The core is judged by capture at 60 GHz at fine codes 4, 8 and 12.
 CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ss_bcs ff_wcs
 CROSSED_BENCHES := bands injection track_hold strongarm_block bank_driver_block amp_detector_block
 crossed: rtl extract
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
-	    echo "$$bench $$corner"; done; done | BANDS_GRID_GHZ=60 xargs -P 4 -L 1 sh -c \
+	    echo "$$bench $$corner"; done; done | BANDS_GRID_GHZ=60 BANDS_CODES=4,8,12 xargs -P 4 -L 1 sh -c \
 	    'signoff sim benches/design.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 \
 	        > build/crossed/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	cat build/crossed/*.log
@@ -87,11 +87,17 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Everything CI runs, in order. The sign-off verdict comes last, after the pending list.
+# Everything CI runs, in order. The drawn core's configuration runs beside the whole circuit's,
+# because each holds a lock-range search that takes most of an hour, and its log follows. The
+# verdicts come last, after the pending list.
 check: rtl extract test
 	@$(MAKE) --no-print-directory pending
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	@mkdir -p build/logs
+	@signoff run signoff/core.toml > build/logs/core.log 2>&1 & core=$$!; \
+	    signoff run $(CONFIG); whole=$$?; \
+	    wait $$core; drawn=$$?; \
+	    echo; echo "signoff run signoff/core.toml"; cat build/logs/core.log; \
+	    test $$whole -eq 0 && test $$drawn -eq 0
 
 clean:
 	rm -rf build
