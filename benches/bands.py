@@ -5,12 +5,12 @@ import harness as h
 import measure
 
 # SEARCH
-# A 2 GHz grid finds the captured run at each code, then each edge is bisected to 250 MHz.
+# A 2 GHz grid finds the captured run at each code, then each edge is bisected to 500 MHz.
 # BANDS_CODES, BANDS_COARSE and BANDS_GRID_GHZ narrow the run, BANDS_JOBS runs trials side by
 # side outside CI.
-CODES = (0, 4, 7, 8, 12, 15)
-GRID = tuple(f * 1e9 for f in range(54, 67, 2))
-RESOLUTION = 250e6
+CODES = (0, 4, 8, 12, 15)
+GRID = tuple(f * 1e9 for f in range(56, 65, 2))
+RESOLUTION = 500e6
 
 
 def settings():
