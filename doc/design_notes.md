@@ -310,6 +310,45 @@ stopped). Capture edges in GHz:
   both with COARSE at 0; fast_hot captured 58 and 62 GHz with COARSE at 6 (single trials). The
   benches use COARSE 2, 4 and 6 at slow_cold, typical and fast_hot, a symmetric trim of two steps.
 
+### Band against fine code with the drawn core
+
+`make bands` (2026-12-20, drawn and extracted core, the other blocks as schematics, COARSE 2, 4
+and 6 at slow_cold, typical and fast_hot). Each entry is a capture edge in GHz under the
+lock-trial rule, as the last captured and the first missed frequency of a 2 GHz grid from 56 to
+64 GHz bisected to 500 MHz. The run was stopped before every bisection was done, so some edges
+are a grid step wide, and a lower edge under 56 GHz is outside the grid (the code 8 lower edges
+at typical and slow_cold come from a second run on a 52 to 56 GHz grid). Free running is the
+mean over the code's trials, 2 ns before injection.
+
+| Corner | Code | Lower edge | Upper edge | Free running | 60 GHz |
+|---|---|---|---|---|---|
+| typical | 0 | under 56 | 59.5 to 60.0 | 60.07 | missed |
+| typical | 4 | under 56 | 61.5 to 62.0 | 61.15 | captured |
+| typical | 8 | 55.0 to 55.5 | 62.5 to 63.0 | 62.21 | captured |
+| typical | 12 | under 56 | 62 to 63 | 62.50 | captured |
+| typical | 15 | under 56 | 62 to 63 | 62.50 | captured |
+| slow_cold | 0 | under 56 | 59.5 to 60.0 | 58.72 | missed |
+| slow_cold | 4 | under 56 | 61.5 to 62.0 | 59.55 | captured |
+| slow_cold | 8 | 52.5 to 53.0 | 61.5 to 62.0 | 60.65 | captured |
+| slow_cold | 12 | under 56 | 61 to 62 | 61.03 | captured |
+| slow_cold | 15 | under 56 | 61 to 62 | 61.19 | captured |
+| fast_hot | 0 | 57.5 to 58.0 | 60 to 62 | 62.05 | captured |
+| fast_hot | 4 | 57.0 to 57.5 | 63 to 64 | 63.37 | captured |
+| fast_hot | 8 | 57.0 to 57.5 | 63 to 64 | 64.03 | captured |
+| fast_hot | 12 | 56 to 58 | 62 to 64 | 64.28 | captured |
+| fast_hot | 15 | 56 to 58 | 62 to 64 | 64.37 | captured |
+
+- At every corner at least eleven adjacent codes capture 60 GHz (codes 4 to 15 at typical and
+  slow_cold, every code at fast_hot), so calibration settles on code 8, 8 and 7. Those codes and
+  their edges are the entries of `benches/points.py`.
+- The fine bank lifts the upper edge by about 3 GHz from code 0 to code 8 and little after it, and
+  hardly moves the lower edge, so 60 GHz sits 2 to 3 GHz under the upper edge at the chosen codes.
+- The first whole runs from these points (`signoff sim signoff/pucora.toml whole`) decided 0, 0
+  and 1 for codes 0, 1 and 2 at typical at 60 GHz from START 0, and locked. At slow_cold AMP_OK came so
+  late that injection rose at 42.1 ns and only code 0 was decided. At fast_hot (62 GHz, START 0)
+  the run ended locked but LOCK_OK never rose, so every decision was 0. Both fail the whole
+  bench, which refuses a run whose decisions are all equal.
+
 ## Cost of a lock trial
 
 - Seen: a 16 ns trial of the whole circuit (typical, fine code 8) took 66 s of CPU with a 1 ps
@@ -321,3 +360,25 @@ stopped). Capture edges in GHz:
 - The free-running frequency settles within 8 ns of the supply ramp (62.89 GHz from 6 to 30 ns
   at typical, code 8, in 2 ns windows), so injection at 10 ns starts from the state that
   calibration starts from.
+
+## Crossed corners
+
+`make crossed` (2026-12-20, benches/design.toml, drawn core and schematic blocks) ran each
+block's shortest bench once at the crossings that the specification's ranges allow. A crossed
+corner takes the COARSE and fine code of the locked corner whose capacitors it shares. The
+crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itself.
+
+| Crossing | Process, supply, temperature, passives | COARSE | Core: 60 GHz at codes 4, 8, 12 | Injection I3, tail | Track-and-hold G, residue at 10 ns | Comparators, wrong of 12 | Bank driver, amplitude detector |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss, 1.26 V, -20 C, wcs | 2 | captured at all | 0.57 mA, 5.96 mA | 0.552, 2.2% | 4 | pass, pass |
+| ss_hot | ss, 1.14 V, 85 C, wcs | 2 | captured at all | 0.38 mA, 5.54 mA | 0.488, 12.6% | 8, decisions 5.1 ns late | pass, pass |
+| ff_hot_low | ff, 1.14 V, 85 C, bcs | 6 | captured at all | 0.52 mA, 6.35 mA | 0.339, 0.3% | 8, no output edge | pass, pass |
+| ss_bcs | ss, 1.14 V, -20 C, bcs passives | 6 | captured at all | 0.52 mA, 5.50 mA | 0.546, 0.05% | 8, decisions 12.7 ns late | pass, pass |
+| ff_wcs | ff, 1.26 V, 85 C, wcs passives | 2 | captured at all | 0.58 mA, 6.92 mA | 0.445, 1.3% | 4, decisions 24.8 ns late | pass, pass |
+
+- Failed: the comparators at every crossing (the strongarm block bench, 1 mV either side of both
+  thresholds over the detectors' common-mode range, which also misses at the locked corners),
+  the detector's settling at ss_hot (12.6% against 5%), and G at ff_hot_low (0.339 against 0.4).
+  They are listed in `signoff/pending` and not mended.
+- Passed: capture at 60 GHz at three fine codes, the injection tail (5.5 mA or more), the bank
+  driver's edges and the amplitude detector's window at every crossing.
