@@ -371,10 +371,10 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
 | Crossing | Process, supply, temperature, passives | COARSE | Core: 60 GHz at codes 4, 8, 12 | Injection I3, tail | Track-and-hold G, residue at 10 ns | Comparators, lock and amplitude decisions wrong of 12 each | Bank driver, amplitude detector |
 |---|---|---|---|---|---|---|---|
 | ss_cold_high | ss, 1.26 V, -20 C, wcs | 2 | captured at all | 0.57 mA, 5.96 mA | 0.552, 2.2% | 2 and 2 | pass, pass |
-| ss_hot | ss, 1.14 V, 85 C, wcs | 2 | captured at all | 0.38 mA, 5.54 mA | 0.488, 12.6% | 4 and 4, decisions 5.1 ns late | pass, pass |
+| ss_hot | ss, 1.14 V, 85 C, wcs | 2 | captured at all | 0.38 mA, 5.54 mA | 0.488, 12.6% | 4 and 4, slowest output edge 5.1 ns after the clock | pass, pass |
 | ff_hot_low | ff, 1.14 V, 85 C, bcs | 6 | captured at all | 0.52 mA, 6.35 mA | 0.339, 0.3% | 4 and 4, no output edge | pass, pass |
-| ss_bcs | ss, 1.14 V, -20 C, bcs passives | 6 | captured at all | 0.52 mA, 5.50 mA | 0.546, 0.05% | 4 and 4, decisions 12.7 ns late | pass, pass |
-| ff_wcs | ff, 1.26 V, 85 C, wcs passives | 2 | captured at all | 0.58 mA, 6.92 mA | 0.445, 1.3% | 2 and 2, decisions 24.8 ns late | pass, pass |
+| ss_bcs | ss, 1.14 V, -20 C, bcs passives | 6 | captured at all | 0.52 mA, 5.50 mA | 0.546, 0.05% | 4 and 4, slowest output edge 12.7 ns after the clock | pass, pass |
+| ff_wcs | ff, 1.26 V, 85 C, wcs passives | 2 | captured at all | 0.58 mA, 6.92 mA | 0.445, 1.3% | 2 and 2, slowest output edge 24.8 ns after the clock | pass, pass |
 
 - Failed: the comparators at every crossing (the strongarm block bench, 1 mV either side of both
   thresholds over the detectors' common-mode range, which also misses at the locked corners),
