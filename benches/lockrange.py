@@ -2,10 +2,10 @@ import harness as h
 import measure
 
 # SEARCH
-# Each edge is bisected to 100 MHz inside a window 1 GHz either side of its tabled value. The
+# Each edge is bisected to 100 MHz inside a window 0.75 GHz either side of its tabled value. The
 # inner end must capture and the outer one must not, so a stale table fails the bench.
 F_TARGET = 60e9
-HALF_WINDOW = 1.0e9
+HALF_WINDOW = 0.75e9
 RESOLUTION = 100e6
 SWING_OFFSET = 250e6
 SWING_SPAN = 4e-9
