@@ -21,59 +21,67 @@ the fine tank code at power-up without a 60 GHz divider.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn or extracted yet) in the
-`signoff run signoff/pucora.toml` of 2026-12-20 on a clean clone, unless its line names another
-run. "None" means the bench stopped without a figure at that corner; the reason stands in
-`signoff/pending`. The verdict of that run is SIGNOFF OPEN: every row not met is on the pending
-list.
+The core (oscillator pair, injection pair, fine bank) is drawn by `layout/core.py`; it passes
+the kit's DRC and LVS in `signoff/core.toml`, and every transistor bench simulates its extraction
+(Magic's capacitance, with fingers and resistor stripes joined back by `layout/merge.py`). The
+other blocks are schematics with estimated wire loads. The figures below come from one run of
+`.ci/run` on a clean clone on 2026-12-20 (61 min). That run ended SIGNOFF FAIL, because the
+lock-range search stopped at its 40-minute limit after 11 or 12 of its trials; the limit is now
+100 minutes and its window 0.75 GHz, and the lock-range rows have no complete figure from a
+signoff run yet. Their edges below come from the trials that search made, and the swing from
+trials at the tabled centre run the same day outside signoff with the same netlists. Every row
+not met stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz at typical | 5.78 | | | met, margin 4.28 GHz |
-| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz at typical | 5.78 | | | met |
-| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 5.78 | none | 4.69 | pending |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 517 | none | 627 | pending |
+| lock_range_typical, core_lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 7.4 (55.09 to 62.25..62.75) | | | search incomplete, margin about 5.9 GHz |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 7.4 | 9.2 (52.91 to 61.75..62.5) | 6.2 (57.16 to 63.0..63.75) | search incomplete |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 486 | 370 | | trials outside signoff, fast_hot not run |
 | whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
-| whole_locks | `whole.locked` | 1 | 1 | 0 | 1 | pending |
-| whole_decisions | `whole.decision_mismatches` | 0 | | | | pending, needs the model |
-| startup | `startup.time_ns` | at most 10 ns | 5.53 | 6.42 | 4.74 | met, margin 3.58 ns |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 2.18 | 11.4 | none: not locked (85.1 % envelope ripple) | pending |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 90.0 | none | 88.6 | pending |
-| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 12 of 16 samples correct, sample 13 wrong, 3 none | | | pending |
-| power | `power.total_mw` | at most 20 mW at typical | 14.75 | | | met, margin 5.25 mW |
+| whole_locks | `whole.locked` | 1 | 1 | none | none | pending |
+| startup | `startup.time_ns` | at most 10 ns | 5.73 | 6.52 | 5.19 | met, margin 3.48 ns |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 3.41 | 7.94 | 2.84 | met, margin 2.06 % |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 108.0 | 98.0 | 119.3 | met, margin 58.0 mV |
+| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 15 of 16 correct, sample 16 none | | | pending |
+| power | `power.total_mw` | at most 20 mW | 15.29 | | | met, margin 4.71 mW |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
-| track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.292 | 0.425 | 0.197 | pending |
-| track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.581 | 0.538 | 0.602 | met, margin 38 mV |
-| calibration, model_agreement, logic_bench, flow rows | | | | | | not built |
+| jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
+| track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.436 | 0.516 | 0.342 | pending after three attempts |
+| track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.702 | 0.658 | 0.700 | met, margin 158 mV |
+| core DRC, LVS | | clean, matched | 0 errors, 90 devices and 13 ports matched | | | met |
+| calibration, whole_decisions, model_agreement, logic_bench, flow rows | | | | | | not built |
 
-Further figures of the same run, schematic:
+Further figures of the same run:
 
-- Lock range at typical, fine code 8: 56.68 to 62.46 GHz, centre 59.57 GHz. The swing row takes
-  the smallest of the centre and 250 MHz either side (520 mVpp at the centre), and the largest
-  per-side peak of the three is 130.5 mV. fast_hot: 59.88 to 64.57 GHz.
-- Free running from the supply ramp (startup bench): 64.0 GHz and 678 mVpp at typical, 60.7 GHz
-  at slow_cold, 67.3 GHz at fast_hot.
-- Whole run at typical (62 GHz, START 4): injection enabled at 18.15 ns, codes 4, 5 and 6
-  decided 0, 1 and 1, locked at the end.
-- Lock detector at typical: 99.7 mV locked at the centre, 9.7 mV 1 GHz below the lower edge and
-  -5.2 mV 1 GHz above the upper edge.
-- Injection pair (`signoff sim signoff/pucora.toml injection`, run on 2026-12-20 at each corner,
-  schematic): I3 of 0.53, 0.39 and 0.56 mA, tail of 5.42, 3.24 and 6.52 mA and lowest tail VDS
-  of 0.32, 0.22 and 0.44 V at typical, slow_cold and fast_hot.
+- Operating points: COARSE 2, 4 and 6 at slow_cold, typical and fast_hot, fine codes 8, 8 and 7
+  (`benches/points.py`). The band against fine code at every corner is in the design notes.
+- Lock detector at typical: 105.8 mV locked at 59.0 GHz, -2.5 and -2.2 mV 1 GHz beyond the
+  edges, against the 55 mV threshold (VRL). Over the 16 mismatch samples the locked output ran
+  from 66.2 to 133.4 mV in samples 1 to 15.
+- Whole run at typical (60 GHz, START 0): injection at 18.13 ns, codes 0, 1 and 2 decided 0, 0
+  and 1, locked at the end.
+- Free running from the supply ramp: 63.18, 61.61 and 65.00 GHz with 623, 431 and 839 mVpp.
+- The planted faults were caught: the swapped track-and-hold clock phase by `lock_detector`,
+  the open fine unit by LVS in the core's configuration.
 
 ### Run times
 
-Measured in the same run, with eight cores shared by all benches: lockrange 22 to 23 min a corner
-(3.9 min at slow_cold, where it stopped), whole 32 to 35 min, startup 8 to 10 min, lockdet 10 to
-11 min a corner and 8 to 10 min a mismatch sample (16 samples), track_hold 6 min, power 5 min,
-logic under 1 min. The sign-off spec check took 48 min and the whole `.ci/run` 56 min; an earlier
-run of the same circuit that day took 53 min.
+Simulation CPU minutes (the ngspice processes of a bench, noted in its log) and the longest wall
+time of one run, from the same run with eight cores shared:
 
-Summed over the ngspice runs of that check (one thread each, start of deck to end of output, so
-time spent waiting for a core is counted): lockrange 39 runs and 114 core-minutes, lockdet 19 runs
-and 170, whole 3 runs and 100, startup 28, track_hold 18, power 5; 435 in all, against 200
-core-minutes in the plan's CPU budget. The whole run (about 33 min, against 12 in the plan) and
-the lockdet mismatch samples cost the most.
+| Bench | Runs | CPU minutes, all runs | Wall minutes, longest run |
+|---|---|---|---|
+| lockrange | 3 corners and the core's configuration | not measured to the end | 11 to 12 trials in 40 (stopped) |
+| lockdet | 3 corners and 16 samples | 163 | 10.6 |
+| whole | 3 | 57.7 | 25.0 |
+| startup | 3 | 17.4 | 7.3 |
+| jump | 3 | 10.5 | 3.6 |
+| track_hold | 3 | 11.1 | 3.8 |
+| power | 1 | 2.7 | 2.7 |
+
+The fault checks took 7.6 min, and `make typical` runs the whole bench alone, about 16 CPU
+minutes. A lock-range search takes 16 trials of about 3.5 minutes each under that load, so a
+complete `.ci/run` should take some 75 to 85 minutes (an estimate, not yet measured).
 
 ## Running it
 
@@ -130,7 +138,7 @@ wire loads beside the top level in `ip/pucora.spice`.
 | COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 2, 4 and 6 at slow_cold, typical and fast_hot) |
 | CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
 | VRA_P, VRA_N | analog in | Amplitude threshold pair (60 mV differential around 0.3 V in the benches) |
-| VRL_P, VRL_N | analog in | Lock threshold pair (70 mV differential around 0.3 V) |
+| VRL_P, VRL_N | analog in | Lock threshold pair (55 mV differential around 0.3 V) |
 | AMP_OK, LOCK_OK | digital out | Latched comparator decisions |
 | INJ_EN, FINE3..0 | digital in | From the calibration logic |
 
