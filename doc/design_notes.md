@@ -382,3 +382,22 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
   They are listed in `signoff/pending` and not mended.
 - Passed: capture at 60 GHz at three fine codes, the injection tail (5.5 mA or more), the bank
   driver's edges and the amplitude detector's window at every crossing.
+
+## Lock-range search stopped at its time limit
+
+- Seen (clean-clone run of `.ci/run`, 2026-12-20): lockrange gave no figure at any corner, nor
+  in the core's configuration, because the bench had not finished after its 40 minutes. It had
+  run 11 or 12 of its trials, at about 3.5 minutes each with eight cores shared.
+- Cause: a 20 ns trial with the drawn core costs 130 to 170 s of CPU, and the search ran 18
+  trials one at a time with 1 GHz windows.
+- Fix: 100 minutes for the bench and 0.75 GHz windows (16 trials). Every window end was checked
+  by a trial at each corner the same day: the inner ends captured and the outer ones did not.
+
+## Lock detector missed its dwell in mismatch sample 16
+
+- Seen (same run): in sample 16 at typical, 54.25 GHz, 1 GHz under the tabled lower edge, was
+  captured, and the centre read 19.2 mV with LOCK_OK 0. The other 15 samples decided correctly
+  with margins of 63.0 to 131.2 mV.
+- Cause: not found. Mismatch moved the lower edge by more than 0.8 GHz, and the centre output
+  fell far under the 66.2 mV that the next lowest sample gave.
+- Fix: open; `lock_detector_mismatch` is listed.
