@@ -21,7 +21,7 @@ REF_EMF_PEAK = 0.225          # 450 mVpp single-ended EMF behind 50 ohm
 CAL_PERIOD = 4e-9             # 250 MHz calibration clock
 EDGE = 50e-12
 VRL = 0.055                   # lock threshold, differential
-VRA = 0.060                   # amplitude threshold, differential
+VRA = 0.030                   # amplitude threshold, differential
 HARMONIC = 3
 
 # LOCK TRIAL

@@ -20,7 +20,7 @@ class Point(NamedTuple):
 POINTS = {
     "typical": Point(coarse=4, fine=8, edges=(55.25e9, 62.75e9), whole_ref=60e9, whole_start=0),
     "slow_cold": Point(coarse=2, fine=8, edges=(52.5e9, 61.75e9), whole_ref=60e9, whole_start=0),
-    "fast_hot": Point(coarse=6, fine=7, edges=(57.25e9, 63.0e9), whole_ref=62e9, whole_start=0),
+    "fast_hot": Point(coarse=6, fine=7, edges=(57.25e9, 63.0e9), whole_ref=62e9, whole_start=2),
 }
 
 # CROSSED CORNERS
