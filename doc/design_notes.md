@@ -401,3 +401,25 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
 - Cause: not found. Mismatch moved the lower edge by more than 0.8 GHz, and the centre output
   fell far under the 66.2 mV that the next lowest sample gave.
 - Fix: open; `lock_detector_mismatch` is listed.
+
+## AMP_OK never rose at slow_cold
+
+- Seen (clean-clone run, whole at slow_cold): injection came at 42.1 ns, the WAIT_AMP timeout,
+  so only one code was decided in the 64 ns run.
+- Cause: the free-running swing at slow_cold is 431 mVpp against 623 at typical, and the
+  amplitude detector's output then stays near its 60 mV threshold. This is inferred from the fix,
+  not measured at the detector.
+- Fix: VRA 30 mV. The quiet detector reads within 0.01 mV of zero in its block bench, so 30 mV
+  still tells a running oscillator from a quiet one. `signoff sim signoff/pucora.toml whole`
+  then enabled injection at 18.14 ns at slow_cold and 18.13 ns at typical, as before.
+
+## Locked codes near the upper edge read as unlocked
+
+- Seen (`signoff sim signoff/pucora.toml whole`, 2026-12-20, drawn core): at slow_cold, 60 GHz
+  from START 0 decided 0, 0, 0 for codes 0 to 2 and ended locked; at fast_hot, 62 GHz from
+  START 2 decided 0 for codes 2 to 4 and ended locked, while 61 GHz from START 0 decided 1 for
+  codes 0 to 2.
+- Cause, likely and not measured: towards the upper edge the locked phase nears 90 degrees, so
+  the held output falls under the 55 mV threshold more than a gigahertz inside the capture band.
+  The RC phase shift does not centre the sampling phase over the band at these corners.
+- Fix: open. The whole run's point per corner is chosen between the two behaviours.
