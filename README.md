@@ -24,21 +24,22 @@ the fine tank code at power-up without a 60 GHz divider.
 The core (oscillator pair, injection pair, fine bank) is drawn by `layout/core.py`; it passes
 the kit's DRC and LVS in `signoff/core.toml`, and every transistor bench simulates its extraction
 (Magic's capacitance, with fingers and resistor stripes joined back by `layout/merge.py`). The
-other blocks are schematics with estimated wire loads. The figures below come from one run of
-`.ci/run` on a clean clone on 2026-12-20 (61 min). That run ended SIGNOFF FAIL, because the
-lock-range search stopped at its 40-minute limit after 11 or 12 of its trials; the limit is now
-100 minutes and its window 0.75 GHz, and the lock-range rows have no complete figure from a
-signoff run yet. Their edges below come from the trials that search made, and the swing from
-trials at the tabled centre run the same day outside signoff with the same netlists. Every row
-not met stands in `signoff/pending` with its reason.
+other blocks are schematics with estimated wire loads. Unless a line says otherwise, the figures
+come from one run of `.ci/run` on a clean clone on 2026-12-20 (61 min). That run ended SIGNOFF
+FAIL, because the lock-range search stopped at its 40-minute limit; the limit is now 100 minutes
+and the window 0.75 GHz, and the lock-range figures come from `signoff sim signoff/pucora.toml
+lockrange` at each corner run afterwards on the committed circuit. The whole run's figures at
+slow_cold and fast_hot come from `signoff sim ... whole` runs after the amplitude threshold went
+to 30 mV. Every row not met stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| lock_range_typical, core_lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 7.4 (55.09 to 62.25..62.75) | | | search incomplete, margin about 5.9 GHz |
-| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 7.4 | 9.2 (52.91 to 61.75..62.5) | 6.2 (57.16 to 63.0..63.75) | search incomplete |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 486 | 370 | | trials outside signoff, fast_hot not run |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 7.41 (55.11 to 62.52) | | | met, margin 5.91 GHz |
+| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 7.41 | | | met |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 7.41 | 8.97 (52.92 to 61.89) | 6.59 (57.11 to 63.70) | met, margin 5.59 GHz |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 484 | 377 | 579 | met, margin 77 mVpp |
 | whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
-| whole_locks | `whole.locked` | 1 | 1 | none | none | pending |
+| whole_locks | `whole.locked` | 1 | 1 | none | 1 | pending |
 | startup | `startup.time_ns` | at most 10 ns | 5.73 | 6.52 | 5.19 | met, margin 3.48 ns |
 | stability | `startup.locked_ripple_pct` | at most 10 % | 3.41 | 7.94 | 2.84 | met, margin 2.06 % |
 | lock_detector | `lockdet.margin_mv` | at least 40 mV | 108.0 | 98.0 | 119.3 | met, margin 58.0 mV |
@@ -51,7 +52,7 @@ not met stands in `signoff/pending` with its reason.
 | core DRC, LVS | | clean, matched | 0 errors, 90 devices and 13 ports matched | | | met |
 | calibration, whole_decisions, model_agreement, logic_bench, flow rows | | | | | | not built |
 
-Further figures of the same run:
+Further figures:
 
 - Operating points: COARSE 2, 4 and 6 at slow_cold, typical and fast_hot, fine codes 8, 8 and 7
   (`benches/points.py`). The band against fine code at every corner is in the design notes.
@@ -59,7 +60,7 @@ Further figures of the same run:
   edges, against the 55 mV threshold (VRL). Over the 16 mismatch samples the locked output ran
   from 66.2 to 133.4 mV in samples 1 to 15.
 - Whole run at typical (60 GHz, START 0): injection at 18.13 ns, codes 0, 1 and 2 decided 0, 0
-  and 1, locked at the end.
+  and 1, locked at the end. At fast_hot (61.5 GHz, START 0) the same decisions, locked.
 - Free running from the supply ramp: 63.18, 61.61 and 65.00 GHz with 623, 431 and 839 mVpp.
 - The planted faults were caught: the swapped track-and-hold clock phase by `lock_detector`,
   the open fine unit by LVS in the core's configuration.
@@ -71,7 +72,7 @@ time of one run, from the same run with eight cores shared:
 
 | Bench | Runs | CPU minutes, all runs | Wall minutes, longest run |
 |---|---|---|---|
-| lockrange | 3 corners and the core's configuration | not measured to the end | 11 to 12 trials in 40 (stopped) |
+| lockrange | 3 corners and the core's configuration | 37.7 to 39.1 a corner (16 trials) | 39.2, with three runs side by side |
 | lockdet | 3 corners and 16 samples | 163 | 10.6 |
 | whole | 3 | 57.7 | 25.0 |
 | startup | 3 | 17.4 | 7.3 |
@@ -79,9 +80,10 @@ time of one run, from the same run with eight cores shared:
 | track_hold | 3 | 11.1 | 3.8 |
 | power | 1 | 2.7 | 2.7 |
 
-The fault checks took 7.6 min, and `make typical` runs the whole bench alone, about 16 CPU
-minutes. A lock-range search takes 16 trials of about 3.5 minutes each under that load, so a
-complete `.ci/run` should take some 75 to 85 minutes (an estimate, not yet measured).
+The lockrange line comes from the `signoff sim` runs named above, on a machine less loaded than
+in the CI run, where a trial took about 3.5 minutes. The fault checks took 7.6 min, and
+`make typical` runs the whole bench alone, about 15 CPU minutes. A complete `.ci/run` is
+estimated at 75 to 85 minutes; that has not been measured.
 
 ## Running it
 

@@ -422,4 +422,6 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
 - Cause, likely and not measured: towards the upper edge the locked phase nears 90 degrees, so
   the held output falls under the 55 mV threshold more than a gigahertz inside the capture band.
   The RC phase shift does not centre the sampling phase over the band at these corners.
-- Fix: open. The whole run's point per corner is chosen between the two behaviours.
+- Fix: open. At fast_hot 61.5 GHz from START 0 decided 0, 0, 1 and locked, so that is the
+  corner's point. At slow_cold 59.5 GHz from START 0 and 60 GHz from START 3 also decided 0 for
+  every code, so no point has been found there and whole_locks has no figure at slow_cold.
