@@ -1,5 +1,6 @@
 .subckt coarse_bank PRIMP PRIMN C2 C1 C0 VSS
-* 15 fF fixed, so code 4 with fine code 8 puts the lock range on 60 GHz
+* about 11 fF fixed (15 fF before the core was drawn): its wiring adds some 4 fF across the
+* primary, and code 4 with fine code 8 keeps the typical band around 60 GHz
 XCF PRIMP PRIMN cap_cmim w=2.6u l=2.6u
 XU0 PRIMP PRIMN C0 VSS coarse_unit
 XU1A PRIMP PRIMN C1 VSS coarse_unit

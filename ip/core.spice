@@ -28,7 +28,8 @@ XCI2 BI2 VSS cap_cmim w=16u l=16u
 XMT EI VBINJ VSS VSS sg13_lv_nmos w=240u l=0.2u ng=48 as=45.6p ad=45.6p ps=502u pd=502u
 
 * FINE BANK
-* 10 fF fixed across the secondary, then 15 equal units in binary groups for common-centroid layout
+* about 3 fF fixed across the secondary (10 fF before the core was drawn, whose wiring adds some
+* 9 fF there), then 15 equal units in binary groups for common-centroid layout
 XCF2 SECP SECN cap_cmim w=1.3u l=1.3u
 XU0 SECP SECN F0 VSS fine_unit
 XU1A SECP SECN F1 VSS fine_unit
