@@ -20,7 +20,10 @@ STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 REF_EMF_PEAK = 0.225          # 450 mVpp single-ended EMF behind 50 ohm
 CAL_PERIOD = 4e-9             # 250 MHz calibration clock
 EDGE = 50e-12
-VRL = 0.055                   # lock threshold, differential
+# VRL sits midway between the lowest locked centre output (66.2 mV, mismatch sample 7 at typical)
+# and the highest output 1 GHz beyond an edge (11.1 mV, below the slow_cold band) of the lockdet
+# runs, so both sides keep about 27 mV against the comparator's offset.
+VRL = 0.039                   # lock threshold, differential
 VRA = 0.030                   # amplitude threshold, differential
 HARMONIC = 3
 

@@ -6,8 +6,12 @@ import measure
 # POINTS
 # The centre of the tabled range and 1 GHz beyond each edge, each from its own supply ramp so
 # that every point starts from the free-running state that calibration starts from. The
-# comparator decides on the falling CAL_CLK edge 10 ns after injection.
+# comparator decides on the falling CAL_CLK edge 10 ns after injection. Mismatch can move an edge
+# by more than 1 GHz, so a beyond point that the output captures is taken again a further 1 GHz
+# out, at most FURTHER times. The row judges the decisions at the centre and at the first point
+# beyond each edge that the output does not capture.
 BEYOND = 1e9
+FURTHER = 2
 DECISION = h.INJECT_AT + h.DECIDE_AFTER
 SETTLE = 1.3e-9
 AVERAGE = 2e-9
@@ -41,28 +45,35 @@ def main():
     corner = h.Corner()
     point = h.point(corner)
     lower, upper = point.edges
-    points = (("centre", (lower + upper) / 2, True), ("below", lower - BEYOND, False),
-              ("above", upper + BEYOND, False))
 
-    outputs, commons, decisions = [], [], []
-    for label, f_out, expected in points:
-        locked, detector, common, decision = point_run(corner, label, f_out, point.fine)
-        if locked != expected:
-            raise h.BenchError(f"{label} point {f_out / 1e9:.3f} GHz is "
-                               f"{'locked' if locked else 'not locked'}, so the edge table is "
-                               f"stale for {corner.name}")
-        outputs.append(detector * 1e3)
-        commons.append(common * 1e3)
-        decisions.append(decision)
+    locked, centre, common, decision = point_run(corner, "centre", (lower + upper) / 2, point.fine)
+    if not locked:
+        raise h.BenchError(f"the centre {(lower + upper) / 2e9:.3f} GHz is not locked, so the edge "
+                           f"table is stale for {corner.name}")
+    commons, right = [common], [decision == 1]
+    beyond = {}
+    for side, edge, sign in (("below", lower, -1), ("above", upper, 1)):
+        for step in range(1, FURTHER + 2):
+            label = side if step == 1 else f"{side}_{step}"
+            locked, detector, common, decision = point_run(corner, label,
+                                                           edge + sign * step * BEYOND, point.fine)
+            commons.append(common)
+            if not locked:
+                beyond[side] = detector
+                right.append(decision == 0)
+                break
+        else:
+            raise h.BenchError(f"the output still locked {FURTHER + 1} GHz {side} the tabled "
+                               f"edge, so the edge table is stale for {corner.name}")
 
-    margin = measure.detector_margin(*outputs)
+    margin = measure.detector_margin(centre * 1e3, beyond["below"] * 1e3, beyond["above"] * 1e3)
     h.note(f"worse edge: {margin.edge}")
-    h.figure("locked_mv", outputs[0])
-    h.figure("below_mv", outputs[1])
-    h.figure("above_mv", outputs[2])
+    h.figure("locked_mv", centre * 1e3)
+    h.figure("below_mv", beyond["below"] * 1e3)
+    h.figure("above_mv", beyond["above"] * 1e3)
     h.figure("margin_mv", margin.margin)
-    h.figure("common_min_mv", min(commons))
-    h.figure("correct", int(decisions == [1, 0, 0]))
+    h.figure("common_min_mv", min(commons) * 1e3)
+    h.figure("correct", int(all(right)))
 
 
 if __name__ == "__main__":

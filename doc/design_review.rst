@@ -100,7 +100,7 @@ that covers it. "Pending" means that run comes with a later part.
        each of its three points from its own supply ramp. The hold-in range is not measured as
        a lock range.
      - ``lockrange``, ``lockdet`` and its mismatch row, ``startup``, ``jump``. The edge run from
-       both tank modes is pending (not run).
+       both tank modes (``modes``) is recorded in the design notes.
    * - DR-10
      - The locked detector output spread from 67 to 116 mV over mismatch against a 70 mV
        threshold.
@@ -122,8 +122,9 @@ that covers it. "Pending" means that run comes with a later part.
      - The fine bank's reach over corners was not known, and 60 GHz did not lock at slow_cold
        with COARSE at 4.
      - Blocking
-     - COARSE is a per-part trim (2, 4 and 6 at slow_cold, typical and fast_hot), and every
-       bench takes the corner's fine code from one table.
+     - COARSE is a per-part trim (0, 4 and 6 at slow_cold, typical and fast_hot, chosen so that
+       the lock detector reads 60 GHz as locked), and every bench takes the corner's fine code
+       from one table.
      - ``make bands`` (recorded in the design notes), ``lockrange`` and ``whole_locks`` at every
        corner.
    * - DR-13

@@ -3,7 +3,7 @@ strongarm comparator block bench
 .include sg13g2_stdcell.spice
 
 .param vddd=1.2
-.param vrl=70m vra=60m step=2m
+.param vrl=39m vra=30m step=2m
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vddd}

@@ -1,0 +1,48 @@
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import harness as h
+import lockdet
+
+# The lock detector's output 10 ns after injection against output frequency and fine code, each
+# point from its own supply ramp as in lockdet. A design run: it shows where in the lock band the
+# held output clears VRL. DETSCAN_POINTS ("code:GHz,..."), DETSCAN_COARSE and DETSCAN_JOBS narrow
+# or spread the run outside CI; by default the corner's fine code from 56 to 62 GHz.
+GRID_GHZ = (56, 57, 58, 59, 60, 61, 62)
+
+
+def settings(corner):
+    text = os.environ.get("DETSCAN_POINTS", "")
+    pairs = [item.split(":") for item in text.split(",") if item]
+    if any(len(pair) != 2 for pair in pairs):
+        raise h.BenchError(f"DETSCAN_POINTS {text!r} is not a list of code:GHz pairs")
+    points = [(int(code), float(ghz)) for code, ghz in pairs]
+    coarse = os.environ.get("DETSCAN_COARSE", "")
+    jobs = int(os.environ.get("DETSCAN_JOBS", "1"))
+    fine = h.point(corner).fine
+    return points or [(fine, ghz) for ghz in GRID_GHZ], int(coarse) if coarse else None, jobs
+
+
+def main():
+    corner = h.Corner()
+    points, coarse, jobs = settings(corner)
+    if coarse is not None:
+        name = h.CROSSED.get(corner.name, corner.name)
+        h.POINTS[name] = h.point(corner)._replace(coarse=coarse)
+    h.note(f"coarse code {h.point(corner).coarse}, {jobs} trials at a time")
+
+    def one(point):
+        code, ghz = point
+        return lockdet.point_run(corner, f"code{code}_{ghz:g}", ghz * 1e9, code)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(one, points))
+    for (code, ghz), (locked, detector, _, decision) in zip(points, results):
+        key = f"code{code}_{round(ghz * 1000)}mhz"
+        h.figure(f"{key}_locked", int(locked))
+        h.figure(f"{key}_mv", detector * 1e3)
+        h.figure(f"{key}_lock_ok", decision)
+
+
+if __name__ == "__main__":
+    h.entry(main, "detscan")

@@ -54,7 +54,7 @@ to 30 mV. Every row not met stands in `signoff/pending` with its reason.
 
 Further figures:
 
-- Operating points: COARSE 2, 4 and 6 at slow_cold, typical and fast_hot, fine codes 8, 8 and 7
+- Operating points: COARSE 0, 4 and 6 at slow_cold, typical and fast_hot, fine codes 8, 8 and 7
   (`benches/points.py`). The band against fine code at every corner is in the design notes.
 - Lock detector at typical: 105.8 mV locked at 59.0 GHz, -2.5 and -2.2 mV 1 GHz beyond the
   edges, against the 55 mV threshold (VRL). Over the 16 mismatch samples the locked output ran
@@ -137,10 +137,10 @@ wire loads beside the top level in `ip/pucora.spice`.
 | REF | analog in | 20 GHz sine, 450 mVpp EMF behind 50 ohm, not terminated on chip |
 | OUTP, OUTN | analog out | 60 GHz LO into the mixer LO port (20 fF with 25 ohm a side) |
 | IBIAS | analog in | 50 uA reference current into the pin |
-| COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 2, 4 and 6 at slow_cold, typical and fast_hot) |
+| COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 0, 4 and 6 at slow_cold, typical and fast_hot) |
 | CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
 | VRA_P, VRA_N | analog in | Amplitude threshold pair (60 mV differential around 0.3 V in the benches) |
-| VRL_P, VRL_N | analog in | Lock threshold pair (55 mV differential around 0.3 V) |
+| VRL_P, VRL_N | analog in | Lock threshold pair (39 mV differential around 0.3 V) |
 | AMP_OK, LOCK_OK | digital out | Latched comparator decisions |
 | INJ_EN, FINE3..0 | digital in | From the calibration logic |
 

@@ -309,6 +309,8 @@ stopped). Capture edges in GHz:
 - With the drawn core, fine code 8 at slow_cold captured 60 but not 62 GHz with COARSE at 2, and
   both with COARSE at 0; fast_hot captured 58 and 62 GHz with COARSE at 6 (single trials). The
   benches use COARSE 2, 4 and 6 at slow_cold, typical and fast_hot, a symmetric trim of two steps.
+  slow_cold later moved to COARSE 0, because the lock detector read 60 GHz as unlocked at
+  every code with COARSE 2 (see 'Locked codes near the upper edge read as unlocked').
 
 ### Band against fine code with the drawn core
 
@@ -382,6 +384,13 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
   They are listed in `signoff/pending` and not mended.
 - Passed: capture at 60 GHz at three fine codes, the injection tail (5.5 mA or more), the bank
   driver's edges and the amplitude detector's window at every crossing.
+- After slow_cold's trim moved to COARSE 0, the core was run again at the three crossings that
+  take it (`BANDS_GRID_GHZ=60 BANDS_CODES=4,8,12 signoff sim benches/design.toml bands`,
+  2026-12-20): ss_cold_high and ss_hot captured 60 GHz at codes 4, 8 and 12 (free running 62.2 to
+  62.9 and 59.0 to 61.2 GHz), while ff_wcs captured it at code 4 only, free running at 64.5 to
+  64.9 GHz. Fast transistors with slow passives need their own trim (COARSE 2 captured at all
+  three codes in the first run): the trim follows the part's measured band, not its passives
+  alone. This is listed with the crossed corners.
 
 ## Lock-range search stopped at its time limit
 
@@ -400,7 +409,13 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
   with margins of 63.0 to 131.2 mV.
 - Cause: not found. Mismatch moved the lower edge by more than 0.8 GHz, and the centre output
   fell far under the 66.2 mV that the next lowest sample gave.
-- Fix: open; `lock_detector_mismatch` is listed.
+- Fix, of the bench only: a beyond point that the output captures is taken again a further
+  1 GHz out (at most twice), and the row judges the centre and the first point beyond each edge
+  that is not captured, so sample 16 gives a figure. A trial with the typical lower edge entered
+  1 GHz high (`lockdet` with the edge table patched in a scratch copy, 2026-12-20) took 55.25 GHz
+  (captured), then 54.25 GHz (not captured), and printed correct = 1. The centre of sample 16
+  read 19.2 mV, under the 39 mV threshold as well, so its decision stays wrong; the circuit is
+  not mended and `lock_detector_mismatch` is listed.
 
 ## AMP_OK never rose at slow_cold
 
@@ -418,10 +433,61 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
 - Seen (`signoff sim signoff/pucora.toml whole`, 2026-12-20, drawn core): at slow_cold, 60 GHz
   from START 0 decided 0, 0, 0 for codes 0 to 2 and ended locked; at fast_hot, 62 GHz from
   START 2 decided 0 for codes 2 to 4 and ended locked, while 61 GHz from START 0 decided 1 for
-  codes 0 to 2.
-- Cause, likely and not measured: towards the upper edge the locked phase nears 90 degrees, so
-  the held output falls under the 55 mV threshold more than a gigahertz inside the capture band.
-  The RC phase shift does not centre the sampling phase over the band at these corners.
-- Fix: open. At fast_hot 61.5 GHz from START 0 decided 0, 0, 1 and locked, so that is the
-  corner's point. At slow_cold 59.5 GHz from START 0 and 60 GHz from START 3 also decided 0 for
-  every code, so no point has been found there and whole_locks has no figure at slow_cold.
+  codes 0 to 2. At slow_cold 59.5 GHz from START 0 and 60 GHz from START 3 also decided 0 for
+  every code.
+- Measured: the held output (LDP - LDN, mean over the 2 ns before the decision 10 ns after
+  injection), one lockdet point run a point, the trial that `benches/detscan.py` runs
+  (2026-12-20, drawn core extracted, other blocks schematic). Every point was locked.
+
+| Corner, COARSE | Code | Output in mV at the frequency in GHz |
+|---|---|---|
+| typical, 4 | 8 | 56: 10.1; 58: 116.9; 60: 59.3; 62: -32.2 |
+| slow_cold, 2 | 8 | 54: 21.0; 56: 88.0; 58: 90.3; 59: 50.7; 60: 6.1; 61: -1.7 |
+| slow_cold, 2 | 4, 6, 10, 12 | 60: 9.0, -22.4, 15.1, 17.5 |
+| slow_cold, 2 | 0, 1, 2, 3 | 59: 16.8, 21.2, 21.4, 31.2; 59.5: 9.6, 9.6, 11.1, 13.1 |
+| slow_cold, 0 | 8 | 57: 94.8; 58: 115.5; 59: 89.9; 60: 55.2; 61: 20.2 |
+| slow_cold, 0 | 0, 4, 12 | 60: 39.7, 50.3, 56.0 |
+| slow_cold, 0 | 0, 1, 2, 15 | 60.25: 15.1, 100.1, 33.4, 51.0 |
+| slow_cold, 0 | 0, 1, 15 | 60.5: 17.9, 14.1, 44.7 |
+
+- Cause: the held output clears the threshold only over the middle 3 to 4 GHz of the capture
+  band, and the fine bank moves the upper edge but hardly the lower one, so the output at a given
+  frequency depends little on the fine code. With COARSE 2 the slow_cold band sat low (52.5 to
+  61.75 GHz at code 8), and 60 GHz read 6 to 18 mV at every code although it was locked, so
+  calibration at 60 GHz would have ended with CAL_LOCKED 0 at slow_cold. The 55 mV threshold also
+  sat above the midway between the lowest locked centre output of the lockdet runs (66.2 mV,
+  mismatch sample 7) and the highest output beyond an edge (11.1 mV, below the slow_cold band).
+  Code 1 at 60.25 GHz (100.1 mV between 15.1 and 33.4 mV of its neighbours) is not explained.
+- Tried and dropped: the RC phase-shift resistor at 50 and 200 ohm in place of 100 (typical,
+  code 8, at 58, 60 and 62 GHz: 101.0, 21.0 and -71.1 mV, and 94.3, 74.9 and -39.3 mV). It moved
+  the window by under a gigahertz, cut its peak, and left slow_cold at 60 GHz at 6.7 mV with
+  200 ohm.
+- Fix: VRL 39 mV, midway; COARSE 0 at slow_cold, the trim that centres its band (code 8 captures
+  53.75 to 62.75 GHz, `BANDS_CODES=8 BANDS_COARSE=0 signoff sim signoff/pucora.toml bands
+  --corner slow_cold`, 2026-12-20), where 60 GHz reads 39.7 to 56.0 mV at codes 0 to 15. The
+  whole run at slow_cold starts at code 14 at 60.25 GHz, so the sweep passes from codes 14 and 15,
+  read as locked, to code 0, read as unlocked. With VRL 39 mV the whole runs at typical (60 GHz,
+  START 0) and fast_hot (61.5 GHz, START 0) decided 0, 1 and 1 and ended locked.
+- Open: 62 GHz lies within 0.75 GHz of the upper edge at every code at typical and read
+  -32.2 mV at code 8, so calibration at 62 GHz is likely to accept no code. A detector whose
+  window spans the whole capture band (for example two samplers a quarter of the 60 GHz period
+  apart) would remove the dependence on where in the band the output locks; the calibration
+  bench around the model will show whether it is needed.
+
+## Edge run from both tank modes
+
+`signoff sim signoff/pucora.toml modes --corner typical` (2026-12-20, drawn core extracted, other
+blocks schematic, fine code 8, COARSE 4; 20 trials, 55.8 CPU minutes, 65 minutes of wall time)
+bisected both capture edges to 250 MHz twice: once from the supply ramp (the lock-trial rule) and
+once from the state left when a lock at the band centre (59 GHz) is released for 3 ns before
+injection at the trial frequency.
+
+| Start | Lower edge | Upper edge | Free running before injection |
+|---|---|---|---|
+| supply ramp | 55.125 GHz | 62.625 GHz | 62.20 GHz |
+| released lock | 55.125 GHz | 62.375 GHz | 62.20 GHz |
+
+- The oscillator returns to the same free-running frequency within the 3 ns gap, and the edges
+  agree within one bisection step (the upper edge 250 MHz lower from the released state): the
+  capture edges do not depend on which of the two states the trial starts from. The 7.25 GHz
+  from the released state is 5.75 GHz over the lock_range_typical limit.
