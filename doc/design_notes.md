@@ -464,10 +464,28 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
   200 ohm.
 - Fix: VRL 39 mV, midway; COARSE 0 at slow_cold, the trim that centres its band (code 8 captures
   53.75 to 62.75 GHz, `BANDS_CODES=8 BANDS_COARSE=0 signoff sim signoff/pucora.toml bands
-  --corner slow_cold`, 2026-12-20), where 60 GHz reads 39.7 to 56.0 mV at codes 0 to 15. The
-  whole run at slow_cold starts at code 14 at 60.25 GHz, so the sweep passes from codes 14 and 15,
-  read as locked, to code 0, read as unlocked. With VRL 39 mV the whole runs at typical (60 GHz,
-  START 0) and fast_hot (61.5 GHz, START 0) decided 0, 1 and 1 and ended locked.
+  --corner slow_cold`, 2026-12-20), where 60 GHz reads 39.7 to 56.0 mV at codes 0, 4, 8 and 12.
+  With COARSE 0 the slow_cold lockrange gave 53.70 to 62.70 GHz (9.0 GHz) and 381 mVpp, lockdet
+  112.2 mV at the centre against 8.9 and 0.9 mV beyond the edges, startup 6.46 ns and jump
+  locked (`signoff sim signoff/pucora.toml`, one bench each, 2026-12-20).
+- Whole runs at slow_cold with COARSE 0 and VRL 39 mV (`signoff sim signoff/pucora.toml whole`,
+  2026-12-20; decisions for the three codes, every run ended locked):
+
+| REF (output) | START | Decisions |
+|---|---|---|
+| 60.0 GHz | 0 | 1, 1, 1 |
+| 60.25 GHz | 0 | 1, 1, 1 |
+| 60.5 GHz | 0 | 0, 1, 1 |
+| 60.75 GHz | 0 | 0, 0, 1 |
+| 61.0, 61.25, 61.5 and 61.75 GHz | 0 | 0, 0, 0 |
+| 60.5 GHz | 2 | 1, 1, 1 |
+| 60.25, 60.5 and 60.75 GHz | 14 | 1, 1, 1 |
+
+  60.5 GHz from START 0 is the slow_cold point. In the runs from START 14 code 0 read as locked
+  after codes 14 and 15 had held the lock, while a trial from the supply ramp read 15.1 mV at
+  60.25 GHz: the held output depends on the state that the oscillator comes from, which the
+  model has to carry. With VRL 39 mV the whole runs at typical (60 GHz, START 0) and fast_hot
+  (61.5 GHz, START 0) decided 0, 1 and 1 and ended locked.
 - Open: 62 GHz lies within 0.75 GHz of the upper edge at every code at typical and read
   -32.2 mV at code 8, so calibration at 62 GHz is likely to accept no code. A detector whose
   window spans the whole capture band (for example two samplers a quarter of the 60 GHz period
