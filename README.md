@@ -25,65 +25,63 @@ The core (oscillator pair, injection pair, fine bank) is drawn by `layout/core.p
 the kit's DRC and LVS in `signoff/core.toml`, and every transistor bench simulates its extraction
 (Magic's capacitance, with fingers and resistor stripes joined back by `layout/merge.py`). The
 other blocks are schematics with estimated wire loads. Unless a line says otherwise, the figures
-come from one run of `.ci/run` on a clean clone on 2026-12-20 (61 min). That run ended SIGNOFF
-FAIL, because the lock-range search stopped at its 40-minute limit; the limit is now 100 minutes
-and the window 0.75 GHz, and the lock-range figures come from `signoff sim signoff/pucora.toml
-lockrange` at each corner run afterwards on the committed circuit. The whole run's figures at
-slow_cold and fast_hot come from `signoff sim ... whole` runs after the amplitude threshold went
-to 30 mV. Every row not met stands in `signoff/pending` with its reason.
+come from one run of `.ci/run` on a clean clone on 2026-12-20, with VRL at 39 mV and COARSE 0 at
+slow_cold. Every row not met stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
 | lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 7.41 (55.11 to 62.52) | | | met, margin 5.91 GHz |
 | lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 7.41 | | | met |
-| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 7.41 | 8.97 (52.92 to 61.89) | 6.59 (57.11 to 63.70) | met, margin 5.59 GHz |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 484 | 377 | 579 | met, margin 77 mVpp |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 7.41 | 9.00 (53.70 to 62.70) | 6.59 (57.11 to 63.70) | met, margin 5.59 GHz |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 484 | 381 | 579 | met, margin 81 mVpp |
 | whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
-| whole_locks | `whole.locked` | 1 | 1 | none | 1 | pending |
-| startup | `startup.time_ns` | at most 10 ns | 5.73 | 6.52 | 5.19 | met, margin 3.48 ns |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 3.41 | 7.94 | 2.84 | met, margin 2.06 % |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 108.0 | 98.0 | 119.3 | met, margin 58.0 mV |
-| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 15 of 16 correct, sample 16 none | | | pending |
+| whole_locks | `whole.locked` | 1 | 1 | 1 | 1 | met |
+| startup | `startup.time_ns` | at most 10 ns | 5.73 | 6.46 | 5.19 | met, margin 3.54 ns |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 3.41 | 3.71 | 2.85 | met, margin 6.29 % |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 108.3 | 103.3 | 119.3 | met, margin 63.3 mV |
+| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in samples 1 to 15, 0 in sample 16 | | | pending |
 | power | `power.total_mw` | at most 20 mW | 15.29 | | | met, margin 4.71 mW |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.436 | 0.516 | 0.342 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.702 | 0.658 | 0.700 | met, margin 158 mV |
-| core DRC, LVS | | clean, matched | 0 errors, 90 devices and 13 ports matched | | | met |
+| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 7.41 | | | met, margin 5.91 GHz |
+| core DRC, LVS | | clean, matched | 0 errors, 90 devices and 13 ports matched, 5863 um2 | | | met |
 | calibration, whole_decisions, model_agreement, logic_bench, flow rows | | | | | | not built |
 
 Further figures:
 
 - Operating points: COARSE 0, 4 and 6 at slow_cold, typical and fast_hot, fine codes 8, 8 and 7
   (`benches/points.py`). The band against fine code at every corner is in the design notes.
-- Lock detector at typical: 105.8 mV locked at 59.0 GHz, -2.5 and -2.2 mV 1 GHz beyond the
-  edges, against the 55 mV threshold (VRL). Over the 16 mismatch samples the locked output ran
-  from 66.2 to 133.4 mV in samples 1 to 15.
-- Whole run at typical (60 GHz, START 0): injection at 18.13 ns, codes 0, 1 and 2 decided 0, 0
-  and 1, locked at the end. At fast_hot (61.5 GHz, START 0) the same decisions, locked.
-- Free running from the supply ramp: 63.18, 61.61 and 65.00 GHz with 623, 431 and 839 mVpp.
+- Lock detector at typical: 105.8 mV locked at 59.0 GHz, -2.5 and -2.5 mV 1 GHz beyond the
+  edges, against the 39 mV threshold (VRL). Over the 16 mismatch samples the locked output ran
+  from 66.2 to 133.3 mV in samples 1 to 15; sample 16 read 19.2 mV and captured 1 GHz below the
+  tabled lower edge, so lockdet stepped to 53.25 GHz, which it did not capture.
+- Whole runs from START 0: 60 GHz at typical, 60.5 GHz at slow_cold and 61.5 GHz at fast_hot,
+  injection at 18.12 to 18.14 ns, codes 0, 1 and 2 decided 0, 1 and 1 at every corner, locked at
+  the end.
+- Free running from the supply ramp: 63.18, 63.46 and 65.00 GHz with 623, 524 and 839 mVpp.
 - The planted faults were caught: the swapped track-and-hold clock phase by `lock_detector`,
   the open fine unit by LVS in the core's configuration.
 
 ### Run times
 
 Simulation CPU minutes (the ngspice processes of a bench, noted in its log) and the longest wall
-time of one run, from the same run with eight cores shared:
+time of one run, from the same clean-clone run with eight cores shared. The whole `.ci/run` took
+59 minutes.
 
 | Bench | Runs | CPU minutes, all runs | Wall minutes, longest run |
 |---|---|---|---|
-| lockrange | 3 corners and the core's configuration | 37.7 to 39.1 a corner (16 trials) | 39.2, with three runs side by side |
-| lockdet | 3 corners and 16 samples | 163 | 10.6 |
-| whole | 3 | 57.7 | 25.0 |
-| startup | 3 | 17.4 | 7.3 |
-| jump | 3 | 10.5 | 3.6 |
-| track_hold | 3 | 11.1 | 3.8 |
-| power | 1 | 2.7 | 2.7 |
+| lockrange | 3 corners and the core's configuration | 38.1 to 39.5 a corner (16 trials) | 43.9 |
+| lockdet | 3 corners and 16 samples | 150 | 9.9 |
+| whole | 3 | 46.1 | 19.1 |
+| startup | 3 | 12.7 | 4.8 |
+| jump | 3 | 12.6 | 4.5 |
+| track_hold | 3 | 14.5 | 5.0 |
+| power | 1 | 2.0 | 2.1 |
 
-The lockrange line comes from the `signoff sim` runs named above, on a machine less loaded than
-in the CI run, where a trial took about 3.5 minutes. The fault checks took 7.6 min, and
-`make typical` runs the whole bench alone, about 15 CPU minutes. A complete `.ci/run` is
-estimated at 75 to 85 minutes; that has not been measured.
+The fault checks took 6.8 minutes (the swapped clock phase, lockdet at typical) and 8 s (the open
+fine unit, LVS). `make typical` runs the whole bench alone, about 15 CPU minutes.
 
 ## Running it
 
