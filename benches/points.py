@@ -15,11 +15,11 @@ class Point(NamedTuple):
 # calibration settles on 8 and 7 there. At slow_cold COARSE 0 centres the band (code 8 captures
 # 53.75 to 62.75 GHz), where COARSE 2 left 60 GHz near the upper edge of every code and the lock
 # detector read it as unlocked; codes 4, 8 and 12 read 50 to 56 mV at 60 GHz against the
-# 39 mV threshold, so code 8 stands for calibration's choice. The fast_hot edges were taken at code 8.
-# The whole run's REF and START put a rejected and an accepted code in its 64 ns. They stand in until the model predicts them. Every bench
-# that takes an entry checks it against the circuit (the fine code locks 60 GHz, each edge point
-# captures or does not, the whole run holds an accepted and a rejected code), so a stale entry
-# fails the bench.
+# 39 mV threshold, so code 8 stands for calibration's choice. The fast_hot edges were taken at
+# code 8. The whole run's REF and START put a rejected and an accepted code in its 64 ns. They
+# stand in until the model predicts them. Every bench that takes an entry checks it against the
+# circuit (the fine code locks 60 GHz, each edge point captures or does not, the whole run holds
+# an accepted and a rejected code), so a stale entry fails the bench.
 POINTS = {
     "typical": Point(coarse=4, fine=8, edges=(55.25e9, 62.75e9), whole_ref=60e9, whole_start=0),
     "slow_cold": Point(coarse=0, fine=8, edges=(53.75e9, 62.75e9), whole_ref=60.5e9, whole_start=0),
