@@ -457,7 +457,7 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
 - Cause: the held output clears the threshold only over the middle 3 to 4 GHz of the capture
   band, and the fine bank moves the upper edge but hardly the lower one, so the output at a given
   frequency depends little on the fine code. With COARSE 2 the slow_cold band sat low (52.5 to
-  61.75 GHz at code 8), and 60 GHz read 6 to 18 mV at every code although it was locked, so
+  61.75 GHz at code 8), and 60 GHz read -22.4 to 17.5 mV at codes 4 to 12 although it was locked, so
   calibration at 60 GHz would have ended with CAL_LOCKED 0 at slow_cold. The 55 mV threshold also
   sat above the midway between the lowest locked centre output of the lockdet runs (66.2 mV,
   mismatch sample 7) and the highest output beyond an edge (11.1 mV, below the slow_cold band).
