@@ -61,6 +61,8 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
+        # A mismatch sample's header loads the kit's mismatch model sections.
+        self.mismatch = "_mismatch" in self.header.read_text()
         self.folder.mkdir(parents=True, exist_ok=True)
         init = self.folder / ".spiceinit"
         init.write_text("set ng_nomodcheck\n" + "".join(

@@ -7,9 +7,10 @@ import measure
 # The centre of the tabled range and 1 GHz beyond each edge, each from its own supply ramp so
 # that every point starts from the free-running state that calibration starts from. The
 # comparator decides on the falling CAL_CLK edge 10 ns after injection. Mismatch can move an edge
-# by more than 1 GHz, so a beyond point that the output captures is taken again a further 1 GHz
-# out, at most FURTHER times. The row judges the decisions at the centre and at the first point
-# beyond each edge that the output does not capture.
+# by more than 1 GHz, so in a mismatch sample a beyond point that the output captures is taken
+# again a further 1 GHz out, at most FURTHER times, and the sample's row judges the decisions at
+# the centre and at the first point beyond each edge that the output does not capture. At a
+# corner a captured beyond point fails the bench, because the corner's edge table is stale.
 BEYOND = 1e9
 FURTHER = 2
 DECISION = h.INJECT_AT + h.DECIDE_AFTER
@@ -53,7 +54,7 @@ def main():
     commons, right = [common], [decision == 1]
     beyond = {}
     for side, edge, sign in (("below", lower, -1), ("above", upper, 1)):
-        for step in range(1, FURTHER + 2):
+        for step in range(1, (FURTHER if corner.mismatch else 0) + 2):
             label = side if step == 1 else f"{side}_{step}"
             locked, detector, common, decision = point_run(corner, label,
                                                            edge + sign * step * BEYOND, point.fine)
@@ -63,8 +64,8 @@ def main():
                 right.append(decision == 0)
                 break
         else:
-            raise h.BenchError(f"the output still locked {FURTHER + 1} GHz {side} the tabled "
-                               f"edge, so the edge table is stale for {corner.name}")
+            raise h.BenchError(f"the output still locked {step} GHz {side} the tabled edge, so "
+                               f"the edge table is stale for {corner.name}")
 
     margin = measure.detector_margin(centre * 1e3, beyond["below"] * 1e3, beyond["above"] * 1e3)
     h.note(f"worse edge: {margin.edge}")

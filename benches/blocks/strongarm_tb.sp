@@ -3,6 +3,7 @@ strongarm comparator block bench
 .include sg13g2_stdcell.spice
 
 .param vddd=1.2
+* The product's thresholds (VRL and VRA of benches/harness.py), decided 1 mV either side
 .param vrl=39m vra=30m step=2m
 
 * SUPPLY AND CLOCK

@@ -137,7 +137,7 @@ wire loads beside the top level in `ip/pucora.spice`.
 | IBIAS | analog in | 50 uA reference current into the pin |
 | COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 0, 4 and 6 at slow_cold, typical and fast_hot) |
 | CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
-| VRA_P, VRA_N | analog in | Amplitude threshold pair (60 mV differential around 0.3 V in the benches) |
+| VRA_P, VRA_N | analog in | Amplitude threshold pair (30 mV differential around 0.3 V in the benches) |
 | VRL_P, VRL_N | analog in | Lock threshold pair (39 mV differential around 0.3 V) |
 | AMP_OK, LOCK_OK | digital out | Latched comparator decisions |
 | INJ_EN, FINE3..0 | digital in | From the calibration logic |

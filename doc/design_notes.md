@@ -413,7 +413,9 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
   1 GHz out (at most twice), and the row judges the centre and the first point beyond each edge
   that is not captured, so sample 16 gives a figure. A trial with the typical lower edge entered
   1 GHz high (`lockdet` with the edge table patched in a scratch copy, 2026-12-20) took 55.25 GHz
-  (captured), then 54.25 GHz (not captured), and printed correct = 1. The centre of sample 16
+  (captured), then 54.25 GHz (not captured), and printed correct = 1. The stepping was then kept
+  to mismatch samples (a header that loads the kit's mismatch sections), so that at a corner a
+  captured beyond point still fails the bench as a stale edge table. The centre of sample 16
   read 19.2 mV, under the 39 mV threshold as well, so its decision stays wrong. In the clean-clone
   run of `.ci/run` with VRL 39 mV (2026-12-20) sample 16 stepped to 53.25 GHz, which it did not
   capture, and gave correct = 0; the other 15 gave 1. The circuit is not mended and
