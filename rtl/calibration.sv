@@ -20,16 +20,20 @@ module calibration (
         INJECT,
         SWEEP,
         DECIDE,
+        CONFIRM,
         DONE
     } state_t;
 
-    localparam logic [3:0] PARK_CODE = 4'd8;
+    localparam logic [3:0] PARK_CODE    = 4'd8;
+    localparam logic [2:0] WAIT_LAST    = 3'd5;   // sixth cycle of WAIT_AMP
+    localparam int         DWELL_CYCLES = 3;
 
     state_t      state;
     logic        rst_meta;
     logic [2:0]  wait_count;
     logic        amp_seen;
     logic [1:0]  phase;         // cycle within a code
+    logic        dwell_end;     // last cycle of a code
     logic [3:0]  step;          // codes done in this sweep
     logic [15:0] accepted;      // lock decisions, indexed by code
     logic        run_found;
@@ -70,6 +74,8 @@ module calibration (
         run_found = |accepted;
     end
 
+    assign dwell_end = phase == 2'(DWELL_CYCLES - 1);
+
     // CONTROL
     // rst_meta and the state register act as the reset synchroniser, so
     // RESET is left on the second rising edge after rst_n is released.
@@ -101,7 +107,7 @@ module calibration (
                 WAIT_AMP: begin
                     wait_count <= wait_count + 3'd1;
                     amp_seen   <= amp_ok;
-                    if ((amp_ok && amp_seen) || wait_count == 3'd7) begin
+                    if ((amp_ok && amp_seen) || wait_count == WAIT_LAST) begin
                         inj_en <= 1'b1;
                         state  <= INJECT;
                     end
@@ -114,7 +120,7 @@ module calibration (
                 end
 
                 SWEEP: begin
-                    if (phase == 2'd2) begin
+                    if (dwell_end) begin
                         accepted[fine] <= lock_ok;
                         phase          <= '0;
                         step           <= step + 4'd1;
@@ -125,10 +131,21 @@ module calibration (
                     end
                 end
 
-                DECIDE: begin
-                    cal_done   <= 1'b1;
-                    cal_locked <= run_found;
-                    state      <= DONE;
+                DECIDE:
+                    state <= CONFIRM;
+
+                // The chosen code is reached by a jump with injection on and must
+                // capture again, so CAL_LOCKED is taken from the third cycle here.
+                // CONFIRM runs on the park code too, which keeps the cycle count
+                // independent of the decisions.
+                CONFIRM: begin
+                    if (dwell_end) begin
+                        cal_done   <= 1'b1;
+                        cal_locked <= run_found && lock_ok;
+                        state      <= DONE;
+                    end else begin
+                        phase <= phase + 2'd1;
+                    end
                 end
 
                 default: ;
@@ -143,9 +160,9 @@ module calibration (
     // falling edge and leaves state unknown at the first clock edge.
     always_ff @(posedge clk) begin
         case (state)
-            WAIT_AMP, INJECT, DONE: ;
+            WAIT_AMP, INJECT, CONFIRM, DONE: ;
             SWEEP:
-                if (phase == 2'd2 && step != 4'd15)
+                if (dwell_end && step != 4'd15)
                     fine <= fine + 4'd1;
             DECIDE:
                 fine <= run_found ? run_centre : PARK_CODE;

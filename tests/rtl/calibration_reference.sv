@@ -40,9 +40,9 @@ package calibration_reference;
         leave_wait = amp_edge + 1;
         if (leave_wait < 4)
             leave_wait = 4;
-        if (leave_wait > 10)
-            leave_wait = 10;
-        return leave_wait + 1 + 48 + 1;
+        if (leave_wait > 8)
+            leave_wait = 8;
+        return leave_wait + 1 + 48 + 1 + 3;
     endfunction
 
     // End of a bench: its count line, which run.sh reads, then a fatal stop if anything failed.

@@ -28,9 +28,12 @@ VST0 start0 0 {vddd}
 * LOCK PATTERN
 * The sweep holds code c from 30 + 12*((c-3) mod 16) ns, so lock_ok is high
 * over codes 9 to 12 (108 to 152 ns) and for code 1 alone (204 to 212 ns).
-* Changes fall on falling clock edges, as from the latched comparator.
+* CONFIRM holds code 10 from 226 ns and decides at 238 ns, and lock_ok is
+* high again from 228 to 240 ns. Changes fall on falling clock edges, as
+* from the latched comparator.
 VLOCK lock_src 0 PWL(0 0 108n 0 108.05n {vddd} 152n {vddd} 152.05n 0
-+ 204n 0 204.05n {vddd} 212n {vddd} 212.05n 0)
++ 204n 0 204.05n {vddd} 212n {vddd} 212.05n 0
++ 228n 0 228.05n {vddd} 240n {vddd} 240.05n 0)
 RLOCK lock_src lock_ok 50
 
 XCAL cal_clk rst_n amp_ok lock_ok start3 start2 start1 start0
@@ -83,11 +86,11 @@ echo cal_locked = $&locked_bit
 echo inj_en = $&inj_bit
 echo cycles = $&cycles
 
-if fine_code = 10 & done_bit = 1 & locked_bit = 1 & inj_bit = 1 & cycles = 55
+if fine_code = 10 & done_bit = 1 & locked_bit = 1 & inj_bit = 1 & cycles = 58
   echo "cosim_smoke: 1 passed, 0 failed"
   quit 0
 else
-  echo "cosim_smoke: FAIL, expected fine = 10, cal_done = 1, cal_locked = 1, inj_en = 1, cycles = 55"
+  echo "cosim_smoke: FAIL, expected fine = 10, cal_done = 1, cal_locked = 1, inj_en = 1, cycles = 58"
   echo "cosim_smoke: 0 passed, 1 failed"
   quit 1
 end

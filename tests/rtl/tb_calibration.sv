@@ -18,27 +18,35 @@ module tb_calibration;
 
     // COMPARATOR MODEL
     // Both comparators decide on the falling edge. In late mode lock_ok
-    // shows the wrong answer except in the last cycle of each code, which
-    // proves the decision is taken at the edge that ends the third cycle.
+    // shows the wrong answer except in the last cycle of each code and of
+    // CONFIRM, which proves the decision is taken at the edge that ends the
+    // third cycle. Without confirm_ok the chosen code does not capture after
+    // the jump, so lock_ok is low from the DECIDE cycle on.
     logic [15:0] lock_mask = '0;
     int          amp_edge = NEVER;
     bit          amp_pulsed = 1'b0;
     bit          late_mode = 1'b0;
+    bit          confirm_ok = 1'b1;
     int          edge_count = 0;
     int          inj_edge = -1;
 
     always @(negedge clk) begin
         int since_inj;
+        bit decision_cycle;
+        bit want_lock;
 
         since_inj = inj_edge < 0 ? -1 : edge_count - inj_edge;
+        decision_cycle = (since_inj >= 3 && since_inj <= 48 && since_inj % 3 == 0)
+                         || since_inj == 52;
         if (amp_pulsed)
             amp_ok <= edge_count[0];
         else
             amp_ok <= edge_count + 1 >= amp_edge;
-        if (late_mode && !(since_inj >= 3 && since_inj % 3 == 0))
-            lock_ok <= !lock_mask[fine];
+        want_lock = since_inj >= 49 && !confirm_ok ? 1'b0 : lock_mask[fine];
+        if (late_mode && !decision_cycle)
+            lock_ok <= !want_lock;
         else
-            lock_ok <= lock_mask[fine];
+            lock_ok <= want_lock;
     end
 
     // CASES
@@ -47,7 +55,8 @@ module tb_calibration;
 
     task automatic run_case(input string name, input logic [3:0] first_code,
                             input logic [15:0] mask, input int first_amp_edge,
-                            input bit pulsed, input bit late, input bit quiet = 1'b0);
+                            input bit pulsed, input bit late, input bit confirms = 1'b1,
+                            input bit quiet = 1'b0);
         logic [4:0] result;
         logic [3:0] want_fine;
         int         want_cycles;
@@ -58,7 +67,7 @@ module tb_calibration;
 
         result      = expected_result(mask);
         want_cycles = pulsed ? expected_cycles(NEVER) : expected_cycles(first_amp_edge);
-        want_inj    = want_cycles - 50;
+        want_inj    = want_cycles - 53;
         done_edge   = -1;
         errors      = 0;
 
@@ -68,6 +77,7 @@ module tb_calibration;
         amp_edge   = first_amp_edge;
         amp_pulsed = pulsed;
         late_mode  = late;
+        confirm_ok = confirms;
         edge_count = 0;
         inj_edge   = -1;
         repeat (4) @(posedge clk);
@@ -116,8 +126,8 @@ module tb_calibration;
             else
                 want_fine = result[3:0];
 
-            if (fine !== want_fine || inj_en !== 1'b1
-                || cal_done !== (since >= 50) || cal_locked !== (since >= 50 && result[4])) begin
+            if (fine !== want_fine || inj_en !== 1'b1 || cal_done !== (since >= 53)
+                || cal_locked !== (since >= 53 && result[4] && confirms)) begin
                 if (errors < 5)
                     $display("  %s: edge %0d (inj+%0d): fine %0d/%0d inj %b done %b locked %b",
                          name, n, since, fine, want_fine, inj_en, cal_done, cal_locked);
@@ -125,7 +135,7 @@ module tb_calibration;
             end
             if (cal_done === 1'b1 && done_edge < 0)
                 done_edge = n;
-            if (since >= 53)
+            if (since >= 56)
                 break;
         end
 
@@ -155,8 +165,11 @@ module tb_calibration;
         run_case("no_code",      4'd5,  16'h0000,                0, 1'b0, 1'b0);
         run_case("amp_never",    4'd3,  16'b0000_0000_0111_1000, NEVER, 1'b0, 1'b0);
         run_case("amp_pulsed",   4'd9,  16'b0000_1111_0000_0000, 0, 1'b1, 1'b0);
-        run_case("amp_late",     4'd15, 16'b0000_0000_0001_1100, 7, 1'b0, 1'b0);
+        run_case("amp_late",     4'd15, 16'b0000_0000_0001_1100, 6, 1'b0, 1'b0);
         run_case("late_decision", 4'd6, 16'b0000_0111_1000_0000, 0, 1'b0, 1'b1);
+        run_case("confirm_fails", 4'd4, 16'b0000_0111_1000_0000, 0, 1'b0, 1'b0, 1'b0);
+        run_case("late_confirm",  4'd1, 16'b0001_1110_0000_0000, 2, 1'b0, 1'b1, 1'b0);
+        run_case("amp_at_timeout", 4'd0, 16'b0000_0000_0000_0110, 8, 1'b0, 1'b0);
 
         for (int i = 0; i < RANDOM_CASES; i++) begin
             logic [15:0] mask;
@@ -167,7 +180,7 @@ module tb_calibration;
             if (i % 3 == 2)
                 mask |= 16'($random(seed));
             run_case($sformatf("random_%0d", i), 4'($random(seed)), mask,
-                     {$random(seed)} % 12, 1'b0, i % 4 == 0, 1'b1);
+                     {$random(seed)} % 12, 1'b0, i % 4 == 0, i % 5 != 0, 1'b1);
         end
         $display("random: %0d cases", RANDOM_CASES);
 
