@@ -65,8 +65,8 @@ that covers it. "Pending" means that run comes with a later part.
      - The calibration cycle count had no slack.
      - Minor
      - WAIT_AMP times out after 8 cycles, so the worst case is 60 cycles.
-     - Icarus test with AMP_OK never asserted (``tests/rtl``). The cocotb case is pending with
-       the logic bench.
+     - Icarus cases with AMP_OK never asserted and asserted at the time-out (``tests/rtl``),
+       and the ``amp_timeout`` case of the cocotb logic bench.
    * - DR-8
      - The two swing figures of the plan disagreed.
      - Minor
@@ -145,8 +145,9 @@ that covers it. "Pending" means that run comes with a later part.
      - Serious
      - A jump bench holds code 15 locked, steps to the corner's chosen code with injection on
        and judges capture 10 ns later. The CONFIRM state of the logic comes with the model.
-     - The project's own row ``jump_locks`` at every corner; the cocotb and calibration benches
-       are pending with the model.
+     - The project's own row ``jump_locks`` at every corner, the Icarus cases ``confirm_fails``
+       and ``late_confirm`` (``tests/rtl``) and the ``confirm_fails`` case of the cocotb logic
+       bench. The calibration bench is pending with the model.
    * - DR-16
      - The CPU budget undercounted trials.
      - Blocking

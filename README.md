@@ -41,13 +41,14 @@ slow_cold. Every row not met stands in `signoff/pending` with its reason.
 | lock_detector | `lockdet.margin_mv` | at least 40 mV | 108.3 | 103.3 | 119.3 | met, margin 63.3 mV |
 | lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in samples 1 to 15, 0 in sample 16 | | | pending |
 | power | `power.total_mw` | at most 20 mW | 15.29 | | | met, margin 4.71 mW |
+| logic_bench | `logic.failures` | 0 | 0 | | | met (see below) |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.436 | 0.516 | 0.342 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.702 | 0.658 | 0.700 | met, margin 158 mV |
 | core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 7.41 | | | met, margin 5.91 GHz |
 | core DRC, LVS | | clean, matched | 0 errors, 90 devices and 13 ports matched, 5863 um2 | | | met |
-| calibration, whole_decisions, model_agreement, logic_bench, flow rows | | | | | | not built |
+| calibration, whole_decisions, model_agreement, flow rows | | | | | | not built |
 
 Further figures:
 
@@ -63,6 +64,10 @@ Further figures:
 - Free running from the supply ramp: 63.18, 63.46 and 65.00 GHz with 623, 524 and 839 mVpp.
 - The planted faults were caught: the swapped track-and-hold clock phase by `lock_detector`,
   the open fine unit by LVS in the core's configuration.
+- The logic bench figures come later, from `signoff sim signoff/pucora.toml logic --corner typical`
+  on 2026-12-20 (RTL in Icarus with table oscillators, after CONFIRM was added). Its seven cases
+  end after 57 to 61 cycles. With `tests/faults/dwell_off_by_one.patch` applied to a copy, the
+  same command gave `failures = 37`.
 
 ### Run times
 
@@ -86,8 +91,8 @@ fine unit, LVS). `make typical` runs the whole bench alone, about 15 CPU minutes
 ## Running it
 
 The tools are those of this machine: ngspice 45 with XSPICE and its Icarus co-simulation library
-(`ivlng.so`), Icarus Verilog, KLayout with the kit's PCells, Python 3 with NumPy and pytest, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+(`ivlng.so`), Icarus Verilog, KLayout with the kit's PCells, Python 3 with NumPy, pytest and
+cocotb, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
 | Command | What it does |
 |---|---|

@@ -515,3 +515,15 @@ injection at the trial frequency.
   agree within one bisection step (the upper edge 250 MHz lower from the released state): the
   capture edges do not depend on which of the two states the trial starts from. The 7.25 GHz
   from the released state is 5.75 GHz over the lock_range_typical limit.
+
+## Logic bench gave no figures with the dwell fault
+
+- Seen: with `tests/faults/dwell_off_by_one.patch` applied to a copy, the cocotb cases counted 35
+  failed checks, but the bench then exited with an error before printing `reset_unknowns`,
+  because the reset test in Icarus also failed (CAL_DONE came at cycle 74 against 57). Sign-off
+  takes a bench that exits with an error as one that could not run, so the fault would have
+  counted as a crash and not as a catch.
+- Fix: `benches/logic.py` adds the reset test's failed checks to `logic.failures` and still prints
+  `reset_unknowns`. It exits with an error only when a simulation does not finish or leaves no
+  results. The same run then gave `failures = 37` (`signoff sim signoff/pucora.toml logic
+  --corner typical`, 2026-12-20, RTL in Icarus).
