@@ -3,12 +3,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 import harness as h
 import lockdet
+import measure
 
 # The lock detector's output 10 ns after injection against output frequency and fine code, each
 # point from its own supply ramp as in lockdet. A design run: it shows where in the lock band the
 # held output clears VRL. DETSCAN_POINTS ("code:GHz,..."), DETSCAN_COARSE and DETSCAN_JOBS narrow
 # or spread the run outside CI; by default the corner's fine code from 56 to 62 GHz.
 GRID_GHZ = (56, 57, 58, 59, 60, 61, 62)
+SWING_SPAN = 4e-9
 
 
 def settings(corner):
@@ -42,6 +44,13 @@ def main():
         h.figure(f"{key}_locked", int(locked))
         h.figure(f"{key}_mv", detector * 1e3)
         h.figure(f"{key}_lock_ok", decision)
+
+        # SWING
+        # Over the 4 ns before the decision, from the same run
+        w = h.waves(corner, f"lockdet_code{code}_{ghz:g}", ("v(outp)", "v(outn)"))
+        swing = measure.differential_swing(w["time"], w["v(outp)"], w["v(outn)"],
+                                           lockdet.DECISION - SWING_SPAN, lockdet.DECISION)
+        h.figure(f"{key}_swing_mvpp", swing.differential_pp * 1e3)
 
 
 if __name__ == "__main__":

@@ -64,7 +64,7 @@ that covers it. "Pending" means that run comes with a later part.
    * - DR-7
      - The calibration cycle count had no slack.
      - Minor
-     - WAIT_AMP times out after 8 cycles, so the worst case is 60 cycles.
+     - WAIT_AMP times out after 6 cycles, so the worst case with the CONFIRM state is 61 cycles.
      - Icarus cases with AMP_OK never asserted and asserted at the time-out (``tests/rtl``),
        and the ``amp_timeout`` case of the cocotb logic bench.
    * - DR-8
@@ -144,7 +144,8 @@ that covers it. "Pending" means that run comes with a later part.
        CAL_LOCKED comes from the sweep.
      - Serious
      - A jump bench holds code 15 locked, steps to the corner's chosen code with injection on
-       and judges capture 10 ns later. The CONFIRM state of the logic comes with the model.
+       and judges capture 10 ns later. A CONFIRM state holds the chosen code three cycles and
+       CAL_LOCKED takes its third decision.
      - The project's own row ``jump_locks`` at every corner, the Icarus cases ``confirm_fails``
        and ``late_confirm`` (``tests/rtl``) and the ``confirm_fails`` case of the cocotb logic
        bench. The calibration bench is pending with the model.
