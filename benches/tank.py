@@ -5,7 +5,7 @@ import numpy as np
 import harness as h
 import measure
 import track_hold
-from model import ParameterError, check
+from model import ParameterError, check, lock
 from model.extract import admittance_fit, coil_parameters, phasor
 
 CENTRE = 60e9
@@ -28,6 +28,7 @@ COSINE_END = 22e-9
 SINE_END = 34e-9
 CLOCK_STEPS = ((34e-9, 56e9), (36e-9, 64e9), (38e-9, None))
 HOLD_SPAN = 2e-9
+TRIM_LIMIT = 10e-15
 
 STARTUP_STOP = 8e-9
 STARTUP_SPAN = 1e-9
@@ -289,6 +290,29 @@ def startup_run(corner, point):
     return float(t[up[0]]), free, swing.differential_pp / 2
 
 
+def trim(result, fine, free):
+    """Primary capacitance to add so that the model's ramp mode runs at the transistors'
+    free-running frequency. The AC runs see the loads at their bias point, and the large swing
+    of a running oscillator adds about 2 fF (1.8 fF at typical)."""
+    coarse = result["primary"]["coarse"]
+
+    def mode(extra):
+        result["primary"]["trim"] = extra
+        return lock.ramp_mode(result, coarse, fine).frequency
+
+    low, high = -TRIM_LIMIT, TRIM_LIMIT
+    if not mode(high) < free < mode(low):
+        raise h.BenchError(f"the free-running {free / 1e9:.2f} GHz is not within a trim of "
+                           f"{TRIM_LIMIT * 1e15:.0f} fF of the model's mode")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if mode(middle) > free:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def parameters(corner):
     """Run the parameter runs at a corner, one ngspice at a time, and return the checked
     parameter set, also written as model_parameters.json in the corner's folder."""
@@ -316,8 +340,10 @@ def parameters(corner):
         "transistors": {"fine": point.fine, "free_running": free, "primary_amplitude": amplitude},
     }
     result = json.loads(json.dumps(result, default=float))
+    result["primary"]["trim"] = 0.0
     try:
         check(result)
+        result["primary"]["trim"] = trim(result, point.fine, free)
     except ParameterError as error:
         raise h.BenchError(f"parameter set at {corner.name}: {error}") from None
     (corner.folder / "model_parameters.json").write_text(json.dumps(result, indent=1))

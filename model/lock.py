@@ -9,6 +9,7 @@ SEARCH = (40e9, 80e9)         # frequencies where bands and modes are looked for
 GRID_STEP = 20e6
 RESOLUTION = 1e6
 ITERATIONS = 60
+AMPLITUDE_STEPS = 400
 SLOPE_STEP = 1e6
 
 
@@ -28,31 +29,53 @@ class Mode(NamedTuple):
 def solve(parameters, frequency, coarse, fine):
     """Adler's condition Iosc + I3 exp(j psi) = V Y(f) at each REF output frequency.
 
-    The amplitude is found with the condition, because Iosc and the pair's capacitance follow
-    it. Where the condition cannot hold, psi is the angle at the nearest edge.
+    Whether lock is possible is judged at the amplitude of the oscillator running free with
+    injection on, as in Adler's treatment, where the amplitude stays that of the free-running
+    oscillator: |arg Y| <= arcsin(I3 / Iosc). The locked amplitude and psi then come from the
+    condition itself, as the largest amplitude A at which |A Y(f, A) - Iosc(A)| equals I3.
     """
     f = np.atleast_1d(np.asarray(frequency, float))
     injection = injection_current(parameters, f)
     i3 = np.abs(injection)
-    amplitude = np.full(f.shape, float(np.median(parameters["oscillator"]["amplitude"])))
-    largest = 2 * max(parameters["oscillator"]["amplitude"])
-    for _ in range(ITERATIONS):
-        y, transfer = admittance(parameters, f, coarse, fine, amplitude)
-        iosc = oscillator_current(parameters, amplitude)
-        alpha = np.angle(y)
-        ratio = iosc * np.sin(alpha) / i3
-        psi = alpha + np.arcsin(np.clip(ratio, -1, 1))
-        total = iosc + i3 * np.exp(1j * psi)
-        amplitude = 0.5 * amplitude + 0.5 * np.clip(np.abs(total) / np.abs(y), 1e-3, largest)
-    y, transfer = admittance(parameters, f, coarse, fine, amplitude)
-    iosc = oscillator_current(parameters, amplitude)
+
+    # CONDITION AT THE FREE-RUNNING AMPLITUDE
+    running = modes(parameters, coarse, fine, inj_en=True) or modes(parameters, coarse, fine)
+    if not running:
+        raise ParameterError(f"no free-running mode at COARSE {coarse}, fine code {fine}")
+    free = max(running, key=lambda mode: mode.excess).amplitude
+    y, _ = admittance(parameters, f, coarse, fine, free)
     alpha = np.angle(y)
     # A lock is stable only where the tank's phase falls with frequency (arg Y rises), which
     # leaves out the crossing between two modes.
-    above, _ = admittance(parameters, f + SLOPE_STEP, coarse, fine, amplitude)
-    below, _ = admittance(parameters, f - SLOPE_STEP, coarse, fine, amplitude)
+    above, _ = admittance(parameters, f + SLOPE_STEP, coarse, fine, free)
+    below, _ = admittance(parameters, f - SLOPE_STEP, coarse, fine, free)
     rising = np.angle(above / below) > 0
-    possible = (np.abs(iosc * np.sin(alpha)) <= i3) & (np.cos(alpha) > 0) & rising
+    possible = ((np.abs(oscillator_current(parameters, free) * np.sin(alpha)) <= i3)
+                & (np.cos(alpha) > 0) & rising)
+
+    # LOCKED AMPLITUDE
+    amplitudes = np.linspace(0, 4 * max(parameters["oscillator"]["amplitude"]), AMPLITUDE_STEPS)[1:]
+    grid = amplitudes[:, None]
+    y, _ = admittance(parameters, f[None, :], coarse, fine, grid)
+    residue = np.abs(grid * y - oscillator_current(parameters, grid)) - i3[None, :]
+    crossing = (residue[:-1] <= 0) & (residue[1:] > 0)
+    top = amplitudes.size - 2 - np.argmax(crossing[::-1], axis=0)
+    columns = np.arange(f.size)
+    share = residue[top, columns] / (residue[top, columns] - residue[top + 1, columns])
+    amplitude = amplitudes[top] + np.clip(share, 0, 1) * (amplitudes[top + 1] - amplitudes[top])
+    y, transfer = admittance(parameters, f, coarse, fine, amplitude)
+    psi = np.angle(amplitude * y - oscillator_current(parameters, amplitude))
+
+    # Where the amplitude has no such root, the free-running amplitude stands, with psi from
+    # Adler's condition there.
+    missing = ~crossing.any(axis=0)
+    if missing.any():
+        iosc = oscillator_current(parameters, free)
+        y_free, transfer_free = admittance(parameters, f[missing], coarse, fine, free)
+        angle = np.angle(y_free)
+        amplitude[missing] = free
+        psi[missing] = angle + np.arcsin(np.clip(iosc * np.sin(angle) / i3[missing], -1, 1))
+        transfer[missing] = transfer_free
     primary = amplitude * np.exp(1j * (np.angle(injection) - psi))
     return LockSolution(possible, psi, amplitude, transfer * primary)
 

@@ -21,6 +21,7 @@ SCHEMA = (
     ("primary", "coarse", "code"),
     ("primary", "capacitance", 8),
     ("primary", "conductance", 8),
+    ("primary", "trim", "number"),
     ("secondary", "capacitance", 16),
     ("secondary", "conductance", 16),
     ("oscillator", "amplitude", "list"),

@@ -5,7 +5,9 @@ def oscillator_current(parameters, amplitude):
     """Iosc, the fundamental current that the pair delivers in phase with the primary voltage
     at a differential primary amplitude, interpolated in the measured table."""
     table = parameters["oscillator"]
-    return np.interp(amplitude, table["amplitude"], table["current"])
+    # Under the lowest measured amplitude the pair is linear, so Iosc falls to zero with A.
+    amplitudes = np.concatenate(([0.0], table["amplitude"]))
+    return np.interp(amplitude, amplitudes, np.concatenate(([0.0], table["current"])))
 
 
 def pair_capacitance(parameters, amplitude):
@@ -38,15 +40,15 @@ def coil_impedances(parameters, frequency):
 def admittance(parameters, frequency, coarse, fine, amplitude, inj_en=True):
     """Tank admittance Y = I / V1 seen by the pair on the primary, and H = V2 / V1.
 
-    The primary holds C1 and G1 of the COARSE code, the pair's large-signal capacitance at the
-    amplitude and, with injection on, the load of the injection pair switched by REF. The
+    The primary holds C1 and G1 of the COARSE code with the trim fitted to the free-running
+    frequency, the pair's large-signal capacitance at the amplitude and, with injection on, the load of the injection pair switched by REF. The
     secondary holds C2 and G2 of the fine code. The pair's negative conductance is not in Y: it
     is the current Iosc.
     """
     omega = 2 * np.pi * np.asarray(frequency, float)
     primary, secondary = parameters["primary"], parameters["secondary"]
-    y1 = (primary["conductance"][coarse]
-          + 1j * omega * (primary["capacitance"][coarse] + pair_capacitance(parameters, amplitude)))
+    capacitance = primary["capacitance"][coarse] + primary["trim"] + pair_capacitance(parameters, amplitude)
+    y1 = primary["conductance"][coarse] + 1j * omega * capacitance
     if inj_en:
         injection = parameters["injection"]
         y1 = y1 + injection["conductance"] + 1j * omega * injection["capacitance"]

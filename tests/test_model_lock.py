@@ -71,14 +71,14 @@ def test_slip_mean_needs_a_beat():
 
 
 def test_output_beyond_an_edge_falls_towards_the_offset():
-    parameters = case("model_single_tank")
+    parameters = case("model_two_modes")
     band = lock.intervals(parameters, 0, 0)[0]
     half = (band[1] - band[0]) / 2
-    at_edge = lock.detector_output(parameters, band[1] - 2e6, 0, 0, band)
+    at_edge = lock.detector_output(parameters, band[1] - lock.RESOLUTION, 0, 0, band)
     beyond = lock.detector_output(parameters, band[1] + half, 0, 0, band)
     # a = 2 a half lock range from the centre, so the mean of sin is 2 - sqrt(3)
     assert beyond == pytest.approx(at_edge * (2 - math.sqrt(3)), rel=0.05)
-    assert np.sign(beyond) == np.sign(at_edge)
+    assert np.sign(beyond) == np.sign(at_edge) != 0
 
 
 # TWO MODES
