@@ -515,3 +515,88 @@ injection at the trial frequency.
   agree within one bisection step (the upper edge 250 MHz lower from the released state): the
   capture edges do not depend on which of the two states the trial starts from. The 7.25 GHz
   from the released state is 5.75 GHz over the lock_range_typical limit.
+
+## Coupled-tank model
+
+The model (`model/`, numpy only) treats the oscillator as a current source on the primary of the
+coupled tank. The tank is built from the coil model's `.param` lines (L1 = 100.8 pH, L2 =
+151.2 pH, k = 0.12, coil Q 12 at 60 GHz by series R) and from the loads that the parameter runs
+measure on each winding. The pair delivers Iosc, its fundamental current in phase with the primary
+voltage, and the injection pair adds I3 with its phase against REF. Lock is possible where
+Adler's condition Iosc + I3 exp(j psi) = V Y(f) can hold, that is where |arg Y| stays within
+arcsin(I3 / Iosc) and the tank's phase falls with frequency, at the amplitude of the oscillator
+running free with injection on. The locked amplitude and psi then set the secondary's phasor on
+REF's time axis, and the lock detector holds Re(g A) plus its offset. Beyond an edge the held
+output is the edge's output times the Adler beat's mean of sin theta, a - sqrt(a^2 - 1).
+
+The `Oscillator` class steps the detector's first-order settling once per 4 ns cycle and compares
+it with VRL. A lock holds through a code step while the condition holds at the new code, and
+otherwise the oscillator captures only what lies in the band that holds its free-running mode
+(the supply ramp's mode, or the mode nearest a released lock). `model.calibrate` runs the
+calibration logic's sequence around it.
+
+`benches/tank.py` makes the parameter runs at a corner, one ngspice at a time:
+
+| Run | What it gives |
+|---|---|
+| AC, coils removed, pair and injection off | C and G of the primary at every COARSE, of the secondary at every fine code |
+| primary driven at 60 GHz, 0.1 to 0.6 V, pair on | Iosc and the pair's large-signal capacitance against amplitude |
+| primary held, REF at 56, 60 and 64 GHz, then driven in step with REF | I3 and its phase, and the switched injection pair's load |
+| track-and-hold circuit, quiet, cosine, sine, then REF stepped | G, sampling phase at 60 GHz and from the clock phase at 56 and 64 GHz, offset, residue at 10 ns |
+| start-up from the supply ramp, real tank | AMP_OK time and the free-running frequency at the corner's fine code |
+
+- The pair's small-signal negative conductance is kept out of the tank: the AC runs have the
+  pair off, and what the driven runs add to the AC admittance is the pair's large-signal current.
+- The AC runs leave out the swing of a running oscillator, which adds about 2 fF to the primary.
+  A trim on the primary capacitance (1.83, 2.04 and 1.57 fF at typical, slow_cold and fast_hot)
+  sets the model's free-running mode on the start-up run's frequency.
+- The sampling phase moves by about 12 degrees per GHz of output (21, 80 and 120 degrees at 56, 60
+  and 64 GHz at typical), because the clock buffer's tuned load turns REF's phase. The
+  detector's narrow window comes from that slope.
+- The runs cost 2.6 to 2.8 CPU minutes a corner, most of it the 38 ns detector run.
+
+Agreement with the transistors (`signoff sim benches/design.toml model --corner X`, 2026-12-20,
+model with parameters from the extracted core and schematic blocks; transistor edges from
+lockrange and the band runs):
+
+| Corner, COARSE, code | Model edges | Model lock range | Transistor edges | Transistor lock range |
+|---|---|---|---|---|
+| typical, 4, 8 | 56.40 to 61.13 GHz | 4.73 GHz | 55.25 to 62.75 GHz | 7.41 GHz |
+| slow_cold, 0, 8 | 55.09 to 62.32 GHz | 7.23 GHz | 53.75 to 62.75 GHz | 9.0 GHz |
+| fast_hot, 6, 7 | 58.48 to 61.99 GHz | 3.51 GHz | 57.25 to 63.0 GHz | 6.59 GHz |
+
+| Typical, code 8 | 56 GHz | 58 GHz | 60 GHz | 62 GHz |
+|---|---|---|---|---|
+| Model, held output | 16.8 mV (slipping) | 114.3 mV | 61.5 mV | -7.0 mV (slipping) |
+| Transistors (lockdet point runs) | 10.1 mV | 116.9 mV | 59.3 mV | -32.2 mV |
+
+- The lock range is short by 36%, 20% and 47%, against the specification's 20% at typical. The
+  model's free-running frequency, the locked secondary swing (128 mV a side at 60 GHz against
+  130 mV) and the detector's output inside the band agree, and the band grows with fine code at
+  its upper edge as in the band runs, so the width of Adler's condition is what is short. With
+  I3 scaled by 1.5 the typical band is 55.40 to 62.66 GHz.
+- Tried and dropped: letting the amplitude follow the condition and judging lock by the stability
+  of Kurokawa's envelope equations. The pair's current and capacitance follow the amplitude, and
+  the bands grew to 9.26, 10.96 and 8.54 GHz with upper edges 2.2 to 3.7 GHz above the
+  transistors' before the trim, and further after it.
+- The ramp mode at typical code 8 (62.10 GHz) lies above the model's upper edge, while the
+  transistors capture up to 62.75 GHz from it. Injection adds 4.3 fF and 1.6 mS to the primary,
+  which moves the model's band about 2.5 GHz under the mode.
+
+## Tank loss with the injection pair at its bias point
+
+- Seen: with INJ_EN high, the AC runs put 4.39 mS on the primary at typical COARSE 4, against
+  1.36 mS with it low, and the model's pair could not sustain an oscillation at any amplitude.
+- Cause: at its bias point each injection transistor carries 3 mA and its output conductance at
+  60 GHz is high. Switched by REF, it loads the primary with 1.6 mS (driven run, phases 0 and
+  90 degrees against REF agreeing within 0.06 mS).
+- Fix: the AC runs are made with injection off, and the injection pair's load comes from a driven
+  run with REF on.
+
+## I3 of the injection bench with REF unloaded
+
+- Seen: `signoff sim benches/design.toml injection --corner typical` (2026-12-20, extracted core)
+  gave 0.555 mA, while the model's run of the same pair gives 0.426 mA, steady from 1 to 8 ns.
+- Cause: the injection bench drives REF with the core alone, while in the IP the lock detector's
+  RC phase shift and clock buffer also hang on REF behind the same 50 ohm. The model's run keeps
+  them, so its I3 is the IP's.
