@@ -1,11 +1,16 @@
 import harness as h
 import measure
+import model
+import tank
 
 # SEARCH
-# Each edge is bisected to 100 MHz inside a window 0.75 GHz either side of its tabled value. The
-# inner end must capture and the outer one must not, so a stale table fails the bench.
+# The fine code is the one that calibration around the model settles on at 60 GHz, and each
+# edge is bisected to 100 MHz inside a window 0.75 GHz either side of the model's capture edge
+# at that code. Where the window does not hold the edge, it moves by its width, at most
+# WINDOW_MOVES times, and the model's error shows in model_error_pct.
 F_TARGET = 60e9
 HALF_WINDOW = 0.75e9
+WINDOW_MOVES = 4
 RESOLUTION = 100e6
 SWING_OFFSET = 250e6
 SWING_SPAN = 4e-9
@@ -13,31 +18,39 @@ SWING_SPAN = 4e-9
 
 def main():
     corner = h.Corner()
-    point = h.point(corner)
-    h.note(f"coarse code {point.coarse}, fine code {point.fine}, tabled edges "
-           f"{point.edges[0] / 1e9:g} and {point.edges[1] / 1e9:g} GHz")
+    parameters = tank.parameters(corner)
+    fine, found = model.chosen_code(parameters, F_TARGET)
+    if not found:
+        raise h.BenchError(f"the model accepts no fine code at {F_TARGET / 1e9:g} GHz")
+    predicted = model.lock_band(parameters, fine, start="ramp")
+    coarse = h.point(corner).coarse
+    h.note(f"coarse code {coarse}, fine code {fine} from the model, model edges "
+           f"{predicted[0] / 1e9:.3f} and {predicted[1] / 1e9:.3f} GHz")
 
     def trial(f_out):
-        w, state, free = h.capture(corner, f"trial_{f_out / 1e6:.0f}", f_out, point.fine)
+        w, state, free = h.capture(corner, f"trial_{f_out / 1e6:.0f}", f_out, fine)
         h.note(f"trial {f_out / 1e9:.3f} GHz: locked {state.locked}, excursion "
                f"{state.excursion:.3f} rad, drift {state.drift / 1e6:.1f} MHz, free running "
                f"{free / 1e9:.2f} GHz")
         return state.locked, w
 
     if not trial(F_TARGET)[0]:
-        raise h.BenchError(f"no capture at {F_TARGET / 1e9:g} GHz with fine code {point.fine}")
+        raise h.BenchError(f"no capture at {F_TARGET / 1e9:g} GHz with fine code {fine}")
 
     # EDGES
     found = []
-    for tabled, sign in zip(point.edges, (-1, 1)):
-        inside, outside = tabled - sign * HALF_WINDOW, tabled + sign * HALF_WINDOW
-        try:
-            edge = measure.bisect_edge(lambda f: trial(f)[0], inside, outside, RESOLUTION)
-        except measure.MeasurementError as stale:
-            raise h.BenchError(f"the tabled edge {tabled / 1e9:g} GHz is stale: {stale}") from None
+    for guess, sign in zip(predicted, (-1, 1)):
+        window = measure.bracket_edge(lambda f: trial(f)[0], guess - sign * HALF_WINDOW,
+                                      guess + sign * HALF_WINDOW, WINDOW_MOVES)
+        if len(window.trials) > 2:
+            h.note(f"the window about the model's edge {guess / 1e9:.3f} GHz moved to "
+                   f"{window.locked / 1e9:.3f} to {window.unlocked / 1e9:.3f} GHz")
+        edge = measure.bisect_edge(lambda f: trial(f)[0], window.locked, window.unlocked,
+                                   RESOLUTION, verify=False)
         found.append((edge.locked + edge.unlocked) / 2)
     lower, upper = found
     middle = (lower + upper) / 2
+    model_range = predicted[1] - predicted[0]
 
     # SWING
     swings = []
@@ -52,11 +65,13 @@ def main():
         h.note(f"swing at {f_out / 1e9:.3f} GHz: {swing.differential_pp * 1e3:.0f} mVpp, "
                f"per side {swing.peak_p * 1e3:.0f} and {swing.peak_n * 1e3:.0f} mV peak")
 
-    h.figure("coarse_code", point.coarse)
-    h.figure("fine_code", point.fine)
+    h.figure("coarse_code", coarse)
+    h.figure("fine_code", fine)
     h.figure("lower_ghz", lower / 1e9)
     h.figure("upper_ghz", upper / 1e9)
     h.figure("lr_ghz", (upper - lower) / 1e9)
+    h.figure("model_lr_ghz", model_range / 1e9)
+    h.figure("model_error_pct", 100 * abs(model_range - (upper - lower)) / (upper - lower))
     h.figure("centre_ghz", middle / 1e9)
     h.figure("swing_mvpp", min(s.differential_pp for s in swings) * 1e3)
     h.figure("swing_centre_mvpp", swings[1].differential_pp * 1e3)

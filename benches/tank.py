@@ -17,6 +17,7 @@ SETTLE = 0.3e-9
 INJECTION_STEPS = ((0.0, 60e9), (1.5e-9, 56e9), (2.5e-9, 64e9))
 LOAD_AMPLITUDE = 0.3                  # primary drive for the injection pair's load, V peak
 STEP = 0.5e-12
+PARAMETER_FILE = "model_parameters.json"
 FEED = "1u"                           # DC feed of a port, open at 60 GHz
 
 # DETECTOR RUN
@@ -346,5 +347,5 @@ def parameters(corner):
         result["primary"]["trim"] = trim(result, point.fine, free)
     except ParameterError as error:
         raise h.BenchError(f"parameter set at {corner.name}: {error}") from None
-    (corner.folder / "model_parameters.json").write_text(json.dumps(result, indent=1))
+    (corner.folder / PARAMETER_FILE).write_text(json.dumps(result, indent=1))
     return result

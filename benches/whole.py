@@ -1,22 +1,46 @@
 import harness as h
 import measure
+import model
+import tank
 
 STOP = 64e-9
 STEP = 1e-12
 RELEASE = 3e-9
 
 # The run holds three whole codes after injection is enabled: START, START+1 and START+2,
-# decided at about 34, 46 and 58 ns. The corner's REF and START put a rejected and an accepted
-# code among them, and a run whose decisions are all equal fails, because a comparator stuck at
-# one level would pass it.
+# decided at about 34, 46 and 58 ns. REF and START come from the model, which must expect the
+# first code rejected and the third accepted, because a comparator stuck at one level would
+# match a run whose expected decisions are all equal.
 LOCK_WINDOW = (52e-9, 58e-9)
 SETTLE = 0.5e-9
+RUN_CODES = 3
+REF_GRID = [59e9 + 0.25e9 * step for step in range(17)]   # output frequencies tried, 59 to 63 GHz
+START_GRID = range(16)
+
+
+def operating_point(parameters):
+    """The lowest output frequency of the grid, and the lowest START there, at which the model
+    expects the run's first code rejected and its third accepted."""
+    for f_out in REF_GRID:
+        for start in START_GRID:
+            expected = sweep(parameters, f_out, start)
+            codes = [(start + offset) % 16 for offset in range(RUN_CODES)]
+            if not expected[codes[0]] and expected[codes[-1]]:
+                return f_out, start, expected
+    raise h.BenchError("the model expects no run with a rejected first code and an accepted "
+                       "third code on the grid")
+
+
+def sweep(parameters, f_out, start):
+    """The model's decision for every code of a whole sweep from START, by code."""
+    decisions, _ = model.calibrate(parameters, f_out, start)
+    return dict(decisions)
 
 
 def main():
     corner = h.Corner()
-    point = h.point(corner)
-    f_out, start = point.whole_ref, point.whole_start
+    parameters = tank.parameters(corner)
+    f_out, start, expected = operating_point(parameters)
     name = "whole"
     netlist = (h.circuit(corner, h.steady(f_out), h.level("RST", "rst_n", corner.vddd, start=RELEASE),
                          logic=True)
@@ -33,10 +57,10 @@ def main():
         raise h.BenchError("build/rtl/calibration_cosim.vvp is missing, so the logic cannot run")
     h.run(corner, name, netlist, control)
 
-    report(corner, h.waves(corner, name, vectors), f_out, start)
+    report(corner, h.waves(corner, name, vectors), f_out, start, expected)
 
 
-def report(corner, w, f_out, start):
+def report(corner, w, f_out, start, expected):
     t = w["time"]
 
     # DECISIONS
@@ -54,7 +78,7 @@ def report(corner, w, f_out, start):
            f"injection enabled at {injection[0] * 1e9:.2f} ns")
     for decision in made:
         h.note(f"decision at {decision.time * 1e9:.2f} ns: code {decision.code}, "
-               f"LOCK_OK {decision.decision}")
+               f"LOCK_OK {decision.decision}, model {int(expected[decision.code])}")
 
     # LOCK
     state = measure.lock_state(t, w["v(outp)"] - w["v(outn)"], f_out / h.HARMONIC, h.HARMONIC,
@@ -65,10 +89,10 @@ def report(corner, w, f_out, start):
     h.figure("decisions", len(made))
     h.figure("accepted", sum(d.decision for d in made))
     h.figure("locked", int(state.locked))
-    if len({d.decision for d in made}) < 2:
-        raise h.BenchError(f"every decision was {made[0].decision}, so the run cannot tell a "
-                           f"working lock comparator from a stuck one: the operating point is "
-                           f"stale for {corner.name}")
+    h.figure("decision_mismatches", measure.decision_mismatches(made, expected))
+    if len({int(expected[decision.code]) for decision in made}) < 2:
+        raise h.BenchError("the model expects the same decision for every code of the run, so the "
+                           "run cannot tell a working lock comparator from a stuck one")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 from .checks import MeasurementError
-from .lock import DetectorMargin, Edge, LockState, bisect_edge, detector_margin, lock_state
-from .logic import Decision, decisions
+from .lock import (DetectorMargin, Edge, LockState, bisect_edge, bracket_edge, detector_margin,
+                   lock_state)
+from .logic import Decision, decision_mismatches, decisions
 from .power import average_power
 from .waveform import (
     Envelope,
@@ -25,7 +26,9 @@ __all__ = [
     "Waveforms",
     "average_power",
     "bisect_edge",
+    "bracket_edge",
     "crossing_times",
+    "decision_mismatches",
     "decisions",
     "detector_margin",
     "differential_swing",

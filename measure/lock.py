@@ -129,6 +129,46 @@ def bisect_edge(trial, inside, outside, resolution, verify=True, max_trials=64):
     return Edge(locked, unlocked, trials)
 
 
+def bracket_edge(trial, inside, outside, max_moves):
+    """Move a window across a lock edge until its inside end locks and its outside end does not.
+
+    trial(frequency) returns True when the circuit locks. The window keeps its width and moves
+    by it, outward while the outside end locks and inward while the inside end does not, at most
+    max_moves times. Returns an Edge with the two ends and every (frequency, result) pair in
+    order, which bisect_edge can take with verify=False. A window that still does not hold the
+    edge raises MeasurementError.
+    """
+    near = finite_number(inside, "inside")
+    far = finite_number(outside, "outside")
+    if near == far:
+        raise MeasurementError(f"inside and outside are both {near}")
+    width = far - near
+    moves = int(max_moves)
+    if moves < 0:
+        raise MeasurementError(f"max_moves {max_moves} is negative")
+    trials = []
+    known = {}
+
+    def run(frequency):
+        if frequency not in known:
+            result = trial(frequency)
+            if not isinstance(result, (bool, np.bool_)):
+                raise MeasurementError(f"trial({frequency}) returned {result!r}, not a bool")
+            known[frequency] = bool(result)
+            trials.append((frequency, bool(result)))
+        return known[frequency]
+
+    for _ in range(moves + 1):
+        if not run(near):
+            near, far = near - width, near
+        elif run(far):
+            near, far = far, far + width
+        else:
+            return Edge(near, far, trials)
+    raise MeasurementError(f"no edge found within {moves} moves of the window; last tried "
+                           f"{near} and {far}")
+
+
 def detector_margin(locked_mv, below_mv, above_mv):
     """Lock-detector margin: the locked output minus the larger of the two unlocked outputs.
 

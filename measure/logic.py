@@ -69,3 +69,26 @@ def decisions(
                 Decision(float(edge), old, _level(times, decision_values, edge - lead, high, "decision"))
             )
     return found
+
+
+def decision_mismatches(made, expected):
+    """Count of decisions that differ from the expected decision of the same code.
+
+    made is a list of Decision, expected maps a code to its expected decision (0 or 1,
+    True or False). A code without an expected decision, or a decision or expected value
+    that is neither 0 nor 1, raises MeasurementError, as does an empty list.
+    """
+    if not made:
+        raise MeasurementError("no decisions to compare")
+    count = 0
+    for decision in made:
+        if decision.code not in expected:
+            raise MeasurementError(f"no expected decision for code {decision.code}")
+        wanted = expected[decision.code]
+        if wanted not in (0, 1) or decision.decision not in (0, 1):
+            raise MeasurementError(
+                f"code {decision.code}: decision {decision.decision!r} or expected {wanted!r} "
+                "is not 0 or 1"
+            )
+        count += int(decision.decision != int(wanted))
+    return count

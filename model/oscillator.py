@@ -6,7 +6,7 @@ from .parameters import load
 CODES = 16
 CYCLES_PER_CODE = 3
 PARK_CODE = 8
-WAIT_LIMIT = 7
+WAIT_LIMIT = 5                # edge count at which WAIT_AMP times out, as in the RTL
 
 
 class Oscillator:
