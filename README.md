@@ -42,12 +42,15 @@ slow_cold. Every row not met stands in `signoff/pending` with its reason.
 | lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in samples 1 to 15, 0 in sample 16 | | | pending |
 | power | `power.total_mw` | at most 20 mW | 15.29 | | | met, margin 4.71 mW |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
+| flow_routed | `flow.violations` | 0 | 0 (`signoff sim`, 2026-12-20) | | | met |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.066 (slow Liberty, `signoff sim`, 2026-12-20) | | | met, margin 66 ps |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.134 (fast Liberty, `signoff sim`, 2026-12-20) | | | met, margin 134 ps |
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.436 | 0.516 | 0.342 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.702 | 0.658 | 0.700 | met, margin 158 mV |
 | core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 7.41 | | | met, margin 5.91 GHz |
 | core DRC, LVS | | clean, matched | 0 errors, 90 devices and 13 ports matched, 5863 um2 | | | met |
-| calibration, whole_decisions, model_agreement, logic_bench, flow rows | | | | | | not built |
+| calibration, whole_decisions, model_agreement, logic_bench | | | | | | not built |
 
 Further figures:
 
@@ -79,6 +82,7 @@ time of one run, from the same clean-clone run with eight cores shared. The whol
 | jump | 3 | 12.6 | 4.5 |
 | track_hold | 3 | 14.5 | 5.0 |
 | power | 1 | 2.0 | 2.1 |
+| flow (`signoff sim`, one core, 2026-12-20) | 1 | 6.8 (openroad and yosys) | 6.7 |
 
 The fault checks took 6.8 minutes (the swapped clock phase, lockdet at typical) and 8 s (the open
 fine unit, LVS). `make typical` runs the whole bench alone, about 15 CPU minutes.
@@ -94,6 +98,7 @@ IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 | `make typical` | Builds the logic and the drawn core and runs the whole circuit with its logic at typical, printing its figures and its run time |
 | `make check` | The test command: builds the logic and the drawn core, runs the unit and RTL tests, prints `signoff/pending`, then runs `signoff run` on `signoff/pucora.toml` and `signoff/core.toml` |
 | `make bench BENCH=lockrange CORNER=slow_cold` | One bench at one corner while designing |
+| `signoff sim signoff/pucora.toml flow --corner typical` | The calibration logic through the stock OpenROAD flow to a routed, filled layout, timed at the slow and fast Liberty with a 5% derate |
 | `make layout`, `make extract` | The core's GDS under `build/layout/`, and its extraction with fingers and resistor stripes joined (`build/extracted/core_merged.spice`) |
 | `make bands` | Design run: the capture band against fine code at every corner |
 | `make crossed` | Design run: each block's shortest bench at the crossed corners of `benches/design.toml` |

@@ -515,3 +515,39 @@ injection at the trial frequency.
   agree within one bisection step (the upper edge 250 MHz lower from the released state): the
   capture edges do not depend on which of the two states the trial starts from. The 7.25 GHz
   from the released state is 5.75 GHz over the lock_range_typical limit.
+
+## Comparator inputs missed setup at the slow corner
+
+- Seen (stock flow run by hand on 2026-12-20 with NUM_CORES=2, the final layout timed by
+  `flow/timing.tcl` at the slow Liberty with the 5% derate): setup slack of -0.173 ns from
+  `amp_ok` to the state register, with the input delays counted from the mean clock arrival at
+  the registers and a 1.4 ns comparator decision. The logic behind the input took 0.45 ns, the
+  register's setup 0.19 ns and the uncertainty 0.10 ns.
+- Cause: counting from the registers' mean arrival takes the tree's 0.30 ns away from the input
+  path. The comparators are clocked by the CAL_CLK net itself (XCMPA and XCMPL in
+  `ip/pucora.spice`), ahead of the logic's tree, so that budget was too short.
+- Fix: every port budget of `flow/constraint.sdc` counts from CAL_CLK at the pin, and the
+  decision delay is the 1.5 ns to which the comparator block bench holds the comparators. The
+  same layout then read +0.051 ns, and the flow rerun with a 0.10 ns setup margin gave
+  +0.066 ns (next entry).
+
+## Calibration logic through the stock flow
+
+`signoff sim signoff/pucora.toml flow --corner typical` (2026-12-20, the logic without its
+CONFIRM state, one core on a shared machine) took 6 min 42 s, of which 5 min 10 s were detailed
+routing. The block is 186 um square with 43% of its core filled (747 cells after synthesis, 40
+of them registers).
+
+| Figure | Value | Worst path |
+|---|---|---|
+| `flow.violations` | 0 | |
+| `flow.slack_slow_ns` | 0.066 | setup, `lock_ok` to `accepted[15]` |
+| `flow.slack_fast_ns` | 0.134 | hold, `rst_meta` to the state register |
+
+- The slow corner keeps 66 ps over a 1.5 ns decision. A comparator that needs more than about
+  1.56 ns at the slow corner, or logic added between `lock_ok` or `amp_ok` and its register,
+  will break it first.
+- The detailed router starts from about 400 violations, nearly all Metal2 spacing and shorts,
+  and needs four or five passes to clear them. A trial with a lower placement density (0.45
+  against 0.60) started from a similar count (446) and was stopped there, so the density stays
+  at 0.60.
