@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# The calibration logic through the stock OpenROAD flow, then timed one corner at a time.
 set -euo pipefail
 out="${SIGNOFF_DIR:?}"
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"

@@ -1,5 +1,5 @@
-# Run with FINAL_ODB and REPORTS set. The final layout holds the filler cells and metal fill that
-# were placed after detailed routing, so it is checked again here.
 read_db $::env(FINAL_ODB)
+
+# Filler cells and metal fill went in after detailed routing, so the final layout is checked again.
 drt::check_drc -output_file $::env(REPORTS)/final_drc.rpt
 check_antennas -report_file $::env(REPORTS)/final_antennas.rpt

@@ -1,6 +1,6 @@
-# Run with FINAL_ODB, FINAL_SPEF, LIBERTY, SDC_PATH and REPORTS set. One corner a session, so a
-# clock's latency never mixes two libraries.
 read_db $::env(FINAL_ODB)
+
+# One Liberty a session, so that a clock's latency never mixes two corners.
 read_liberty $::env(LIBERTY)
 
 # SDC AND PARASITICS
