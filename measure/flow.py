@@ -10,7 +10,8 @@ from .checks import MeasurementError, finite_number
 VIOLATION = re.compile(r"^violation type: \S.*$")
 VIOLATION_DETAIL = re.compile(r"^\s+(srcs:.*|congestion information:.*|comment:.*|bbox = .* on Layer \S+)$")
 
-# ANTENNA REPORT
+# ANTENNA COUNTS
+# check_antennas writes its counts to the log only, and its report file is empty on a clean layout.
 ANTENNA_NETS = re.compile(r"^\s*(?:\[INFO ANT-0002\] )?Found (\d+) net violations\.$")
 ANTENNA_PINS = re.compile(r"^\s*(?:\[INFO ANT-0001\] )?Found (\d+) pin violations\.$")
 
@@ -53,12 +54,12 @@ def drc_violations(path):
 
 
 def antenna_violations(path):
-    """Violating nets in a check_antennas report, which must state its net count.
+    """Violating nets that check_antennas counted in an openroad log.
 
     A pin count without a net count, or a net count with no pin count, raises
     MeasurementError, as does a report that states either twice.
     """
-    text = _text(path, "antenna report")
+    text = _text(path, "antenna log")
     nets = [int(found.group(1)) for line in text.splitlines() if (found := ANTENNA_NETS.match(line))]
     pins = [int(found.group(1)) for line in text.splitlines() if (found := ANTENNA_PINS.match(line))]
     if len(nets) != 1 or len(pins) != 1:
@@ -94,7 +95,7 @@ def worst_slack(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.flow")
     parser.add_argument("--drc", action="append", required=True, help="detailed router DRC report")
-    parser.add_argument("--antenna", action="append", required=True, help="check_antennas report")
+    parser.add_argument("--antenna", action="append", required=True, help="openroad log of check_antennas")
     parser.add_argument("--slow", required=True, help="slack report at the slow corner")
     parser.add_argument("--fast", required=True, help="slack report at the fast corner")
     arguments = parser.parse_args(argv)

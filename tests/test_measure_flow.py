@@ -75,7 +75,7 @@ def test_antenna_counts_disagree(folder):
 
 
 def test_antenna_log_missing(folder):
-    with pytest.raises(MeasurementError, match="no antenna report"):
+    with pytest.raises(MeasurementError, match="no antenna log"):
         antenna_violations(folder / "checks.log")
 
 
@@ -140,4 +140,4 @@ def test_no_figure_when_a_report_fails(folder, capsys):
     captured = capsys.readouterr()
     assert status == 1
     assert captured.out == ""
-    assert "no antenna report" in captured.err
+    assert "no antenna log" in captured.err
