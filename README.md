@@ -82,7 +82,7 @@ time of one run, from the same clean-clone run with eight cores shared. The whol
 | jump | 3 | 12.6 | 4.5 |
 | track_hold | 3 | 14.5 | 5.0 |
 | power | 1 | 2.0 | 2.1 |
-| flow (`signoff sim`, one core, 2026-12-20) | 1 | 6.8 (openroad and yosys) | 6.7 |
+| flow (`signoff sim`, one core, 2026-12-20) | 2 | 6.8 and 8.2 (openroad and yosys) | 8.1 |
 
 The fault checks took 6.8 minutes (the swapped clock phase, lockdet at typical) and 8 s (the open
 fine unit, LVS). `make typical` runs the whole bench alone, about 15 CPU minutes.

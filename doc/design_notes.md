@@ -535,7 +535,8 @@ injection at the trial frequency.
 
 `signoff sim signoff/pucora.toml flow --corner typical` (2026-12-20, the logic without its
 CONFIRM state, one core on a shared machine) took 6 min 42 s, of which 5 min 10 s were detailed
-routing. The block is 186 um square with 43% of its core filled (747 cells after synthesis, 40
+routing. A second run of the committed scripts took 8 min 9 s on a busier machine and gave the
+same figures. The block is 186 um square with 43% of its core filled (747 cells after synthesis, 40
 of them registers).
 
 | Figure | Value | Worst path |
