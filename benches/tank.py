@@ -6,7 +6,7 @@ import harness as h
 import measure
 import track_hold
 from model import ParameterError, check, lock
-from model.extract import admittance_fit, coil_parameters, phasor
+from model.extract import admittance_fit, coil_parameters, phasor, running_conductance
 
 CENTRE = 60e9
 SWEEP = (50e9, 70e9, 41)              # AC sweep of both ports
@@ -264,9 +264,11 @@ def detector_run(corner):
 # START-UP
 def startup_run(corner, point):
     """Start from the supply ramp with the real tank and injection off: the time at which the
-    amplitude detector's output first exceeds VRA, and the free-running frequency and primary
-    amplitude over the last STARTUP_SPAN."""
-    ports = ("XTANK primp primn vdd outp outn vct2 bufp bufn vdd gclk gdum vgth coils\n"
+    amplitude detector's output first exceeds VRA, the free-running frequency, and over the last
+    STARTUP_SPAN the primary amplitude and the load admittances that the coils see on each
+    winding, the primary's with the pair in it."""
+    ports = ("XTANK tp tn vdd ts tq vct2 bufp bufn vdd gclk gdum vgth coils\n"
+             "VMP tp primp 0\nVMN tn primn 0\nVMS ts outp 0\nVMQ tq outn 0\n"
              + h.reference("0"))
     netlist = tank_deck(corner, point.coarse, point.fine, True, ports)
     netlist = netlist.replace(f"VDD vdd 0 {corner.vdd:g}\nVDDD vddd 0 {corner.vddd:g}\n"
@@ -276,7 +278,8 @@ def startup_run(corner, point):
     netlist = netlist.replace(f"LFS1 vct2 outp {FEED}\nLFS2 vct2 outn {FEED}\n", "")
     netlist = netlist.replace(h.level("INJ", "inj_en", corner.vddd), h.level("INJ", "inj_en", 0.0))
     name = "tank_startup"
-    vectors = ["v(primp)", "v(primn)", "v(ado)", "v(adr)"]
+    vectors = ["v(primp)", "v(primn)", "v(outp)", "v(outn)", "v(ado)", "v(adr)",
+               "i(vmp)", "i(vmn)", "i(vms)", "i(vmq)"]
     h.run(corner, name, netlist, h.transient(name, vectors, STARTUP_STOP, 1e-12))
     w = h.waves(corner, name, vectors)
     t = w["time"]
@@ -287,13 +290,22 @@ def startup_run(corner, point):
     free = measure.frequency(t, primary, STARTUP_STOP - STARTUP_SPAN, STARTUP_STOP)
     swing = measure.differential_swing(t, w["v(primp)"], w["v(primn)"],
                                        STARTUP_STOP - STARTUP_SPAN, STARTUP_STOP)
-    return float(t[up[0]]), free, swing.differential_pp / 2
+
+    # LOADS OF THE RUNNING OSCILLATOR
+    window = (STARTUP_STOP - STARTUP_SPAN, STARTUP_STOP)
+    v1 = phasor(t, primary, carrier(free), *window)
+    v2 = phasor(t, w["v(outp)"] - w["v(outn)"], carrier(free), *window)
+    y1 = phasor(t, (w["i(vmp)"] - w["i(vmn)"]) / 2, carrier(free), *window) / v1
+    y2 = phasor(t, (w["i(vms)"] - w["i(vmq)"]) / 2, carrier(free), *window) / v2
+    return float(t[up[0]]), free, swing.differential_pp / 2, abs(v1), y1, y2
 
 
 def trim(result, fine, free):
     """Primary capacitance to add so that the model's ramp mode runs at the transistors'
-    free-running frequency. The AC runs see the loads at their bias point, and the large swing
-    of a running oscillator adds about 2 fF (1.8 fF at typical)."""
+    free-running frequency. It stands mostly for the transient's integration, not for the
+    swing: at the 1 ps step of the start-up and lock runs the tank runs about 2.5% lower than
+    at 0.25 ps (62.10 against 63.62 GHz at typical), and the running loads' capacitance is
+    within 1 fF of the AC runs'."""
     coarse = result["primary"]["coarse"]
 
     def mode(extra):
@@ -322,7 +334,7 @@ def parameters(corner):
     currents, capacitances = pair_runs(corner, point, y_off)
     frequencies, i3, i3_phase, load_g, load_c = injection_runs(corner, point, y_off)
     detector = detector_run(corner)
-    amp_ok, free, amplitude = startup_run(corner, point)
+    amp_ok, free, amplitude, running, y_primary, y_secondary = startup_run(corner, point)
     result = {
         "corner": corner.name,
         "coils": coils,
@@ -341,8 +353,12 @@ def parameters(corner):
     }
     result = json.loads(json.dumps(result, default=float))
     result["primary"]["trim"] = 0.0
+    result["primary"]["running_conductance"] = 0.0
+    result["secondary"]["running_conductance"] = 0.0
     try:
         check(result)
+        extra = running_conductance(result, point.fine, running, y_primary, y_secondary)
+        result["primary"]["running_conductance"], result["secondary"]["running_conductance"] = extra
         result["primary"]["trim"] = trim(result, point.fine, free)
     except ParameterError as error:
         raise h.BenchError(f"parameter set at {corner.name}: {error}") from None

@@ -6,6 +6,7 @@ import re
 import numpy as np
 
 from .parameters import ParameterError
+from .tank import oscillator_current
 
 NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?([a-zA-Z]*)")
 SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
@@ -125,3 +126,20 @@ def admittance_fit(frequency, admittance, band):
     capacitance = float(np.sum(omega * admittance[inside].imag) / np.sum(omega ** 2))
     conductance = float(np.mean(admittance[inside].real))
     return conductance, capacitance
+
+
+def running_conductance(parameters, fine, amplitude, primary, secondary):
+    """Conductance that the running oscillator adds on each winding, (primary, secondary) in S.
+
+    primary and secondary are the load admittances that the start-up run measures from the coils
+    at the free-running frequency, the primary's with the pair in it. The model's own values are
+    G1 - Iosc(A) / A at the COARSE code and G2 at the fine code.
+    """
+    table = parameters["oscillator"]["amplitude"]
+    if not table[0] <= amplitude <= table[-1]:
+        raise ParameterError(f"a running amplitude of {amplitude:.3g} V is outside the driven runs' "
+                             f"{table[0]:g} to {table[-1]:g} V")
+    coarse = parameters["primary"]["coarse"]
+    own = parameters["primary"]["conductance"][coarse] - oscillator_current(parameters, amplitude) / amplitude
+    return (float(np.real(primary) - own),
+            float(np.real(secondary) - parameters["secondary"]["conductance"][fine]))

@@ -1,13 +1,15 @@
+import json
 import math
 import pathlib
 
 import numpy as np
 import pytest
 
-from model import ParameterError
-from model.extract import admittance_fit, coil_parameters, phasor, spice_params
+from model import ParameterError, admittance, check
+from model.extract import admittance_fit, coil_parameters, phasor, running_conductance, spice_params
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 # COIL MODEL
@@ -75,3 +77,58 @@ def test_admittance_fit_needs_points_in_the_band():
     frequency = np.linspace(50e9, 70e9, 41)
     with pytest.raises(ParameterError):
         admittance_fit(frequency, np.ones(41), (80e9, 90e9))
+
+
+# RUNNING CONDUCTANCE
+def running_case():
+    parameters = json.loads((CASES / "model_two_modes.json").read_text())
+    parameters["primary"]["conductance"] = [1.0e-3 + 0.1e-3 * code for code in range(8)]
+    parameters["primary"]["coarse"] = 3
+    parameters["secondary"]["conductance"] = [2.0e-3 + 0.1e-3 * code for code in range(16)]
+    return parameters
+
+
+def test_running_conductance_known_answer():
+    parameters = running_case()
+    # Iosc is 2.7 mA at 0.45 V, halfway between the 0.3 and 0.6 V entries
+    amplitude = 0.45
+    pair = 1.3e-3 - 2.7e-3 / 0.45
+    found = running_conductance(parameters, 5, amplitude, complex(pair + 0.5e-3, 3e-3),
+                                complex(2.5e-3 + 0.2e-3, -4e-3))
+    assert found == pytest.approx((0.5e-3, 0.2e-3), abs=1e-9)
+
+    # less loss running than the model's own is a negative correction
+    found = running_conductance(parameters, 5, amplitude, complex(pair - 0.3e-3, 0),
+                                complex(2.5e-3 - 0.1e-3, 0))
+    assert found == pytest.approx((-0.3e-3, -0.1e-3), abs=1e-9)
+
+
+def test_running_conductance_adds_to_each_winding():
+    parameters = running_case()
+    base, base_transfer = admittance(parameters, 60e9, 3, 5, 0.4, inj_en=False)
+    parameters["primary"]["running_conductance"] = 0.5e-3
+    primary, transfer = admittance(parameters, 60e9, 3, 5, 0.4, inj_en=False)
+    assert primary - base == pytest.approx(0.5e-3, abs=1e-12)
+    assert transfer == pytest.approx(base_transfer, rel=1e-12)
+    parameters["primary"]["running_conductance"] = 0.0
+    parameters["secondary"]["running_conductance"] = 0.5e-3
+    _, transfer = admittance(parameters, 60e9, 3, 5, 0.4, inj_en=False)
+    assert abs(transfer) < abs(base_transfer)
+
+
+def test_running_amplitude_outside_the_driven_runs_fails():
+    parameters = running_case()
+    top = parameters["oscillator"]["amplitude"][-1]
+    with pytest.raises(ParameterError, match="outside"):
+        running_conductance(parameters, 5, 1.5 * top, 1e-3, 1e-3)
+
+
+def test_missing_running_conductance_fails():
+    for section in ("primary", "secondary"):
+        parameters = running_case()
+        del parameters[section]["running_conductance"]
+        with pytest.raises(ParameterError, match=f"{section}.running_conductance"):
+            check(parameters)
+        parameters[section]["running_conductance"] = "0.5m"
+        with pytest.raises(ParameterError):
+            check(parameters)
