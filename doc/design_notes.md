@@ -532,14 +532,15 @@ injection at the trial frequency.
 
 The model (`model/`, numpy only) treats the oscillator as a current source on the primary of the
 coupled tank. The tank is built from the coil model's `.param` lines (L1 = 100.8 pH, L2 =
-151.2 pH, k = 0.12, coil Q 12 at 60 GHz by series R) and from the loads that the parameter runs
-measure on each winding. The pair delivers Iosc, its fundamental current in phase with the primary
-voltage, and the injection pair adds I3 with its phase against REF. Lock is possible where
-Adler's condition Iosc + I3 exp(j psi) = V Y(f) can hold, that is where |arg Y| stays within
-arcsin(I3 / Iosc) and the tank's phase falls with frequency, at the amplitude of the oscillator
-running free with injection on. The locked amplitude and psi then set the secondary's phasor on
-REF's time axis, and the lock detector holds Re(g A) plus its offset. Beyond an edge the held
-output is the edge's output times the Adler beat's mean of sin theta, a - sqrt(a^2 - 1).
+151.2 pH, k = 0.12, coil Q 12 at 60 GHz by series R), from the loads that the parameter runs
+measure on each winding, and from the conductance that the running oscillator adds to each. The
+pair delivers Iosc, its fundamental current in phase with the primary voltage, and the injection
+pair adds I3 with its phase against REF. Lock is possible where Adler's condition Iosc + I3
+exp(j psi) = V Y(f) can hold, that is where |arg Y| stays within arcsin(I3 / Iosc) and the
+tank's phase falls with frequency, at the amplitude of the oscillator running free with
+injection on. The locked amplitude and psi then set the secondary's phasor on REF's time axis,
+and the lock detector holds Re(g A) plus its offset. Beyond an edge the held output is the
+edge's output times the Adler beat's mean of sin theta, a - sqrt(a^2 - 1).
 
 The `Oscillator` class steps the detector's first-order settling once per 4 ns cycle and compares
 it with VRL. A lock holds through a code step while the condition holds at the new code, and
@@ -555,17 +556,27 @@ calibration logic's sequence around it.
 | primary driven at 60 GHz, 0.1 to 0.6 V, pair on | Iosc and the pair's large-signal capacitance against amplitude |
 | primary held, REF at 56, 60 and 64 GHz, then driven in step with REF | I3 and its phase, and the switched injection pair's load |
 | track-and-hold circuit, quiet, cosine, sine, then REF stepped | G, sampling phase at 60 GHz and from the clock phase at 56 and 64 GHz, offset, residue at 10 ns |
-| start-up from the supply ramp, real tank | AMP_OK time and the free-running frequency at the corner's fine code |
+| start-up from the supply ramp, real tank, ammeters between coils and loads | AMP_OK time, the free-running frequency and amplitude, the load admittance of each winding |
 
 - The pair's small-signal negative conductance is kept out of the tank: the AC runs have the
   pair off, and what the driven runs add to the AC admittance is the pair's large-signal current.
-- The AC runs leave out the swing of a running oscillator, which adds about 2 fF to the primary.
-  A trim on the primary capacitance (1.83, 2.04 and 1.57 fF at typical, slow_cold and fast_hot)
-  sets the model's free-running mode on the start-up run's frequency.
+- The running oscillator loses more than the AC and driven runs show. Its primary, pair
+  included, reads -3.67 mS at typical (0.449 V, 62.10 GHz), against -4.07 mS from the driven
+  run at the same amplitude and frequency and -4.16 mS in the model, and its secondary reads
+  0.28 mS above the AC run. At 0.25 ps steps the differences from the model are still 0.38 and
+  0.20 mS, so they are not the integration's. The driven run clamps the primary's common mode,
+  which swings 22 mV at twice the frequency in the running oscillator. The start-up run's
+  differences (0.49, 0.43 and 0.59 mS on the primary, 0.28, 0.31 and 0.35 mS on the secondary
+  at typical, slow_cold and fast_hot) are added at every code.
+- A trim on the primary capacitance (1.46, 1.54 and 1.36 fF) sets the model's free-running mode
+  on the start-up run's frequency. It stands mostly for the transient's integration, not for
+  the swing. At the 1 ps step of the start-up and lock runs the oscillator runs at 62.10 GHz at
+  typical, against 63.19 and 63.62 GHz at 0.5 and 0.25 ps, and the coils alone read 2% high in
+  reactance at 1 ps. The running loads' capacitance is within 1 fF of the AC runs'.
 - The sampling phase moves by about 12 degrees per GHz of output (21, 80 and 120 degrees at 56, 60
   and 64 GHz at typical), because the clock buffer's tuned load turns REF's phase. The
   detector's narrow window comes from that slope.
-- The runs cost 2.6 to 2.8 CPU minutes a corner, most of it the 38 ns detector run.
+- The runs cost 2.0 to 2.2 CPU minutes a corner, most of it the 38 ns detector run.
 
 Agreement with the transistors (`signoff sim benches/design.toml model --corner X`, 2026-12-20,
 model with parameters from the extracted core and schematic blocks; transistor edges from
@@ -573,27 +584,64 @@ lockrange and the band runs):
 
 | Corner, COARSE, code | Model edges | Model lock range | Transistor edges | Transistor lock range |
 |---|---|---|---|---|
-| typical, 4, 8 | 56.40 to 61.13 GHz | 4.73 GHz | 55.25 to 62.75 GHz | 7.41 GHz |
-| slow_cold, 0, 8 | 55.09 to 62.32 GHz | 7.23 GHz | 53.75 to 62.75 GHz | 9.0 GHz |
-| fast_hot, 6, 7 | 58.48 to 61.99 GHz | 3.51 GHz | 57.25 to 63.0 GHz | 6.59 GHz |
+| typical, 4, 8 | 55.82 to 61.99 GHz | 6.17 GHz | 55.25 to 62.75 GHz | 7.41 GHz |
+| slow_cold, 0, 8 | 53.59 to 63.89 GHz | 10.29 GHz | 53.75 to 62.75 GHz | 9.0 GHz |
+| fast_hot, 6, 7 | 57.99 to 62.72 GHz | 4.72 GHz | 57.25 to 63.0 GHz | 6.59 GHz |
 
 | Typical, code 8 | 56 GHz | 58 GHz | 60 GHz | 62 GHz |
 |---|---|---|---|---|
-| Model, held output | 16.8 mV (slipping) | 114.3 mV | 61.5 mV | -7.0 mV (slipping) |
+| Model, held output | 27.5 mV | 92.7 mV | 70.2 mV | -13.1 mV (slipping) |
 | Transistors (lockdet point runs) | 10.1 mV | 116.9 mV | 59.3 mV | -32.2 mV |
 
-- The lock range is short by 36%, 20% and 47%, against the specification's 20% at typical. The
-  model's free-running frequency, the locked secondary swing (128 mV a side at 60 GHz against
-  130 mV) and the detector's output inside the band agree, and the band grows with fine code at
-  its upper edge as in the band runs, so the width of Adler's condition is what is short. With
-  I3 scaled by 1.5 the typical band is 55.40 to 62.66 GHz.
-- Tried and dropped: letting the amplitude follow the condition and judging lock by the stability
-  of Kurokawa's envelope equations. The pair's current and capacitance follow the amplitude, and
-  the bands grew to 9.26, 10.96 and 8.54 GHz with upper edges 2.2 to 3.7 GHz above the
-  transistors' before the trim, and further after it.
-- The ramp mode at typical code 8 (62.10 GHz) lies above the model's upper edge, while the
+- The lock range is 17% short at typical, within the specification's 20%, 14% long at slow_cold
+  (upper edge 1.1 GHz high) and 28% short at fast_hot. The model's free-running frequency is
+  fitted, and its free-running amplitude (0.428 V at typical) is now near the transistors'
+  (0.457 V).
+- The locked state is less good than the band. The locked secondary swing at 60 GHz is 112 mV a
+  side against the transistors' 130 mV, and the held output inside the band is off by up to
+  24 mV. The running conductance is taken at the free-running amplitude and applied at every
+  amplitude, which overstates the loss of a lock.
+- The ramp mode at typical code 8 (62.10 GHz) lies just above the model's upper edge, while the
   transistors capture up to 62.75 GHz from it. Injection adds 4.3 fF and 1.6 mS to the primary,
-  which moves the model's band about 2.5 GHz under the mode.
+  which moves the model's free-running mode with injection on to 58.52 GHz.
+
+### Attempts on the band's width
+
+The first model judged Adler's condition without the running conductance. Its bands were 56.40
+to 61.13, 55.09 to 62.32 and 58.48 to 61.99 GHz (4.73, 7.23 and 3.51 GHz, short by 36%, 20%
+and 47%), with the free-running amplitude at 0.511 V against 0.457 V. With I3 scaled by 1.5 the
+typical band would be 55.40 to 62.66 GHz, but a scale fitted to the transistor band is not an
+input that a block run gives.
+
+The second attempt let the amplitude follow the condition and judged lock by the stability of
+Kurokawa's envelope equations. The pair's current and capacitance follow the amplitude, and the
+bands grew to 9.26, 10.96 and 8.54 GHz with upper edges 2.2 to 3.7 GHz above the transistors'
+before the trim, and further after it. It was dropped.
+
+Before the third attempt we checked the inputs at typical in one-off runs of the extracted core:
+
+- I3, Iosc and the tank admittance all take half the difference of the collector currents
+  against the differential voltage, and Iosc at 0.6 V (2.98 mA) is near the 3.2 mA of a fully
+  switched 5 mA tail, so no factor of 2 is hidden between them. REF reaches the injection pair
+  through the lock detector's load in every run.
+- With the primary driven at 0.3 and 0.45 V in step with REF at four phases, the injection
+  pair's current is I3 plus a linear load of 1.5 mS and 4.2 fF. The part that depends on the
+  primary's phase against REF is 0.02 to 0.06 mS. The held I3 with the driven load is therefore
+  what the swinging collectors see, and the load belongs on the primary at the free-running
+  amplitude.
+- The pair's lag behind the primary voltage is in its large-signal capacitance from the driven
+  run, and a driven run at 58.4, 60 and 62.1 GHz agrees with the model's primary within 0.1 mS.
+  The trim hides the integration step rather than a device phase.
+- With injection on and REF far from lock (three times REF at 51 and 66 GHz), the transistors
+  run free at 58.6 to 58.9 GHz with 0.12 to 0.19 V on the primary, against the model's 58.42 GHz
+  and 0.26 V. Adler's condition is judged at that amplitude, and the model's was too high
+  because the running oscillator's loss was missing.
+
+The third attempt adds the running conductance from the start-up run to each winding. The
+model's free-running amplitude with injection on falls to 0.195 V at typical, and the bands
+widen to the figures of the agreement tables above. It is adopted, because it comes from a
+block run, brings typical within 20% and reduces the error at the other corners, although the
+locked swing agreed better without it.
 
 ## Tank loss with the injection pair at its bias point
 
