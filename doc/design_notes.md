@@ -697,3 +697,73 @@ of them registers).
   and needs four or five passes to clear them. A trial with a lower placement density (0.45
   against 0.60) started from a similar count (446) and was stopped there, so the density stays
   at 0.60.
+
+## Operating points from the model
+
+- lockrange takes its fine code from calibration around the model at 60 GHz (codes 9, and the
+  model's choice at the other corners) and bisects each edge in a 1.5 GHz window about the
+  model's capture edge. Where the window does not hold the edge it moves by its own width, at
+  most four times, so a model error costs trials but never the figure. The first run
+  (`signoff sim signoff/pucora.toml lockrange --corner typical`, 2026-12-20, first model) moved
+  the lower window once, from 56.33 GHz to 55.58 to 54.08 GHz.
+- whole takes REF and START from the model: the lowest output frequency from 59 to 63 GHz in
+  0.25 GHz steps, and the lowest START there, at which the model expects the run's first code
+  rejected and its third accepted. It prints `decision_mismatches` against the model's decision
+  for the same code, and fails when the model expects the same decision for every code of the
+  run.
+- lockdet, jump, startup and power still take the fine code and the edges from
+  `benches/points.py`. Those edges are transistor figures of lockrange runs, which is what the
+  lock detector row measures against (1 GHz beyond the edge), and running the model's parameter
+  runs in each of lockdet's 16 mismatch samples would cost some 40 CPU minutes a CI run.
+
+## Whole-run decisions against the first model
+
+- Seen (`signoff sim signoff/pucora.toml whole --corner typical`, 2026-12-20, first model): the
+  model chose 59.5 GHz from START 0 and expected 0, 0, 1 for codes 0, 1 and 2. The transistors
+  decided 1, 1, 1 and ended locked, so `decision_mismatches` was 2.
+- Cause: the fine bank moves the upper capture edge, and the model puts that edge up to a
+  gigahertz lower than the transistors do, so at the low codes the model calls codes rejected
+  that the transistors capture and read as locked. The decisions in the middle of the band agree.
+
+## Calibration at 62 GHz accepts no code at typical
+
+- Seen: the calibration bench around the model (`signoff sim signoff/pucora.toml calibration
+  --corner typical`, 2026-12-20) ended locked at 58 and 60 GHz (codes 7 and 9, 57 cycles), and at
+  62 GHz accepted no code, parked FINE at 8 and ended with CAL_LOCKED low. At slow_cold and
+  fast_hot 60 GHz ended locked in 57 cycles.
+- The transistors agree. The held output at typical, code 8, from 55 to 63 GHz in 0.5 GHz steps
+  (`DETSCAN_POINTS=8:55,...,8:63 signoff sim signoff/pucora.toml detscan --corner typical`,
+  2026-12-20, drawn core extracted) captured from 55.5 to 62.5 GHz but read above VRL only from
+  57.0 to 60.0 GHz (66.5 to 118.2 mV), and read -32.3 mV at 62 GHz. The swing fell from
+  485 mVpp at 59 GHz to 234 mVpp at 62 GHz and 188 mVpp at 62.5 GHz.
+- Cause: 62 GHz lies within 0.8 GHz of the upper capture edge at every fine code, where the
+  locked phase nears 90 degrees. The sampling phase also turns by about 12 degrees per GHz, so the
+  detector's window covers only about half of the capture band.
+- Model study (typical parameters from the calibration bench, sampling phase and COARSE moved in
+  the model only):
+
+| COARSE | Sampling phase moved by | Codes accepted at 58 / 60 / 62 GHz |
+|---|---|---|
+| 4 | -60 to +60 degrees, 15 degree steps | 62 GHz: none at any phase |
+| 1 | 0 | 58 GHz: none |
+| 2 | 0 | 62 GHz: none |
+| 2 | +10 degrees | 11 / 16 / 6 |
+| 1 | -20 degrees | 10 / 16 / 6 |
+
+- Not yet tried on transistors: COARSE 2 at typical with the sampling phase turned by about
+  +10 degrees at 60 GHz (about 3 degrees of REF, a small change of the RC phase shift) puts all
+  three frequencies in reach in the model. It moves the other corners' windows too, so it needs
+  the whole corner set run again. A detector with two samplers a quarter of the 60 GHz period
+  apart would remove the window altogether.
+
+## Transient step reads the tank low
+
+- Seen (one-off runs of the extracted core at typical, code 8, during the model work): the
+  free-running frequency is 62.10 GHz at the 1 ps step of the lock trials, 63.19 GHz at 0.5 ps
+  and 63.62 GHz at 0.25 ps, and the coils alone read about 2% high in reactance at 1 ps.
+- Cause: gear integration at 1 ps, some 17 steps a 60 GHz period, warps the tank's frequency.
+- Not mended: a 0.25 ps step would cost four times the CPU of every transient bench. Every
+  transient frequency (edges, free running, the detector's window) therefore carries an error of
+  about 2.5%, and the model meets the transistors through its primary trim, fitted to the 1 ps
+  start-up run. This stands in `signoff/pending` until a step that leaves the figures unmoved
+  is shown.
