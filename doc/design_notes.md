@@ -700,9 +700,9 @@ of them registers).
 
 ## Operating points from the model
 
-- lockrange takes its fine code from calibration around the model at 60 GHz (codes 9, and the
-  model's choice at the other corners) and bisects each edge in a 1.5 GHz window about the
-  model's capture edge. Where the window does not hold the edge it moves by its own width, at
+- lockrange takes its fine code from calibration around the model at 60 GHz (code 9 at typical
+  with the third model) and bisects each edge in a 1.5 GHz window about the model's capture
+  edge. Where the window does not hold the edge it moves by its own width, at
   most four times, so a model error costs trials but never the figure. The first run
   (`signoff sim signoff/pucora.toml lockrange --corner typical`, 2026-12-20, first model) moved
   the lower window once, from 56.33 GHz to 55.58 to 54.08 GHz.
@@ -716,14 +716,23 @@ of them registers).
   lock detector row measures against (1 GHz beyond the edge), and running the model's parameter
   runs in each of lockdet's 16 mismatch samples would cost some 40 CPU minutes a CI run.
 
-## Whole-run decisions against the first model
+## Whole-run decisions against the model
 
-- Seen (`signoff sim signoff/pucora.toml whole --corner typical`, 2026-12-20, first model): the
-  model chose 59.5 GHz from START 0 and expected 0, 0, 1 for codes 0, 1 and 2. The transistors
-  decided 1, 1, 1 and ended locked, so `decision_mismatches` was 2.
+- Seen (`signoff sim signoff/pucora.toml whole`, 2026-12-20): with the first model the typical
+  run was chosen at 59.5 GHz from START 0, where the model expected 0, 0, 1 and the transistors
+  decided 1, 1, 1. With the third model the runs were chosen as below. Every run ended locked.
+
+| Corner | Output, START | Model's decisions | Transistors' decisions | Mismatches |
+|---|---|---|---|---|
+| typical | 60 GHz, 1 | 0, 0, 1 | 1, 1, 1 | 2 |
+| slow_cold | 60.25 GHz, 0 | 0, 1, 1 | 1, 1, 1 | 1 |
+| fast_hot | 59 GHz, 1 | 0, 0, 1 | 0, 0, 0 | 1 |
+
 - Cause: the fine bank moves the upper capture edge, and the model puts that edge up to a
-  gigahertz lower than the transistors do, so at the low codes the model calls codes rejected
-  that the transistors capture and read as locked. The decisions in the middle of the band agree.
+  gigahertz lower than the transistors do at typical, so at the low codes the model calls codes
+  rejected that the transistors capture and read as locked. At fast_hot the model's detector
+  window sits lower than the transistors', so the transistors read 59 GHz as unlocked at code 3,
+  where the model expected a lock.
 
 ## Calibration at 62 GHz accepts no code at typical
 
