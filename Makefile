@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench bands crossed layout extract layout-png signoff pending check clean
+.PHONY: all rtl test-measure test-rtl test typical bench bands crossed layout extract layout-png plots signoff pending check clean
 
 all: rtl
 
@@ -77,6 +77,13 @@ build/extracted/core_merged.spice: build/layout/core.gds layout/merge.py
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py \
 		-rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
+# DATASHEET
+# The curves, with the model's bands from the parameter files of the last sign-off run.
+plots:
+	$(PYTHON) doc/plots.py $(foreach corner,typical slow_cold fast_hot,\
+	    $(corner)=build/signoff/pucora/spec/calibration/$(corner)/model_parameters.json)
+	$(PYTHON) doc/results.py build/signoff/pucora/spec/values.csv $(CONFIG)
 
 # SIGN-OFF
 signoff: rtl extract

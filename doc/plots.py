@@ -1,4 +1,6 @@
+import json
 import pathlib
+import sys
 
 import matplotlib
 
@@ -6,6 +8,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+import model  # noqa: E402
 SIZE = (5.0, 3.2)
 DPI = 110
 
@@ -23,9 +28,22 @@ TRANSISTOR_BANDS = {
 }
 
 # MODEL BANDS
-# Capture band from the supply ramp's mode at every fine code, GHz, from MODEL_RUN.
-MODEL_RUN = "signoff sim benches/design.toml model, 2026-12-20"
+# Capture band from the supply ramp's mode at every fine code, from the model's parameter files
+# of a signoff run (model_parameters.json in each corner's calibration folder), given on the
+# command line as CORNER=PATH.
 MODEL_BANDS = {}
+
+
+def model_bands(corner, path):
+    parameters = model.load(json.loads(pathlib.Path(path).read_text()))
+    bands = {}
+    for code in range(16):
+        try:
+            lower, upper = model.lock_band(parameters, code)
+        except ValueError:
+            continue
+        bands[code] = (lower / 1e9, upper / 1e9)
+    MODEL_BANDS[corner] = bands
 
 # DETECTOR AND SWING
 # detscan at typical, COARSE 4, fine code 8, one trial a point from its own supply ramp,
@@ -52,7 +70,9 @@ def bands():
                               color="#9ecae1", label="model")
         for code, (lower, upper) in TRANSISTOR_BANDS[corner].items():
             for low, high in (lower, upper):
-                if low is None:
+                if low == high:
+                    axis.plot(code, low, marker="_", color="#d62728", markersize=10, mew=3)
+                elif low is None:
                     axis.annotate("", (code, high - 1.0), (code, high),
                                   arrowprops={"arrowstyle": "->", "color": "#d62728"})
                 else:
@@ -97,6 +117,8 @@ def swing():
 
 
 if __name__ == "__main__":
+    for argument in sys.argv[1:]:
+        model_bands(*argument.split("=", 1))
     bands()
     detector()
     swing()

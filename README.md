@@ -95,8 +95,9 @@ fine unit, LVS). `make typical` runs the whole bench alone, about 15 CPU minutes
 ## Running it
 
 The tools are those of this machine: ngspice 45 with XSPICE and its Icarus co-simulation library
-(`ivlng.so`), Icarus Verilog, KLayout with the kit's PCells, Python 3 with NumPy, pytest and
-cocotb, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+(`ivlng.so`), Icarus Verilog, KLayout with the kit's PCells, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with NumPy, pytest and cocotb, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`. The datasheet's curves also need matplotlib (`make plots`), which CI does not run.
 
 | Command | What it does |
 |---|---|
@@ -107,6 +108,7 @@ cocotb, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 | `make layout`, `make extract` | The core's GDS under `build/layout/`, and its extraction with fingers and resistor stripes joined (`build/extracted/core_merged.spice`) |
 | `make bands` | Design run: the capture band against fine code at every corner |
 | `make crossed` | Design run: each block's shortest bench at the crossed corners of `benches/design.toml` |
+| `make plots` | The datasheet's curves and results table from the last `make signoff` or `make check` |
 
 `bash .ci/run` installs what the checks need and then runs `make check`.
 
@@ -161,9 +163,11 @@ The calibration logic adds RST_N and START3..0 as inputs and CAL_DONE and CAL_LO
 | `ip/` | Circuits, one block a file |
 | `layout/` | The core's layout script, the merge of its extraction, and the picture of it |
 | `rtl/` | Calibration logic and its co-simulation wrapper |
+| `flow/` | Configuration, constraints and scripts of the logic's run through the stock OpenROAD flow |
+| `model/` | The Adler-type model of the coupled tank, with `benches/tank.py` for its parameter runs |
 | `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly, `points.py` for the operating point of each corner, `design.toml` for the design runs |
 | `benches/blocks/` | Block benches of the comparator, bank driver and amplitude detector |
 | `measure/` | Waveform measurements (lock, phase, swing, envelope, power, decisions) |
-| `tests/` | Unit tests of `measure`, RTL tests in `tests/rtl/` |
+| `tests/` | Unit tests of `measure` and of the model, RTL tests in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Design notes and the design review table |
+| `doc/` | The datasheet, its curves and their scripts, design notes and the design review table |

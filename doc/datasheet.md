@@ -86,11 +86,40 @@ within that dwell.
 
 ## Results
 
+RUN_SENTENCE
+
 RESULTS_TABLE
+
+CORE_SENTENCE
+
+Further figures from the same run:
+
+FURTHER
 
 ## Curves
 
-PLOTS
+The curves are drawn by `doc/plots.py` from the figures of the runs named under each.
+
+![Capture band against fine code](lock_band.png)
+
+Capture band against fine code at each corner's COARSE. The shaded band is the model's capture
+from the supply ramp's mode, with its parameters from the block runs of the clean-clone run. The
+red bars are the transistors' edges as brackets from `make bands` (2026-12-20, drawn core
+extracted, 2 GHz grid bisected to 0.5 GHz, an arrow where the lower edge lay below the grid),
+and at slow_cold the code 8 edges with COARSE 0 from a bands run of the same day.
+
+![Lock detector output against frequency](detector.png)
+
+Held lock-detector output 10 ns after injection against the output frequency (three times REF)
+at typical, fine code 8, one trial a point from its own supply ramp (`detscan`, 2026-12-20,
+drawn core extracted). The output clears VRL from 57.0 to 60.0 GHz of the 55.5 to 62.5 GHz that
+the oscillator captures.
+
+![Swing across the lock range](swing.png)
+
+Differential output swing over the 4 ns before the decision across the lock range at typical,
+fine code 8, from the same run. The swing row is judged within 250 MHz of the lock-range centre,
+where it is above 470 mVpp. Near the edges it falls under 300 mVpp.
 
 ## Open items
 
