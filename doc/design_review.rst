@@ -33,8 +33,8 @@ that covers it. "Pending" means that run comes with a later part.
      - Blocking
      - The RC phase shift puts the sample near the output peak at the lock-range centre, the
        threshold is one fixed value (70 mV), and the low-pass settles before the decision.
-     - ``lockdet`` (both edges, worse edge) and its mismatch row. The model's slip mean is
-       pending with the model.
+     - ``lockdet`` (both edges, worse edge) and its mismatch row, and the model test of the slip
+       mean against its closed form (``tests/test_model_lock.py``).
    * - DR-3
      - A 4 mA tail with a small injection pair gives too little third-harmonic current for the
        corner lock range.
@@ -79,11 +79,11 @@ that covers it. "Pending" means that run comes with a later part.
      - Serious
      - START and REF are set per corner so that the first code lies outside the lock range and
        the third inside it, and the whole check fails when the model's expected decisions are
-       all equal. At typical the run is made at 62 GHz from START 4 (at 60 GHz every code
-       locks). The slow_cold and fast_hot points and the model check are not built yet.
-     - ``whole``, which prints each decision with its time and code. At typical it decided 0,
-       1, 1; at fast_hot it accepted all three codes and at slow_cold none, so the case stays
-       open there (pending).
+       all equal. The model chooses REF and START at every corner so that it expects the first
+       code rejected and the third accepted.
+     - ``whole`` and its row ``whole_decisions``. In the clean-clone run of 2026-12-20 every
+       run ended locked, and 2, 1 and 1 of the three decisions differed from the model's at
+       typical, slow_cold and fast_hot, so the row stays open (pending).
    * - R2-2
      - A resistor-loaded buffer cannot put 0.5 V peak on the gates at 1.14 V, because the
        collector would have to fall below the emitter.
@@ -147,8 +147,8 @@ that covers it. "Pending" means that run comes with a later part.
        and judges capture 10 ns later. A CONFIRM state holds the chosen code three cycles and
        CAL_LOCKED takes its third decision.
      - The project's own row ``jump_locks`` at every corner, the Icarus cases ``confirm_fails``
-       and ``late_confirm`` (``tests/rtl``) and the ``confirm_fails`` case of the cocotb logic
-       bench. The calibration bench is pending with the model.
+       and ``late_confirm`` (``tests/rtl``), the ``confirm_fails`` case of the cocotb logic
+       bench, and the calibration bench, whose model carries a capture band from a held lock.
    * - DR-16
      - The CPU budget undercounted trials.
      - Blocking
@@ -159,12 +159,16 @@ that covers it. "Pending" means that run comes with a later part.
    * - DR-17
      - The model would be fitted to the figure it is checked against.
      - Serious
-     - The model takes block runs as its inputs and the band run checks it.
-     - Pending with the model.
+     - The model takes block runs as its inputs (tank loads by AC, I3, Iosc and the running
+       conductance from transients, G, sampling phase and settling from a short detector run)
+       and the transient lock bands check it.
+     - ``model_agreement`` (11.5% at typical in the clean-clone run of 2026-12-20), the model
+       tests, and the band-against-code run in the datasheet.
    * - DR-18
      - A fine bank weight slip can no longer be caught once the core is drawn.
      - Serious
      - The drawn core's planted fault is a unit left open in the layout script, caught by LVS.
-       The model-moving fault comes with the model.
-     - ``tests/faults/fine_unit_open.patch`` in the core's configuration; the model fault is
-       pending.
+       The model-moving fault is a tenfold RC phase-shift capacitor in the lock detector, whose
+       short detector run feeds the model.
+     - ``tests/faults/fine_unit_open.patch`` in the core's configuration, and
+       ``tests/faults/phase_cap_tenfold.patch``, caught by ``calibration_locked_60``.

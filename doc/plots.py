@@ -15,16 +15,19 @@ SIZE = (5.0, 3.2)
 DPI = 110
 
 # TRANSISTOR BANDS
-# make bands, 2026-12-20, drawn core extracted, other blocks schematic: capture edges in GHz as
-# (lowest, highest) of the bracket that a run left, None where the edge lay outside the grid.
+# Capture edges in GHz as (lowest, highest) of the bracket that a run left, None where the edge
+# lay below the grid. Codes 0, 4, 8, 12 and 15 at typical and fast_hot: make bands, 2026-12-20,
+# 2 GHz grid bisected to 0.5 GHz. Code 8 at slow_cold: bands at COARSE 0, the same day. The
+# calibrated codes (9, 7 and 7): lockrange in the clean-clone run of .ci/run, 2026-12-20,
+# bisected to 100 MHz. All with the drawn core extracted and the other blocks as schematics.
 TRANSISTOR_BANDS = {
     "typical": {0: ((None, 56.0), (59.5, 60.0)), 4: ((None, 56.0), (61.5, 62.0)),
-                8: ((55.0, 55.5), (62.5, 63.0)), 12: ((None, 56.0), (62.0, 63.0)),
-                15: ((None, 56.0), (62.0, 63.0))},
-    "slow_cold": {8: ((53.75, 53.75), (62.75, 62.75))},
+                8: ((55.0, 55.5), (62.5, 63.0)), 9: ((55.10, 55.10), (62.42, 62.42)),
+                12: ((None, 56.0), (62.0, 63.0)), 15: ((None, 56.0), (62.0, 63.0))},
+    "slow_cold": {7: ((53.74, 53.74), (62.89, 62.89)), 8: ((53.75, 53.75), (62.75, 62.75))},
     "fast_hot": {0: ((57.5, 58.0), (60.0, 62.0)), 4: ((57.0, 57.5), (63.0, 64.0)),
-                 8: ((57.0, 57.5), (63.0, 64.0)), 12: ((56.0, 58.0), (62.0, 64.0)),
-                 15: ((56.0, 58.0), (62.0, 64.0))},
+                 7: ((57.10, 57.10), (63.70, 63.70)), 8: ((57.0, 57.5), (63.0, 64.0)),
+                 12: ((56.0, 58.0), (62.0, 64.0)), 15: ((56.0, 58.0), (62.0, 64.0))},
 }
 
 # MODEL BANDS

@@ -15,6 +15,7 @@ SOURCE = {
     "track_hold": "schematic",
 }
 TRANSISTORS = "extracted core, other blocks schematic"
+ROW_SOURCE = {"model_agreement": "model against the extracted core"}
 
 
 def rows(configuration):
@@ -34,6 +35,12 @@ def limit(row):
     return f"at most {row['max']:g}{unit}"
 
 
+def met(row, values):
+    if "min" in row:
+        return all(value >= row["min"] for value in values)
+    return all(value <= row["max"] for value in values)
+
+
 def table(values_csv, configuration):
     """Markdown table of every row at every corner from a signoff run's values.csv. A mismatch
     sample's figures are given as their range."""
@@ -42,22 +49,27 @@ def table(values_csv, configuration):
         for record in csv.DictReader(handle):
             corner = record["where"].split(" sample ")[0]
             figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-    lines = ["| Row | Figure | Limit | " + " | ".join(CORNERS) + " | Source |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines = ["| Row | Figure | Limit | " + " | ".join(CORNERS) + " | Source | State |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows(configuration):
         bench = row["figure"].split(".")[0]
-        cells = []
+        cells, every = [], []
         for corner in CORNERS:
             values = figures.get(row["name"], {}).get(corner)
+            every += values or []
             if not values:
                 cells.append("")
             elif len(values) == 1:
                 cells.append(f"{values[0]:.4g}")
+            elif set(values) <= {0.0, 1.0}:
+                cells.append(f"{int(sum(values))} of {len(values)} samples at 1")
             else:
                 cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
         stretch = " (stretch)" if row.get("stretch") else ""
+        state = "no figure" if not every else "met" if met(row, every) else "not met"
+        source = ROW_SOURCE.get(row["name"], SOURCE.get(bench, TRANSISTORS))
         lines.append(f"| {row['name']}{stretch} | `{row['figure']}` | {limit(row)} | "
-                     + " | ".join(cells) + f" | {SOURCE.get(bench, TRANSISTORS)} |")
+                     + " | ".join(cells) + f" | {source} | {state} |")
     return "\n".join(lines)
 
 

@@ -21,76 +21,84 @@ the fine tank code at power-up without a 60 GHz divider.
 
 ## Results
 
-The core (oscillator pair, injection pair, fine bank) is drawn by `layout/core.py`; it passes
-the kit's DRC and LVS in `signoff/core.toml`, and every transistor bench simulates its extraction
-(Magic's capacitance, with fingers and resistor stripes joined back by `layout/merge.py`). The
-other blocks are schematics with estimated wire loads. Unless a line says otherwise, the figures
-come from one run of `.ci/run` on a clean clone on 2026-12-20, with VRL at 39 mV and COARSE 0 at
-slow_cold. Every row not met stands in `signoff/pending` with its reason.
+The datasheet (`doc/datasheet.md`) states the IP's pins, conditions, trim, calibration sequence
+and curves, and every row at every corner. The core (oscillator pair, injection pair, fine bank)
+is drawn by `layout/core.py`; it passes the kit's DRC and LVS in `signoff/core.toml`, and every
+transistor bench simulates its extraction (Magic's capacitance, with fingers and resistor stripes
+joined back by `layout/merge.py`). The other blocks are schematics with estimated wire loads. The
+calibration rows run the logic around the model, whose parameters come from block runs at the
+same corner. The figures come from one run of `.ci/run` on a clean clone on 2026-12-20. Every
+row not met stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 7.41 (55.11 to 62.52) | | | met, margin 5.91 GHz |
-| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 7.41 | | | met |
-| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 7.41 | 9.00 (53.70 to 62.70) | 6.59 (57.11 to 63.70) | met, margin 5.59 GHz |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 484 | 381 | 579 | met, margin 81 mVpp |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 7.31 (55.10 to 62.42, code 9) | | | met, margin 5.81 GHz |
+| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 7.31 | | | met |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 7.31 | 9.15 (53.74 to 62.89, code 7) | 6.60 (57.10 to 63.70, code 7) | met, margin 5.60 GHz |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 467 | 406 | 579 | met, margin 106 mVpp |
+| calibration_locked_60 | `calibration.locked_60` | 1 | 1 | 1 | 1 | met (model) |
+| calibration_cycles_60 | `calibration.cycles_60` | at most 64 | 57 | 57 | 57 | met, margin 7 cycles (model) |
+| calibration_locked_58, cycles_58 | `calibration` | 1, at most 64 | 1, 57 | | | met (model) |
+| calibration_locked_62 | `calibration.locked_62` | 1 | 0 | | | pending (model) |
+| calibration_cycles_62 | `calibration.cycles_62` | at most 64 | 57 | | | met (model) |
 | whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
 | whole_locks | `whole.locked` | 1 | 1 | 1 | 1 | met |
+| whole_decisions | `whole.decision_mismatches` | 0 | 2 | 1 | 1 | pending |
 | startup | `startup.time_ns` | at most 10 ns | 5.73 | 6.46 | 5.19 | met, margin 3.54 ns |
 | stability | `startup.locked_ripple_pct` | at most 10 % | 3.41 | 3.71 | 2.85 | met, margin 6.29 % |
 | lock_detector | `lockdet.margin_mv` | at least 40 mV | 108.3 | 103.3 | 119.3 | met, margin 63.3 mV |
 | lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in samples 1 to 15, 0 in sample 16 | | | pending |
 | power | `power.total_mw` | at most 20 mW | 15.29 | | | met, margin 4.71 mW |
-| logic_bench | `logic.failures` | 0 | 0 | | | met (see below) |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 11.5 (model 6.47 GHz) | | | met, margin 8.5 % |
+| logic_bench | `logic.failures` | 0 | 0 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
-| flow_routed | `flow.violations` | 0 | 0 (`signoff sim`, 2026-12-20) | | | met |
-| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.066 (slow Liberty, `signoff sim`, 2026-12-20) | | | met, margin 66 ps |
-| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.134 (fast Liberty, `signoff sim`, 2026-12-20) | | | met, margin 134 ps |
+| flow_routed | `flow.violations` | 0 | 0 | | | met |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 | | | met, margin 0.3 ps |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.130 | | | met, margin 130 ps |
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.436 | 0.516 | 0.342 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.702 | 0.658 | 0.700 | met, margin 158 mV |
-| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 7.41 | | | met, margin 5.91 GHz |
+| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 7.31 | | | met, margin 5.81 GHz |
 | core DRC, LVS | | clean, matched | 0 errors, 90 devices and 13 ports matched, 5863 um2 | | | met |
-| calibration, whole_decisions, model_agreement | | | | | | see `signoff/pending` |
 
 Further figures:
 
-- Operating points: COARSE 0, 4 and 6 at slow_cold, typical and fast_hot, fine codes 8, 8 and 7
-  (`benches/points.py`). The band against fine code at every corner is in the design notes.
-- Lock detector at typical: 105.8 mV locked at 59.0 GHz, -2.5 and -2.5 mV 1 GHz beyond the
-  edges, against the 39 mV threshold (VRL). Over the 16 mismatch samples the locked output ran
-  from 66.2 to 133.3 mV in samples 1 to 15; sample 16 read 19.2 mV and captured 1 GHz below the
-  tabled lower edge, so lockdet stepped to 53.25 GHz, which it did not capture.
-- Whole runs from START 0: 60 GHz at typical, 60.5 GHz at slow_cold and 61.5 GHz at fast_hot,
-  injection at 18.12 to 18.14 ns, codes 0, 1 and 2 decided 0, 1 and 1 at every corner, locked at
-  the end.
-- Free running from the supply ramp: 63.18, 63.46 and 65.00 GHz with 623, 524 and 839 mVpp.
-- The planted faults were caught: the swapped track-and-hold clock phase by `lock_detector`,
-  the open fine unit by LVS in the core's configuration.
-- The logic bench figures come later, from `signoff sim signoff/pucora.toml logic --corner typical`
-  on 2026-12-20 (RTL in Icarus with table oscillators, after CONFIRM was added). Its seven cases
-  end after 57 to 61 cycles. With `tests/faults/dwell_off_by_one.patch` applied to a copy, the
-  same command gave `failures = 37`.
+- Operating points: COARSE 0, 4 and 6 at slow_cold, typical and fast_hot. lockrange and
+  calibration take the fine code from calibration around the model at 60 GHz (7, 9 and 7);
+  lockdet, jump, startup and power take it from `benches/points.py` (8, 8 and 7).
+- The model's lock range at the calibrated code is 9.2% long at slow_cold and 28.4% short at
+  fast_hot, against 11.5% short at typical, the corner the specification judges.
+- Whole runs with REF and START chosen by the model: 60 GHz from START 1 at typical, 60.25 GHz
+  from START 0 at slow_cold and 59 GHz from START 1 at fast_hot. The transistors decided 1, 1, 1,
+  then 1, 1, 1 and 0, 0, 0 where the model expected 0, 0, 1, then 0, 1, 1 and 0, 0, 1. Every run
+  ended locked.
+- Calibration around the model settled on codes 7, 9 and 8 (parked, no code accepted) at 58, 60
+  and 62 GHz at typical, and on code 7 at 60 GHz at slow_cold and fast_hot.
+- The four planted faults were caught: the swapped track-and-hold clock phase by
+  `lock_detector`, the tenfold RC phase-shift capacitor by `calibration_locked_60` through the
+  model, the off-by-one dwell by `logic_bench`, and the open fine unit by LVS in the core's
+  configuration.
 
 ### Run times
 
 Simulation CPU minutes (the ngspice processes of a bench, noted in its log) and the longest wall
-time of one run, from the same clean-clone run with eight cores shared. The whole `.ci/run` took
-59 minutes.
+time of one run, from the same clean-clone run with eight cores shared. The whole `.ci/run`
+(`make check`) took 78 minutes. The benches that use the model include its parameter runs, about
+3 CPU minutes a corner.
 
 | Bench | Runs | CPU minutes, all runs | Wall minutes, longest run |
 |---|---|---|---|
-| lockrange | 3 corners and the core's configuration | 38.1 to 39.5 a corner (16 trials) | 43.9 |
-| lockdet | 3 corners and 16 samples | 150 | 9.9 |
-| whole | 3 | 46.1 | 19.1 |
-| startup | 3 | 12.7 | 4.8 |
-| jump | 3 | 12.6 | 4.5 |
-| track_hold | 3 | 14.5 | 5.0 |
-| power | 1 | 2.0 | 2.1 |
-| flow (`signoff sim`, one core, 2026-12-20) | 2 | 6.8 and 8.2 (openroad and yosys) | 8.1 |
+| lockrange | 3 corners and the core's configuration | 45.3 to 51.7 a corner (16 to 18 trials) | 56.7 |
+| lockdet | 3 corners and 16 samples | 161 | 10.9 |
+| track_hold | 3 | 13.6 | 4.6 |
+| whole | 3 | 63.2 | 31.7 |
+| startup | 3 | 15.0 | 5.6 |
+| jump | 3 | 11.2 | 4.0 |
+| calibration | 3 | 9.7 | 3.9 |
+| power | 1 | 2.9 | 3.0 |
 
-The fault checks took 6.8 minutes (the swapped clock phase, lockdet at typical) and 8 s (the open
-fine unit, LVS). `make typical` runs the whole bench alone, about 15 CPU minutes.
+The fault checks took 14.6 minutes together. `make typical` runs the whole bench alone at
+typical, about 21 CPU minutes.
 
 ## Running it
 

@@ -86,15 +86,69 @@ within that dwell.
 
 ## Results
 
-RUN_SENTENCE
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run`
+on `signoff/pucora.toml` and `signoff/core.toml`; the run took 78 minutes on eight cores). Transistor rows
+simulate the drawn core from its extraction and the other blocks as schematics with estimated
+wire loads. The calibration rows run the logic around the model, whose parameters come from
+block runs at the same corner in the same run. The table is printed by `doc/results.py` from
+that run's figures.
 
-RESULTS_TABLE
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Source | State |
+|---|---|---|---|---|---|---|---|
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 7.311 |  |  | extracted core, other blocks schematic | met |
+| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 7.311 | 9.154 | 6.599 | extracted core, other blocks schematic | met |
+| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 7.311 |  |  | extracted core, other blocks schematic | met |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 466.8 | 405.6 | 578.8 | extracted core, other blocks schematic | met |
+| calibration_locked_60 | `calibration.locked_60` | at least 1 | 1 | 1 | 1 | logic around the model | met |
+| calibration_cycles_60 | `calibration.cycles_60` | at most 64 cycles | 57 | 57 | 57 | logic around the model | met |
+| calibration_locked_58 | `calibration.locked_58` | at least 1 | 1 |  |  | logic around the model | met |
+| calibration_cycles_58 | `calibration.cycles_58` | at most 64 cycles | 57 |  |  | logic around the model | met |
+| calibration_locked_62 | `calibration.locked_62` | at least 1 | 0 |  |  | logic around the model | not met |
+| calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
+| whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
+| whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
+| whole_decisions | `whole.decision_mismatches` | at most 0 | 2 | 1 | 1 | extracted core, other blocks schematic | not met |
+| startup | `startup.time_ns` | at most 10 ns | 5.728 | 6.461 | 5.187 | extracted core, other blocks schematic | met |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 3.414 | 3.713 | 2.849 | extracted core, other blocks schematic | met |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 108.3 | 103.3 | 119.3 | extracted core, other blocks schematic | met |
+| lock_detector_mismatch | `lockdet.correct` | at least 1 | 15 of 16 samples at 1 |  |  | extracted core, other blocks schematic | not met |
+| power | `power.total_mw` | at most 20 mW | 15.29 |  |  | extracted core, other blocks schematic | met |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 11.54 |  |  | model against the extracted core | met |
+| logic_bench | `logic.failures` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
+| logic_reset | `logic.reset_unknowns` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
+| flow_routed | `flow.violations` | at most 0 | 0 |  |  | routed logic, OpenSTA | met |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 |  |  | routed logic, OpenSTA | met |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.1298 |  |  | routed logic, OpenSTA | met |
+| jump_locks | `jump.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
+| track_hold_gain | `track_hold.g` | at least 0.4 | 0.4359 | 0.5156 | 0.3417 | schematic | not met |
+| track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7016 | 0.6576 | 0.7003 | schematic | met |
 
-CORE_SENTENCE
+In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
+LVS (90 devices, 13 ports, 5863 um2), and its lock range at typical is 7.31 GHz against 1.5 GHz.
+The four planted faults (a swapped track-and-hold clock phase, a tenfold RC phase-shift
+capacitor, an off-by-one dwell in the logic and an open fine-bank unit in the layout) were each
+caught by the row they aim at.
 
 Further figures from the same run:
 
-FURTHER
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| COARSE, fine code at 60 GHz (calibration around the model) | 4, 9 | 0, 7 | 6, 7 |
+| Capture edges at that code, GHz | 55.10 to 62.42 | 53.74 to 62.89 | 57.10 to 63.70 |
+| Model's capture edges, GHz | 55.71 to 62.18 | 53.78 to 63.78 | 58.00 to 62.72 |
+| Model's error on the lock range | 11.5% | 9.2% | 28.4% |
+| Swing at the centre, mVpp | 470 | 411 | 584 |
+| Free running from the supply ramp, GHz and mVpp | 63.18, 623 | 63.46, 524 | 65.00, 839 |
+| Start-up to 90% of the final amplitude, ns | 5.73 | 6.46 | 5.19 |
+| Lock detector locked at the centre, mV | 105.8 | 112.2 | 112.6 |
+| Lock detector 1 GHz beyond the lower and upper edge, mV | -2.5, -2.5 | 8.9, 0.9 | -6.7, -22.5 |
+| Calibration cycles at 60 GHz (model) | 57 | 57 | 57 |
+
+- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 15.29 mW.
+- The logic routes in the stock OpenROAD flow with no violation. Its worst slack is 0.3 ps at the
+  slow Liberty (setup, from AMP_OK to the INJ_EN register, with AMP_OK taken 1.5 ns after the
+  falling edge, the comparator's bound) and 130 ps at the fast one (hold), both with a 5%
+  derate.
 
 ## Curves
 
@@ -106,7 +160,8 @@ Capture band against fine code at each corner's COARSE. The shaded band is the m
 from the supply ramp's mode, with its parameters from the block runs of the clean-clone run. The
 red bars are the transistors' edges as brackets from `make bands` (2026-12-20, drawn core
 extracted, 2 GHz grid bisected to 0.5 GHz, an arrow where the lower edge lay below the grid),
-and at slow_cold the code 8 edges with COARSE 0 from a bands run of the same day.
+with short marks for bisected edges: the calibrated codes from lockrange in the clean-clone run,
+and at slow_cold code 8 with COARSE 0 from a bands run of the same day.
 
 ![Lock detector output against frequency](detector.png)
 
@@ -123,4 +178,19 @@ where it is above 470 mVpp. Near the edges it falls under 300 mVpp.
 
 ## Open items
 
-OPEN_ITEMS
+The rows not met, with their reasons, are kept in `signoff/pending` and printed by every CI run.
+
+- Calibration at 62 GHz at typical accepts no code. 62 GHz lies within 0.8 GHz of the upper
+  capture edge at every fine code, where the locked phase nears 90 degrees, and the lock
+  detector reads locked only over the middle of the band. The model puts 58, 60 and 62 GHz in
+  reach with COARSE 2 and the sampling phase turned by about 10 degrees, which is not yet tried
+  on transistors.
+- The model's decisions in the 64 ns whole runs differ from the transistors' in 2, 1 and 1 of
+  three, because it places the upper capture edge up to a gigahertz low at the low fine codes.
+  Every whole run ended locked.
+- In 1 of the 16 mismatch samples the lock detector read 19.2 mV at the band centre, under VRL.
+- The track-and-hold gain is 0.34 at fast_hot against the project's own 0.4.
+- The comparators decide 2 of 12 decisions wrongly 1 mV either side of each threshold on their
+  block bench, and the detector leaves 7.4% of a step at the decision at slow_cold.
+- The transient benches run at a 1 ps step, at which the tank runs about 2.5% low in frequency,
+  so every transient frequency carries that error.
