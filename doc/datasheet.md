@@ -45,7 +45,7 @@ simulated.
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | VDD, VDDD | 1.14 | 1.2 | 1.26 | V |
-| Junction temperature | -20 | 27 | 85 | C |
+| Temperature | -20 | 27 | 85 | C |
 | REF frequency (third harmonic in the lock band) | | 20 | | GHz |
 | REF amplitude, EMF behind 50 ohm | | 450 | | mVpp |
 | CAL_CLK | | 250 | | MHz |
@@ -61,9 +61,11 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   codes. The simulated parts use COARSE 0 at slow_cold, 4 at typical and 6 at fast_hot.
 - The fine bank moves the upper capture edge by about 3 GHz from code 0 to code 8 and little
   after, and hardly moves the lower edge.
-- VRL (39 mV) lies midway between the lowest locked output at the band centre (66.2 mV in 16
-  mismatch samples at typical) and the highest output 1 GHz beyond an edge (11.1 mV). VRA (30 mV)
-  lies well above the quiet amplitude detector (under 0.1 mV) and well below a running one.
+- VRL (39 mV) lies midway between the lowest locked output at the band centre in mismatch
+  samples 1 to 15 at typical (66.2 mV) and the highest output 1 GHz beyond an edge (11.1 mV).
+  Sample 16 read 19.2 mV (see Open items).
+- VRA (30 mV) sits far above the quiet amplitude detector, which reads within 0.01 mV of zero
+  on its block bench.
 
 ## Calibration
 
@@ -87,8 +89,8 @@ within that dwell.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run`
-on `signoff/pucora.toml` and `signoff/core.toml`; the run took 78 minutes on eight cores). Transistor rows
-simulate the drawn core from its extraction and the other blocks as schematics with estimated
+on `signoff/pucora.toml` and `signoff/core.toml`; the run took 78 minutes on eight cores).
+Transistor rows simulate the drawn core from its extraction and the other blocks as schematics with estimated
 wire loads. The calibration rows run the logic around the model, whose parameters come from
 block runs at the same corner in the same run. The table is printed by `doc/results.py` from
 that run's figures.
@@ -125,9 +127,10 @@ that run's figures.
 
 In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
 LVS (90 devices, 13 ports, 5863 um2), and its lock range at typical is 7.31 GHz against 1.5 GHz.
-The four planted faults (a swapped track-and-hold clock phase, a tenfold RC phase-shift
-capacitor, an off-by-one dwell in the logic and an open fine-bank unit in the layout) were each
-caught by the row they aim at.
+The four planted faults were each caught by the check they aim at: a swapped track-and-hold
+clock phase by `lock_detector`, a tenfold RC phase-shift capacitor by `calibration_locked_60`
+through the model, an off-by-one dwell in the logic by `logic_bench`, and an open fine-bank unit
+in the layout by LVS.
 
 Further figures from the same run:
 
@@ -140,7 +143,7 @@ Further figures from the same run:
 | Swing at the centre, mVpp | 470 | 411 | 584 |
 | Free running from the supply ramp, GHz and mVpp | 63.18, 623 | 63.46, 524 | 65.00, 839 |
 | Start-up to 90% of the final amplitude, ns | 5.73 | 6.46 | 5.19 |
-| Lock detector locked at the centre, mV | 105.8 | 112.2 | 112.6 |
+| Lock detector locked at the centre, mV (lockdet at the table's codes 8, 8 and 7) | 105.8 | 112.2 | 112.6 |
 | Lock detector 1 GHz beyond the lower and upper edge, mV | -2.5, -2.5 | 8.9, 0.9 | -6.7, -22.5 |
 | Calibration cycles at 60 GHz (model) | 57 | 57 | 57 |
 
