@@ -132,7 +132,8 @@ clock phase by `lock_detector`, a tenfold RC phase-shift capacitor by `calibrati
 through the model, an off-by-one dwell in the logic by `logic_bench`, and an open fine-bank unit
 in the layout by LVS.
 
-Further figures from the same run:
+Further figures from the same run. Rows that name the model come from the model, the others
+from the transistors with the core extracted:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -170,7 +171,7 @@ and at slow_cold code 8 with COARSE 0 from a bands run of the same day.
 
 Held lock-detector output 10 ns after injection against the output frequency (three times REF)
 at typical, fine code 8, one trial a point from its own supply ramp (`detscan`, 2026-12-20,
-drawn core extracted). The output clears VRL from 57.0 to 60.0 GHz of the 55.5 to 62.5 GHz that
+drawn core extracted, other blocks schematic). The output clears VRL from 57.0 to 60.0 GHz of the 55.5 to 62.5 GHz that
 the oscillator captures.
 
 ![Swing across the lock range](swing.png)
@@ -183,13 +184,15 @@ where it is above 470 mVpp. Near the edges it falls under 300 mVpp.
 
 The rows not met, with their reasons, are kept in `signoff/pending` and printed by every CI run.
 
-- Calibration at 62 GHz at typical accepts no code. 62 GHz lies within 0.8 GHz of the upper
-  capture edge at every fine code, where the locked phase nears 90 degrees, and the lock
+- Calibration at 62 GHz at typical accepts no code. 62 GHz lies above the upper capture edge
+  at the low fine codes and within 1 GHz under it at codes 8 to 15, where the locked phase nears
+  90 degrees, and the lock
   detector reads locked only over the middle of the band. The model puts 58, 60 and 62 GHz in
   reach with COARSE 2 and the sampling phase turned by about 10 degrees, which is not yet tried
   on transistors.
 - The model's decisions in the 64 ns whole runs differ from the transistors' in 2, 1 and 1 of
-  three, because it places the upper capture edge up to a gigahertz low at the low fine codes.
+  three. At typical and slow_cold the model places the upper capture edge up to a gigahertz low
+  at the low fine codes. At fast_hot the cause is not found.
   Every whole run ended locked.
 - In 1 of the 16 mismatch samples the lock detector read 19.2 mV at the band centre, under VRL.
 - The track-and-hold gain is 0.34 at fast_hot against the project's own 0.4.

@@ -730,9 +730,10 @@ of them registers).
 
 - Cause: the fine bank moves the upper capture edge, and the model puts that edge up to a
   gigahertz lower than the transistors do at typical, so at the low codes the model calls codes
-  rejected that the transistors capture and read as locked. At fast_hot the model's detector
-  window sits lower than the transistors', so the transistors read 59 GHz as unlocked at code 3,
-  where the model expected a lock.
+  rejected that the transistors capture and read as locked. At fast_hot the transistors read
+  59 GHz as unlocked at code 3, where the model expected a lock. Its cause is not found: 59 GHz
+  lies inside the transistors' band at code 7 there (57.10 to 63.70 GHz), and the codes 1 to 3
+  were not run alone.
 
 ## Calibration at 62 GHz accepts no code at typical
 
@@ -745,11 +746,12 @@ of them registers).
   2026-12-20, drawn core extracted) captured from 55.5 to 62.5 GHz but read above VRL only from
   57.0 to 60.0 GHz (66.5 to 118.2 mV), and read -32.3 mV at 62 GHz. The swing fell from
   485 mVpp at 59 GHz to 234 mVpp at 62 GHz and 188 mVpp at 62.5 GHz.
-- Cause: 62 GHz lies within 0.8 GHz of the upper capture edge at every fine code, where the
-  locked phase nears 90 degrees. The sampling phase also turns by about 12 degrees per GHz, so the
+- Cause: 62 GHz lies above the upper capture edge at the low fine codes and within 1 GHz under
+  it at codes 8 to 15 (`make bands`), where the locked phase nears 90 degrees. The sampling phase also turns by about 12 degrees per GHz, so the
   detector's window covers only about half of the capture band.
-- Model study (typical parameters from the calibration bench, sampling phase and COARSE moved in
-  the model only):
+- Model study (the typical parameter set of `signoff sim signoff/pucora.toml calibration
+  --corner typical`, 2026-12-20, third model, with the sampling phase and COARSE moved in the
+  model only; figures from the model):
 
 | COARSE | Sampling phase moved by | Codes accepted at 58 / 60 / 62 GHz |
 |---|---|---|
