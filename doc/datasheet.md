@@ -186,14 +186,12 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
 
 - Calibration at 62 GHz at typical accepts no code. 62 GHz lies above the upper capture edge
   at the low fine codes and within 1 GHz under it at codes 8 to 15, where the locked phase nears
-  90 degrees, and the lock
-  detector reads locked only over the middle of the band. The model puts 58, 60 and 62 GHz in
-  reach with COARSE 2 and the sampling phase turned by about 10 degrees, which is not yet tried
-  on transistors.
+  90 degrees, and the lock detector reads locked only over the middle of the band. The model
+  puts 58, 60 and 62 GHz in reach with COARSE 2 and the sampling phase turned by about 10
+  degrees, which is not yet tried on transistors.
 - The model's decisions in the 64 ns whole runs differ from the transistors' in 2, 1 and 1 of
   three. At typical and slow_cold the model places the upper capture edge up to a gigahertz low
-  at the low fine codes. At fast_hot the cause is not found.
-  Every whole run ended locked.
+  at the low fine codes. At fast_hot the cause is not found. Every whole run ended locked.
 - In 1 of the 16 mismatch samples the lock detector read 19.2 mV at the band centre, under VRL.
 - The track-and-hold gain is 0.34 at fast_hot against the project's own 0.4.
 - The comparators decide 2 of 12 decisions wrongly 1 mV either side of each threshold on their
