@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench bands crossed layout extract layout-png plots signoff pending check clean
+.PHONY: all rtl test-measure test-rtl test typical bench bands convergence crossed layout extract layout-png plots signoff pending check clean
 
 all: rtl
 
@@ -45,6 +45,13 @@ bands: rtl extract
 	    BANDS_JOBS=3 signoff sim $(CONFIG) bands --corner $$corner --out build/bands/$$corner \
 	        > build/bands/$$corner.log 2>&1 & \
 	done; wait; cat build/bands/*.log
+
+# Free running and both capture edges at typical at three trapezoidal steps, six trials side by
+# side, at the corner's fine code and about its tabled edges.
+convergence: rtl extract
+	mkdir -p build/convergence
+	CONVERGENCE_JOBS=6 signoff sim $(CONFIG) convergence --corner typical --out build/convergence/typical \
+	    > build/convergence/typical.log 2>&1; cat build/convergence/typical.log
 
 # Each block's shortest bench once at the crossed corners of benches/design.toml, four runs
 # side by side. The core is judged by capture at 60 GHz at fine codes 4, 8 and 12.

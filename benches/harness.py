@@ -34,7 +34,13 @@ HARMONIC = 3
 INJECT_AT = 10e-9
 DECIDE_AFTER = 10e-9
 JUDGE_SPAN = 4e-9
-TRIAL_STEP = 1e-12
+
+# INTEGRATION
+# Trapezoidal at 0.5 ps for every transient. Gear damps and slows the tank (a lone Q-12 tank at
+# 60 GHz reads Q 9.8 at 57.45 GHz with gear at 1 ps), and trap at 1 ps still reads it 1% low;
+# the convergence run in the design notes sets this step.
+METHOD = "trap"
+TRIAL_STEP = 0.5e-12
 
 BLOCKS = ("core", "coarse_bank", "bias", "amp_detector", "lock_detector", "strongarm", "bank_driver")
 
@@ -199,13 +205,16 @@ def dut():
             "+ vra_p vra_n vrl_p vrl_n amp_ok lock_ok inj_en fine3 fine2 fine1 fine0 pucora\n")
 
 
-def run(corner, name, netlist, control, timeout_steps=None):
-    """Write NAME.sp, run ngspice in the corner folder and return its log."""
-    deck = corner.folder / f"{name}.sp"
+def options(method=METHOD):
     # rshunt gives the extracted core's nodes that hang on coupling capacitors alone a DC path;
     # without it the step control stalls on them and a trial runs four times longer.
-    options = ".options method=gear reltol=1e-3 abstol=1e-10 rshunt=1e12\n"
-    deck.write_text(netlist + options + ".control\nset num_threads=1\n" + control
+    return f".options method={method} reltol=1e-3 abstol=1e-10 rshunt=1e12\n"
+
+
+def run(corner, name, netlist, control, method=METHOD):
+    """Write NAME.sp, run ngspice in the corner folder and return its log."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(netlist + options(method) + ".control\nset num_threads=1\n" + control
                     + "\nquit\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
                             capture_output=True, text=True)
@@ -218,25 +227,26 @@ def run(corner, name, netlist, control, timeout_steps=None):
     return log
 
 
-def injected(corner, name, f_out, inject_at, fine_code, stop, step, vectors=("v(outp)", "v(outn)"),
-             coarse_code=None):
+def injected(corner, name, f_out, inject_at, fine_code, stop, step=TRIAL_STEP,
+             vectors=("v(outp)", "v(outn)"), coarse_code=None, method=METHOD):
     """Run the IP locked at f_out on REF, free running until INJ_EN rises at inject_at, and return
     the saved vectors."""
     netlist = circuit(corner, steady(f_out), level("INJ", "inj_en", corner.vddd, start=inject_at),
                       fine_code, coarse_code=coarse_code)
-    run(corner, name, netlist, transient(name, vectors, stop, step))
+    run(corner, name, netlist, transient(name, vectors, stop, step), method)
     return waves(corner, name, vectors)
 
 
-def capture(corner, name, f_out, fine_code, coarse_code=None, vectors=("v(outp)", "v(outn)")):
+def capture(corner, name, f_out, fine_code, coarse_code=None, vectors=("v(outp)", "v(outn)"),
+            step=TRIAL_STEP, method=METHOD, inject_at=INJECT_AT):
     """One lock trial at f_out: returns the saved vectors, the lock state over the judged window
     and the free-running frequency just before injection."""
-    stop = INJECT_AT + DECIDE_AFTER
-    w = injected(corner, name, f_out, INJECT_AT, fine_code, stop, TRIAL_STEP, vectors, coarse_code)
+    stop = inject_at + DECIDE_AFTER
+    w = injected(corner, name, f_out, inject_at, fine_code, stop, step, vectors, coarse_code, method)
     differential = w["v(outp)"] - w["v(outn)"]
     state = measure.lock_state(w["time"], differential, f_out / HARMONIC, HARMONIC,
                                stop - JUDGE_SPAN, stop)
-    free = measure.frequency(w["time"], differential, INJECT_AT - 2e-9, INJECT_AT)
+    free = measure.frequency(w["time"], differential, inject_at - 2e-9, inject_at)
     return w, state, free
 
 

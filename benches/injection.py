@@ -7,7 +7,6 @@ F_REF = 20e9
 ENABLE = 4e-9
 STOP = 10e-9
 WINDOW = (8e-9, 10e-9)
-STEP = 0.5e-12
 SETTLED = 0.02
 OFF_LEAK = 0.01
 
@@ -32,7 +31,7 @@ def main():
                + "XBIAS ibias inj_en vbosc vbinj vct2 vgth vdd 0 bias\n"
                + h.level("INJ", "inj_en", corner.vddd, start=ENABLE))
     vectors = ["i(vcp)", "i(vcn)", "v(xcore.ei)"]
-    control = h.transient(name, vectors, STOP, STEP)
+    control = h.transient(name, vectors, STOP, h.TRIAL_STEP)
     h.run(corner, name, netlist, control)
     w = h.waves(corner, name, vectors)
     t = w["time"]

@@ -4,13 +4,13 @@ import model
 import tank
 
 # SEARCH
-# The fine code is the one that calibration around the model settles on at 60 GHz, and each
-# edge is bisected to 100 MHz inside a window 0.75 GHz either side of the model's capture edge
-# at that code. Where the window does not hold the edge, it moves by its width, at most
-# WINDOW_MOVES times, and the model's error shows in model_error_pct.
+# The fine code is the one that calibration around the model settles on at 60 GHz. Each edge is
+# bisected to 100 MHz in a 0.4 GHz window that starts at the model's capture edge and reaches
+# outward. Where the window does not hold the edge, it moves by its width, at most WINDOW_MOVES
+# times, and the model's error shows in model_error_pct.
 F_TARGET = 60e9
-HALF_WINDOW = 0.75e9
-WINDOW_MOVES = 4
+WINDOW = 0.4e9
+WINDOW_MOVES = 8
 RESOLUTION = 100e6
 SWING_OFFSET = 250e6
 SWING_SPAN = 4e-9
@@ -40,8 +40,8 @@ def main():
     # EDGES
     found = []
     for guess, sign in zip(predicted, (-1, 1)):
-        window = measure.bracket_edge(lambda f: trial(f)[0], guess - sign * HALF_WINDOW,
-                                      guess + sign * HALF_WINDOW, WINDOW_MOVES)
+        window = measure.bracket_edge(lambda f: trial(f)[0], guess, guess + sign * WINDOW,
+                                      WINDOW_MOVES)
         if len(window.trials) > 2:
             h.note(f"the window about the model's edge {guess / 1e9:.3f} GHz moved to "
                    f"{window.locked / 1e9:.3f} to {window.unlocked / 1e9:.3f} GHz")

@@ -23,8 +23,7 @@ def main():
         f"{f / 1e9:.0f} GHz: {phase:.1f} deg" for f, phase in zip(detector["frequency"], detector["phase_deg"]))
         + f", offset {detector['offset'] * 1e3:.2f} mV, residue {detector['settle_pct']:.2f}% at 10 ns")
     h.note(f"running conductance {parameters['primary']['running_conductance'] * 1e3:.3f} mS on the primary, "
-           f"{parameters['secondary']['running_conductance'] * 1e3:.3f} mS on the secondary, "
-           f"trim {parameters['primary']['trim'] * 1e15:.2f} fF")
+           f"{parameters['secondary']['running_conductance'] * 1e3:.3f} mS on the secondary")
     transistors = parameters["transistors"]
     h.figure("amp_ok_ns", parameters["timing"]["amp_ok"] * 1e9)
     h.figure("free_transistor_ghz", transistors["free_running"] / 1e9)

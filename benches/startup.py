@@ -6,7 +6,6 @@ import measure
 F_OUT = 60e9
 INJECT_AT = 15e-9
 STOP = INJECT_AT + h.DECIDE_AFTER
-STEP = 0.5e-12
 FREE_WINDOW = (11e-9, 15e-9)
 LOCKED_WINDOW = (STOP - h.JUDGE_SPAN, STOP)
 
@@ -15,7 +14,7 @@ def main():
     corner = h.Corner()
     fine = h.point(corner).fine
     name = "startup"
-    w = h.injected(corner, name, F_OUT, INJECT_AT, fine, STOP, STEP)
+    w = h.injected(corner, name, F_OUT, INJECT_AT, fine, STOP)
     t = w["time"]
     differential = w["v(outp)"] - w["v(outn)"]
 

@@ -16,7 +16,6 @@ AMPLITUDE_SPAN = 0.6e-9
 SETTLE = 0.3e-9
 INJECTION_STEPS = ((0.0, 60e9), (1.5e-9, 56e9), (2.5e-9, 64e9))
 LOAD_AMPLITUDE = 0.3                  # primary drive for the injection pair's load, V peak
-STEP = 0.5e-12
 PARAMETER_FILE = "model_parameters.json"
 FEED = "1u"                           # DC feed of a port, open at 60 GHz
 
@@ -29,7 +28,7 @@ COSINE_END = 22e-9
 SINE_END = 34e-9
 CLOCK_STEPS = ((34e-9, 56e9), (36e-9, 64e9), (38e-9, None))
 HOLD_SPAN = 2e-9
-TRIM_LIMIT = 10e-15
+FREE_LIMIT = 0.05
 
 STARTUP_STOP = 8e-9
 STARTUP_SPAN = 1e-9
@@ -131,7 +130,7 @@ def pair_runs(corner, point, y_off):
     stop = starts[-1] + AMPLITUDE_SPAN
     vectors = ["v(primp)", "v(primn)", "i(vmp)", "i(vmn)"]
     h.run(corner, name, tank_deck(corner, point.coarse, point.fine, True, ports),
-          h.transient(name, vectors, stop, STEP))
+          h.transient(name, vectors, stop, h.TRIAL_STEP))
     w = h.waves(corner, name, vectors)
     t = w["time"]
     voltage = w["v(primp)"] - w["v(primn)"]
@@ -162,7 +161,7 @@ def injection_runs(corner, point, y_off):
     name = "tank_injection"
     vectors = ["v(primp)", "v(primn)", "i(vmp)", "i(vmn)"]
     h.run(corner, name, tank_deck(corner, point.coarse, point.fine, False, ports, inj_en=True),
-          h.transient(name, vectors, stop, STEP))
+          h.transient(name, vectors, stop, h.TRIAL_STEP))
     w = h.waves(corner, name, vectors)
     t = w["time"]
     # i(vmp) flows from the source into the primary's loads, so the current that the injection
@@ -219,7 +218,7 @@ def detector_run(corner):
     name = "tank_detector"
     stop = CLOCK_STEPS[-1][0]
     vectors = ["v(ldp)", "v(ldn)", "v(secp)", "v(secn)", "v(gclk)"]
-    h.run(corner, name, netlist, h.transient(name, vectors, stop, 1e-12))
+    h.run(corner, name, netlist, h.transient(name, vectors, stop, h.TRIAL_STEP))
     w = h.waves(corner, name, vectors)
     t = w["time"]
     held = w["v(ldp)"] - w["v(ldn)"]
@@ -281,7 +280,7 @@ def startup_run(corner, point):
     name = "tank_startup"
     vectors = ["v(primp)", "v(primn)", "v(outp)", "v(outn)", "v(ado)", "v(adr)",
                "i(vmp)", "i(vmn)", "i(vms)", "i(vmq)"]
-    h.run(corner, name, netlist, h.transient(name, vectors, STARTUP_STOP, 1e-12))
+    h.run(corner, name, netlist, h.transient(name, vectors, STARTUP_STOP, h.TRIAL_STEP))
     w = h.waves(corner, name, vectors)
     t = w["time"]
     up = np.flatnonzero(w["v(ado)"] - w["v(adr)"] > h.VRA)
@@ -301,29 +300,18 @@ def startup_run(corner, point):
     return float(t[up[0]]), free, swing.differential_pp / 2, abs(v1), y1, y2
 
 
-def trim(result, fine, free):
-    """Primary capacitance to add so that the model's ramp mode runs at the transistors'
-    free-running frequency. It stands mostly for the transient's integration, not for the
-    swing: at the 1 ps step of the start-up and lock runs the tank runs about 2.5% lower than
-    at 0.25 ps (62.10 against 63.62 GHz at typical), and the running loads' capacitance is
-    within 1 fF of the AC runs'."""
-    coarse = result["primary"]["coarse"]
-
-    def mode(extra):
-        result["primary"]["trim"] = extra
-        return lock.ramp_mode(result, coarse, fine).frequency
-
-    low, high = -TRIM_LIMIT, TRIM_LIMIT
-    if not mode(high) < free < mode(low):
-        raise h.BenchError(f"the free-running {free / 1e9:.2f} GHz is not within a trim of "
-                           f"{TRIM_LIMIT * 1e15:.0f} fF of the model's mode")
-    for _ in range(40):
-        middle = (low + high) / 2
-        if mode(middle) > free:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def free_running_check(result, fine, free):
+    """The model's ramp mode against the transistors' free-running frequency. The model has no
+    fitted term for it, so a gap wider than FREE_LIMIT means a parameter run read the tank
+    wrongly."""
+    model_free = lock.ramp_mode(result, result["primary"]["coarse"], fine).frequency
+    gap = model_free / free - 1
+    h.note(f"free running: model {model_free / 1e9:.3f} GHz, transistors {free / 1e9:.3f} GHz "
+           f"({100 * gap:+.2f}%)")
+    if abs(gap) > FREE_LIMIT:
+        raise h.BenchError(f"the model's mode at {model_free / 1e9:.2f} GHz is more than "
+                           f"{100 * FREE_LIMIT:g}% from the transistors' {free / 1e9:.2f} GHz")
+    return model_free
 
 
 def parameters(corner):
@@ -353,14 +341,13 @@ def parameters(corner):
         "transistors": {"fine": point.fine, "free_running": free, "primary_amplitude": amplitude},
     }
     result = json.loads(json.dumps(result, default=float))
-    result["primary"]["trim"] = 0.0
     result["primary"]["running_conductance"] = 0.0
     result["secondary"]["running_conductance"] = 0.0
     try:
         check(result)
         extra = running_conductance(result, point.fine, running, y_primary, y_secondary)
         result["primary"]["running_conductance"], result["secondary"]["running_conductance"] = extra
-        result["primary"]["trim"] = trim(result, point.fine, free)
+        result["transistors"]["model_free_running"] = free_running_check(result, point.fine, free)
     except ParameterError as error:
         raise h.BenchError(f"parameter set at {corner.name}: {error}") from None
     (corner.folder / PARAMETER_FILE).write_text(json.dumps(result, indent=1))

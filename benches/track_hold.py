@@ -5,7 +5,6 @@ import harness as h
 F_OUT = 60e9
 STOP = 30e-9
 AVERAGE = (26e-9, 30e-9)
-STEP = 1e-12
 CODE_STEP = 20e-9             # the drive steps on here in the settling run
 DWELL = 10e-9                 # a code step to the comparator's decision
 
@@ -50,7 +49,7 @@ def phasor(t, v, start, stop):
 
 def held(corner, name, phase_deg, drive):
     vectors = ["v(ldp)", "v(ldn)", "v(secp)", "v(secn)", "v(gclk)", "v(vgth)"]
-    control = h.transient(name, vectors, STOP, STEP)
+    control = h.transient(name, vectors, STOP, h.TRIAL_STEP)
     h.run(corner, name, deck(corner, phase_deg, drive), control)
     w = h.waves(corner, name, vectors)
     t = w["time"]
@@ -72,7 +71,7 @@ def settling(corner, drive, quiet, final):
     name = "step"
     vectors = ["v(ldp)", "v(ldn)"]
     decision = CODE_STEP + DWELL
-    control = h.transient(name, vectors, decision + 0.2e-9, STEP)
+    control = h.transient(name, vectors, decision + 0.2e-9, h.TRIAL_STEP)
     h.run(corner, name, deck(corner, 90, drive, start=CODE_STEP), control)
     w = h.waves(corner, name, vectors)
     t = w["time"]

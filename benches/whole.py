@@ -4,7 +4,6 @@ import model
 import tank
 
 STOP = 64e-9
-STEP = 1e-12
 RELEASE = 3e-9
 
 # The run holds three whole codes after injection is enabled: START, START+1 and START+2,
@@ -52,7 +51,7 @@ def main():
     # The logic's compiled image is linked into the run folder, because d_cosim opens it by a
     # relative name when the transient starts.
     control = (f"shell ln -sf {h.ROOT / 'build/rtl/calibration_cosim.vvp'} .\n"
-               + h.transient(name, vectors, STOP, STEP))
+               + h.transient(name, vectors, STOP, h.TRIAL_STEP))
     if not (h.ROOT / "build/rtl/calibration_cosim.vvp").is_file():
         raise h.BenchError("build/rtl/calibration_cosim.vvp is missing, so the logic cannot run")
     h.run(corner, name, netlist, control)

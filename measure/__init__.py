@@ -10,6 +10,7 @@ from .waveform import (
     differential_swing,
     envelope,
     frequency,
+    ring_q,
     ripple_percent,
     startup_time,
 )
@@ -36,6 +37,7 @@ __all__ = [
     "frequency",
     "lock_state",
     "read_wrdata",
+    "ring_q",
     "ripple_percent",
     "startup_time",
 ]

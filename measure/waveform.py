@@ -217,3 +217,19 @@ def ripple_percent(values):
     if mean <= 0.0:
         raise MeasurementError(f"mean envelope {mean:.3e} V is not positive")
     return float((np.max(samples) - np.min(samples)) / mean * 100.0)
+
+
+def ring_q(t, v, t_from, t_to):
+    """Quality factor of a free ring-down within [t_from, t_to], from its frequency and the slope
+    of the log of its cycle amplitudes: Q = pi * f / decay rate, with amplitude ~ exp(-rate * t).
+
+    Raises MeasurementError when the amplitude does not fall over the window.
+    """
+    f = frequency(t, v, t_from, t_to)
+    ring = envelope(t, v, t_from, t_to)
+    if ring.amplitudes.size < 3 or np.any(ring.amplitudes <= 0.0):
+        raise MeasurementError("too few cycles with a positive amplitude for a decay rate")
+    rate = -np.polyfit(ring.times, np.log(ring.amplitudes), 1)[0]
+    if not rate > 0.0:
+        raise MeasurementError(f"the amplitude does not decay (rate {rate:.3g} 1/s)")
+    return float(np.pi * f / rate)

@@ -21,7 +21,6 @@ SCHEMA = (
     ("primary", "coarse", "code"),
     ("primary", "capacitance", 8),
     ("primary", "conductance", 8),
-    ("primary", "trim", "number"),
     ("primary", "running_conductance", "number"),
     ("secondary", "capacitance", 16),
     ("secondary", "conductance", 16),

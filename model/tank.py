@@ -40,15 +40,14 @@ def coil_impedances(parameters, frequency):
 def admittance(parameters, frequency, coarse, fine, amplitude, inj_en=True):
     """Tank admittance Y = I / V1 seen by the pair on the primary, and H = V2 / V1.
 
-    The primary holds C1 and G1 of the COARSE code with the trim fitted to the free-running
-    frequency, the pair's large-signal capacitance at the amplitude, the running oscillator's
+    The primary holds C1 and G1 of the COARSE code, the pair's large-signal capacitance at the amplitude, the running oscillator's
     extra conductance and, with injection on, the load of the injection pair switched by REF.
     The secondary holds C2 and G2 of the fine code and its own running conductance. The pair's
     negative conductance is not in Y: it is the current Iosc.
     """
     omega = 2 * np.pi * np.asarray(frequency, float)
     primary, secondary = parameters["primary"], parameters["secondary"]
-    capacitance = primary["capacitance"][coarse] + primary["trim"] + pair_capacitance(parameters, amplitude)
+    capacitance = primary["capacitance"][coarse] + pair_capacitance(parameters, amplitude)
     y1 = primary["conductance"][coarse] + primary["running_conductance"] + 1j * omega * capacitance
     if inj_en:
         injection = parameters["injection"]

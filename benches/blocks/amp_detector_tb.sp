@@ -28,7 +28,7 @@ vddac vddac 0 {vdd}
 vacp acp 0 dc {vdd} ac 1
 xacdut acp vddac acout acref vddac 0 amp_detector
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(ref) i(vdd) i(vacp)

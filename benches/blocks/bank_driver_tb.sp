@@ -21,11 +21,11 @@ cload2 out2 0 {cbit2}
 cload1 out1 0 {cbit1}
 cload0 out0 0 {cbit0}
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) v(in3) v(in2) v(in1) v(in0) v(out3) v(out2) v(out1) v(out0)
-tran 1p 6n
+tran 0.5p 6n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] / 10
 let high = v(vdd)[0] * 9 / 10

@@ -63,11 +63,11 @@ xloada sinka ampok vdd 0 sg13g2_inv_1
 cll lockok 0 10f
 cla ampok 0 10f
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) v(clk) v(lockok) v(ampok) v(diff) v(ldp) v(ldn) v(ado) v(adr) i(vdd)
-tran 2p 78n
+tran 0.5p 78n
 
 * DECISIONS
 * Cycle k decides at 4k+2 ns and is read 1.9 ns later. The last two decisions of each level
