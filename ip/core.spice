@@ -54,7 +54,15 @@ XCA A XA cap_cmim w=1.6u l=1.6u
 XCB B XB cap_cmim w=1.6u l=1.6u
 * 2u switch: Q near 8 for the unit at 60 GHz
 XSW XA G XB VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.42p ad=0.42p ps=3.2u pd=3.2u
-* 40 kohm pull-downs hold the switch at ground without loading the tank
-XRA XA VSS VSS rppd w=0.5u l=76u
-XRB XB VSS VSS rppd w=0.5u l=76u
+* 40 kohm pull-downs hold the switch at ground without loading the tank. Each is drawn as four
+* 19u stripes, and the stripes are kept here and in the extraction, because the rppd model puts
+* half of a device's body capacitance at each end.
+XRA1 XA RA1 VSS rppd w=0.5u l=19u
+XRA2 RA1 RA2 VSS rppd w=0.5u l=19u
+XRA3 RA2 RA3 VSS rppd w=0.5u l=19u
+XRA4 RA3 VSS VSS rppd w=0.5u l=19u
+XRB1 XB RB1 VSS rppd w=0.5u l=19u
+XRB2 RB1 RB2 VSS rppd w=0.5u l=19u
+XRB3 RB2 RB3 VSS rppd w=0.5u l=19u
+XRB4 RB3 VSS VSS rppd w=0.5u l=19u
 .ends fine_unit

@@ -1,7 +1,12 @@
+import json
 import re
+import sys
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plan  # noqa: E402
 
 SCHEMATIC = Path(globals().get("schematic", "ip/core.spice"))
 OUTPUT = Path(globals().get("output", "build/layout/core.gds"))
@@ -23,11 +28,16 @@ TOP_WIDTH = 1.64   # TopMetal1 width and space
 PAD = 0.15         # half a via pad or wire
 GAP = 0.3          # between unrelated wires of one level
 
+# SUPPLY
+# Widths for the kit's current limits, see plan.WIRE_LIMIT and plan.CUT_LIMIT
+TIE_STRIP = 2.0    # injection tail's tie strip, under its sources
+STRAP = 3.0        # VSS strap under the fine bank, where VSS leaves the core
+RISER = 4.0        # VSS risers from the tie strip to the strap
+TAIL_RISER = 3.2   # half width of the tail wires on the axis
+DRAIN_BAR = 1.2    # injection tail's drain bar
+TAIL_RISE = 3.0    # room under the oscillator tail resistor for its Via1 field
+
 # FLOORPLAN
-# Fine bank rows from the bottom up, named by gate. Every binary group has its centroid between
-# CF2 and F0, and a dummy closes each end.
-FINE_ROWS = ["dummy", "F3", "F2", "F3", "F1", "F3", "F2", "F3", "CF2",
-             "F0", "F3", "F2", "F3", "F1", "F3", "F2", "F3", "dummy"]
 BUSES = {"F3": -1.05, "F2": -0.45, "F1": 0.45, "F0": 1.05}
 PAIR_GAP = 2.0     # between the substrate rings of a pair
 MIRROR = db.DCplxTrans(1, 180, True, 0, 0)
@@ -100,6 +110,13 @@ class Placed:
             whole += box
         return whole
 
+    def ring(self):
+        """Outer and inner edge of the substrate ring, the Activ polygon with a hole."""
+        region = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*ACTIV))).merged()
+        ring = next(polygon for polygon in region.each() if polygon.holes())
+        inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        return [box.to_dtype(self.layout.dbu).transformed(self.trans) for box in (ring.bbox(), inner)]
+
     def npn(self):
         """Collector, base and emitter: the upper and lower first-metal bars as drawn, and the second metal."""
         local = Placed(self.layout, self.cell, db.DCplxTrans())
@@ -137,9 +154,10 @@ class Canvas:
             for j in range(along):
                 x, y = grid(left + i * pitch), grid(bottom + j * pitch)
                 self.box(layer, x, y, x + size, y + size)
+        return across * along
 
     def vias(self, level, x1, y1, x2, y2):
-        self.array(VIAS[level], VIA_SIZE[level], VIA_SPACE[level], VIA_INSET[level], x1, y1, x2, y2)
+        return self.array(VIAS[level], VIA_SIZE[level], VIA_SPACE[level], VIA_INSET[level], x1, y1, x2, y2)
 
     def contacts(self, x1, y1, x2, y2):
         self.array(CONT, 0.16, 0.2, 0.07, x1, y1, x2, y2)
@@ -151,8 +169,7 @@ class Canvas:
             grow = 0 if level == low else 0.2
             x_grow, y_grow = max(0, grow - abs(x2 - x1) / 2), max(0, grow - abs(y2 - y1) / 2)
             self.box(METALS[level], x1 - x_grow, y1 - y_grow, x2 + x_grow, y2 + y_grow)
-        for level in range(low, high):
-            self.vias(level, x1, y1, x2, y2)
+        return [self.vias(level, x1, y1, x2, y2) for level in range(low, high)]
 
     def pad_stack(self, low, high, x, y):
         self.stack(low, high, x - PAD, y - PAD, x + PAD, y + PAD)
@@ -186,20 +203,22 @@ def fine_bank(canvas, core, unit, bottom, reach):
     """One column of units about x = 0 from bottom up, its tie strips at least reach wide each side."""
     cap_name, cap = pcell(unit["CA"])
     switch_name, switch = pcell(unit["SW"])
-    width, total = microns(unit["RA"]["values"]["w"]), microns(unit["RA"]["values"]["l"])
+    stripes = [device["values"] for name, device in sorted(unit.items()) if re.fullmatch(r"RA\d+", name)]
+    if not stripes or any(values != stripes[0] for values in stripes):
+        raise ValueError("fine_unit needs its RA pull-down as stripes of one w and l")
+    stripe = {"w": stripes[0]["w"], "l": stripes[0]["l"]}
+    width, length = microns(stripe["w"]), microns(stripe["l"])
     mim = canvas.shape(cap_name, cap).extent(MIM)
     switch_active = canvas.shape(switch_name, switch).extent(ACTIV)
 
     # PULL-DOWN STRIPES
-    # Stripes at a pitch of their width plus 0.4 um share SalBlock and EXTBlock. An even count
-    # brings both ends of each resistor to the side facing the axis.
+    # The schematic's stripes at a pitch of their width plus 0.4 um share SalBlock and EXTBlock.
+    # An even count brings both ends of each resistor to the side facing the axis.
     pitch = width + 0.4
     span = max(switch_active.height() / 2 + 0.55, 0.85) + switch_active.height() / 2 + 0.7
-    stripes = 2
-    while stripes * pitch < max(mim.height() + 1.2, span) + GAP:
-        stripes += 2
-    length = grid(total / stripes)
-    stripe = {"w": unit["RA"]["values"]["w"], "l": f"{length:g}u"}
+    stripes = len(stripes)
+    if stripes % 2 or stripes * pitch < max(mim.height() + 1.2, span) + GAP:
+        raise ValueError(f"{stripes} pull-down stripes do not make a unit row")
     height = stripes * pitch
     head_offset = -canvas.shape("rppd", stripe).boxes(METALS[M1])[0].center().y
 
@@ -219,7 +238,9 @@ def fine_bank(canvas, core, unit, bottom, reach):
         for side in (-1, 1):
             canvas.stack(M1, M3, side * head_x - PAD, y, side * head_x + PAD, y + 0.5)
 
-    def unit_row(y, gate):
+    def unit_row(y, gate, hand):
+        """hand is -1 for a row mirrored left to right. Only the gate stub keeps its side,
+        because the buses do not move."""
         middle = y + height / 2
 
         # resistors
@@ -254,16 +275,18 @@ def fine_bank(canvas, core, unit, bottom, reach):
             canvas.pad_stack(M1, M2, leg.center().x, low_y)
 
         # side wires
-        canvas.box(METALS[M2], -head_x - PAD, middle - PAD, legs[0::2][-1].center().x + PAD, middle + PAD)
-        canvas.box(METALS[M2], legs[1].center().x - PAD, low_y - PAD, head_x + PAD, low_y + PAD)
-        canvas.box(METALS[M2], -head_x - PAD, first - PAD, -head_x + PAD, middle + PAD)
-        canvas.box(METALS[M2], head_x - PAD, first - PAD, head_x + PAD, low_y + PAD)
+        # The outer legs and the mid-height wire go to the -hand side, the inner legs to the other.
+        outer_leg, inner_leg = legs[0::2][-1].center().x, legs[1].center().x
+        canvas.box(METALS[M2], -hand * (head_x + PAD), middle - PAD, hand * (outer_leg + PAD), middle + PAD)
+        canvas.box(METALS[M2], hand * (inner_leg - PAD), low_y - PAD, hand * (head_x + PAD), low_y + PAD)
+        canvas.box(METALS[M2], -hand * head_x - PAD, first - PAD, -hand * head_x + PAD, middle + PAD)
+        canvas.box(METALS[M2], hand * head_x - PAD, first - PAD, hand * head_x + PAD, low_y + PAD)
         if gate is None:
             # Every terminal of a dummy is tied to one net, so LVS drops it: the switch and the
             # resistors to VSS, both plates of each capacitor to its strip.
             canvas.box(METALS[M2], legs[0].left - 0.1, low_y - PAD, legs[-1].right + 0.1, gate_y + PAD)
-            canvas.vias(M2, -head_x - PAD, middle - PAD, -head_x + PAD, middle + PAD)
-            canvas.vias(M2, head_x - PAD, low_y - PAD, head_x + PAD, low_y + PAD)
+            canvas.vias(M2, -hand * head_x - PAD, middle - PAD, -hand * head_x + PAD, middle + PAD)
+            canvas.vias(M2, hand * head_x - PAD, low_y - PAD, hand * head_x + PAD, low_y + PAD)
             via_x = plate[1] + 0.41
             canvas.pair(METALS[M5], -(plate[1] - 0.1), middle - 0.31, -(via_x + 0.31), middle + 0.31)
             canvas.pair(VIAS[M5], -(via_x - 0.21), middle - 0.21, -(via_x + 0.21), middle + 0.21)
@@ -272,11 +295,11 @@ def fine_bank(canvas, core, unit, bottom, reach):
             bus = BUSES[gate]
             canvas.box(METALS[M2], min(0, bus) - PAD, gate_y - PAD, max(0, bus) + PAD, gate_y + PAD)
             canvas.vias(M2, bus - PAD, gate_y - PAD, bus + PAD, gate_y + PAD)
-            # The B stack stays on its plate when a larger switch pushes the B wire below it.
+            # The low stack stays on its plate when a larger switch pushes the low wire below it.
             stack_y = max(low_y, middle - mim.height() / 2 - 0.35)
-            canvas.box(METALS[M2], stack_x - PAD, low_y - PAD, stack_x + PAD, stack_y + PAD)
-            canvas.pad_stack(M2, M5, -stack_x, middle)
-            canvas.pad_stack(M2, M5, stack_x, stack_y)
+            canvas.box(METALS[M2], hand * stack_x - PAD, low_y - PAD, hand * stack_x + PAD, stack_y + PAD)
+            canvas.pad_stack(M2, M5, -hand * stack_x, middle)
+            canvas.pad_stack(M2, M5, hand * stack_x, stack_y)
         return y + height
 
     def fixed_row(y):
@@ -295,29 +318,37 @@ def fine_bank(canvas, core, unit, bottom, reach):
     # ROWS
     waiting = {bit: [name for name, device in core.items() if device["model"] == "fine_unit"
                      and device["nets"][2] == bit] for bit in BUSES}
+    tie_height = 1.7
     tap_row(bottom)
     y = column = bottom + 1.1
-    for row in FINE_ROWS:
+    feed_y = column + plan.check(plan.FINE_ROWS, height, tie_height)
+    hands = iter(plan.mirrored(plan.FINE_ROWS))
+    for row in plan.FINE_ROWS:
         if row == "CF2":
             y = fixed_row(y)
-            continue
-        if row != "dummy":
-            waiting[row].pop(0)
-        y = unit_row(y, None if row == "dummy" else row)
+        elif row == "tap":
+            tap_row(y + 0.6)
+            y += tie_height
+        else:
+            if row != "dummy":
+                waiting[row].pop(0)
+            y = unit_row(y, None if row == "dummy" else row, -1 if next(hands) else 1)
     if any(waiting.values()):
         raise ValueError(f"fine units without a row: {waiting}")
     tap_row(y + 0.6)
     top = y + 1.1
 
     # COLUMN WIRES
+    # The secondary is fed at the units' common centroid, the middle of F0's row.
     for name, x in BUSES.items():
-        canvas.box(METALS[M3], x - PAD, bottom, x + PAD, top + 1.0)
+        canvas.box(METALS[M3], x - PAD, column, x + PAD, top + 1.0)
         canvas.label(M3, name, x, top + 0.8)
     canvas.pair(METALS[M3], -head_x - PAD, bottom, -head_x + PAD, top)
-    canvas.pair(METALS[TM1], -strip[0], column, -strip[1], top + 1.0)
-    canvas.label(TM1, "SECP", -(strip[0] + strip[1]) / 2, top + 0.2)
-    canvas.label(TM1, "SECN", (strip[0] + strip[1]) / 2, top + 0.2)
-    canvas.label(M1, "VSS", 0, top - 0.25)
+    canvas.pair(METALS[TM1], -strip[0], column, -strip[1], top)
+    canvas.label(TM1, "SECP", -(strip[0] + strip[1]) / 2, feed_y)
+    canvas.label(TM1, "SECN", (strip[0] + strip[1]) / 2, feed_y)
+    return {"column": column, "top": top, "feed_y": feed_y, "row_height": height,
+            "strip_width": strip[1] - strip[0], "strip_pitch": strip[0] + strip[1]}
 
 
 # PAIRS, BIAS AND TAIL
@@ -373,29 +404,47 @@ def primary(canvas, core):
         canvas.box(METALS[M4], side * bias_x, bias_y - PAD, side * base_x, bias_y + PAD)
 
     # TAIL
+    # The tie strip under the sources carries the whole tail to the VSS risers. Metal4 stops
+    # short of the injection base wires that cross it at base_x.
     strip_y = input_top + 0.6
-    canvas.tap(-vss_x - 0.3, strip_y, vss_x + 0.3, strip_y + 0.5)
+    strip_top = strip_y + TIE_STRIP
+    riser_x, reach = grid(vss_x - PAD), grid(vss_x - PAD + RISER)
+    inner = grid(base_x - PAD - 0.45)
+    canvas.tap(-reach, strip_y, reach, strip_top)
+    for level in (M1, M2, M3, M5):
+        canvas.box(METALS[level], -reach, strip_y, reach, strip_top)
+    strip_cuts = [canvas.vias(level, -reach, strip_y, reach, strip_top) for level in (M1, M2)]
+    pieces = [(-inner, inner), (-reach, -riser_x), (riser_x, reach)]
+    for level in (M3, M4):
+        strip_cuts.append(0)
+        for x1, x2 in pieces:
+            canvas.box(METALS[M4], x1, strip_y, x2, strip_top)
+            strip_cuts[-1] += canvas.vias(level, x1, strip_y, x2, strip_top)
     canvas.pad_stack(M1, M5, input_inner + 2.0, input_top - 0.3)
     canvas.box(METALS[M1], input_inner + 1.85, input_top - 0.3, input_inner + 2.15, strip_y + 0.1)
-    device = canvas.place(tail_name, tail_values, shift(-tail_active.center().x, strip_y + 1.4 - tail_active.bottom))
+    device = canvas.place(tail_name, tail_values, shift(-tail_active.center().x, strip_top + 0.9 - tail_active.bottom))
     active, legs, gates = device.extent(ACTIV), device.boxes(METALS[M1]), device.boxes(POLY)
+    tail_span = active.width()
     canvas.box(POLY, gates[0].left, active.bottom - 0.52, gates[-1].right, active.bottom - 0.18)
     gate_y = active.bottom - 0.35
     for leg in legs[0::2]:
-        canvas.box(METALS[M1], leg.left, strip_y + 0.4, leg.right, active.bottom)
+        canvas.box(METALS[M1], leg.left, strip_top - 0.1, leg.right, active.bottom)
     for leg in legs[1::2]:
         canvas.box(CONT, leg.center().x - 0.08, gate_y - 0.08, leg.center().x + 0.08, gate_y + 0.08)
         canvas.pad_stack(M1, M2, leg.center().x, gate_y)
         canvas.box(METALS[M1], leg.left, active.top, leg.right, active.top + 0.7)
     canvas.box(METALS[M2], -vss_x - 0.8, gate_y - PAD, legs[-2].center().x + PAD, gate_y + PAD)
     canvas.label(M2, "VBINJ", -vss_x - 0.6, gate_y)
-    drain = (legs[1].left, active.top + 0.6, legs[-2].right, active.top + 1.0)
-    canvas.stack(M1, M2, *drain)
+    drain = (legs[1].left, active.top + 0.6, legs[-2].right, active.top + 0.6 + DRAIN_BAR)
+    drain_cuts = canvas.stack(M1, M3, *drain)
 
     # INJECTION PAIR
     injection_y = drain[3] + 0.5 - injection_ring.bottom
     injection = canvas.place_pair(*injection_cell, shift(injection_x, injection_y))
-    canvas.box(METALS[M2], -0.5, drain[1], 0.5, injection_y)
+    injection_emitter = injection[0].npn()[2]
+    for level in (M2, M3):
+        canvas.box(METALS[level], -TAIL_RISER, drain[1], TAIL_RISER, injection_emitter.center().y)
+    riser_cuts = [canvas.vias(M2, -TAIL_RISER, drain[3] + 0.2, TAIL_RISER, injection_emitter.center().y)]
     collector_towers(canvas, injection)
     for device in injection:
         base_line(canvas, device.npn()[1], M4)
@@ -426,6 +475,10 @@ def primary(canvas, core):
     base_line(canvas, bases[1], M3)
     base_y = bases[0].center().y
 
+    # SUBSTRATE RINGS
+    for device in injection + oscillator:
+        ring_ties(canvas, device)
+
     # CROSS-COUPLING
     # The two base wires cross on the axis, B1 on Metal4 and B2 on Metal3.
     canvas.box(METALS[M3], -1.1, band_y - PAD, 0.5, band_y + PAD)
@@ -446,13 +499,16 @@ def primary(canvas, core):
     # OSCILLATOR TAIL
     resistor_name, resistor_values = pcell(core["RT"])
     shape = canvas.shape(resistor_name, resistor_values)
-    low = oscillator_y - oscillator_ring.bottom + 0.4 - shape.extent().bottom
+    low = oscillator_y - oscillator_ring.bottom + 0.4 + TAIL_RISE - shape.extent().bottom
     resistor = canvas.place(resistor_name, resistor_values, shift(-shape.extent(POLYRES).center().x, low))
     lower, tail_head = resistor.boxes(METALS[M1])
     emitter = oscillator[0].npn()[2]
     canvas.pair(METALS[M2], emitter.right, emitter.bottom, 0, emitter.top)
-    canvas.box(METALS[M2], -0.3, emitter.bottom, 0.3, lower.top)
-    canvas.stack(M1, M2, lower.left, lower.bottom, lower.right, lower.top)
+    # The tail current leaves the emitters on a wide Metal2 wire and drops to the resistor's head
+    # through a Via1 field under it, clear of the substrate ring.
+    field = grid(max(ring.top for ring, _ in (device.ring() for device in oscillator)) + 0.4)
+    canvas.box(METALS[M2], -TAIL_RISER, emitter.bottom, TAIL_RISER, field)
+    field_cuts = canvas.stack(M1, M2, lower.left, field, lower.right, lower.top)
 
     # BASE FEED
     feed_name, feed_values = pcell(core["RB1"])
@@ -470,7 +526,21 @@ def primary(canvas, core):
     canvas.label(M2, "VBOSC", -feed_x / 2 - 2.0, upper.center().y)
 
     top = max(upper.top + 0.1, feed.extent().top, resistor.extent().top)
-    return top, vss_x, strip_y, tail_head
+    return {"top": top, "vss_x": vss_x, "reach": reach, "strip_y": strip_y, "strip_top": strip_top,
+            "strip_cuts": strip_cuts, "tail_head": tail_head, "tail_span": tail_span,
+            "drain": drain, "drain_cuts": drain_cuts, "riser_cuts": riser_cuts,
+            "injection_emitter": injection_emitter, "oscillator_emitter": emitter,
+            "field": (lower.left, field, lower.right, lower.top), "field_cuts": field_cuts}
+
+
+def ring_ties(canvas, device):
+    outer, inner = device.ring()
+    for box in ((outer.left, outer.bottom, outer.right, inner.bottom),
+                (outer.left, inner.top, outer.right, outer.top),
+                (outer.left, inner.bottom, inner.left, inner.top),
+                (inner.right, inner.bottom, outer.right, inner.top)):
+        canvas.box(METALS[M1], *box)
+        canvas.contacts(*box)
 
 
 def towers(bar):
@@ -503,22 +573,80 @@ def collector_towers(canvas, pair):
             canvas.vias(M5, x - 0.5, collector.bottom - 0.09, x + 0.5, collector.top + 0.09)
 
 
+def resistances(supply, strap, label_y):
+    """Each high-current path from its drawn widths, lengths and cuts, in ohms. A level change
+    spread over an array counts the array's cuts in parallel."""
+    every, upper = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], ["Metal3", "Metal4", "Metal5"]
+    riser_x = supply["vss_x"] - PAD + RISER / 2
+    head = supply["tail_head"]
+
+    # injection tail to the VSS label, each half to its own riser
+    half_span = supply["tail_span"] / 2
+    strip = supply["strip_top"] - supply["strip_y"]
+    along = plan.fed(every, half_span, strip) + plan.wire(every, riser_x - half_span, strip)
+    share = half_span / supply["reach"] / 2
+    climb = sum(plan.cuts(count * share) for count in supply["strip_cuts"][:2])
+    rise = plan.parallel(plan.wire(["Metal1"], strap[0] - supply["strip_top"], RISER),
+                         plan.wire(upper, strap[0] - supply["strip_top"], RISER))
+    across = plan.wire(every, riser_x, strap[1] - strap[0])
+    descent = sum(plan.cuts(count / 2) for count in strap[2][:2])
+    injection_return = (along + climb + rise + across + descent) / 2
+
+    # oscillator tail resistor's head to the VSS label
+    oscillator_return = plan.wire(["Metal1"], label_y - head.top, head.width())
+
+    # tail wires on the axis
+    emitter = supply["oscillator_emitter"]
+    field = supply["field"]
+    oscillator_riser = (plan.wire(["Metal2"], field[1] - emitter.center().y, 2 * TAIL_RISER)
+                        + plan.cuts(supply["field_cuts"][0]))
+    drain = supply["drain"]
+    emitter = supply["injection_emitter"]
+    injection_riser = (plan.fed(["Metal1", "Metal2", "Metal3"], (drain[2] - drain[0]) / 2, drain[3] - drain[1]) / 2
+                       + plan.cuts(supply["drain_cuts"][0] / 2) / 2
+                       + plan.wire(["Metal2", "Metal3"], emitter.center().y - drain[3], 2 * TAIL_RISER))
+    return {"injection_return": injection_return, "oscillator_return": oscillator_return,
+            "injection_riser": injection_riser, "oscillator_riser": oscillator_riser}
+
+
 def main():
     circuits = read_schematic(SCHEMATIC)
     canvas = Canvas()
-    top, vss_x, strip_y, tail_head = primary(canvas, circuits["core"])
-    bottom = grid(top + 0.6)
-    fine_bank(canvas, circuits["core"], circuits["fine_unit"], bottom, vss_x + 0.5)
+    supply = primary(canvas, circuits["core"])
 
     # SUPPLY
-    canvas.box(METALS[M1], tail_head.left, tail_head.bottom, tail_head.right, bottom + 0.1)
+    # VSS leaves the core on the strap's Metal1 above the oscillator tail resistor, whose head
+    # reaches it on Metal1 alone. The injection tail arrives on every level through the risers.
+    strap_bottom = grid(supply["top"] + 0.6)
+    strap_top = strap_bottom + STRAP
+    reach = supply["reach"]
+    # The bank's lowest tie row lies on the strap's upper edge, so the strap's own contacts and
+    # vias stop short of it.
+    canvas.tap(-reach, strap_bottom, reach, strap_top - 0.8)
+    canvas.box(ACTIV, -reach, strap_top - 0.8, reach, strap_top)
+    canvas.box(PSD, -reach - 0.03, strap_top - 0.8, reach + 0.03, strap_top + 0.03)
+    for level in range(M1, M5 + 1):
+        canvas.box(METALS[level], -reach, strap_bottom, reach, strap_top)
+    strap_cuts = [canvas.vias(level, -reach, strap_bottom, reach, strap_top - 0.8) for level in range(M1, M5)]
+    head = supply["tail_head"]
+    canvas.box(METALS[M1], head.left, head.bottom, head.right, strap_bottom + 0.1)
+    label_y = (strap_bottom + strap_top) / 2
+    canvas.label(M1, "VSS", 0, label_y)
     for side in (-1, 1):
-        canvas.box(METALS[M3], side * vss_x - PAD, strip_y, side * vss_x + PAD, bottom + 0.5)
-        canvas.stack(M1, M3, side * vss_x - PAD, strip_y, side * vss_x + PAD, strip_y + 0.5)
-        canvas.stack(M1, M3, side * vss_x - PAD, bottom, side * vss_x + PAD, bottom + 0.5)
+        x1, x2 = side * (supply["vss_x"] - PAD), side * reach
+        for level in (M1, M3, M4, M5):
+            canvas.box(METALS[level], x1, supply["strip_y"], x2, strap_top)
 
+    bank = fine_bank(canvas, circuits["core"], circuits["fine_unit"], strap_top - 0.5, reach)
+
+    # PATH RESISTANCE
+    figures = resistances(supply, (strap_bottom, strap_top, strap_cuts), label_y)
+    for name, ohms in figures.items():
+        print(f"{name:18s} {ohms * 1e3:7.1f} mohm")
+    figures.update({name: bank[name] for name in ("column", "top", "feed_y", "strip_width", "strip_pitch")})
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(OUTPUT))
+    OUTPUT.with_suffix(".json").write_text(json.dumps(figures, indent=1) + "\n")
 
 
 main()
