@@ -30,9 +30,9 @@ GAP = 0.3          # between unrelated wires of one level
 
 # SUPPLY
 # Widths for the kit's current limits, see plan.WIRE_LIMIT and plan.CUT_LIMIT
-TIE_STRIP = 2.0    # injection tail's tie strip, under its sources
-STRAP = 3.0        # VSS strap under the fine bank, where VSS leaves the core
-RISER = 4.0        # VSS risers from the tie strip to the strap
+TIE_STRIP = 6.0    # injection tail's tie strip, under its sources
+STRAP = 5.0        # VSS strap under the fine bank, where VSS leaves the core
+RISER = 5.0        # VSS risers from the tie strip to the strap
 TAIL_RISER = 3.2   # half width of the tail wires on the axis
 DRAIN_BAR = 1.2    # injection tail's drain bar
 TAIL_RISE = 3.0    # room under the oscillator tail resistor for its Via1 field
@@ -313,6 +313,19 @@ def fine_bank(canvas, core, unit, bottom, reach):
                    -centre + local.width() / 2 + 0.2, low + local.height() + 0.2)
         canvas.box(METALS[M5], -centre + local.width() / 2, middle - 0.31, centre + 0.31, middle + 0.31)
         canvas.vias(M5, centre - 0.31, middle - 0.31, centre + 0.31, middle + 0.31)
+
+        # The bottom plate puts some 0.6 fF to VSS on SECN alone. A dummy of the same size with
+        # both plates on SECP, tied out to the left, balances it.
+        low = low + local.height() + 2.2
+        middle = low + local.height() / 2
+        dummy = canvas.place(name, values, shift(-centre - local.width() / 2, low))
+        canvas.box(METALS[TM1], -centre - local.width() / 2 - 0.2, low - 0.2,
+                   -centre + local.width() / 2 + 0.2, low + local.height() + 0.2)
+        edge = dummy.extent(METALS[M5]).left
+        via_x = edge - 0.41
+        canvas.box(METALS[M5], edge + 0.1, middle - 0.31, via_x - 0.31, middle + 0.31)
+        canvas.box(VIAS[M5], via_x - 0.21, middle - 0.21, via_x + 0.21, middle + 0.21)
+        canvas.box(METALS[TM1], -strip[1] + 0.5, middle - 0.82, via_x - 0.21 - TOP_INSET, middle + 0.82)
         return low + local.height() + 1.2
 
     # ROWS
@@ -574,23 +587,31 @@ def collector_towers(canvas, pair):
 
 
 def resistances(supply, strap, label_y):
-    """Each high-current path from its drawn widths, lengths and cuts, in ohms. A level change
-    spread over an array counts the array's cuts in parallel."""
-    every, upper = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], ["Metal3", "Metal4", "Metal5"]
+    """Each high-current path from its drawn widths, lengths and cuts, in ohms. Each half of the
+    injection tail returns through its own riser, on Metal1 alone in parallel with the upper
+    levels, which it reaches through the Via1 and Via2 cuts under its half of the tail and
+    leaves through those of its half of the strap. Metal4 is left out of the tie strip, where it
+    has gaps."""
+    upper = ["Metal2", "Metal3", "Metal4", "Metal5"]
     riser_x = supply["vss_x"] - PAD + RISER / 2
     head = supply["tail_head"]
 
-    # injection tail to the VSS label, each half to its own riser
+    # injection tail to the VSS label
     half_span = supply["tail_span"] / 2
     strip = supply["strip_top"] - supply["strip_y"]
-    along = plan.fed(every, half_span, strip) + plan.wire(every, riser_x - half_span, strip)
+    rise = strap[0] - supply["strip_top"]
+    height = strap[1] - strap[0]
+
+    def along(layers):
+        return plan.fed(layers, half_span, strip) + plan.wire(layers, riser_x - half_span, strip)
+    low = (along(["Metal1"]) + plan.wire(["Metal1"], rise, RISER)
+           + plan.wire(["Metal1"], riser_x, height))
     share = half_span / supply["reach"] / 2
-    climb = sum(plan.cuts(count * share) for count in supply["strip_cuts"][:2])
-    rise = plan.parallel(plan.wire(["Metal1"], strap[0] - supply["strip_top"], RISER),
-                         plan.wire(upper, strap[0] - supply["strip_top"], RISER))
-    across = plan.wire(every, riser_x, strap[1] - strap[0])
-    descent = sum(plan.cuts(count / 2) for count in strap[2][:2])
-    injection_return = (along + climb + rise + across + descent) / 2
+    high = (sum(plan.cuts(count * share) for count in supply["strip_cuts"][:2])
+            + along(["Metal2", "Metal3", "Metal5"]) + plan.wire(upper[1:], rise, RISER)
+            + plan.wire(upper, riser_x, height)
+            + sum(plan.cuts(count / 2) for count in strap[2][:2]))
+    injection_return = plan.parallel(low, high) / 2
 
     # oscillator tail resistor's head to the VSS label
     oscillator_return = plan.wire(["Metal1"], label_y - head.top, head.width())

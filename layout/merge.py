@@ -4,7 +4,6 @@ from collections import defaultdict
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-RESISTOR = "rppd"
 
 
 class NetlistError(ValueError):
@@ -86,46 +85,8 @@ def merge_fingers(devices):
     return others + list(groups.values())
 
 
-def merge_stripes(devices, capacitors, ports):
-    """Join rppd stripes in series through inner nodes that nothing else touches."""
-    while True:
-        touching = defaultdict(list)
-        for device in devices:
-            body = device["nodes"][:2] if device["model"] == RESISTOR else device["nodes"]
-            for node in body:
-                touching[node].append(device)
-        inner = next((node for node, users in touching.items()
-                      if node not in ports and len(users) == 2
-                      and all(user["model"] == RESISTOR for user in users)
-                      and users[0] is not users[1]
-                      and users[0]["params"].get("w") == users[1]["params"].get("w")
-                      and users[0]["nodes"][2] == users[1]["nodes"][2]), None)
-        if inner is None:
-            return devices, capacitors
-        first, second = touching[inner]
-        ends = [node for node in first["nodes"][:2] if node != inner]
-        ends += [node for node in second["nodes"][:2] if node != inner]
-        if len(ends) != 2:
-            raise NetlistError(f"stripes through {inner} do not form a chain")
-        length = value(first["params"]["l"]) + value(second["params"]["l"])
-        joined = dict(first, nodes=[ends[0], ends[1], first["nodes"][2]],
-                      params=dict(first["params"], l=f"{length * 1e6:.6g}u"))
-        devices = [device for device in devices if device is not first and device is not second]
-        devices.append(joined)
-        moved = defaultdict(float)
-        for (a, b), farads in capacitors.items():
-            if inner not in (a, b):
-                moved[(a, b)] += farads
-                continue
-            other = b if a == inner else a
-            for end in ends:
-                if end != other:
-                    moved[tuple(sorted((end, other)))] += farads / 2
-        capacitors = dict(moved)
-
-
 def write(header, devices, capacitors):
-    lines = ["* core, merged from the flat extraction by layout/merge.py (generated)", header]
+    lines = ["* core, fingers merged from the flat extraction by layout/merge.py (generated)", header]
     for device in devices:
         if device["model"] is None:
             lines.append(" ".join([device["name"], *device["nodes"], device["value"]]))
@@ -139,16 +100,12 @@ def write(header, devices, capacitors):
 
 
 def merge(text):
-    """Magic writes every finger of a MOS and every stripe of a folded rppd as a device of its
-    own, and ngspice spends six times as long on such a core as on its schematic. Every device and
-    capacitor is kept, but parallel fingers become one device with their finger count and series
-    stripes one resistor, with the capacitance of each removed inner node split between its ends.
-    """
+    """Magic writes every finger of a MOS as a device of its own. Fingers that share all their
+    nodes become one device with their finger count. Every other device and every capacitor stays
+    where Magic put it, because the kit's rppd model lumps half of a stripe's body capacitance at
+    each end, so a joined resistor would move capacitance onto the switch nodes."""
     header, devices, capacitors = parse(text)
-    ports = set(header.split()[2:])
-    devices = merge_fingers(devices)
-    devices, capacitors = merge_stripes(devices, capacitors, ports)
-    return write(header, devices, capacitors)
+    return write(header, merge_fingers(devices), capacitors)
 
 
 def main():
