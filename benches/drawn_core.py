@@ -21,7 +21,7 @@ EXTRACTED = ROOT / "build/extracted/core_merged.spice"
 VDD = 1.2
 F_BANK = 60e9
 SETTLE = (16e-9, 20e-9)     # ground drop: the last 4 ns of a 20 ns run
-TIMED_STOP = 2e-9           # run time: 2 ns of free running from the supply ramp
+TIMED_STOP = 4e-9           # run time: 4 ns of free running from the supply ramp
 TIMED_STEP = 0.5e-12
 
 
@@ -192,13 +192,13 @@ def bank(netlist, label):
                 key = f"i(vp{code}{name}){suffix}"
                 if key in table:
                     table_code[key.replace(f"vp{code}", "vx")] = table[key]
-        y = admittances_from(table_code)
+        y = admittances(table_code)
         rows.append((code, *capacitances(*y, F_BANK)))
     return rows
 
 
-def admittances_from(table):
-    index = int(np.argmin(np.abs(table["frequency"] - F_BANK)))
+def admittances(table):
+    index = int(np.argmin(np.abs(np.asarray(table["frequency"]) - F_BANK)))
 
     def current(name):
         imaginary = table.get(f"{name}#imag")
@@ -221,12 +221,14 @@ def bank_report():
 
 # RUN TIME
 def timed(netlist, label):
-    deck = [f"* {label} core free running from the supply ramp", header(), f".include {netlist}",
+    deck = [f"* {label} core free running from the supply ramp, fine code 8, coarse code 4", header(), f".include {netlist}",
             f".include {ROOT / 'ip/coils.spice'}", f".include {ROOT / 'ip/bias.spice'}",
+            f".include {ROOT / 'ip/coarse_bank.spice'}",
             f"VDD vdd 0 pwl(0 0 0.5n {VDD})", "IIB vdd ibias pwl(0 0 0.5n 50u)", "RIB vdd ibias 1meg",
             "XB ibias 0 vbosc vbinj vct2 vgth vdd 0 bias",
             "XT primp primn vdd secp secn vct2 bufp bufn vdd gclk gdum vgth coils",
             "XC primp primn secp secn 0 vbosc vbinj vdd 0 0 0 vdd 0 core",
+            "XK primp primn vdd 0 0 0 coarse_bank",
             ".options method=trap reltol=1e-3 abstol=1e-10 rshunt=1e12"]
     vectors = ["v(primp)", "v(primn)"]
     deck.append(control(f"timed_{label}", f"tran {TIMED_STEP:g} {TIMED_STOP:g} 0 {TIMED_STEP:g}", vectors))
@@ -239,7 +241,7 @@ def timed(netlist, label):
 
 def timing(*netlists):
     for netlist in netlists or (EXTRACTED,):
-        path = Path(netlist)
+        path = Path(netlist).resolve()
         if not path.exists():
             raise RunError(f"{path} is missing")
         print(f"{path.name}: {timed(path, path.stem):.1f} s of CPU for {TIMED_STOP * 1e9:g} ns")

@@ -18,10 +18,20 @@ LP2 CTP np2 {lp}
 RP2 np2 P2 {rp}
 
 * SECONDARY HALVES
-LS1 S1 ns1 {ls}
+LS1 nf1 ns1 {ls}
 RS1 ns1 CTS {rs}
 LS2 CTS ns2 {ls}
-RS2 ns2 S2 {rs}
+RS2 ns2 nf2 {rs}
+
+* SECONDARY FEED
+* The core's TopMetal1 strip pair from the lead at the fine bank's centroid to its units, which
+* Magic does not extract. A pair of 1.64 um by 2 um strips 5.5 um apart, far from any plane,
+* has L' = (mu0/pi) ln(s / 0.2235 (w + t)) = 0.76 pH/um. Fed at the middle of 64.6 um of evenly
+* spread capacitance, each arm acts as a third of its inductance and the two arms are in
+* parallel, so L' l / 12 = 4.1 pH differential.
+.param lfeed=2.05p
+LF1 S1 nf1 {lfeed}
+LF2 nf2 S2 {lfeed}
 
 * COUPLING
 * Same-side halves couple by k and opposite halves by 0.4 k, so with kpp = kss = 0.4 the

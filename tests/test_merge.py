@@ -43,24 +43,19 @@ def test_fingers_join_with_their_count_and_areas():
     assert merge.value(param(tail[0], "as")) == near(2.65e-12)
 
 
-def test_stripes_join_and_inner_capacitance_splits_between_ends():
+def test_stripes_and_their_capacitance_stay_where_magic_put_them():
     merged = merge.merge(CASE)
     resistors = devices(merged, "rppd")
-    assert len(resistors) == 1
-    assert sorted(resistors[0][1:3]) == ["A", "B"]
-    assert merge.value(param(resistors[0], "l")) == near(57e-6)
+    assert sorted(tuple(words[1:3]) for words in resistors) == [("A", "n1"), ("n2", "B"), ("n2", "n1")]
+    assert all(merge.value(param(words, "l")) == near(19e-6) for words in resistors)
     found = capacitors(merged)
-    # n1 goes first: its 3 fF to VSS splits between A and n2, then n2's 1.5 fF to VSS splits
-    # between A and B, and n2's 4 fF to A goes half to B (A's own half is a short)
-    assert found[("A", "VSS")] == near(2.25e-15)
-    assert found[("B", "VSS")] == near(0.75e-15)
-    assert found[("A", "B")] == near(0.5e-15 + 2e-15)
-    assert sum(found.values()) == near(5.5e-15)
+    # C0 and C1 join as one 3 fF at n1, and nothing moves to the stripes' ends
+    assert found == {("VSS", "n1"): near(3e-15), ("A", "B"): near(0.5e-15), ("A", "n2"): near(4e-15)}
 
 
-def test_ports_are_never_merged_away():
-    merged = merge.merge(CASE.replace(".subckt part A B G VSS", ".subckt part A B G VSS n1"))
-    assert len(devices(merged, "rppd")) == 2
+def test_capacitor_on_one_node_is_dropped():
+    merged = merge.merge(CASE.replace(".ends", "C9 A A 7f\n.ends"))
+    assert sum(capacitors(merged).values()) == near(7.5e-15)
 
 
 @pytest.mark.parametrize("garbled", [
