@@ -444,12 +444,28 @@ def primary(canvas, core):
         canvas.box(METALS[M1], leg.left, strip_top - 0.1, leg.right, active.bottom)
     for leg in legs[1::2]:
         canvas.box(CONT, leg.center().x - 0.08, gate_y - 0.08, leg.center().x + 0.08, gate_y + 0.08)
-        canvas.pad_stack(M1, M2, leg.center().x, gate_y)
+        canvas.pad_stack(M1, M3, leg.center().x, gate_y)
         canvas.box(METALS[M1], leg.left, active.top, leg.right, active.top + 0.7)
-    canvas.box(METALS[M2], -vss_x - 0.8, gate_y - PAD, legs[-2].center().x + PAD, gate_y + PAD)
-    canvas.label(M2, "VBINJ", -vss_x - 0.6, gate_y)
     drain = (legs[1].left, active.top + 0.6, legs[-2].right, active.top + 0.6 + DRAIN_BAR)
     drain_cuts = canvas.stack(M1, M3, *drain)
+
+    # FINGER STRAPS
+    # A finger carries 0.25 mA, more than its 0.16 um of Metal1 takes, so each gets Metal2 above
+    # it: sources down to the tie strip, drains up to the drain bar. The gate wire therefore runs
+    # on Metal3 over the tail and drops to Metal2 inside the VSS riser, which has no Metal2.
+    for index, leg in enumerate(legs):
+        x = leg.center().x
+        canvas.box(METALS[M1], x - 0.105, active.bottom, x + 0.105, active.top)
+        canvas.vias(M1, x - PAD, active.bottom + 0.1, x + PAD, active.top - 0.1)
+        if index % 2 == 0:
+            canvas.box(METALS[M2], x - PAD, strip_top - 0.1, x + PAD, active.top - 0.05)
+        else:
+            canvas.box(METALS[M2], x - PAD, active.bottom + 0.1, x + PAD, drain[1] + 0.1)
+    turn_x = -(vss_x - PAD) + 0.6
+    canvas.box(METALS[M3], turn_x - PAD, gate_y - PAD, legs[-2].center().x + PAD, gate_y + PAD)
+    canvas.pad_stack(M2, M3, turn_x, gate_y)
+    canvas.box(METALS[M2], -vss_x - 0.8, gate_y - PAD, turn_x + PAD, gate_y + PAD)
+    canvas.label(M2, "VBINJ", -vss_x - 0.6, gate_y)
 
     # INJECTION PAIR
     injection_y = drain[3] + 0.5 - injection_ring.bottom
@@ -589,9 +605,9 @@ def collector_towers(canvas, pair):
 def resistances(supply, strap, label_y):
     """Each high-current path from its drawn widths, lengths and cuts, in ohms. Each half of the
     injection tail returns through its own riser, on Metal1 alone in parallel with the upper
-    levels, which it reaches through the Via1 and Via2 cuts under its half of the tail and
-    leaves through those of its half of the strap. Metal4 is left out of the tie strip, where it
-    has gaps."""
+    levels. Those it reaches from the sources' Metal2 straps through the Via2 cuts under its half
+    of the tail, and leaves through the Via2 and Via1 cuts of its half of the strap. Metal4 is
+    left out of the tie strip, where it has gaps."""
     upper = ["Metal2", "Metal3", "Metal4", "Metal5"]
     riser_x = supply["vss_x"] - PAD + RISER / 2
     head = supply["tail_head"]
@@ -607,7 +623,7 @@ def resistances(supply, strap, label_y):
     low = (along(["Metal1"]) + plan.wire(["Metal1"], rise, RISER)
            + plan.wire(["Metal1"], riser_x, height))
     share = half_span / supply["reach"] / 2
-    high = (sum(plan.cuts(count * share) for count in supply["strip_cuts"][:2])
+    high = (plan.cuts(supply["strip_cuts"][1] * share)
             + along(["Metal2", "Metal3", "Metal5"]) + plan.wire(upper[1:], rise, RISER)
             + plan.wire(upper, riser_x, height)
             + sum(plan.cuts(count / 2) for count in strap[2][:2]))
@@ -624,7 +640,6 @@ def resistances(supply, strap, label_y):
     drain = supply["drain"]
     emitter = supply["injection_emitter"]
     injection_riser = (plan.fed(["Metal1", "Metal2", "Metal3"], (drain[2] - drain[0]) / 2, drain[3] - drain[1]) / 2
-                       + plan.cuts(supply["drain_cuts"][0] / 2) / 2
                        + plan.wire(["Metal2", "Metal3"], emitter.center().y - drain[3], 2 * TAIL_RISER))
     return {"injection_return": injection_return, "oscillator_return": oscillator_return,
             "injection_riser": injection_riser, "oscillator_riser": oscillator_riser}
@@ -665,6 +680,8 @@ def main():
     for name, ohms in figures.items():
         print(f"{name:18s} {ohms * 1e3:7.1f} mohm")
     figures.update({name: bank[name] for name in ("column", "top", "feed_y", "strip_width", "strip_pitch")})
+    figures["cuts"] = {"tie_strip": supply["strip_cuts"], "strap": strap_cuts, "drain_bar": supply["drain_cuts"],
+                       "injection_riser": supply["riser_cuts"], "oscillator_field": supply["field_cuts"]}
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(OUTPUT))
     OUTPUT.with_suffix(".json").write_text(json.dumps(figures, indent=1) + "\n")
