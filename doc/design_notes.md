@@ -778,3 +778,139 @@ of them registers).
   about 2.5%, and the model meets the transistors through its primary trim, fitted to the 1 ps
   start-up run. This stands in `signoff/pending` until a step that leaves the figures unmoved
   is shown.
+
+## Drawn core returned its tails through minimum wires
+
+- Seen: the whole core current (11 mA by design, 9 mA in the DC run below) reached the one VSS
+  label, on Metal1 at the top of the fine bank, through two 0.3 um Metal3 spines 68 um long with
+  single Via1 and Via2 cuts at their ends, 3 to 14 times the kit's current limits. The injection
+  tail added two more 0.3 um risers, the tail's fingers carried 0.25 mA on 0.16 um of Metal1, and
+  the four HBTs' substrate rings had no contacts.
+- Cause: a capacitance-only extraction shows no drop, so nothing flagged the wires.
+- Fix: every high-current wire is now sized by the technology LEF (Metal1 1 mA/um, Metal2 to
+  Metal5 2 mA/um, 0.4 mA a cut; 0.135 ohm/sq on Metal1, 0.103 ohm/sq above, 20 ohm a cut), and
+  `make layout` prints each path's resistance and writes it to build/layout/core.json.
+  - VSS leaves the core on a 5 um strap under the fine bank, Metal1 to Metal5 across the core
+    with 963 cuts on each via level. The VSS label sits on its Metal1 above XRT, whose upper head
+    reaches it on 10 um of Metal1 without a cut.
+  - XMT's sources land on a 6 um tie strip (Metal1 to Metal3 and Metal5, Metal4 where the
+    injection base wires leave room), which returns through a 5 um riser on each side (Metal1 and
+    Metal3 to Metal5; Metal2 is left to VBINJ).
+  - Each XMT finger has its Metal1 widened to 0.21 um under a 0.3 um Metal2 strap with a Via1
+    every 0.48 um, sources down to the tie strip, drains up to a 1.2 um drain bar. The gate wire
+    runs on Metal3 over the tail and drops to Metal2 inside the left riser.
+  - Both tails run up the axis on 6.4 um of Metal2 (with Metal3 on the injection side). The
+    oscillator tail drops to XRT's lower head through a 168-cut Via1 field, for which XRT and the
+    base feed resistors moved up 3 um.
+  - Every HBT's substrate ring has contacts and Metal1 on all four sides.
+- The pair's own emitter Metal2 (1.55 um) carries up to 3 mA of the injection pair, 1.9 mA/um.
+- Area rose from 5863 to 7197 um².
+
+Path resistances from the drawn widths, lengths and cut counts:
+
+| Path | Resistance |
+|---|---|
+| Oscillator tail, XRT's head to the VSS label | 89 mohm |
+| Oscillator tail riser, emitters to XRT | 176 mohm |
+| Injection tail, XMT's sources to the VSS label | 220 mohm |
+| Injection tail riser, XMT's drains to the emitters | 100 mohm |
+
+The injection return is lumped as follows. Each half of the tail returns through its own riser,
+on Metal1 alone in parallel with the upper levels. Those are reached from the source straps
+through the Via2 cuts under that half of the tail and left through the Via2 and Via1 cuts of that
+half of the strap, and a wire fed along its length counts a third of its resistance.
+
+`python3 benches/drawn_core.py ground` (2026-12-21, typical, schematic core and bias with the
+four resistances above in series, collectors at VDD, injection enabled, mean over 18 to 20 ns of
+a 20 ns transient) gives:
+
+| Tail | No resistance | Drawn paths | Loss |
+|---|---|---|---|
+| Oscillator (XRT) | 3.0000 mA | 2.9804 mA | 0.65% |
+| Injection (XMT) | 5.9854 mA | 5.9025 mA | 1.39% |
+
+- The injection tail loses about 6% of its current per ohm in its source. A first cut with a
+  2 um tie strip and the sources reaching the upper levels through Via1 put 0.54 ohm there and
+  lost 3.3%.
+- The oscillator tail idles at 3.0 mA in this run, with no swing, against the 5 mA of the
+  schematic's comment on XRT. Base pumping raises it when the pair oscillates.
+
+## SECP and SECN unbalanced and fed from the bank's end
+
+- Seen: SECP and SECN were labelled at the far end of the 68 um TopMetal1 strip pair, some
+  26 pH from the bank's centroid. Every fine row was drawn the same way round, so SECP took the
+  switch's outer legs and the mid-height wire (43.7 against 42.0 fF single-ended at code 0 in
+  Magic's netlist).
+- Fix: the rows come from `layout/plan.py`. F0 is the middle unit row, every group is symmetric
+  about it, and CF2 moved above the top dummy so that the unit rows keep one pitch. Rows
+  alternate left to right within each half and the upper half is the image of the lower one, so
+  every group but F0 has as many rows of each hand. The layout script refuses a plan that breaks
+  either rule. SECP and SECN are labelled at the middle of F0's row.
+- The feed's strip inductance is now in `ip/coils.spice` (LF1 and LF2, 2.05 pH a side). A pair of
+  1.64 um by 2 um TopMetal1 strips 5.5 um apart has about 0.76 pH/um of loop inductance, and a
+  64.6 um column of evenly spread capacitance fed at its middle acts as L'l/12 = 4.1 pH
+  differential.
+
+## Latch-up rule failed once CF2 left the middle of the bank
+
+- Seen: LU.b (every N+ Activ within 20 um of a tie) failed at five switches in the middle of the
+  bank.
+- Cause: CF2's row held the only tie row between the ends of the column.
+- Fix: two tie rows, placed symmetrically about F0 so that the centroids stay put.
+
+## SECN carried 1% more than SECP after the rows were mirrored
+
+- Seen: SECN read 1.0 to 1.4% above SECP at every code.
+- Cause: CF2's bottom plate, on SECN, carries some 0.6 fF to VSS that its top plate does not.
+  Turning CF2 round moved the excess to SECP.
+- Fix: a dummy MIM of CF2's size beside it, both plates on SECP, which LVS drops.
+
+`python3 benches/drawn_core.py bank` (2026-12-21, typical, AC at 60 GHz of the core alone, pairs
+off) gives each side's capacitance with the other side held at AC ground, and the differential
+capacitance Im((Y11 - Y12 - Y21 + Y22) / 4) / omega, in fF:
+
+| Netlist | Code | SECP | SECN | Differential |
+|---|---|---|---|---|
+| schematic | 0 | 26.13 | 26.13 | 14.44 |
+| schematic | 8 | 35.82 | 35.82 | 22.96 |
+| schematic | 15 | 44.30 | 44.30 | 30.42 |
+| extracted | 0 | 43.95 | 43.96 | 25.94 |
+| extracted | 8 | 51.27 | 51.34 | 32.66 |
+| extracted | 15 | 57.28 | 57.50 | 38.19 |
+
+- The fine bank's differential range (code 15 less code 0) is 15.99 fF in the schematic and
+  12.25 fF extracted.
+- In the extraction SECN exceeds SECP by 0.32 to 0.38% at odd codes, from the F0 row that has no
+  partner, and by at most 0.17% at even codes.
+- The extracted secondary carries about 1 fF a side more than before (the dummy and the wider
+  strap), so the tank's parameter runs and the operating points need to be run again.
+
+## Merged extraction moved the pull-downs' capacitance
+
+- Seen: `layout/merge.py` joined each 76 um rppd's four stripes into one device. The kit's rppd
+  model lumps half of the body's capacitance at each end, so each switch node carried 3.6 fF where
+  Magic's stripes put 0.98 fF, and the bank's differential range was 7.6 fF merged against 11.8 fF
+  in Magic's netlist.
+- Fix: `layout/merge.py` now joins only MOS fingers that share all their nodes, and every other
+  device and capacitor stays where Magic put it. The schematic draws each pull-down as the
+  layout's four 19u stripes, and LVS, which merges series resistors on both sides, matches 180
+  devices and 13 ports.
+- The same bank run on the final layout gives 7.68 fF with the stripes joined by the former
+  merge and 12.25 fF with them kept. The schematic with one 76u rppd a side gave 9.99 fF, and
+  with stripes 15.99 fF.
+
+`python3 benches/drawn_core.py timing build/extracted/core_joined.spice
+build/extracted/core_merged.spice ip/core.spice` (2026-12-21, typical, three runs each) times the
+core with the coils, the bias and the coarse bank at code 4, fine code 8, free running for 4 ns
+from the supply ramp with `method=trap`, a 0.5 ps step and rshunt=1e12. core_joined.spice is the
+final extraction put through the former merge.
+
+| Netlist | Devices | Capacitors | CPU for 4 ns |
+|---|---|---|---|
+| extracted, stripes joined | 100 | 884 | 10.9 to 12.7 s |
+| extracted, stripes kept | 202 | 1358 | 17.9 to 19.9 s |
+| schematic, stripes | 180 | none | 11.8 to 14.3 s |
+
+- Kept stripes cost about 1.6 times the CPU of the joined netlist.
+- In the same runs the extracted core ran at 64.35 GHz with the stripes kept and at 63.93 GHz
+  with them joined, over the last nanosecond (single runs, no detectors on the primary).
