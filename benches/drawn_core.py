@@ -176,35 +176,27 @@ def bank(netlist, label):
             deck += [f"V{gate} {gate} 0 {level}" for gate, level in zip(gates, levels)]
             deck.append(f"VP{tag}P sp{tag} 0 dc 0 ac {1 if drive == 'p' else 0}")
             deck.append(f"VP{tag}N sn{tag} 0 dc 0 ac {1 if drive == 'n' else 0}")
-    # the currents of the p drive's sources give y11 and y21, those of the n drive y12 and y22
-    vectors = []
-    for code in codes:
-        vectors += [f"i(vp{code}pp)", f"i(vp{code}pn)", f"i(vp{code}np)", f"i(vp{code}nn)"]
+    vectors = [f"i(vp{code}{drive}{side})" for code in codes for drive in "pn" for side in "pn"]
     analysis = f"ac lin 3 {F_BANK * 0.99:g} {F_BANK * 1.01:g}"
     deck.append(".options rshunt=1e12\n" + control(f"bank_{label}", analysis, vectors))
     run(f"bank_{label}", "\n".join(deck))
-    table = read_table(FOLDER / f"bank_{label}.txt", [f"i(vp{codes[0]}pp)"])
-    rows = []
-    for code in codes:
-        table_code = {"frequency": table["frequency"]}
-        for name in ("pp", "pn", "np", "nn"):
-            for suffix in ("", "#imag"):
-                key = f"i(vp{code}{name}){suffix}"
-                if key in table:
-                    table_code[key.replace(f"vp{code}", "vx")] = table[key]
-        y = admittances(table_code)
-        rows.append((code, *capacitances(*y, F_BANK)))
-    return rows
+    table = read_table(FOLDER / f"bank_{label}.txt", vectors + [f"{vector}#imag" for vector in vectors])
+    return [(code, *capacitances(*admittances(table, f"vp{code}"), F_BANK)) for code in codes]
 
 
-def admittances(table):
+def admittances(table, prefix):
+    """Two-port admittance of SECP (1) and SECN (2) at F_BANK from the sources named prefix
+    followed by the drive and the side. A source's current flows into its positive node, so the
+    port takes its negative."""
     index = int(np.argmin(np.abs(np.asarray(table["frequency"]) - F_BANK)))
 
-    def current(name):
-        imaginary = table.get(f"{name}#imag")
-        return complex(table[name][index], imaginary[index] if imaginary is not None else 0.0)
-    y11, y21 = -current("i(vxpp)"), -current("i(vxpn)")
-    y12, y22 = -current("i(vxnp)"), -current("i(vxnn)")
+    def current(drive, side):
+        name = f"i({prefix}{drive}{side})"
+        if name not in table or f"{name}#imag" not in table:
+            raise RunError(f"no complex current {name}")
+        return complex(table[name][index], table[f"{name}#imag"][index])
+    y11, y21 = -current("p", "p"), -current("p", "n")
+    y12, y22 = -current("n", "p"), -current("n", "n")
     return y11, y12, y21, y22
 
 

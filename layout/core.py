@@ -29,7 +29,9 @@ PAD = 0.15         # half a via pad or wire
 GAP = 0.3          # between unrelated wires of one level
 
 # SUPPLY
-# Widths for the kit's current limits, see plan.WIRE_LIMIT and plan.CUT_LIMIT
+OSCILLATOR_TAIL = 5e-3   # design tail currents of ip/core.spice
+INJECTION_TAIL = 6e-3
+FINGERS = 48             # XMT's fingers
 TIE_STRIP = 6.0    # injection tail's tie strip, under its sources
 STRAP = 5.0        # VSS strap under the fine bank, where VSS leaves the core
 RISER = 5.0        # VSS risers from the tie strip to the strap
@@ -645,6 +647,31 @@ def resistances(supply, strap, label_y):
             "injection_riser": injection_riser, "oscillator_riser": oscillator_riser}
 
 
+def current_limits(supply, strap_cuts):
+    """Raise where a high-current wire or cut array takes less than its current under the kit's
+    limits. Each half of the injection tail takes its own riser."""
+    head = supply["tail_head"]
+    drain = supply["drain"]
+    upper = ["Metal2", "Metal3", "Metal4", "Metal5"]
+    checks = [
+        ("VSS strap", plan.wire_current(["Metal1"] + upper, STRAP), INJECTION_TAIL / 2),
+        ("VSS riser", plan.wire_current(["Metal1"] + upper[1:], RISER), INJECTION_TAIL / 2),
+        ("tie strip", plan.wire_current(["Metal1", "Metal2", "Metal3", "Metal5"], TIE_STRIP), INJECTION_TAIL / 2),
+        ("strap cuts", min(strap_cuts) / 2 * plan.CUT_LIMIT, INJECTION_TAIL / 2),
+        ("oscillator tail head", plan.wire_current(["Metal1"], head.width()), OSCILLATOR_TAIL),
+        ("oscillator tail riser", plan.wire_current(["Metal2"], 2 * TAIL_RISER), OSCILLATOR_TAIL),
+        ("oscillator Via1 field", supply["field_cuts"][0] * plan.CUT_LIMIT, OSCILLATOR_TAIL),
+        ("injection tail riser", plan.wire_current(["Metal2", "Metal3"], 2 * TAIL_RISER), INJECTION_TAIL),
+        ("injection riser cuts", supply["riser_cuts"][0] * plan.CUT_LIMIT, INJECTION_TAIL / 2),
+        ("drain bar", plan.wire_current(["Metal1", "Metal2", "Metal3"], drain[3] - drain[1]), INJECTION_TAIL / 2),
+        ("tail finger", plan.wire_current(["Metal1"], 0.21) + plan.wire_current(["Metal2"], 2 * PAD),
+         INJECTION_TAIL / FINGERS * 2),
+    ]
+    for name, limit, current in checks:
+        if limit < current:
+            raise ValueError(f"{name} takes {limit * 1e3:.2f} mA under the kit's limits and carries {current * 1e3:.2f} mA")
+
+
 def main():
     circuits = read_schematic(SCHEMATIC)
     canvas = Canvas()
@@ -676,6 +703,7 @@ def main():
     bank = fine_bank(canvas, circuits["core"], circuits["fine_unit"], strap_top - 0.5, reach)
 
     # PATH RESISTANCE
+    current_limits(supply, strap_cuts)
     figures = resistances(supply, (strap_bottom, strap_top, strap_cuts), label_y)
     for name, ohms in figures.items():
         print(f"{name:18s} {ohms * 1e3:7.1f} mohm")

@@ -106,13 +106,16 @@ def test_capacitances_known_answer():
     assert drawn.capacitances(-y11, y12, y21, y22, frequency)[0] == pytest.approx(-25e-15)
 
 
-def test_admittances_source_currents():
-    table = {"frequency": [60e9], "i(vxpp)": [0.0], "i(vxpp)#imag": [-1e-3],
-             "i(vxpn)": [0.0], "i(vxpn)#imag": [2e-4], "i(vxnp)": [0.0], "i(vxnp)#imag": [2e-4],
-             "i(vxnn)": [0.0], "i(vxnn)#imag": [-1e-3]}
-    y11, y12, y21, y22 = drawn.admittances(table)
+def test_admittances_from_source_currents():
+    table = {"frequency": [59.4e9, 60e9], "i(vx8pp)": [9.0, 0.0], "i(vx8pp)#imag": [9.0, -1e-3],
+             "i(vx8pn)": [9.0, 0.0], "i(vx8pn)#imag": [9.0, 2e-4], "i(vx8np)": [9.0, 0.0],
+             "i(vx8np)#imag": [9.0, 2e-4], "i(vx8nn)": [9.0, 0.0], "i(vx8nn)#imag": [9.0, -1e-3]}
+    y11, y12, y21, y22 = drawn.admittances(table, "vx8")
     assert y11 == pytest.approx(1e-3j) and y22 == pytest.approx(1e-3j)
     assert y12 == pytest.approx(-2e-4j) and y21 == pytest.approx(-2e-4j)
+    del table["i(vx8nn)#imag"]
+    with pytest.raises(drawn.RunError, match="vx8nn"):
+        drawn.admittances(table, "vx8")
 
 
 def test_loss_known_answer_and_bad_currents():
