@@ -804,6 +804,8 @@ of them registers).
     base feed resistors moved up 3 um.
   - Every HBT's substrate ring has contacts and Metal1 on all four sides.
 - The pair's own emitter Metal2 (1.55 um) carries up to 3 mA of the injection pair, 1.9 mA/um.
+- The layout script stops when a wire or cut array of these paths takes less than its design
+  current (5 and 6 mA) under the kit's limits.
 - Area rose from 5863 to 7197 um².
 
 Path resistances from the drawn widths, lengths and cut counts:
@@ -834,6 +836,16 @@ a 20 ns transient) gives:
   lost 3.3%.
 - The oscillator tail idles at 3.0 mA in this run, with no swing, against the 5 mA of the
   schematic's comment on XRT. Base pumping raises it when the pair oscillates.
+
+## Supply strap failed DRC and LVS on its first passes
+
+- The strap's contact and via arrays overlapped those of the bank's lowest tie row on another
+  grid, which merged into contact bars and odd vias (CntB.a1, CntB.b, V1.a). The strap's own
+  arrays now stop 0.8 um short of its upper edge, where the tie row lies.
+- The injection riser's Via2 array overlapped the drain bar's (V2.b). It now starts 0.2 um above
+  the bar.
+- LVS lost a cap_cmim and an rppd because the tie strip's Metal4 shorted the injection base wires
+  that cross it at base_x. Metal4 now stops 0.45 um short of them.
 
 ## SECP and SECN unbalanced and fed from the bank's end
 
