@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Design runs of the drawn core at typical: ground drop, fine bank capacitance and run time."""
 import json
 import math
 import os
