@@ -11,7 +11,7 @@ from model.extract import admittance_fit, coil_parameters, phasor, running_condu
 CENTRE = 60e9
 SWEEP = (50e9, 70e9, 41)              # AC sweep of both ports
 FIT_BAND = (54e9, 66e9)
-AMPLITUDES = (0.1, 0.2, 0.3, 0.45, 0.6)  # primary differential drive, V peak
+AMPLITUDES = (0.1, 0.2, 0.3, 0.45, 0.6, 0.8)  # primary differential drive, V peak
 AMPLITUDE_SPAN = 0.6e-9
 SETTLE = 0.3e-9
 INJECTION_STEPS = ((0.0, 60e9), (1.5e-9, 56e9), (2.5e-9, 64e9))

@@ -75,16 +75,17 @@ def coil_parameters(text):
     Each winding is two halves coupled by kpp (kss), and the halves of the two windings couple
     by kxs on the same side and kxo across, so the differential inductances are 2 lp (1 + kpp)
     and 2 ls (1 + kss) and the differential coupling is (kxs + kxo) / sqrt((1 + kpp)(1 + kss)).
+    The secondary's feed (lfeed a side) is in series with it, lossless and uncoupled.
     """
     values = spice_params(text)
-    missing = [name for name in ("lp", "ls", "kpp", "kss", "kxs", "kxo", "qc", "fq")
+    missing = [name for name in ("lp", "ls", "kpp", "kss", "kxs", "kxo", "qc", "fq", "lfeed")
                if name not in values]
     if missing:
         raise ParameterError(f"the coil model has no .param {', '.join(missing)}")
     v = values
     coupling = (v["kxs"] + v["kxo"]) / math.sqrt((1 + v["kpp"]) * (1 + v["kss"]))
     return {"l1": 2 * v["lp"] * (1 + v["kpp"]), "l2": 2 * v["ls"] * (1 + v["kss"]),
-            "k": coupling, "q": v["qc"], "q_frequency": v["fq"]}
+            "k": coupling, "q": v["qc"], "q_frequency": v["fq"], "feed": 2 * v["lfeed"]}
 
 
 def phasor(t, v, carrier_phase, start, stop, per_cycle=64):

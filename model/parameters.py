@@ -18,6 +18,7 @@ SCHEMA = (
     ("coils", "k", "number"),
     ("coils", "q", "positive"),
     ("coils", "q_frequency", "positive"),
+    ("coils", "feed", "number"),
     ("primary", "coarse", "code"),
     ("primary", "capacitance", 8),
     ("primary", "conductance", 8),

@@ -26,13 +26,14 @@ def injection_current(parameters, frequency):
 
 
 def coil_impedances(parameters, frequency):
-    """Z11, Z22 and Z12 of the two windings; the series R sets the coil Q at q_frequency."""
+    """Z11, Z22 and Z12 of the two windings; the series R sets the coil Q at q_frequency, and the
+    secondary's feed adds its own reactance."""
     coils = parameters["coils"]
     omega = 2 * np.pi * np.asarray(frequency, float)
     omega_q = 2 * np.pi * coils["q_frequency"]
     l1, l2 = coils["l1"], coils["l2"]
     z11 = omega_q * l1 / coils["q"] + 1j * omega * l1
-    z22 = omega_q * l2 / coils["q"] + 1j * omega * l2
+    z22 = omega_q * l2 / coils["q"] + 1j * omega * (l2 + coils["feed"])
     z12 = 1j * omega * coils["k"] * np.sqrt(l1 * l2)
     return z11, z22, z12
 

@@ -20,6 +20,7 @@ def test_coil_model_of_the_ip():
     assert coils["k"] == pytest.approx(0.12)
     assert coils["q"] == 12
     assert coils["q_frequency"] == pytest.approx(60e9)
+    assert coils["feed"] == pytest.approx(4.1e-12)
 
 
 def test_expressions_and_suffixes():
@@ -31,6 +32,12 @@ def test_expressions_and_suffixes():
 def test_missing_coil_parameter_fails():
     text = (ROOT / "ip/coils.spice").read_text().replace("kpp=0.4 ", "")
     with pytest.raises(ParameterError, match="kpp"):
+        coil_parameters(text)
+
+
+def test_missing_feed_fails():
+    text = (ROOT / "ip/coils.spice").read_text().replace(".param lfeed=2.05p", "")
+    with pytest.raises(ParameterError, match="lfeed"):
         coil_parameters(text)
 
 

@@ -769,15 +769,35 @@ of them registers).
 
 ## Transient step reads the tank low
 
-- Seen (one-off runs of the extracted core at typical, code 8, during the model work): the
-  free-running frequency is 62.10 GHz at the 1 ps step of the lock trials, 63.19 GHz at 0.5 ps
-  and 63.62 GHz at 0.25 ps, and the coils alone read about 2% high in reactance at 1 ps.
-- Cause: gear integration at 1 ps, some 17 steps a 60 GHz period, warps the tank's frequency.
-- Not mended: a 0.25 ps step would cost four times the CPU of every transient bench. Every
-  transient frequency (edges, free running, the detector's window) therefore carries an error of
-  about 2.5%, and the model meets the transistors through its primary trim, fitted to the 1 ps
-  start-up run. This stands in `signoff/pending` until a step that leaves the figures unmoved
-  is shown.
+- Seen: the free-running frequency of the extracted core at typical, code 8, was 62.10 GHz at
+  the 1 ps gear step of the lock trials, 63.19 GHz at 0.5 ps and 63.62 GHz at 0.25 ps. A lone
+  parallel tank of Q 12 at 60.00 GHz, kicked, reads Q 10.2 at 57.45 GHz with gear at 1 ps and
+  Q 12.0 at 59.77 GHz with trap at 0.5 ps under the benches' options.
+- Cause: gear-2 damps and slows a tank that gets some 17 steps a period. The model met the
+  transistors only through a primary trim of about 1.5 fF fitted to the 1 ps start-up run, so the
+  trim stood for the integration error, not for a device.
+- Fix: every transient bench, block deck and parameter run now integrates with `method=trap` at
+  0.5 ps (`benches/harness.py`), and the trim is gone from the model. With it the model's
+  free-running mode at typical lies within 0.04% of the start-up run's (63.66 against
+  63.63 GHz, calibration bench, 2026-12-21, drawn core before the wiring change) with nothing
+  fitted. `tests/test_integration_step.py` runs the lone tank under the benches' own options and
+  fails unless Q stays within 2% and the frequency within 0.5%.
+
+Convergence run (`make convergence`, 2026-12-21, typical, COARSE 4, fine code 7, extracted core
+before the wiring change, trap at every step, edges bisected to 100 MHz by the lock-trial rule):
+
+| Step | Free running | Free-running swing | Lower edge | Upper edge | Lock range |
+|---|---|---|---|---|---|
+| 1 ps | 63.082 GHz (-0.76%) | 627 mVpp | 56.15 GHz | 63.45 GHz | 7.30 GHz |
+| 0.5 ps | 63.449 GHz (-0.18%) | 637 mVpp | 56.45 GHz | 63.75 GHz | 7.30 GHz |
+| 0.25 ps | 63.562 GHz | 637 mVpp | 56.55 GHz | 63.85 GHz | 7.30 GHz |
+
+- The percentages are against the 0.25 ps run. At 0.5 ps both edges sit 0.1 GHz (0.17%) under
+  the 0.25 ps run's and the lock range does not move, so 0.5 ps stays within the 0.5% that we
+  allow the step.
+- A trial costs about 3.6 CPU minutes at 0.5 ps, against 2.4 at 1 ps and 6.1 at 0.25 ps.
+- The free-running frequency of one trial moves by up to 0.15 GHz with REF's frequency, which
+  reaches the tank through the injection pair and the detector before INJ_EN rises.
 
 ## Drawn core returned its tails through minimum wires
 
