@@ -73,8 +73,8 @@ build/layout/core.gds: layout/core.py ip/core.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py \
 		-rd schematic=ip/core.spice -rd output=build/layout/core.gds
 
-# Magic's flat extraction, with fingers and resistor stripes joined back into the schematic's
-# devices so that ngspice runs the core at about the schematic's speed.
+# Magic's flat extraction, with MOS fingers that share every node joined back into the
+# schematic's devices. Resistor stripes and every capacitor stay where Magic puts them.
 extract: build/extracted/core_merged.spice
 
 build/extracted/core_merged.spice: build/layout/core.gds layout/merge.py

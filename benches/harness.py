@@ -19,6 +19,7 @@ STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Sources and loads around the IP
 REF_EMF_PEAK = 0.225          # 450 mVpp single-ended EMF behind 50 ohm
 CAL_PERIOD = 4e-9             # 250 MHz calibration clock
+CLOCK_DELAY = 2e-9            # first rising CAL_CLK edge
 EDGE = 50e-12
 # VRL sits midway between the lowest locked centre output (66.2 mV, mismatch sample 7 at typical)
 # and the highest output 1 GHz beyond an edge (11.1 mV, below the slow_cold band) of the lockdet
@@ -28,9 +29,9 @@ VRA = 0.030                   # amplitude threshold, differential
 HARMONIC = 3
 
 # LOCK TRIAL
-# A trial starts from the supply ramp, runs free until INJ_EN rises and is judged over the last
-# 4 ns before calibration would decide, 10 ns after injection. Injection waits until 10 ns
-# because start-up takes up to 6.4 ns (slow_cold) and the free-running frequency settles after.
+# A trial starts from the supply ramp, runs free until INJ_EN rises at 10 ns and is judged over
+# the last 4 ns before calibration would decide, 10 ns after injection. Start-up takes up to
+# 6.4 ns (slow_cold), and injection at 8 ns moved the upper edge (design notes).
 INJECT_AT = 10e-9
 DECIDE_AFTER = 10e-9
 JUDGE_SPAN = 4e-9
@@ -140,7 +141,7 @@ def phase_steps(steps):
     return expression
 
 
-def clock(name, node, vddd, delay=2e-9, period=CAL_PERIOD):
+def clock(name, node, vddd, delay=CLOCK_DELAY, period=CAL_PERIOD):
     high = period / 2 - EDGE
     return (f"V{name} {node}_src 0 pulse(0 {vddd:g} {delay:g} {EDGE:g} {EDGE:g} {high:g} {period:g})\n"
             f"R{name} {node}_src {node} 50\n")
@@ -172,13 +173,21 @@ def steady(f_out):
     return f"6.283185307179586*{f_out / HARMONIC!r}*time"
 
 
-def circuit(corner, phase, stimulus, fine_code=None, logic=False, coarse_code=None):
+def falling_edge_delay(instant, period=CAL_PERIOD):
+    """The CAL_CLK delay that puts a falling edge, where the comparators decide, at instant."""
+    delay = (instant - period / 2) % period
+    # A delay a rounding error short of the period is the same clock as no delay.
+    return 0.0 if period - delay < 1e-15 else delay
+
+
+def circuit(corner, phase, stimulus, fine_code=None, logic=False, coarse_code=None,
+            clock_delay=CLOCK_DELAY):
     """The IP with its sources and loads: REF with the given phase, CAL_CLK, and the bench's own
     source lines (INJ_EN, or RST_N when the logic runs). FINE is set to fine_code unless the
     logic drives it, and COARSE to the corner's trim unless coarse_code is given."""
     coarse = point(corner).coarse if coarse_code is None else coarse_code
     text = (top(corner, logic) + supplies(corner.vdd, corner.vddd) + dut() + reference(phase)
-            + clock("CLK", "cal_clk", corner.vddd) + stimulus
+            + clock("CLK", "cal_clk", corner.vddd, clock_delay) + stimulus
             + code_levels("coarse", coarse, 3, corner.vddd) + loads())
     if fine_code is not None:
         text += code_levels("fine", fine_code, 4, corner.vddd)

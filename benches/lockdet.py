@@ -22,7 +22,8 @@ VECTORS = ("v(outp)", "v(outn)", "v(xdut.ldp)", "v(xdut.ldn)", "v(lock_ok)")
 def point_run(corner, label, f_out, fine):
     name = f"lockdet_{label}"
     netlist = h.circuit(corner, h.steady(f_out),
-                        h.level("INJ", "inj_en", corner.vddd, start=h.INJECT_AT), fine)
+                        h.level("INJ", "inj_en", corner.vddd, start=h.INJECT_AT), fine,
+                        clock_delay=h.falling_edge_delay(DECISION))
     h.run(corner, name, netlist, h.transient(name, VECTORS, DECISION + SETTLE, h.TRIAL_STEP))
     w = h.waves(corner, name, VECTORS)
     t = w["time"]

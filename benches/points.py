@@ -23,7 +23,7 @@ class Point(NamedTuple):
 POINTS = {
     "typical": Point(coarse=4, fine=8, edges=(55.25e9, 62.75e9), whole_ref=60e9, whole_start=0),
     "slow_cold": Point(coarse=0, fine=8, edges=(53.75e9, 62.75e9), whole_ref=60.5e9, whole_start=0),
-    "fast_hot": Point(coarse=6, fine=7, edges=(57.25e9, 63.0e9), whole_ref=61.5e9, whole_start=0),
+    "fast_hot": Point(coarse=7, fine=7, edges=(57.25e9, 63.0e9), whole_ref=61.5e9, whole_start=0),
 }
 
 # CROSSED CORNERS

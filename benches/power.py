@@ -2,7 +2,7 @@ import harness as h
 import measure
 
 F_OUT = 60e9
-WINDOW_FROM = 12e-9
+WINDOW_FROM = h.INJECT_AT + 2e-9
 
 
 def main():

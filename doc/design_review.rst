@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working from the
 requirements and the plan alone. A second reading of the plan and the specification added two
 cases (R2-1 and R2-2). The first circuit was then reviewed against its own runs (DR-9 to DR-13),
-and the revised plan once more (DR-14 to DR-18). Each row gives the failing case, its severity, the fix and the test or run
+and the revised plan once more (DR-14 to DR-18). A review of the drawn core and of the benches'
+integration added DR-19 to DR-24. Each row gives the failing case, its severity, the fix and the test or run
 that covers it. "Pending" means that run comes with a later part.
 
 .. list-table::
@@ -172,3 +173,52 @@ that covers it. "Pending" means that run comes with a later part.
        short detector run feeds the model.
      - ``tests/faults/fine_unit_open.patch`` in the core's configuration, and
        ``tests/faults/phase_cap_tenfold.patch``, caught by ``calibration_locked_60``.
+   * - DR-19
+     - Gear integration at a 1 ps step damps and slows the tank (a lone Q-12 tank at 60 GHz reads
+       Q 10 at 57.5 GHz), so every transient frequency read about 2.5% low and the model's
+       primary trim absorbed the error.
+     - Blocking
+     - Every transient bench, block deck and parameter run integrates with trap at 0.5 ps, and
+       the model has no trim. Injection at 8 ns and lock-range windows that start at the
+       model's edge pay for the finer step.
+     - ``make convergence`` (three steps at typical, table in the design notes), the lone-tank
+       test in ``tests/test_integration_step.py``, and the model's free-running check in every
+       parameter run (within 0.1% at every corner on 2026-12-21).
+   * - DR-20
+     - The core's 11 mA returned through two 0.3 um Metal3 spines with single cuts, 3 to 14
+       times the kit's current limits, and the substrate rings of the four HBTs had no contacts.
+     - Serious
+     - A 5 um VSS strap on Metal1 to Metal5 with via arrays, tie strip and risers sized to the
+       kit's limits, the VSS pin where the current leaves, contacted rings. The layout script
+       refuses a path under its current and prints each path's resistance.
+     - ``benches/drawn_core.py ground``: the tails lose 0.65% and 1.39% of their current to the
+       drawn paths (design notes), and DRC and LVS in ``signoff/core.toml``.
+   * - DR-21
+     - Joining the rppd stripes in the extraction moved their body capacitance onto the switch
+       nodes and cut the fine bank's range by over a third (7.6 against 11.8 fF).
+     - Serious
+     - The extraction keeps Magic's stripes and capacitors, joining only MOS fingers, and the
+       schematic draws the pull-downs as the layout's four stripes.
+     - ``tests/test_merge.py`` and ``benches/drawn_core.py bank`` (12.25 fF extracted, 15.99 fF
+       schematic).
+   * - DR-22
+     - SECP and SECN were fed from the far end of a 68 um strip pair, some 26 pH from the bank's
+       centroid, which no extraction shows.
+     - Moderate
+     - The secondary is fed at the bank's centroid, and the remaining strip inductance (2.05 pH
+       a side) sits in the coil model and in the model's secondary.
+     - ``tests/test_layout.py`` (labels at the centroid) and ``tests/test_model_extract.py``
+       (the feed in the model's coils).
+   * - DR-23
+     - Every fine-bank row was drawn the same way round, so SECP carried 1.7 fF more than SECN at
+       code 0.
+     - Moderate
+     - Rows alternate left to right and the upper half mirrors the lower, keeping every group's
+       centroid at the bank's centre. A dummy MIM balances CF2's bottom plate.
+     - ``tests/test_layout.py`` (a plan with two rows swapped fails), and
+       ``benches/drawn_core.py bank`` (SECP and SECN within 0.4% at codes 0, 8 and 15).
+   * - DR-24
+     - The HBTs' substrate rings were left without contacts, the nearest taps 6 to 7 um away.
+     - Moderate
+     - Contacts and Metal1 on all four sides of every ring.
+     - DRC and LVS in ``signoff/core.toml``.

@@ -799,6 +799,23 @@ before the wiring change, trap at every step, edges bisected to 100 MHz by the l
 - The free-running frequency of one trial moves by up to 0.15 GHz with REF's frequency, which
   reaches the tank through the injection pair and the detector before INJ_EN rises.
 
+## Cost of the finer step
+
+- Seen: at 0.5 ps a 20 ns trial of the whole circuit costs about 1.5 times its CPU at 1 ps, and
+  the drawn core with its stripes kept (see 'Merged extraction moved the pull-downs'
+  capacitance') adds to that. A lock-range search of 16 to 18 trials would take over
+  70 CPU minutes a corner.
+- Fix: lockrange starts each edge's window at the model's edge and reaches 0.4 GHz outward, where
+  it reached 0.75 GHz either side. With the model's edge within 0.4 GHz an edge takes four trials
+  in place of six, and each further 0.4 GHz of model error costs one more.
+- Tried and not adopted: injection at 8 ns in place of 10 ns. Two `convergence` runs at 0.5 ps
+  (2026-12-21, typical, COARSE 4, code 7, drawn core after the wiring change) gave the same lower
+  edge (56.45 GHz), but the upper edge moved from 63.15 to 63.25 GHz, because 63.2 GHz captured
+  from the earlier start and not from the later one. Over 4 to 8 ns the oscillator still ran at
+  63.09 GHz with 490 mVpp, against 63.29 GHz with 639 mVpp over 6 to 10 ns, so at 8 ns it has
+  not settled into the state that calibration starts from. The runs cost 40.7 and 45.7 CPU
+  minutes.
+
 ## Drawn core returned its tails through minimum wires
 
 - Seen: the whole core current (11 mA by design, 9 mA in the DC run below) reached the one VSS
