@@ -24,8 +24,8 @@ the fine tank code at power-up without a 60 GHz divider.
 The datasheet (`doc/datasheet.md`) states the IP's pins, conditions, trim, calibration sequence
 and curves, and every row at every corner. The core (oscillator pair, injection pair, fine bank)
 is drawn by `layout/core.py`; it passes the kit's DRC and LVS in `signoff/core.toml`, and every
-transistor bench simulates its extraction (Magic's capacitance, with fingers and resistor stripes
-joined back by `layout/merge.py`). The other blocks are schematics with estimated wire loads. The
+transistor bench simulates its extraction (Magic's capacitance where Magic puts it, with MOS
+fingers joined back by `layout/merge.py`). The other blocks are schematics with estimated wire loads. The
 calibration rows run the logic around the model, whose parameters come from block runs at the
 same corner. The figures come from one run of `.ci/run` on a clean clone on 2026-12-20. Every
 row not met stands in `signoff/pending` with its reason.
@@ -113,7 +113,9 @@ The tools are those of this machine: ngspice 45 with XSPICE and its Icarus co-si
 | `make check` | The test command: builds the logic and the drawn core, runs the unit and RTL tests, prints `signoff/pending`, then runs `signoff run` on `signoff/pucora.toml` and `signoff/core.toml` |
 | `make bench BENCH=lockrange CORNER=slow_cold` | One bench at one corner while designing |
 | `signoff sim signoff/pucora.toml flow --corner typical` | The calibration logic through the stock OpenROAD flow to a routed, filled layout, timed at the slow and fast Liberty with a 5% derate |
-| `make layout`, `make extract` | The core's GDS under `build/layout/`, and its extraction with fingers and resistor stripes joined (`build/extracted/core_merged.spice`) |
+| `make layout`, `make extract` | The core's GDS under `build/layout/` with the resistance of each high-current path, and its extraction with MOS fingers joined (`build/extracted/core_merged.spice`) |
+| `make convergence` | Design run: free running and both capture edges at typical at 1, 0.5 and 0.25 ps |
+| `python3 benches/drawn_core.py ground`, `bank`, `timing` | Design runs of the drawn core alone: tail currents with the drawn paths' resistance, the fine bank's capacitance per side at codes 0, 8 and 15, and the run time of each netlist |
 | `make bands` | Design run: the capture band against fine code at every corner |
 | `make crossed` | Design run: each block's shortest bench at the crossed corners of `benches/design.toml` |
 | `make plots` | The datasheet's curves and results table from the last `make signoff` or `make check` |
@@ -155,7 +157,7 @@ wire loads beside the top level in `ip/pucora.spice`.
 | REF | analog in | 20 GHz sine, 450 mVpp EMF behind 50 ohm, not terminated on chip |
 | OUTP, OUTN | analog out | 60 GHz LO into the mixer LO port (20 fF with 25 ohm a side) |
 | IBIAS | analog in | 50 uA reference current into the pin |
-| COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 0, 4 and 6 at slow_cold, typical and fast_hot) |
+| COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 0, 4 and 7 at slow_cold, typical and fast_hot) |
 | CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
 | VRA_P, VRA_N | analog in | Amplitude threshold pair (30 mV differential around 0.3 V in the benches) |
 | VRL_P, VRL_N | analog in | Lock threshold pair (39 mV differential around 0.3 V) |
