@@ -16,18 +16,13 @@ DPI = 110
 
 # TRANSISTOR BANDS
 # Capture edges in GHz as (lowest, highest) of the bracket that a run left, None where the edge
-# lay below the grid. Codes 0, 4, 8, 12 and 15 at typical and fast_hot: make bands, 2026-12-20,
-# 2 GHz grid bisected to 0.5 GHz. Code 8 at slow_cold: bands at COARSE 0, the same day. The
-# calibrated codes (9, 7 and 7): lockrange in the clean-clone run of .ci/run, 2026-12-20,
-# bisected to 100 MHz. All with the drawn core extracted and the other blocks as schematics.
+# lay below the grid. Code 7, the code that calibration around the model settles on at 60 GHz at
+# every corner: convergence runs at 0.5 ps (2026-12-21), bisected to 100 MHz, with the drawn core
+# extracted and the other blocks as schematics.
 TRANSISTOR_BANDS = {
-    "typical": {0: ((None, 56.0), (59.5, 60.0)), 4: ((None, 56.0), (61.5, 62.0)),
-                8: ((55.0, 55.5), (62.5, 63.0)), 9: ((55.10, 55.10), (62.42, 62.42)),
-                12: ((None, 56.0), (62.0, 63.0)), 15: ((None, 56.0), (62.0, 63.0))},
-    "slow_cold": {7: ((53.74, 53.74), (62.89, 62.89)), 8: ((53.75, 53.75), (62.75, 62.75))},
-    "fast_hot": {0: ((57.5, 58.0), (60.0, 62.0)), 4: ((57.0, 57.5), (63.0, 64.0)),
-                 7: ((57.10, 57.10), (63.70, 63.70)), 8: ((57.0, 57.5), (63.0, 64.0)),
-                 12: ((56.0, 58.0), (62.0, 64.0)), 15: ((56.0, 58.0), (62.0, 64.0))},
+    "typical": {7: ((56.45, 56.45), (63.15, 63.15))},
+    "slow_cold": {7: ((55.30, 55.30), (63.67, 63.67))},
+    "fast_hot": {7: ((58.22, 58.22), (63.83, 63.83))},
 }
 
 # MODEL BANDS
@@ -49,15 +44,16 @@ def model_bands(corner, path):
     MODEL_BANDS[corner] = bands
 
 # DETECTOR AND SWING
-# detscan at typical, COARSE 4, fine code 8, one trial a point from its own supply ramp,
-# 2026-12-20, drawn core extracted: output GHz, captured, held output mV, swing mVpp.
+# detscan at typical, COARSE 4, fine code 7, one trial a point from its own supply ramp,
+# 2026-12-21, trap at 0.5 ps, drawn core extracted: output GHz, captured, held output mV, swing
+# mVpp.
 DETSCAN = [
-    (55.0, 0, -4.69, 182.9), (55.5, 1, -0.77, 217.0), (56.0, 1, 10.06, 270.3),
-    (56.5, 1, 32.74, 334.8), (57.0, 1, 66.46, 395.9), (57.5, 1, 98.32, 442.5),
-    (58.0, 1, 116.88, 470.5), (58.5, 1, 118.22, 483.7), (59.0, 1, 105.80, 485.1),
-    (59.5, 1, 84.84, 475.5), (60.0, 1, 59.27, 456.2), (60.5, 1, 29.36, 424.8),
-    (61.0, 1, -3.69, 375.3), (61.5, 1, -28.42, 303.5), (62.0, 1, -32.26, 233.7),
-    (62.5, 1, -17.07, 187.8), (63.0, 0, -10.50, 169.5),
+    (55.5, 0, 2.29, 252.3), (56.0, 0, 2.98, 221.3), (56.5, 1, -1.75, 206.1),
+    (57.0, 1, 5.75, 256.3), (57.5, 1, 26.37, 327.7), (58.0, 1, 62.81, 400.0),
+    (58.5, 1, 101.03, 455.3), (59.0, 1, 127.06, 491.3), (59.5, 1, 132.01, 509.6),
+    (60.0, 1, 118.00, 514.0), (60.5, 1, 94.10, 505.8), (61.0, 1, 64.69, 483.6),
+    (61.5, 1, 30.93, 446.3), (62.0, 1, -4.32, 385.8), (62.5, 1, -20.83, 301.5),
+    (63.0, 1, -24.21, 233.7), (63.5, 0, -10.53, 214.4),
 ]
 VRL_MV = 39
 SWING_LIMIT_MVPP = 300
@@ -99,10 +95,10 @@ def detector():
         if not row[1]:
             axis.plot(row[0], row[2], marker="x", color="#d62728")
     axis.axhline(VRL_MV, color="grey", linestyle="--", linewidth=0.8)
-    axis.text(55.1, VRL_MV + 3, "VRL", fontsize=7, color="grey")
+    axis.text(55.6, VRL_MV + 3, "VRL", fontsize=7, color="grey")
     axis.set_xlabel("output frequency (3 x REF), GHz")
     axis.set_ylabel("held detector output, mV")
-    axis.set_title("lock detector, typical, fine code 8 (x: not captured)", fontsize=9)
+    axis.set_title("lock detector, typical, fine code 7 (x: not captured)", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "detector.png", dpi=DPI)
 
@@ -114,7 +110,7 @@ def swing():
     axis.axhline(SWING_LIMIT_MVPP, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("output frequency, GHz")
     axis.set_ylabel("differential swing, mVpp")
-    axis.set_title("swing across the lock range, typical, fine code 8", fontsize=9)
+    axis.set_title("swing across the lock range, typical, fine code 7", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "swing.png", dpi=DPI)
 

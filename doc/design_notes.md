@@ -816,6 +816,39 @@ before the wiring change, trap at every step, edges bisected to 100 MHz by the l
   not settled into the state that calibration starts from. The runs cost 40.7 and 45.7 CPU
   minutes.
 
+## Operating points on the corrected bands
+
+- Seen: with trap at 0.5 ps and the core's new wiring the bands moved up. The model's parameter
+  runs at fast_hot failed at first, because the running oscillator's primary amplitude (0.686 V)
+  lay above the driven runs' 0.6 V, which gear had damped. The driven runs now reach 0.8 V.
+- The model then put 60 GHz within 1 GHz of the lower edge at fast_hot with COARSE 6 (code 7
+  band 58.99 to 63.85 GHz, held output 46 mV at 60 GHz), so fast_hot moved to COARSE 7, the top
+  code. No coarse code is left above the fast corner, so a faster part than fast_hot has no trim
+  headroom. COARSE 4 at typical and 0 at slow_cold still centre their bands.
+- The model's secondary now carries the feed's 4.1 pH in series with its winding. Without it
+  the model's free-running mode ran 0.56% low against the transistors at typical, and with it
+  the two agree within 0.11% at every corner with nothing fitted.
+
+Band against fine code (model bands from `signoff sim benches/design.toml model`, 2026-12-21,
+parameters from the drawn core with its wiring; transistor edges at code 7 from `convergence`
+runs at 0.5 ps the same day, bisected to 100 MHz), in GHz:
+
+| Corner, COARSE | Model, code 0 | Model, code 7 | Model, code 15 | Transistors, code 7 | Transistors' free running |
+|---|---|---|---|---|---|
+| typical, 4 | 57.99 to 60.70 | 56.95 to 62.67 | 58.40 to 62.90 | 56.45 to 63.15 | 63.29 |
+| slow_cold, 0 | 57.32 to 60.93 | 55.45 to 63.92 | 58.00 to 63.06 | 55.30 to 63.67 | 63.52 |
+| fast_hot, 7 | 59.27 to 61.65 | 58.47 to 63.38 | 59.82 to 63.85 | 58.22 to 63.83 | 64.54 |
+
+- At fast_hot the code 0 and code 15 bands come from the parameter set run at COARSE 6 with
+  the primary's capacitance of COARSE 7 from its AC run. The code 7 band comes from parameter
+  runs at COARSE 7 (the lockrange run's note).
+- Calibration around the model settles on code 7 at 60 GHz at every corner, which is the code of
+  `benches/points.py`. The transistor band was run at code 7 alone, because a whole band run at
+  0.5 ps costs some 260 CPU minutes a corner.
+- The held output at typical, code 7 (`detscan`, 2026-12-21, 17 points from 55.5 to 63.5 GHz,
+  88.6 CPU minutes) clears VRL from 58.0 to 61.0 GHz and peaks at 132 mV at 59.5 GHz, with
+  capture from 56.5 to 63.0 GHz. 62 GHz reads -4.3 mV.
+
 ## Drawn core returned its tails through minimum wires
 
 - Seen: the whole core current (11 mA by design, 9 mA in the DC run below) reached the one VSS
