@@ -137,7 +137,7 @@ wire loads beside the top level in `ip/pucora.spice`.
 
 | Block | File | Contents |
 |---|---|---|
-| `core` | `ip/core.spice`, `layout/core.py` | Cross-coupled npn13G2 pair with a resistor tail, injection pair (Nx = 8, 6 mA tail), 4-bit fine bank of 15 equal units; drawn, and simulated from its extraction |
+| `core` | `ip/core.spice`, `layout/core.py` | Cross-coupled npn13G2 pair with a resistor tail, injection pair (Nx = 8, 6 mA tail), 4-bit fine bank of 15 equal units with striped pull-downs, fed at its centroid; drawn, and simulated from its extraction |
 | `coarse_bank` | `ip/coarse_bank.spice` | 3-bit coarse bank on the primary |
 | `bias` | `ip/bias.spice` | IBIAS mirrors, oscillator base reference, injection tail reference held at the pair's emitter level with its INJ_EN switch, VCT2 divider, track-and-hold gate level |
 | `amp_detector` | `ip/amp_detector.spice` | npn13G2 emitter-follower rectifier with RC hold and replica |
@@ -171,11 +171,11 @@ The calibration logic adds RST_N and START3..0 as inputs and CAL_DONE and CAL_LO
 | Path | Contents |
 |---|---|
 | `ip/` | Circuits, one block a file |
-| `layout/` | The core's layout script, the merge of its extraction, and the picture of it |
+| `layout/` | The core's layout script, its floorplan and path-resistance arithmetic (`plan.py`), the merge of its extraction, and the picture of it |
 | `rtl/` | Calibration logic and its co-simulation wrapper |
 | `flow/` | Configuration, constraints and scripts of the logic's run through the stock OpenROAD flow |
 | `model/` | The Adler-type model of the coupled tank, with `benches/tank.py` for its parameter runs |
-| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly, `points.py` for the operating point of each corner, `design.toml` for the design runs |
+| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly and the integration setting, `points.py` for the operating point of each corner, `design.toml` for the design runs, `drawn_core.py` for the design runs of the core alone |
 | `benches/blocks/` | Block benches of the comparator, bank driver and amplitude detector |
 | `measure/` | Waveform measurements (lock, phase, swing, envelope, power, decisions) |
 | `tests/` | Unit tests of `measure` and of the model, RTL tests in `tests/rtl/`, planted faults in `tests/faults/` |

@@ -16,7 +16,9 @@ logic choose the fine code at power-up. No 60 GHz divider or counter is needed.
 
 ![Core layout](core_layout.png)
 
-The core (oscillator pair, injection pair and fine bank, 5863 um2) is drawn. The coils and the
+The core (oscillator pair, injection pair and fine bank, 7197 um2) is drawn. Its VSS pin is a
+5 um strap on Metal1 to Metal5 under the fine bank, and the secondary (SECP, SECN) is fed at the
+fine bank's centroid. The coils and the
 other blocks are placed by the integrator and are described here as the schematics that were
 simulated.
 
@@ -58,9 +60,10 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
 
 - COARSE moves the whole band by about 0.5 GHz a step and is a per-part trim of the process
   spread, chosen at test so that 60 GHz sits inside the lock detector's window at the middle fine
-  codes. The simulated parts use COARSE 0 at slow_cold, 4 at typical and 6 at fast_hot.
-- The fine bank moves the upper capture edge by about 3 GHz from code 0 to code 8 and little
-  after, and hardly moves the lower edge.
+  codes. The simulated parts use COARSE 0 at slow_cold, 4 at typical and 7 at fast_hot, so a
+  part faster than fast_hot has no coarse step left.
+- The fine bank moves the upper capture edge by about 2 GHz from code 0 to code 8 and little
+  after, and moves the lower edge by under 1.5 GHz (model).
 - VRL (39 mV) lies midway between the lowest locked output at the band centre in mismatch
   samples 1 to 15 at typical (66.2 mV) and the highest output 1 GHz beyond an edge (11.1 mV).
   Sample 16 read 19.2 mV (see Open items).
@@ -85,6 +88,15 @@ on the next rising edge.
 Calibration ends 57 to 61 cycles after RST_N is released (61 when AMP_OK never rises), against
 a limit of 64. Each code is decided about 10 ns after it is applied, and the detector must settle
 within that dwell.
+
+## Simulation
+
+Every transient (lock trials, the whole circuit, the block benches and the model's parameter
+runs) integrates with trap at a 0.5 ps step. Against a 0.25 ps step the free-running frequency
+reads 0.18% low (63.449 against 63.562 GHz) and both capture edges 0.1 GHz low, with the same
+lock range (`make convergence`, 2026-12-21, typical, code 7, drawn core before its wiring change).
+A lone Q-12 tank at 60 GHz keeps its Q within 2% and its frequency within 0.5% under the same
+options (`tests/test_integration_step.py`).
 
 ## Results
 
@@ -196,5 +208,5 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
 - The track-and-hold gain is 0.34 at fast_hot against the project's own 0.4.
 - The comparators decide 2 of 12 decisions wrongly 1 mV either side of each threshold on their
   block bench, and the detector leaves 7.4% of a step at the decision at slow_cold.
-- The transient benches run at a 1 ps step, at which the tank runs about 2.5% low in frequency,
-  so every transient frequency carries that error.
+- The crossed corners were last run at the former integration step and before the core's
+  wiring change.
