@@ -1,3 +1,5 @@
+import sys
+
 import harness as h
 import measure
 import model
@@ -7,7 +9,8 @@ import tank
 # The fine code is the one that calibration around the model settles on at 60 GHz. Each edge is
 # bisected to 100 MHz in a 0.4 GHz window that starts at the model's capture edge and reaches
 # outward. Where the window does not hold the edge, it moves by its width, at most WINDOW_MOVES
-# times, and the model's error shows in model_error_pct.
+# times, and the model's error shows in model_error_pct. The bisected band must hold 60 GHz, so
+# no trial of its own is spent there.
 F_TARGET = 60e9
 WINDOW = 0.4e9
 WINDOW_MOVES = 8
@@ -34,9 +37,6 @@ def main():
                f"{free / 1e9:.2f} GHz")
         return state.locked, w
 
-    if not trial(F_TARGET)[0]:
-        raise h.BenchError(f"no capture at {F_TARGET / 1e9:g} GHz with fine code {fine}")
-
     # EDGES
     found = []
     for guess, sign in zip(predicted, (-1, 1)):
@@ -49,8 +49,23 @@ def main():
                                    RESOLUTION, verify=False)
         found.append((edge.locked + edge.unlocked) / 2)
     lower, upper = found
+    if not lower < F_TARGET < upper:
+        raise h.BenchError(f"{F_TARGET / 1e9:g} GHz lies outside the capture band {lower / 1e9:.3f} "
+                           f"to {upper / 1e9:.3f} GHz of fine code {fine}")
     middle = (lower + upper) / 2
     model_range = predicted[1] - predicted[0]
+
+    h.figure("coarse_code", coarse)
+    h.figure("fine_code", fine)
+    h.figure("lower_ghz", lower / 1e9)
+    h.figure("upper_ghz", upper / 1e9)
+    h.figure("lr_ghz", (upper - lower) / 1e9)
+    h.figure("model_lr_ghz", model_range / 1e9)
+    h.figure("model_error_pct", 100 * abs(model_range - (upper - lower)) / (upper - lower))
+    h.figure("centre_ghz", middle / 1e9)
+    # The drawn core's own configuration judges the lock range alone, so it spares the swing.
+    if "--no-swing" in sys.argv[1:]:
+        return
 
     # SWING
     swings = []
@@ -65,14 +80,6 @@ def main():
         h.note(f"swing at {f_out / 1e9:.3f} GHz: {swing.differential_pp * 1e3:.0f} mVpp, "
                f"per side {swing.peak_p * 1e3:.0f} and {swing.peak_n * 1e3:.0f} mV peak")
 
-    h.figure("coarse_code", coarse)
-    h.figure("fine_code", fine)
-    h.figure("lower_ghz", lower / 1e9)
-    h.figure("upper_ghz", upper / 1e9)
-    h.figure("lr_ghz", (upper - lower) / 1e9)
-    h.figure("model_lr_ghz", model_range / 1e9)
-    h.figure("model_error_pct", 100 * abs(model_range - (upper - lower)) / (upper - lower))
-    h.figure("centre_ghz", middle / 1e9)
     h.figure("swing_mvpp", min(s.differential_pp for s in swings) * 1e3)
     h.figure("swing_centre_mvpp", swings[1].differential_pp * 1e3)
     h.figure("side_peak_mv", max(s.peak_max for s in swings) * 1e3)

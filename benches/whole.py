@@ -20,9 +20,10 @@ START_GRID = range(16)
 def operating_point(parameters):
     """The lowest output frequency of the grid, and the lowest START there, at which the model
     expects the run's first code rejected and its third accepted."""
+    cache = {}
     for f_out in REF_GRID:
         for start in START_GRID:
-            expected = sweep(parameters, f_out, start)
+            expected = sweep(parameters, f_out, start, cache)
             codes = [(start + offset) % 16 for offset in range(RUN_CODES)]
             if not expected[codes[0]] and expected[codes[-1]]:
                 return f_out, start, expected
@@ -30,9 +31,9 @@ def operating_point(parameters):
                        "third code on the grid")
 
 
-def sweep(parameters, f_out, start):
+def sweep(parameters, f_out, start, cache=None):
     """The model's decision for every code of a whole sweep from START, by code."""
-    decisions, _ = model.calibrate(parameters, f_out, start)
+    decisions, _ = model.calibrate(parameters, f_out, start, cache=cache)
     return dict(decisions)
 
 

@@ -148,17 +148,17 @@ def sustained_amplitude(parameters, conductance):
     return np.interp(conductance, ratio[order], amplitudes[order])
 
 
-def ramp_mode(parameters, coarse, fine):
+def ramp_mode(parameters, coarse, fine, found=None):
     """The mode that the supply ramp starts, with injection off: the one with the most gain
-    over its loss."""
-    found = modes(parameters, coarse, fine)
+    over its loss. found may hold modes() of the same code, already computed."""
+    found = modes(parameters, coarse, fine) if found is None else found
     if not found:
         raise ParameterError(f"no free-running mode at COARSE {coarse}, fine code {fine}")
     return max(found, key=lambda mode: mode.excess)
 
 
-def nearest_mode(parameters, coarse, fine, frequency):
-    found = modes(parameters, coarse, fine)
+def nearest_mode(parameters, coarse, fine, frequency, found=None):
+    found = modes(parameters, coarse, fine) if found is None else found
     if not found:
         raise ParameterError(f"no free-running mode at COARSE {coarse}, fine code {fine}")
     return min(found, key=lambda mode: abs(mode.frequency - frequency))

@@ -13,7 +13,7 @@ class Oscillator:
     """The coupled-tank oscillator, its lock detector and the two comparators, one calibration
     clock cycle a step, for the bench of the calibration logic."""
 
-    def __init__(self, parameters, f_out):
+    def __init__(self, parameters, f_out, cache=None):
         self.parameters = load(parameters)
         self.f_out = float(f_out)
         self.coarse = self.parameters["primary"]["coarse"]
@@ -27,7 +27,9 @@ class Oscillator:
         self.fine = None
         self.locked = False
         self.mode = None          # None for the ramp mode, else the frequency it was left at
-        self.cache = {}
+        # Bands and modes by fine code, which hang on the parameters alone, so one parameter
+        # set's oscillators may share them.
+        self.cache = {} if cache is None else cache
 
     def step(self, inj_en: bool, fine: int) -> tuple[bool, bool]:
         """Called once per 4 ns calibration clock cycle, at the falling edge where the comparators
@@ -59,9 +61,10 @@ class Oscillator:
         return self.cache[fine]
 
     def mode_frequency(self, fine):
+        found = self.analysis(fine)["modes"]
         if self.mode is None:
-            return lock.ramp_mode(self.parameters, self.coarse, fine).frequency
-        return lock.nearest_mode(self.parameters, self.coarse, fine, self.mode).frequency
+            return lock.ramp_mode(self.parameters, self.coarse, fine, found).frequency
+        return lock.nearest_mode(self.parameters, self.coarse, fine, self.mode, found).frequency
 
     def apply(self, inj_en, fine):
         self.inj_en, self.fine = inj_en, fine
@@ -96,10 +99,11 @@ class Oscillator:
 # CALIBRATION
 # The logic's sequence at each rising edge, as the calibration RTL runs it, so that a sweep
 # can be stepped through the Oscillator without the RTL.
-def calibrate(parameters, f_out, start, cycles=None):
+def calibrate(parameters, f_out, start, cycles=None, cache=None):
     """Run the calibration logic around the model from reset release. Returns the decisions
-    [(code, accepted), ...] in order, and the chosen code with whether a run was found."""
-    oscillator = Oscillator(parameters, f_out)
+    [(code, accepted), ...] in order, and the chosen code with whether a run was found. cache
+    is shared by the oscillators of one parameter set (see Oscillator)."""
+    oscillator = Oscillator(parameters, f_out, cache)
     state, rst_meta, wait_count, amp_seen = "RESET", False, 0, False
     phase, step, accepted, inj_en, fine = 0, 0, {}, False, start
     amp_ok = lock_ok = False
