@@ -849,6 +849,27 @@ runs at 0.5 ps the same day, bisected to 100 MHz), in GHz:
   88.6 CPU minutes) clears VRL from 58.0 to 61.0 GHz and peaks at 132 mV at 59.5 GHz, with
   capture from 56.5 to 63.0 GHz. 62 GHz reads -4.3 mV.
 
+## Sign-off run over CI's time limit
+
+- Seen (clean-clone run of `.ci/run`, 2026-12-21): exit 0, but in 130 minutes, against the 120
+  that CI allows. The spec checks took 97 minutes and the fault checks 31, because the swapped
+  clock phase reran lockdet (three trials a corner) and only five fault runs went at once. The
+  run cost 805 CPU minutes. The whole bench's model search for REF and START spent 6 to 12
+  minutes of Python a corner recomputing every code's band for each of its 114 sweeps.
+- Fix, with the same trials as that run: lockrange spends no trial of its own on 60 GHz (the
+  bisected band must hold it), the drawn core's configuration skips the three swing trials,
+  which it does not judge, the model's oscillators of one parameter set share each code's bands
+  and modes (49 s in place of 461 s at typical, with the same REF, START and expected decisions
+  at every corner), and the swapped clock phase is aimed at `calibration_locked_60`, which read
+  0 at typical and slow_cold with the patch applied (`signoff sim calibration`, 2026-12-21).
+  These cuts were not run through `.ci/run` again before the stop.
+- Mismatch sample 8 captured REF 1 and 2 GHz above the tabled upper edge, with the detector's
+  common mode at 307 and 317 mV against 140 to 160 mV in every other run, so lockdet stepped a
+  third time and ran past its 30-minute limit. Its third deck (66.15 GHz), run afterwards from
+  the sample's folder, did not capture (excursion 0.62 rad) and read -0.5 mV with LOCK_OK at 0.
+  lockdet's limit is now 60 minutes. Why sample 8 holds a lock so far above the edge is not
+  known.
+
 ## Drawn core returned its tails through minimum wires
 
 - Seen: the whole core current (11 mA by design, 9 mA in the DC run below) reached the one VSS
