@@ -213,7 +213,8 @@ def bank_report():
 # RUN TIME
 def timed(netlist, label):
     deck = [f"* {label} core free running from the supply ramp, fine code 8, coarse code 4", header(), f".include {netlist}",
-            f".include {ROOT / 'ip/coils.spice'}", f".include {ROOT / 'ip/bias.spice'}",
+            f".include {ROOT / 'ip/coils.spice'}", f".include {ROOT / 'ip/tank_noise.spice'}",
+            f".include {ROOT / 'ip/bias.spice'}",
             f".include {ROOT / 'ip/coarse_bank.spice'}",
             f"VDD vdd 0 pwl(0 0 0.5n {VDD})", "IIB vdd ibias pwl(0 0 0.5n 50u)", "RIB vdd ibias 1meg",
             "XB ibias 0 vbosc vbinj vct2 vgth vdd 0 bias",

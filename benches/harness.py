@@ -9,6 +9,7 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import measure  # noqa: E402
+from ip import tank_noise  # noqa: E402
 from points import CROSSED, POINTS  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -265,7 +266,10 @@ def waves(corner, name, required):
 
 def transient(name, vectors, stop, step):
     """Control lines that save vectors, run a transient to stop with a fixed step, and write
-    NAME.txt."""
+    NAME.txt. The tank's noise table ends at its span, so no transient may run past it."""
+    if stop > tank_noise.SPAN_NS * 1e-9:
+        raise BenchError(f"{name} stops at {stop * 1e9:g} ns, past the tank noise table's "
+                         f"{tank_noise.SPAN_NS} ns")
     return f"save {' '.join(vectors)}\ntran {step:g} {stop:g} 0 {step:g}\n" + writer(name, vectors)
 
 

@@ -45,12 +45,15 @@ KX4 LP2 LS1 {kxo}
 
 * TANK NOISE
 * Devices are silent in a transient, so the whole tank's noise enters here as one seeded
-* random current across the primary: 40 pA/rtHz at 60 GHz from the noise bench at typical.
-* A piecewise-linear source with steps ts has a density of 2 sigma^2 ts sinc^4(f ts). With
-* 4 ps steps (1 ps steps tripled the run time) that is 0.68 of the low-frequency value at
-* 60 GHz, so sigma = 40p / sqrt(8 ps) / 0.83 = 17 uA.
-.param nts=4p nsigma=17u
-INOISE P1 P2 dc 0 ac 0 trrandom(2 {nts} 0 {nsigma} 0)
+* current across the primary: 40 pA/rtHz at 60 GHz from the noise bench at typical. The
+* current is linear between unit samples every 4 ps (ip/tank_noise.spice), whose density is
+* 2 sigma^2 ts sinc^4(f ts): 0.69 of the low-frequency value at 60 GHz, so
+* sigma = 40p / sqrt(8 ps) / 0.83 = 17 uA. A behavioural source reads the samples, because a
+* source function with its own time step makes every step a breakpoint (design notes).
+* INOISE carries no current; the noise bench refers the tank's noise to it.
+.param nsigma=17u
+XNOISE P1 P2 tank_noise sigma={nsigma}
+INOISE P1 P2 dc 0 ac 0
 
 * CLOCK TRANSFORMER
 * Buffer load B (2.2 nH differential) and gate winding G with four times the inductance, coupled

@@ -48,7 +48,8 @@ README give the figures of the circuit as it stands. The later entries name thei
 
 - Seen: 4 ns of the whole circuit took 61 s with 1 ps noise steps and 22 s without the source.
 - Cause: every step of the random source is a breakpoint.
-- Fix: 4 ps steps with sigma raised for the sinc^4 roll-off at 60 GHz (27 s).
+- Fix: 4 ps steps with sigma raised for the sinc^4 roll-off at 60 GHz (27 s). The source now
+  sets no breakpoints at all (see 'The tank noise set a breakpoint every 4 ps').
 
 ## Clock buffer could not swing the track-and-hold gates
 
@@ -869,6 +870,27 @@ runs at 0.5 ps the same day, bisected to 100 MHz), in GHz:
   the sample's folder, did not capture (excursion 0.62 rad) and read -0.5 mV with LOCK_OK at 0.
   lockdet's limit is now 60 minutes. Why sample 8 holds a lock so far above the edge is not
   known.
+
+## The tank noise set a breakpoint every 4 ps
+
+- Seen: the sign-off run with the cuts above still did not finish within CI's 120 minutes. A lock
+  trial deck of that run (typical, 60 GHz, 20 ns at 0.5 ps) took 55032 time points where the step
+  needs 40000. The coil model's `trrandom` source sets a breakpoint at each of its 4 ps steps,
+  after which ngspice takes a backward-Euler step of a tenth of the step (50 fs) and doubles back
+  up: 11 points every 4 ps in place of 8. Device evaluation took 78% of the run (`rusage all`),
+  the kit's rppd resistors (r3_cmc) 22% of that. KLU in place of Sparse cut the factor time
+  from 56 to 34 s of 372 s and was not adopted.
+- Also seen: `trrandom` holds each sample for its step (a staircase, density 2 sigma^2 ts
+  sinc^2(f ts)), while the coil model's sigma was sized for samples joined linearly (sinc^4), so
+  the noise at 60 GHz stood 10% above the 40 pA/rtHz of the noise bench in amplitude.
+- Fix: the samples are a table (`ip/tank_noise.py` writes `ip/tank_noise.spice`, seed 1, 4 ps,
+  80 ns) that a behavioural source reads with `pwl(time, ...)`, linear between samples and with
+  no breakpoints; the coil model scales it by the same sigma, now right as written. The first
+  4 ns of the same deck took 8017 points and 22.6 s in place of 11008 points and 29.2 s, the
+  whole 20 ns trial 126 s run alone. `tests/test_tank_noise.py` checks the table against its
+  generator, its density at 60 GHz against the formula, ngspice's reading of it with no
+  breakpoints, and that no transient runs past its end. Every run and every mismatch sample now
+  draws the same noise, where each sample's seed used to reseed `trrandom`.
 
 ## Drawn core returned its tails through minimum wires
 
