@@ -221,7 +221,7 @@ def timed(netlist, label):
             "XT primp primn vdd secp secn vct2 bufp bufn vdd gclk gdum vgth coils",
             "XC primp primn secp secn 0 vbosc vbinj vdd 0 0 0 vdd 0 core",
             "XK primp primn vdd 0 0 0 coarse_bank",
-            ".options method=trap reltol=1e-3 abstol=1e-10 rshunt=1e12"]
+            ".options method=trap reltol=1e-3 abstol=1e-10 rshunt=1e12 xmu=0.498"]
     vectors = ["v(primp)", "v(primn)"]
     deck.append(control(f"timed_{label}", f"tran {TIMED_STEP:g} {TIMED_STOP:g} 0 {TIMED_STEP:g}", vectors))
     _, seconds = run(f"timed_{label}", "\n".join(deck))

@@ -40,9 +40,10 @@ JUDGE_SPAN = 4e-9
 # INTEGRATION
 # Trapezoidal at 0.5 ps for every transient. Gear damps and slows the tank (a lone Q-12 tank at
 # 60 GHz reads Q 9.8 at 57.45 GHz with gear at 1 ps), and trap at 1 ps still reads it 1% low;
-# the convergence run in the design notes sets this step.
+# the convergence run in the design notes sets this step. xmu damps trap slightly (see options).
 METHOD = "trap"
 TRIAL_STEP = 0.5e-12
+XMU = 0.498
 
 BLOCKS = ("core", "coarse_bank", "bias", "amp_detector", "lock_detector", "strongarm", "bank_driver")
 
@@ -218,7 +219,10 @@ def dut():
 def options(method=METHOD):
     # rshunt gives the extracted core's nodes that hang on coupling capacitors alone a DC path;
     # without it the step control stalls on them and a trial runs four times longer.
-    return f".options method={method} reltol=1e-3 abstol=1e-10 rshunt=1e12\n"
+    # xmu 0.498 damps trap a little: without it the tank-injection parameter run at slow_cold
+    # stopped on 'timestep too small' at 0.46 ns, and it costs the lone Q-12 tank 0.9% of its Q
+    # (11.89 against 11.99) and 0.002% of its frequency.
+    return f".options method={method} reltol=1e-3 abstol=1e-10 rshunt=1e12 xmu={XMU}\n"
 
 
 def run(corner, name, netlist, control, method=METHOD):

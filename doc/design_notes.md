@@ -797,6 +797,21 @@ before the wiring change, trap at every step, edges bisected to 100 MHz by the l
   the 0.25 ps run's and the lock range does not move, so 0.5 ps stays within the 0.5% that we
   allow the step.
 - A trial costs about 3.6 CPU minutes at 0.5 ps, against 2.4 at 1 ps and 6.1 at 0.25 ps.
+
+The same run after the core's wiring change and with the tank noise read from its table (see 'The
+tank noise set a breakpoint every 4 ps'), which leaves every step at its maximum
+(`make convergence`, 2026-12-21, typical, COARSE 4, fine code 7, 33 trials, 144 CPU minutes):
+
+| Step | Free running | Free-running swing | Lower edge | Upper edge | Lock range |
+|---|---|---|---|---|---|
+| 1 ps | 62.721 GHz (-1.07%) | 634 mVpp | 56.10 GHz | 62.50 GHz | 6.40 GHz |
+| 0.5 ps | 63.263 GHz (-0.21%) | 639 mVpp | 56.60 GHz | 63.10 GHz | 6.50 GHz |
+| 0.25 ps | 63.397 GHz | 636 mVpp | 56.70 GHz | 63.30 GHz | 6.60 GHz |
+
+- At 0.5 ps the free-running frequency reads 0.21% under the 0.25 ps run, the lower edge 0.1 GHz
+  (0.18%) and the upper edge 0.2 GHz (0.32%) under it, and the lock range 0.1 GHz (1.5%) short,
+  so 0.5 ps stays within the 0.5% that we allow the step. Without the noise's breakpoints the
+  1 ps step reads 1.07% low, where it read 0.76% low with them.
 - The free-running frequency of one trial moves by up to 0.15 GHz with REF's frequency, which
   reaches the tank through the injection pair and the detector before INJ_EN rises.
 
@@ -891,6 +906,22 @@ runs at 0.5 ps the same day, bisected to 100 MHz), in GHz:
   generator, its density at 60 GHz against the formula, ngspice's reading of it with no
   breakpoints, and that no transient runs past its end. Every run and every mismatch sample now
   draws the same noise, where each sample's seed used to reseed `trrandom`.
+
+## Trap without breakpoints stopped at slow_cold
+
+- Seen: with the tank noise read from its table, the clean-clone run stopped the model's
+  tank-injection parameter run at slow_cold on 'timestep too small' at 0.46 ns (trouble named at
+  node fine3), in lockrange, calibration and whole alike; typical and fast_hot ran on. The run
+  fails the same way with the noise at zero, and passes with `itl4`, `gmin` and `abstol` changed
+  in no case. The lock detector's clock was swinging 1.5 Vpp at its gates then.
+- Cause: the noise's breakpoints had given the integrator a backward-Euler step every 4 ps, and
+  that damping had carried this run. Pure trapezoidal integration leaves stiff modes undamped.
+- Fix: `xmu=0.498` in the benches' options, trapezoidal with a little damping. The deck runs
+  through with 0.498 and 0.499. The lone Q-12 tank of `tests/test_integration_step.py` reads
+  Q 11.89 at 59.771 GHz against 11.99 at 59.772 GHz without it, 11.93 with 0.499, 11.73 with
+  0.495 and 11.47 with 0.49, so 0.498 costs 0.9% of the tank's Q and no frequency. The
+  convergence run above was made before this change, and its frequencies stand, since xmu moves
+  the lone tank's frequency by 0.002%.
 
 ## Drawn core returned its tails through minimum wires
 
