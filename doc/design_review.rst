@@ -178,12 +178,15 @@ that covers it. "Pending" means that run comes with a later part.
        Q 10 at 57.5 GHz), so every transient frequency read about 2.5% low and the model's
        primary trim absorbed the error.
      - Blocking
-     - Every transient bench, block deck and parameter run integrates with trap at 0.5 ps, and
-       the model has no trim. Injection at 8 ns and lock-range windows that start at the
-       model's edge pay for the finer step.
+     - Every transient bench, block deck and parameter run integrates with trap at 0.5 ps
+       (xmu 0.498 in the top-level benches and parameter runs), and the model has no trim.
+       Lock-range windows that start at the model's edge, and a tank noise that sets no
+       breakpoints (a seeded sample table read by a behavioural source), pay for the finer
+       step; injection at 8 ns was tried and not adopted.
      - ``make convergence`` (three steps at typical, table in the design notes), the lone-tank
-       test in ``tests/test_integration_step.py``, and the model's free-running check in every
-       parameter run (within 0.1% at every corner on 2026-12-21).
+       test in ``tests/test_integration_step.py``, ``tests/test_tank_noise.py``, the model's
+       free-running check in every parameter run (within 0.14% at every corner in the
+       clean-clone run of 2026-12-21), and that run's 83 minutes.
    * - DR-20
      - The core's 11 mA returned through two 0.3 um Metal3 spines with single cuts, 3 to 14
        times the kit's current limits, and the substrate rings of the four HBTs had no contacts.

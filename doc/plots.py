@@ -17,12 +17,13 @@ DPI = 110
 # TRANSISTOR BANDS
 # Capture edges in GHz as (lowest, highest) of the bracket that a run left, None where the edge
 # lay below the grid. Code 7, the code that calibration around the model settles on at 60 GHz at
-# every corner: convergence runs at 0.5 ps (2026-12-21), bisected to 100 MHz, with the drawn core
-# extracted and the other blocks as schematics.
+# every corner: the lockrange runs of the clean-clone run of .ci/run of 2026-12-21 (trap at 0.5 ps
+# with xmu 0.498, tank noise from its table), each edge the middle of its last 100 MHz bracket,
+# with the drawn core extracted and the other blocks as schematics.
 TRANSISTOR_BANDS = {
-    "typical": {7: ((56.45, 56.45), (63.15, 63.15))},
-    "slow_cold": {7: ((55.30, 55.30), (63.67, 63.67))},
-    "fast_hot": {7: ((58.22, 58.22), (63.83, 63.83))},
+    "typical": {7: ((56.54, 56.54), (63.10, 63.10))},
+    "slow_cold": {7: ((55.49, 55.49), (63.48, 63.48))},
+    "fast_hot": {7: ((58.08, 58.08), (63.90, 63.90))},
 }
 
 # MODEL BANDS

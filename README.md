@@ -27,17 +27,19 @@ is drawn by `layout/core.py`; it passes the kit's DRC and LVS in `signoff/core.t
 transistor bench simulates its extraction (Magic's capacitance where Magic puts it, with MOS
 fingers joined back by `layout/merge.py`). The other blocks are schematics with estimated wire
 loads. The calibration rows run the logic around the model, whose parameters come from block
-runs at the same corner. Every transient integrates with trap at a 0.5 ps step, which reads the
-free-running frequency 0.18% under a 0.25 ps step (`make convergence`). The figures come from
+runs at the same corner. Every transient integrates with trap at a 0.5 ps step (xmu 0.498 in the
+top-level benches), which reads the free-running frequency 0.21% under a 0.25 ps step
+(`make convergence`). The tank's noise is a seeded table of samples that sets no breakpoints
+(`ip/tank_noise.py`). The figures come from
 one run of `.ci/run` on a clean clone on 2026-12-21. Every row not met stands in
 `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.71 (56.50 to 63.21, code 7) | | | met, margin 5.21 GHz |
-| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.71 | | | met |
-| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.71 | 8.33 (55.31 to 63.64, code 7) | 5.61 (58.22 to 63.83, code 7) | met, margin 4.61 GHz |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 512 | 404 | 587 | met, margin 104 mVpp |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.56 (56.54 to 63.10, code 7) | | | met, margin 5.06 GHz |
+| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.56 | | | met |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.56 | 7.98 (55.49 to 63.48, code 7) | 5.82 (58.08 to 63.90, code 7) | met, margin 4.82 GHz |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 509 | 402 | 584 | met, margin 102 mVpp |
 | calibration_locked_60 | `calibration.locked_60` | 1 | 1 | 1 | 1 | met (model) |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 | 57 | 57 | 57 | met, margin 7 cycles (model) |
 | calibration_locked_58, cycles_58 | `calibration` | 1, at most 64 | 1, 57 | | | met (model) |
@@ -45,79 +47,70 @@ one run of `.ci/run` on a clean clone on 2026-12-21. Every row not met stands in
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 | 57 | | | met (model) |
 | whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
 | whole_locks | `whole.locked` | 1 | 1 | 1 | 1 | met |
-| whole_decisions | `whole.decision_mismatches` | 0 | 1 | 1 | 1 | pending |
-| startup | `startup.time_ns` | at most 10 ns | 5.79 | 6.57 | 5.23 | met, margin 3.43 ns |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 3.04 | 4.01 | 3.09 | met, margin 5.99 % |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 123.1 | 76.1 | 111.2 | met, margin 36.1 mV |
-| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in samples 1 to 7 and 9 to 16 (margins 62.9 to 142.5 mV), sample 8 stopped at its time limit | | | met in the commits after the run (see below) |
-| power | `power.total_mw` | at most 20 mW | 15.42 | | | met, margin 4.58 mW |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 14.9 (model 5.71 GHz) | | | met, margin 5.1 % |
+| whole_decisions | `whole.decision_mismatches` | 0 | 1 | 2 | 1 | pending |
+| startup | `startup.time_ns` | at most 10 ns | 5.74 | 6.44 | 5.23 | met, margin 3.56 ns |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 3.08 | 4.00 | 2.99 | met, margin 6.00 % |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 121.5 | 74.7 | 109.1 | met, margin 34.7 mV |
+| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in all 16 samples (margins 61.4 to 142.8 mV) | | | met |
+| power | `power.total_mw` | at most 20 mW | 15.40 | | | met, margin 4.60 mW |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 12.2 (model 5.76 GHz) | | | met, margin 7.8 % |
 | logic_bench | `logic.failures` | 0 | 0 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | flow_routed | `flow.violations` | 0 | 0 | | | met |
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 | | | met, margin 0.3 ps |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.130 | | | met, margin 130 ps |
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
-| track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.416 | 0.498 | 0.305 | pending after three attempts |
-| track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.710 | 0.667 | 0.708 | met, margin 167 mV |
-| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.71 | | | met, margin 5.21 GHz |
+| track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.420 | 0.503 | 0.309 | pending after three attempts |
+| track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.712 | 0.670 | 0.709 | met, margin 170 mV |
+| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.56 | | | met, margin 5.06 GHz |
 | core DRC, LVS | | clean, matched | 0 errors, 180 devices and 13 ports matched, 7197 um2 | | | met |
 
 Further figures:
 
-- Mismatch sample 8 still captured REF 1 and 2 GHz above the tabled upper edge (64.15 and
-  65.15 GHz, with the detector's common mode at 307 and 317 mV against 140 to 160 mV in every
-  other run), so lockdet stepped a third time and reached its 30-minute limit. The deck of that
-  third step (66.15 GHz), run afterwards from the same folder, did not capture (excursion
-  0.62 rad), held -0.5 mV and decided 0, so the sample's decisions are right with a margin of
-  70 mV. lockdet's limit is now 60 minutes, and the row left `signoff/pending`.
+- Every lockdet mismatch sample decided right. The lowest centre output was 67.0 mV (sample 6)
+  and the highest output 1 GHz beyond an edge 13.6 mV (sample 8). Sample 8 again captured REF 1
+  and 2 GHz above the tabled upper edge and was judged at 66.15 GHz, within lockdet's 60 minutes.
 - Operating points: COARSE 0, 4 and 7 at slow_cold, typical and fast_hot, fine code 7 at every
   corner from calibration around the model at 60 GHz, which is also the code of
   `benches/points.py` for lockdet, jump, startup and power.
-- At typical the lock range went from 7.31 to 6.71 GHz, the swing from 467 to 512 mVpp and the
-  model's error from 11.5 to 14.9% between the clean-clone runs of 2026-12-20 (gear at 1 ps,
-  core before its wiring change, model with a fitted trim) and 2026-12-21.
+- At typical the lock range went from 7.31 to 6.71 to 6.56 GHz, the swing from 467 to 512 to
+  509 mVpp and the model's error from 11.5 to 14.9 to 12.2% over the clean-clone runs of
+  2026-12-20 (gear at 1 ps, core before its wiring change, model with a fitted trim), 2026-12-21
+  at trap 0.5 ps, and 2026-12-21 with the tank noise read from its table and xmu 0.498.
 - Whole runs with REF and START chosen by the model: 60.75 GHz from START 1 at typical,
-  61.0 GHz from START 1 at slow_cold and 59.5 GHz from START 2 at fast_hot. The transistors
-  decided 0, 0, 0, then 0, 0, 0 and 0, 1, 1 where the model expected 0, 0, 1 each time. Every
+  60.75 GHz from START 0 at slow_cold and 59.5 GHz from START 2 at fast_hot. The transistors
+  decided 0, 0, 0 (model 0, 0, 1), 0, 0, 0 (model 0, 1, 1) and 0, 1, 1 (model 0, 0, 1). Every
   run ended locked.
 - Calibration around the model settled on codes 8 and 7 at 58 and 60 GHz at typical, and
   accepted no code at 62 GHz (parked at 8). At slow_cold and fast_hot it settled on code 7.
-- The four planted faults were caught: the swapped track-and-hold clock phase by
-  `lock_detector` (margin -59.0 mV at typical), the tenfold RC phase-shift capacitor by
-  `calibration_locked_60` through the model, the off-by-one dwell by `logic_bench`, and the open
-  fine unit by LVS in the core's configuration. The swapped clock phase is now aimed at
-  `calibration_locked_60`, which also reads it (0 at typical and slow_cold in
-  `signoff sim calibration` with the patch applied, 2026-12-21), because its run takes a fifth of
-  the time.
+- The four planted faults were caught: the swapped track-and-hold clock phase and the tenfold
+  RC phase-shift capacitor by `calibration_locked_60` through the model, the off-by-one dwell by
+  `logic_bench`, and the open fine unit by LVS in the core's configuration.
 
 ### Run times
 
 Simulation CPU minutes (the ngspice processes of a bench, noted in its log) and the longest wall
-time of one run, with eight cores shared. Before: the clean-clone run of 2026-12-20 (gear at
-1 ps, stripes joined). After: the clean-clone run of 2026-12-21 (trap at 0.5 ps, stripes kept).
-The benches that use the model include its parameter runs, about 5 CPU minutes a corner at
-0.5 ps.
+time of one run, with eight cores shared. Before: the clean-clone run of 2026-12-21 at trap
+0.5 ps with the tank noise as `trrandom` (commit a80362e). After: the clean-clone run of
+2026-12-21 with the noise from its table, xmu 0.498 and the trial cuts of the design notes.
+The benches that use the model include its parameter runs, about 3.2 CPU minutes a corner.
 
 | Bench | Runs | CPU minutes before | CPU minutes after | Wall minutes, longest run, after |
 |---|---|---|---|---|
-| lockrange | 3 corners and the core's configuration | 45.3 to 51.7 a corner (16 to 18 trials) | 60.6 to 71.3 a corner (12 to 14 trials) | 79.8 |
-| lockdet | 3 corners and 16 samples | 161 | 299, with sample 8 stopped at its 30-minute limit | 30.0 |
-| track_hold | 3 | 13.6 | 15.4 | 5.3 |
-| whole | 3 | 63.2 | 64.4 | 33.4 |
-| startup | 3 | 15.0 | 15.4 | 5.9 |
-| jump | 3 | 11.2 | 18.1 | 6.4 |
-| calibration | 3 | 9.7 | 15.1 | 5.8 |
-| power | 1 | 2.9 | 5.2 | 5.2 |
+| lockrange | 3 corners and the core's configuration | 60.6 to 71.3 a corner (12 to 14 trials) | 39.4 to 52.4 a corner (9 to 12 trials) | 57.0 |
+| lockdet | 3 corners and 16 samples | 299, with sample 8 stopped at its 30-minute limit | 249.6 | 19.1 |
+| track_hold | 3 | 15.4 | 14.5 | 4.9 |
+| whole | 3 | 64.4 | 56.2 | 24.0 |
+| startup | 3 | 15.4 | 14.5 | 5.6 |
+| jump | 3 | 18.1 | 15.0 | 5.2 |
+| calibration | 3 | 15.1 | 9.7 | 3.7 |
+| power | 1 | 5.2 | 3.7 | 3.7 |
 
-The whole `.ci/run` (`make check`) took 77 minutes before and 130 minutes after, with the spec
-checks at 97 minutes and the fault checks at 31 minutes, over the 120 minutes that CI allows.
-The commits after that run cut it without moving a trial: lockrange no longer spends a trial of
-its own on 60 GHz and the core's configuration skips the swing trials (7 trials fewer in all),
-the whole bench's model search shares its bands and modes across sweeps (it took 6 to 12
-minutes of Python a corner, which the CPU column does not count), and the swapped clock phase is caught by the calibration bench in place of
-lockdet. Those cuts are estimated at 25 to 30 minutes and were not run through `.ci/run` again.
-`make typical` runs the whole bench alone at typical, about 22 CPU minutes.
+The whole `.ci/run` (`make check`) took 130 minutes before (spec checks 97, faults 31) and
+83 minutes after (spec checks 73, faults 7), on a clean clone on this machine. A lock trial
+under the sign-off run's full load costs about 4.4 CPU minutes, against 2.1 minutes run alone.
+`make typical` runs the whole bench alone at typical; in the sign-off run it cost 18.1 CPU minutes
+at typical under full load.
 
 ## Running it
 

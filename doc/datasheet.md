@@ -66,7 +66,8 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   after, and moves the lower edge by under 1.5 GHz (model).
 - VRL (39 mV) lies midway between the lowest locked output at the band centre in mismatch
   samples 1 to 15 at typical (66.2 mV) and the highest output 1 GHz beyond an edge (11.1 mV).
-  At the 0.5 ps step every sample's centre read 68.8 mV or more (clean-clone run, 2026-12-21).
+  In the clean-clone run of 2026-12-21 (noise from its table, xmu 0.498) every sample's centre
+  read 67.0 mV or more and every point beyond an edge 13.6 mV or less.
 - VRA (30 mV) sits far above the quiet amplitude detector, which reads within 0.01 mV of zero
   on its block bench.
 
@@ -92,16 +93,20 @@ within that dwell.
 ## Simulation
 
 Every transient (lock trials, the whole circuit, the block benches and the model's parameter
-runs) integrates with trap at a 0.5 ps step. Against a 0.25 ps step the free-running frequency
-reads 0.18% low (63.449 against 63.562 GHz) and both capture edges 0.1 GHz low, with the same
-lock range (`make convergence`, 2026-12-21, typical, code 7, drawn core before its wiring change).
-A lone Q-12 tank at 60 GHz keeps its Q within 2% and its frequency within 0.5% under the same
-options (`tests/test_integration_step.py`).
+runs) integrates with trap at a 0.5 ps step; the top-level benches and parameter runs add
+`xmu=0.498`, a slight damping without which one parameter run stopped at slow_cold. Against a
+0.25 ps step the free-running frequency reads 0.21% low (63.263 against 63.397 GHz), the lower
+capture edge 0.1 GHz low and the upper one 0.2 GHz low (`make convergence`, 2026-12-21,
+typical, code 7, drawn core as shipped, tank noise from its table, before xmu). A lone Q-12 tank
+at 60 GHz keeps its Q within 2% and its frequency within 0.5% under the same options
+(`tests/test_integration_step.py`: Q 11.89 and 59.771 GHz with xmu, 11.99 and 59.772 GHz
+without). The tank's noise is a seeded table of samples every 4 ps, read by a behavioural
+source so that it sets no breakpoints.
 
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 (`signoff run`
-on `signoff/pucora.toml` and `signoff/core.toml`; the run took 130 minutes on eight cores).
+on `signoff/pucora.toml` and `signoff/core.toml`; the run took 83 minutes on eight cores).
 Transistor rows simulate the drawn core from its extraction and the other blocks as schematics
 with estimated wire loads. The calibration rows run the logic around the model, whose parameters
 come from block runs at the same corner in the same run. The table is printed by
@@ -109,10 +114,10 @@ come from block runs at the same corner in the same run. The table is printed by
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.71 |  |  | extracted core, other blocks schematic | met |
-| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.71 | 8.331 | 5.606 | extracted core, other blocks schematic | met |
-| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.71 |  |  | extracted core, other blocks schematic | met |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 511.6 | 404.3 | 587.1 | extracted core, other blocks schematic | met |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.556 |  |  | extracted core, other blocks schematic | met |
+| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.556 | 7.984 | 5.822 | extracted core, other blocks schematic | met |
+| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.556 |  |  | extracted core, other blocks schematic | met |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 508.5 | 401.8 | 583.7 | extracted core, other blocks schematic | met |
 | calibration_locked_60 | `calibration.locked_60` | at least 1 | 1 | 1 | 1 | logic around the model | met |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 cycles | 57 | 57 | 57 | logic around the model | met |
 | calibration_locked_58 | `calibration.locked_58` | at least 1 | 1 |  |  | logic around the model | met |
@@ -121,35 +126,33 @@ come from block runs at the same corner in the same run. The table is printed by
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
 | whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
 | whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 1 | 1 | extracted core, other blocks schematic | not met |
-| startup | `startup.time_ns` | at most 10 ns | 5.79 | 6.574 | 5.231 | extracted core, other blocks schematic | met |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 3.042 | 4.01 | 3.092 | extracted core, other blocks schematic | met |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 123.1 | 76.06 | 111.2 | extracted core, other blocks schematic | met |
-| lock_detector_mismatch | `lockdet.correct` | at least 1 | 1 in 15 of 16 samples, sample 8 stopped at its time limit (see below) |  |  | extracted core, other blocks schematic | met after the run |
-| power | `power.total_mw` | at most 20 mW | 15.42 |  |  | extracted core, other blocks schematic | met |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 14.9 |  |  | model against the extracted core | met |
+| whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 2 | 1 | extracted core, other blocks schematic | not met |
+| startup | `startup.time_ns` | at most 10 ns | 5.738 | 6.438 | 5.234 | extracted core, other blocks schematic | met |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 3.083 | 4 | 2.995 | extracted core, other blocks schematic | met |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 121.5 | 74.72 | 109.1 | extracted core, other blocks schematic | met |
+| lock_detector_mismatch | `lockdet.correct` | at least 1 | 16 of 16 samples at 1 |  |  | extracted core, other blocks schematic | met |
+| power | `power.total_mw` | at most 20 mW | 15.4 |  |  | extracted core, other blocks schematic | met |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 12.2 |  |  | model against the extracted core | met |
 | logic_bench | `logic.failures` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | flow_routed | `flow.violations` | at most 0 | 0 |  |  | routed logic, OpenSTA | met |
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 |  |  | routed logic, OpenSTA | met |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.1298 |  |  | routed logic, OpenSTA | met |
 | jump_locks | `jump.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| track_hold_gain | `track_hold.g` | at least 0.4 | 0.4164 | 0.4983 | 0.3046 | schematic | not met |
-| track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7097 | 0.6668 | 0.7085 | schematic | met |
+| track_hold_gain | `track_hold.g` | at least 0.4 | 0.4203 | 0.503 | 0.3088 | schematic | not met |
+| track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7115 | 0.6705 | 0.7092 | schematic | met |
 
-Mismatch sample 8 captured REF 1 and 2 GHz above the tabled upper edge, so lockdet stepped a
-third time and reached its 30-minute limit in that run. The third step's deck (66.15 GHz), run
-afterwards from the same folder, did not capture and decided 0, which makes the sample's
-decisions right with a 70 mV margin. The limit is now 60 minutes.
+Every mismatch sample decided right, with margins from 61.4 mV (sample 6, centre 67.0 mV) to
+142.8 mV; the highest output beyond an edge was 13.6 mV (sample 8, 1 GHz below). Sample 8 still
+captured REF 1 and 2 GHz above the tabled upper edge, reading -0.3 and -3.7 mV with LOCK_OK at 0
+there, and lockdet judged it at 66.15 GHz, the first point that it did not capture.
 
 In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
-LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.71 GHz against 1.5 GHz.
+LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.56 GHz against 1.5 GHz.
 The four planted faults were each caught by the check they aimed at: a swapped track-and-hold
-clock phase by `lock_detector` (margin -59.0 mV at typical), a tenfold RC phase-shift capacitor
-by `calibration_locked_60` through the model, an off-by-one dwell in the logic by `logic_bench`,
-and an open fine-bank unit in the layout by LVS. The swapped clock phase is now aimed at
-`calibration_locked_60`, which reads 0 with it at typical and slow_cold (`signoff sim
-calibration` with the patch applied, 2026-12-21).
+clock phase and a tenfold RC phase-shift capacitor by `calibration_locked_60` through the
+model, an off-by-one dwell in the logic by `logic_bench`, and an open fine-bank unit in the
+layout by LVS.
 
 Further figures from the same run. Rows that name the model come from the model, the others
 from the transistors with the core extracted:
@@ -157,15 +160,15 @@ from the transistors with the core extracted:
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | COARSE, fine code at 60 GHz (calibration around the model) | 4, 7 | 0, 7 | 7, 7 |
-| Capture edges at that code, GHz | 56.50 to 63.21 | 55.31 to 63.64 | 58.22 to 63.83 |
-| Model's lock range at that code, GHz | 5.71 | 8.63 | 4.91 |
-| Model's error on the lock range | 14.9% | 3.6% | 12.5% |
-| Swing at the centre, mVpp | 514 | 411 | 591 |
-| Start-up to 90% of the final amplitude, ns | 5.79 | 6.57 | 5.23 |
-| Lock detector margin at the table's code 7, mV | 123.1 | 76.1 | 111.2 |
+| Capture edges at that code, GHz | 56.54 to 63.10 | 55.49 to 63.48 | 58.08 to 63.90 |
+| Model's lock range at that code, GHz | 5.76 | 8.78 | 4.92 |
+| Model's error on the lock range | 12.2% | 10.0% | 15.5% |
+| Swing at the centre, mVpp | 511 | 408 | 588 |
+| Start-up to 90% of the final amplitude, ns | 5.74 | 6.44 | 5.23 |
+| Lock detector margin at the table's code 7, mV | 121.5 | 74.7 | 109.1 |
 | Calibration cycles at 60 GHz (model) | 57 | 57 | 57 |
 
-- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 15.42 mW.
+- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 15.40 mW.
 - The logic routes in the stock OpenROAD flow with no violation. Its worst slack is 0.3 ps at the
   slow Liberty (setup, from AMP_OK to the INJ_EN register, with AMP_OK taken 1.5 ns after the
   falling edge, the comparator's bound) and 130 ps at the fast one (hold), both with a 5%
@@ -179,15 +182,16 @@ The curves are drawn by `doc/plots.py` from the figures of the runs named under 
 
 Capture band against fine code at each corner's COARSE. The shaded band is the model's capture
 from the supply ramp's mode, with its parameters from the block runs of the clean-clone run of
-2026-12-21. The red marks are the transistors' edges at code 7, the calibrated code, from
-`convergence` runs at 0.5 ps the same day (drawn core extracted, bisected to 100 MHz).
+2026-12-21. The red marks are the transistors' edges at code 7, the calibrated code, from the
+lockrange runs of the same run (drawn core extracted, bisected to 100 MHz).
 
 ![Lock detector output against frequency](detector.png)
 
 Held lock-detector output 10 ns after injection against the output frequency (three times REF)
 at typical, fine code 7, one trial a point from its own supply ramp (`detscan`, 2026-12-21,
-drawn core extracted, other blocks schematic). The output clears VRL from 58.0 to 61.0 GHz of
-the 56.5 to 63.0 GHz that the oscillator captures.
+drawn core extracted, other blocks schematic, before the tank noise was read from its table and
+before xmu). The output clears VRL from 58.0 to 61.0 GHz of the 56.5 to 63.0 GHz that the
+oscillator captured in that run.
 
 ![Swing across the lock range](swing.png)
 
@@ -202,10 +206,10 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
 - Calibration at 62 GHz at typical accepts no code. 62 GHz lies within 1 GHz of the upper
   capture edge at every code, where the locked phase nears 90 degrees, and the lock detector
   reads locked only over the middle of the band (58.0 to 61.0 GHz at code 7).
-- The model's decisions in the 64 ns whole runs differ from the transistors' in 1 of 3 at every
-  corner. Every whole run ended locked.
-- The track-and-hold gain is 0.30 at fast_hot against the project's own 0.4.
+- The model's decisions in the 64 ns whole runs differ from the transistors' in 1, 2 and 1 of 3
+  at typical, slow_cold and fast_hot. Every whole run ended locked.
+- The track-and-hold gain is 0.31 at fast_hot against the project's own 0.4.
 - The comparators decide 2 of 12 decisions wrongly 1 mV either side of each threshold on their
-  block bench, and the detector leaves 5.8% of a step at the decision at slow_cold.
+  block bench, and the detector leaves 7.0% of a step at the decision at slow_cold.
 - The crossed corners were last run at the former integration step and before the core's
   wiring change.

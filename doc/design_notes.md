@@ -885,6 +885,13 @@ runs at 0.5 ps the same day, bisected to 100 MHz), in GHz:
   the sample's folder, did not capture (excursion 0.62 rad) and read -0.5 mV with LOCK_OK at 0.
   lockdet's limit is now 60 minutes. Why sample 8 holds a lock so far above the edge is not
   known.
+- Outcome: the submission with those cuts still did not finish within CI's 120 minutes. With the
+  tank noise read from its table and xmu 0.498 (the next two notes), the clean-clone run of
+  `.ci/run` (2026-12-21) took 83 minutes, the spec checks 73 and the fault checks 7, and cost
+  558 CPU minutes against 805. Under the run's full load a lock trial costs about 4.4 CPU
+  minutes against 2.1 run alone, so eight runs at once give about four times the work of one.
+  Sample 8 again captured 1 and 2 GHz above the tabled edge and was judged at 66.15 GHz within
+  the limit.
 
 ## The tank noise set a breakpoint every 4 ps
 
