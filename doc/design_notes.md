@@ -423,6 +423,11 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
   `lock_detector_mismatch` is listed. The held output depends on the state that the oscillator
   comes from (see 'Locked codes near the upper edge read as unlocked'), which may be the cause;
   that has not been checked.
+- Later runs: at trap 0.5 ps (clean-clone run, 2026-12-21) sample 16 decided right. With every
+  sample drawing the same tank noise from its table (clean-clone run of `.ci/run`, 2026-12-21,
+  xmu 0.498) its centre read 140.1 mV and 1 GHz beyond each edge -2.6 and -3.6 mV. Before the
+  table each sample's seed also drew its own noise, so the 19.2 mV of the gear run may owe to
+  that draw as much as to the devices' mismatch; this has not been separated.
 
 ## AMP_OK never rose at slow_cold
 
