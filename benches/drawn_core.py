@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from harness import TRIAL_STEP, options  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 FOLDER = ROOT / "build/drawn_core"
@@ -21,7 +24,7 @@ VDD = 1.2
 F_BANK = 60e9
 SETTLE = (16e-9, 20e-9)     # ground drop: the last 4 ns of a 20 ns run
 TIMED_STOP = 4e-9           # run time: 4 ns of free running from the supply ramp
-TIMED_STEP = 0.5e-12
+TIMED_STEP = TRIAL_STEP       # the lock trials' step and options
 
 
 class RunError(RuntimeError):
@@ -221,7 +224,7 @@ def timed(netlist, label):
             "XT primp primn vdd secp secn vct2 bufp bufn vdd gclk gdum vgth coils",
             "XC primp primn secp secn 0 vbosc vbinj vdd 0 0 0 vdd 0 core",
             "XK primp primn vdd 0 0 0 coarse_bank",
-            ".options method=trap reltol=1e-3 abstol=1e-10 rshunt=1e12 xmu=0.498"]
+            options().strip()]
     vectors = ["v(primp)", "v(primn)"]
     deck.append(control(f"timed_{label}", f"tran {TIMED_STEP:g} {TIMED_STOP:g} 0 {TIMED_STEP:g}", vectors))
     _, seconds = run(f"timed_{label}", "\n".join(deck))

@@ -108,7 +108,9 @@ The benches that use the model include its parameter runs, about 3.2 CPU minutes
 
 The whole `.ci/run` (`make check`) took 130 minutes before (spec checks 97, faults 31) and
 83 minutes after (spec checks 73, faults 7), on a clean clone on this machine. A lock trial
-under the sign-off run's full load costs about 4.4 CPU minutes, against 2.1 minutes run alone.
+under the sign-off run's full load costs about 4 CPU minutes (lockdet: 249.6 CPU minutes for 62
+trials of 21.3 ns), against 2.1 minutes for a 20 ns trial run alone (one lock-trial deck run by
+hand with the noise table, before xmu).
 `make typical` runs the whole bench alone at typical; in the sign-off run it cost 18.1 CPU minutes
 at typical under full load.
 

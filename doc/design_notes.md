@@ -893,8 +893,10 @@ runs at 0.5 ps the same day, bisected to 100 MHz), in GHz:
 - Outcome: the submission with those cuts still did not finish within CI's 120 minutes. With the
   tank noise read from its table and xmu 0.498 (the next two notes), the clean-clone run of
   `.ci/run` (2026-12-21) took 83 minutes, the spec checks 73 and the fault checks 7, and cost
-  558 CPU minutes against 805. Under the run's full load a lock trial costs about 4.4 CPU
-  minutes against 2.1 run alone, so eight runs at once give about four times the work of one.
+  558 CPU minutes against 805. Under the run's full load a lock trial costs about 4 CPU
+  minutes (lockdet: 249.6 CPU minutes for 62 trials of 21.3 ns) against 2.1 for a 20 ns trial
+  run alone (the deck above, before xmu), so eight runs at once give about four times the work
+  of one.
   Sample 8 again captured 1 and 2 GHz above the tabled edge and was judged at 66.15 GHz within
   the limit.
 
