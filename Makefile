@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench bands convergence crossed layout extract layout-png plots signoff pending check clean
+.PHONY: all rtl test-measure test-rtl test typical bench bands convergence crossed layout extract layout-png plots signoff pending check clean thresholds
 
 all: rtl
 
@@ -64,6 +64,26 @@ crossed: rtl extract
 	    'signoff sim benches/design.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 \
 	        > build/crossed/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	cat build/crossed/*.log
+
+# VRL and VRA from a seed set other than the sign-off's: lockdet at typical and in its 16 samples
+# and at the other corners, and the amplitude detector's block bench with the tank quiet at the
+# corners and in 16 samples. The outputs come from the trial notes, so a lockdet run that fails its
+# edge check still gives its trials, and make goes on.
+THRESHOLD_SEED ?= 1000
+thresholds: rtl extract
+	mkdir -p build/thresholds
+	-signoff sim $(CONFIG) lockdet --corner typical --seed $(THRESHOLD_SEED) \
+	    --out build/thresholds/lockdet > build/thresholds/lockdet.log 2>&1
+	-signoff sim $(CONFIG) lockdet --corner slow_cold,fast_hot --samples 0 \
+	    --out build/thresholds/lockdet_corners > build/thresholds/lockdet_corners.log 2>&1
+	signoff sim benches/design.toml amp_detector_block --seed $(THRESHOLD_SEED) \
+	    --out build/thresholds/amp_samples > build/thresholds/amp_samples.log 2>&1
+	signoff sim benches/design.toml amp_detector_block --corner typical,slow_cold,fast_hot \
+	    --samples 0 --out build/thresholds/amp_corners > build/thresholds/amp_corners.log 2>&1
+	$(PYTHON) benches/thresholds.py build/thresholds/lockdet/spec/lockdet \
+	    build/thresholds/lockdet_corners/spec/lockdet \
+	    build/thresholds/amp_samples/spec/amp_detector_block \
+	    build/thresholds/amp_corners/spec/amp_detector_block
 
 # LAYOUT
 layout: build/layout/core.gds

@@ -2,6 +2,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 
 import harness as h
+import lockdet
 import measure
 
 # SETTINGS
@@ -23,7 +24,7 @@ def settings(corner):
     fine = int(os.environ.get("CONVERGENCE_FINE", h.point(corner).fine))
     guesses = os.environ.get("CONVERGENCE_EDGES_GHZ", "")
     edges = ([float(f) * 1e9 for f in guesses.split(",")] if guesses
-             else list(h.point(corner).edges))
+             else list(lockdet.model_points(corner)[1:]))
     if len(edges) != 2:
         raise h.BenchError(f"two edge guesses are needed, not {guesses!r}")
     inject_at = float(os.environ.get("CONVERGENCE_INJECT_NS", h.INJECT_AT * 1e9)) * 1e-9

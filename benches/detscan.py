@@ -39,11 +39,12 @@ def main():
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, points))
-    for (code, ghz), (locked, detector, _, decision) in zip(points, results):
+    for (code, ghz), result in zip(points, results):
         key = f"code{code}_{round(ghz * 1000)}mhz"
-        h.figure(f"{key}_locked", int(locked))
-        h.figure(f"{key}_mv", detector * 1e3)
-        h.figure(f"{key}_lock_ok", decision)
+        h.figure(f"{key}_locked", int(result.locked))
+        h.figure(f"{key}_mv", result.detector * 1e3)
+        # -1 marks a decision that the comparator had not resolved by its bound
+        h.figure(f"{key}_lock_ok", -1 if result.decision is None else result.decision)
 
         # SWING
         # Over the 4 ns before the decision, from the same run

@@ -1,3 +1,4 @@
+import copy
 import os
 import pathlib
 import re
@@ -5,6 +6,7 @@ import resource
 import subprocess
 import sys
 import time
+from typing import NamedTuple
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
@@ -36,6 +38,16 @@ HARMONIC = 3
 INJECT_AT = 10e-9
 DECIDE_AFTER = 10e-9
 JUDGE_SPAN = 4e-9
+
+# COMPARATOR DECISIONS
+# The logic samples AMP_OK and LOCK_OK just before the rising CAL_CLK edge, half a period after
+# the falling edge where the comparators decide. The SR latch behind each StrongARM holds the
+# previous cycle's decision, so a decision counts only when the StrongARM's latch nodes have split
+# by 80% of VDDD within 1.5 ns of the falling edge, the delay that the logic's timing constraint
+# allows the comparators.
+READ_AHEAD = 20e-12
+DECISION_BOUND = 1.5e-9
+SPLIT_FRACTION = 0.8
 
 # INTEGRATION
 # Trapezoidal at 0.5 ps for every transient. Gear damps and slows the tank (a lone Q-12 tank at
@@ -72,10 +84,62 @@ class Corner:
                 raise BenchError(f"missing {path}")
         # A mismatch sample's header loads the kit's mismatch model sections.
         self.mismatch = "_mismatch" in self.header.read_text()
+        self.prepare()
+
+    def prepare(self):
         self.folder.mkdir(parents=True, exist_ok=True)
         init = self.folder / ".spiceinit"
         init.write_text("set ng_nomodcheck\n" + "".join(
             f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}\n" for name in OSDI))
+
+
+class Read(NamedTuple):
+    value: object           # 0 or 1, or None when the comparator did not resolve
+    split: object           # latch split after the falling edge, s, or None
+
+
+def latch_nodes(comparator):
+    return (f"v(xdut.{comparator}.la)", f"v(xdut.{comparator}.lb)")
+
+
+def falling_edge(corner, w, before):
+    """The last falling CAL_CLK edge at the IP's pin before an instant."""
+    edges = measure.crossing_times(w["time"], w["v(cal_clk)"], corner.vddd / 2, rising=False)
+    edges = edges[edges < before]
+    if edges.size == 0:
+        raise BenchError(f"no falling CAL_CLK edge before {before * 1e9:.2f} ns")
+    return float(edges[-1])
+
+
+def comparator_read(corner, w, falling, output, comparator):
+    """A comparator's output as the logic reads it after the decision at a falling edge."""
+    first, second = latch_nodes(comparator)
+    split = measure.latch_split(w["time"], w[first], w[second], falling,
+                                falling + CAL_PERIOD / 2, SPLIT_FRACTION * corner.vddd)
+    if split is None or split > DECISION_BOUND:
+        return Read(None, split)
+    try:
+        value = measure.read_level(w["time"], w[output], falling + CAL_PERIOD / 2 - READ_AHEAD,
+                                   corner.vddd, output)
+    except measure.MeasurementError:
+        return Read(None, split)
+    return Read(value, split)
+
+
+def nominal(corner):
+    """The corner without mismatch, in a folder of its own: the kit's sections without
+    "_mismatch". A block run draws its mismatch by instance order, so a mismatch sample's block
+    runs would not share the draws of its own trials."""
+    same = copy.copy(corner)
+    same.folder = corner.folder / "nominal"
+    same.mismatch = False
+    same.prepare()
+    same.header = same.folder / "header.spice"
+    text = corner.header.read_text()
+    same.header.write_text(re.sub(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text))
+    if "_mismatch" in same.header.read_text():
+        raise BenchError(f"mismatch sections are left in the nominal header of {corner.name}")
+    return same
 
 
 def figure(name, value):
@@ -133,7 +197,7 @@ def phase_steps(steps):
     accumulated = 0.0
     for index, (start, frequency) in enumerate(steps):
         end = steps[index + 1][0] if index + 1 < len(steps) else None
-        piece = f"({accumulated!r}+6.283185307179586*{frequency!r}*(time-{start!r}))"
+        piece = f"({float(accumulated)!r}+6.283185307179586*{float(frequency)!r}*(time-{float(start)!r}))"
         terms.append((start, end, piece))
         if end is not None:
             accumulated += 2 * 3.141592653589793 * frequency * (end - start)
@@ -172,7 +236,7 @@ def loads():
 
 def steady(f_out):
     """REF phase for an output frequency f_out, locked at the third harmonic."""
-    return f"6.283185307179586*{f_out / HARMONIC!r}*time"
+    return f"6.283185307179586*{float(f_out) / HARMONIC!r}*time"
 
 
 def falling_edge_delay(instant, period=CAL_PERIOD):

@@ -1,6 +1,7 @@
 import numpy as np
 
 import harness as h
+import lockdet
 import measure
 
 # Both edges at the corner's fine code, once from the supply ramp (the lock-trial rule) and once
@@ -11,11 +12,10 @@ HELD = 6e-9
 GAP = 3e-9
 
 
-def released(corner, f_out, fine):
+def released(corner, f_out, fine, edges):
     """Lock at the band centre, release it for GAP, then inject at f_out; returns the lock state
     10 ns after the second injection and the free-running frequency in the gap."""
-    lower, upper = h.point(corner).edges
-    centre = (lower + upper) / 2
+    centre = sum(edges) / 2
     again = h.INJECT_AT + HELD + GAP
     stop = again + h.DECIDE_AFTER
     phase = h.phase_steps([(0.0, centre / h.HARMONIC), (h.INJECT_AT + HELD, f_out / h.HARMONIC)])
@@ -42,10 +42,10 @@ def ramp(corner, f_out, fine):
 
 def main():
     corner = h.Corner()
-    point = h.point(corner)
+    fine, *edges = lockdet.model_points(corner)
     starts = {
-        "ramp": lambda f: ramp(corner, f, point.fine),
-        "released": lambda f: released(corner, f, point.fine),
+        "ramp": lambda f: ramp(corner, f, fine),
+        "released": lambda f: released(corner, f, fine, edges),
     }
     for label, trial in starts.items():
         frees = []
@@ -56,9 +56,9 @@ def main():
             h.note(f"{label} {f_out / 1e9:.3f} GHz: locked {locked}, free running {free / 1e9:.2f} GHz")
             return locked
 
-        for tabled, sign, side in zip(point.edges, (-1, 1), ("lower", "upper")):
-            edge = measure.bisect_edge(locks, tabled - sign * HALF_WINDOW,
-                                       tabled + sign * HALF_WINDOW, RESOLUTION)
+        for guess, sign, side in zip(edges, (-1, 1), ("lower", "upper")):
+            edge = measure.bisect_edge(locks, guess - sign * HALF_WINDOW,
+                                       guess + sign * HALF_WINDOW, RESOLUTION)
             h.figure(f"{label}_{side}_ghz", (edge.locked + edge.unlocked) / 2e9)
         h.figure(f"{label}_free_ghz", float(np.mean(frees)) / 1e9)
 

@@ -4,20 +4,18 @@ from typing import NamedTuple
 class Point(NamedTuple):
     coarse: int         # COARSE trim of this corner
     fine: int           # fine code that calibration settles on at 60 GHz
-    edges: tuple        # capture edges at that code, Hz
 
 
 # OPERATING POINTS
-# COARSE puts 60 GHz near the middle of the model's band at the middle codes (4, 0 and 7 at
-# typical, slow_cold and fast_hot), and calibration around the model settles on code 7 at every
-# corner. The edges are the transistors' at that code, bisected to 100 MHz by the lock-trial rule
-# (convergence runs at 0.5 ps, 2026-12-21, drawn core with its wiring). Every bench that takes
-# an entry checks it against the circuit (the fine code locks 60 GHz, each point beyond an edge
-# does not capture), so a stale entry fails the bench.
+# Only what the model cannot give. COARSE is a trim set at test, and the model's parameter runs
+# are taken at it. It puts 60 GHz near the middle of the model's band at the middle codes. The
+# fine code serves the parameter runs and the short benches that run no model (startup, power,
+# jump); lockdet fails when calibration around the model settles elsewhere at 60 GHz. Capture
+# edges come from the model at each run.
 POINTS = {
-    "typical": Point(coarse=4, fine=7, edges=(56.45e9, 63.15e9)),
-    "slow_cold": Point(coarse=0, fine=7, edges=(55.30e9, 63.67e9)),
-    "fast_hot": Point(coarse=7, fine=7, edges=(58.22e9, 63.83e9)),
+    "typical": Point(coarse=4, fine=7),
+    "slow_cold": Point(coarse=0, fine=7),
+    "fast_hot": Point(coarse=7, fine=7),
 }
 
 # CROSSED CORNERS

@@ -48,7 +48,7 @@ def main():
                + "XLOGIC cal_clk rst_n amp_ok lock_ok start3 start2 start1 start0\n"
                + "+ inj_en fine3 fine2 fine1 fine0 cal_done cal_locked vddd 0 calibration\n")
     vectors = ["v(outp)", "v(outn)", "v(cal_clk)", "v(fine3)", "v(fine2)", "v(fine1)",
-               "v(fine0)", "v(lock_ok)", "v(amp_ok)", "v(inj_en)"]
+               "v(fine0)", "v(lock_ok)", "v(amp_ok)", "v(inj_en)", *h.latch_nodes("xcmpl")]
     # The logic's compiled image is linked into the run folder, because d_cosim opens it by a
     # relative name when the transient starts.
     control = (f"shell ln -sf {h.ROOT / 'build/rtl/calibration_cosim.vvp'} .\n"
@@ -76,9 +76,18 @@ def report(corner, w, f_out, start, expected):
         raise h.BenchError("the logic made no decision after injection, so it did not act")
     h.note(f"REF at {f_out / h.HARMONIC / 1e9:.4g} GHz, start code {start}, "
            f"injection enabled at {injection[0] * 1e9:.2f} ns")
+    # A decision whose latch had not split by the comparators' bound counts as a mismatch,
+    # whatever the SR latch still showed.
+    resolved = []
     for decision in made:
+        read = h.comparator_read(corner, w, h.falling_edge(corner, w, decision.time), "v(lock_ok)",
+                                 "xcmpl")
+        split = "none" if read.split is None else f"{read.split * 1e9:.3f} ns"
+        if read.value is not None:
+            resolved.append(decision)
         h.note(f"decision at {decision.time * 1e9:.2f} ns: code {decision.code}, "
-               f"LOCK_OK {decision.decision}, model {int(expected[decision.code])}")
+               f"LOCK_OK {decision.decision}, latch split {split}"
+               f"{', unresolved' if read.value is None else ''}, model {int(expected[decision.code])}")
 
     # LOCK
     state = measure.lock_state(t, w["v(outp)"] - w["v(outn)"], f_out / h.HARMONIC, h.HARMONIC,
@@ -89,7 +98,10 @@ def report(corner, w, f_out, start, expected):
     h.figure("decisions", len(made))
     h.figure("accepted", sum(d.decision for d in made))
     h.figure("locked", int(state.locked))
-    h.figure("decision_mismatches", measure.decision_mismatches(made, expected))
+    unresolved = len(made) - len(resolved)
+    h.figure("unresolved", unresolved)
+    h.figure("decision_mismatches", unresolved + (measure.decision_mismatches(resolved, expected)
+                                                  if resolved else 0))
     if len({int(expected[decision.code]) for decision in made}) < 2:
         raise h.BenchError("the model expects the same decision for every code of the run, so the "
                            "run cannot tell a working lock comparator from a stuck one")

@@ -1,8 +1,9 @@
 from .checks import MeasurementError
 from .lock import (DetectorMargin, Edge, LockState, bisect_edge, bracket_edge, detector_margin,
                    lock_state)
-from .logic import Decision, decision_mismatches, decisions
+from .logic import Decision, decision_mismatches, decisions, latch_split, read_level
 from .power import average_power
+from .threshold import Threshold, midway
 from .waveform import (
     Envelope,
     Swing,
@@ -24,6 +25,7 @@ __all__ = [
     "LockState",
     "MeasurementError",
     "Swing",
+    "Threshold",
     "Waveforms",
     "average_power",
     "bisect_edge",
@@ -35,7 +37,10 @@ __all__ = [
     "differential_swing",
     "envelope",
     "frequency",
+    "latch_split",
     "lock_state",
+    "midway",
+    "read_level",
     "read_wrdata",
     "ring_q",
     "ripple_percent",

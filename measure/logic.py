@@ -2,7 +2,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .checks import MeasurementError, finite_number, positive_number, trace
+from .checks import MeasurementError, finite_number, positive_number, trace, window
 from .waveform import crossing_times
 
 LOW_FRACTION = 0.2
@@ -23,6 +23,39 @@ def _level(times, values, instant, logic_high, name):
             f"({fraction * logic_high:.3f} V, {fraction:.0%} of {logic_high} V)"
         )
     return int(fraction >= HIGH_FRACTION)
+
+
+def read_level(t, v, instant, logic_high, name="level"):
+    """The logic level (0 or 1) of v at instant. A value between 20% and 80% of logic_high, or
+    an instant outside the record, raises MeasurementError."""
+    times, values = trace(t, v, name)
+    high = positive_number(logic_high, "logic_high")
+    at = finite_number(instant, "instant")
+    if not times[0] <= at <= times[-1]:
+        raise MeasurementError(f"{name} is read at {at:.6e} s, outside the record "
+                               f"{times[0]:.6e} to {times[-1]:.6e} s")
+    return _level(times, values, at, high, name)
+
+
+def latch_split(t, a, b, start, stop, level):
+    """Delay from start to the first instant in [start, stop] at which |a - b| reaches level,
+    interpolated between samples, or None when it does not. A split already present at start
+    counts from start."""
+    times, first = trace(t, a, "a")
+    _, second = trace(times, b, "b")
+    begin, end = window(times, start, stop)
+    bound = positive_number(level, "level")
+    inside = (times > begin) & (times < end)
+    grid = np.concatenate(([begin], times[inside], [end]))
+    gap = np.abs(np.interp(grid, times, first) - np.interp(grid, times, second))
+    reached = np.flatnonzero(gap >= bound)
+    if reached.size == 0:
+        return None
+    index = int(reached[0])
+    if index == 0:
+        return 0.0
+    share = (bound - gap[index - 1]) / (gap[index] - gap[index - 1])
+    return float(grid[index - 1] + share * (grid[index] - grid[index - 1]) - begin)
 
 
 def decisions(

@@ -66,15 +66,20 @@ cla ampok 0 10f
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(clk) v(lockok) v(ampok) v(diff) v(ldp) v(ldn) v(ado) v(adr) i(vdd)
+save v(vdd) v(clk) v(lockok) v(ampok) v(diff) v(ldp) v(ldn) v(ado) v(adr) i(vdd) v(xlock.la) v(xlock.lb) v(xamp.la) v(xamp.lb)
 tran 0.5p 78n
 
 * DECISIONS
-* Cycle k decides at 4k+2 ns and is read 1.9 ns later. The last two decisions of each level
-* are judged, the first one after a step is not.
+* Cycle k decides at 4k+2 ns and is read 1.9 ns later, where the logic samples it. A decision
+* whose latch nodes have not split by 80% of the supply 1.5 ns after the falling edge counts as
+* wrong, because the SR latch would still show the cycle before. The last two decisions of each
+* level are judged, the first one after a step is not.
 let half = v(vdd)[0] / 2
+let lock_split = abs(v(xlock.la) - v(xlock.lb))
+let amp_split = abs(v(xamp.la) - v(xamp.lb))
 let wrong_lock = 0
 let wrong_amp = 0
+let unsplit = 0
 let judged = 0
 let cycle = 1
 repeat 18
@@ -83,19 +88,24 @@ repeat 18
     meas tran expect find v(diff) at=$&cycle*4n+1.9n
     meas tran lock_level find v(lockok) at=$&cycle*4n+3.9n
     meas tran amp_level find v(ampok) at=$&cycle*4n+3.9n
+    meas tran lock_gap find lock_split at=$&cycle*4n+3.525n
+    meas tran amp_gap find amp_split at=$&cycle*4n+3.525n
     let want = expect gt 0
-    if abs(lock_level - want * 2 * half) gt half / 2
+    if (abs(lock_level - want * 2 * half) gt half / 2) or (lock_gap lt 1.6 * half)
       let wrong_lock = wrong_lock + 1
     end
-    if abs(amp_level - want * 2 * half) gt half / 2
+    if (abs(amp_level - want * 2 * half) gt half / 2) or (amp_gap lt 1.6 * half)
       let wrong_amp = wrong_amp + 1
+    end
+    if (lock_gap lt 1.6 * half) or (amp_gap lt 1.6 * half)
+      let unsplit = unsplit + 1
     end
     let judged = judged + 1
   end
   let cycle = cycle + 1
 end
 let decisions_ok = (wrong_lock eq 0) and (wrong_amp eq 0) and (judged eq 12)
-print wrong_lock wrong_amp decisions_ok
+print wrong_lock wrong_amp unsplit decisions_ok
 
 * DELAYS
 meas tran delay_rise trig v(clk) val=$&half fall=1 td=28.5n targ v(lockok) val=$&half rise=1 td=28.5n
