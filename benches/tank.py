@@ -148,8 +148,9 @@ def pair_runs(corner, point, y_off):
 
 def injection_runs(corner, point, y_off):
     """I3 with the primary held at VDD and the pair off, at the REF steps of INJECTION_STEPS,
-    as a current into the tank with its phase against REF. A last step drives the primary at
-    60 GHz, in step with REF, for the load that the switching injection pair puts on it."""
+    as a current into the tank with its phase against REF at the pin, and the pin's phase
+    against the source EMF. A last step drives the primary at 60 GHz, in step with REF, for the
+    load that the switching injection pair puts on it."""
     steps = INJECTION_STEPS + ((INJECTION_STEPS[-1][0] + 1e-9, CENTRE),)
     drive_at = steps[-1][0]
     stop = drive_at + 1e-9
@@ -159,7 +160,7 @@ def injection_runs(corner, point, y_off):
              f"BDN dn 0 v={corner.vdd!r} - {wave}\nVMN dn primn 0\n"
              + h.reference(ref_phase))
     name = "tank_injection"
-    vectors = ["v(primp)", "v(primn)", "i(vmp)", "i(vmn)"]
+    vectors = ["v(primp)", "v(primn)", "i(vmp)", "i(vmn)", "v(ref)"]
     h.run(corner, name, tank_deck(corner, point.coarse, point.fine, False, ports, inj_en=True),
           h.transient(name, vectors, stop, h.TRIAL_STEP))
     w = h.waves(corner, name, vectors)
@@ -167,24 +168,39 @@ def injection_runs(corner, point, y_off):
     # i(vmp) flows from the source into the primary's loads, so the current that the injection
     # pair puts into the tank is its negative.
     into_tank = -(w["i(vmp)"] - w["i(vmn)"]) / 2
-    found = {}
+    against_emf, pins = {}, {}
     for index, (start, f_out) in enumerate(steps):
         end = steps[index + 1][0] if index + 1 < len(steps) else stop
         settled = start + (1e-9 if index == 0 else 0.4e-9)
         # The carrier is three times REF's phase, so phase 0 is cos(3 x REF's phase).
         accumulated = reference_phase(steps, start)
-        wave = (lambda s, f=f_out, a=accumulated, o=start:
-                h.HARMONIC * a + 2 * np.pi * f * (np.asarray(s) - o))
+        fundamental = (lambda s, f=f_out, a=accumulated, o=start:
+                       a + 2 * np.pi * f / h.HARMONIC * (np.asarray(s) - o))
+        wave = (lambda s, fundamental=fundamental: h.HARMONIC * fundamental(s))
         current = phasor(t, into_tank, wave, settled, end)
         if index < len(INJECTION_STEPS):
-            found[f_out] = current
+            against_emf[f_out] = current
+            pins[f_out] = pin_phase(t, w["v(ref)"], fundamental, settled, end)
         else:
             voltage = phasor(t, w["v(primp)"] - w["v(primn)"], wave, settled, end)
-            load = (found[CENTRE] - current) / voltage - y_off
-    frequencies = sorted(found)
+            load = (against_emf[CENTRE] - current) / voltage - y_off
+    frequencies = sorted(against_emf)
+
+    # I3 AGAINST THE PIN
+    # REF at the pin is the EMF turned by the pin's phase p, so the output's carrier on the
+    # pin's axis is turned by 3 p, and I3's phase against the pin is its phase against the EMF
+    # less 3 p.
+    found = {f: against_emf[f] * np.exp(-1j * h.HARMONIC * pins[f]) for f in frequencies}
     return (frequencies, [abs(found[f]) for f in frequencies],
             [float(np.degrees(np.angle(found[f]))) for f in frequencies],
-            float(load.real), float(load.imag / (2 * np.pi * CENTRE)))
+            float(load.real), float(load.imag / (2 * np.pi * CENTRE)),
+            [float(np.degrees(pins[f])) for f in frequencies])
+
+
+def pin_phase(t, v, carrier_phase, start, stop):
+    """REF's phase at the pin against its source EMF, rad of REF, over [start, stop]. The EMF
+    is REF_EMF_PEAK sin(carrier_phase), whose phasor lies at -90 degrees on the carrier's axis."""
+    return float(np.angle(1j * phasor(t, v, carrier_phase, start, stop)))
 
 
 def reference_phase(steps, at):
@@ -199,25 +215,39 @@ def reference_phase(steps, at):
 
 
 # TRACK-AND-HOLD
-def detector_run(corner):
+def detector_run(corner, point):
     """G, the sampling phase at 60 GHz and, through the clock's phase against REF, at 56 and
-    64 GHz, the offset and the settling, in one run of the track-and-hold bench's circuit."""
+    64 GHz, the offset and the settling, in one run of the track-and-hold bench's circuit. REF
+    carries the core with its injection pair on and the lock detector's wires, as in
+    tank_deck, and the phases are taken against REF at the pin."""
     steps = [(0.0, CENTRE)] + [(start, f) for start, f in CLOCK_STEPS[:-1]]
     ref_phase = h.phase_steps([(start, f / h.HARMONIC) for start, f in steps])
     drive = track_hold.DRIVE
     source = (f"BDRV pa pb i=(time < {QUIET_END!r} ? 0 : {drive!r}) * "
               f"sin({h.HARMONIC}*({ref_phase}) + (time < {COSINE_END!r} ? 1.5707963267948966 : 0))\n")
-    netlist = track_hold.deck(corner, 0, 0.0).replace(
-        f"IDRV pa pb sin(0 0 {track_hold.F_OUT:g} 0 0 0)\n", source)
-    if source not in netlist:
-        raise h.BenchError("the track-and-hold deck's drive line was not found")
-    netlist = netlist.replace(h.reference(f"6.283185307179586*{CENTRE / h.HARMONIC!r}*time"),
-                              h.reference(ref_phase))
-    if h.reference(ref_phase) not in netlist:
-        raise h.BenchError("the track-and-hold deck's REF line was not found")
+    # The core's primary is held at VDD through zero-volt sources, as in the injection run. On
+    # 1 uH feeds alone the switched injection pair swings its collectors down to 0.52 V.
+    loads = ("XCORE core_primp core_primn core_outp core_outn ref 0 vbinj fine3 fine2 fine1 fine0 "
+             "vdd 0 core\n"
+             "VCP vdd core_primp 0\nVCN vdd core_primn 0\n"
+             f"LFS1 vct2 core_outp {FEED}\nLFS2 vct2 core_outn {FEED}\n"
+             + h.code_levels("fine", point.fine, 4, corner.vddd)
+             + h.level("INJ", "inj_en", corner.vddd)
+             + "XWLOCK ref bufp bufn ldp ldn 0 lock_detector_wires\n")
+    edits = (
+        (f"IDRV pa pb sin(0 0 {track_hold.F_OUT:g} 0 0 0)\n", source, "drive"),
+        (h.reference(f"6.283185307179586*{CENTRE / h.HARMONIC!r}*time"), h.reference(ref_phase), "REF"),
+        ("* injection pair and core on REF\nCINJ ref 0 60f\n", loads, "REF load"),
+        ("XBIAS ibias 0 vbosc ", "XBIAS ibias inj_en vbosc ", "bias"),
+    )
+    netlist = track_hold.deck(corner, 0, 0.0)
+    for line, replacement, what in edits:
+        if netlist.count(line) != 1:
+            raise h.BenchError(f"the track-and-hold deck's {what} line was not found once")
+        netlist = netlist.replace(line, replacement)
     name = "tank_detector"
     stop = CLOCK_STEPS[-1][0]
-    vectors = ["v(ldp)", "v(ldn)", "v(secp)", "v(secn)", "v(gclk)"]
+    vectors = ["v(ldp)", "v(ldn)", "v(secp)", "v(secn)", "v(gclk)", "v(ref)"]
     h.run(corner, name, netlist, h.transient(name, vectors, stop, h.TRIAL_STEP))
     w = h.waves(corner, name, vectors)
     t = w["time"]
@@ -239,13 +269,12 @@ def detector_run(corner):
     inputs = np.array([[a_first.real, -a_first.imag], [a_second.real, -a_second.imag]])
     real, imaginary = np.linalg.solve(inputs, np.array([first - quiet, second - quiet]))
     gain = float(np.hypot(real, imaginary))
-    phase_60 = float(np.degrees(np.arctan2(imaginary, real)))
     settle_pct = 100 * abs(first - decision) / abs(first - quiet)
 
     # SAMPLING PHASE AGAINST FREQUENCY
     # The switches conduct at the clock's peak, so a clock that lags REF by d more samples the
     # output 3 d later, in degrees of the output.
-    clock = {}
+    clock, pins = {}, {}
     spans = [(SINE_END - HOLD_SPAN, SINE_END, CENTRE)] + [
         (start + 0.5e-9, CLOCK_STEPS[index + 1][0], f) for index, (start, f) in enumerate(CLOCK_STEPS[:-1])]
     for start, stop_, f_out in spans:
@@ -254,11 +283,20 @@ def detector_run(corner):
         wave = (lambda s, f=f_out, a=accumulated, o=origin:
                 a + 2 * np.pi * f / h.HARMONIC * (np.asarray(s) - o))
         clock[f_out] = np.angle(phasor(t, w["v(gclk)"], wave, start, stop_))
+        pins[f_out] = pin_phase(t, w["v(ref)"], wave, start, stop_)
+
+    # AGAINST THE PIN
+    # On the pin's axis the output's carrier is turned by 3 p for the pin's phase p, so A
+    # turns back by 3 p and the sampling phase forward by 3 p for Re(g A) to stay the same.
+    # The clock's phase against the pin is its phase against the EMF less p.
+    phase_60 = float(np.degrees(np.arctan2(imaginary, real) + h.HARMONIC * pins[CENTRE]))
+    against_pin = {f: clock[f] - pins[f] for f in clock}
     frequencies = sorted(clock)
-    phases = [phase_60 - 3 * np.degrees(np.angle(np.exp(1j * (clock[f] - clock[CENTRE]))))
+    phases = [phase_60 - 3 * np.degrees(np.angle(np.exp(1j * (against_pin[f] - against_pin[CENTRE]))))
               for f in frequencies]
     return {"gain": gain, "frequency": frequencies, "phase_deg": phases, "offset": quiet,
-            "settle_pct": settle_pct, "threshold": h.VRL}
+            "settle_pct": settle_pct, "threshold": h.VRL,
+            "ref_pin_deg": [float(np.degrees(pins[f])) for f in frequencies]}
 
 
 # START-UP
@@ -321,8 +359,11 @@ def parameters(corner):
     coils = coil_parameters((h.ROOT / "ip/coils.spice").read_text())
     primary, secondary, y_off = ac_runs(corner, point)
     currents, capacitances = pair_runs(corner, point, y_off)
-    frequencies, i3, i3_phase, load_g, load_c = injection_runs(corner, point, y_off)
-    detector = detector_run(corner)
+    frequencies, i3, i3_phase, load_g, load_c, injection_pin = injection_runs(corner, point, y_off)
+    detector = detector_run(corner, point)
+    h.note("REF at the pin against its EMF at 60 GHz: "
+           f"{injection_pin[frequencies.index(CENTRE)]:.1f} degrees in the injection run, "
+           f"{detector['ref_pin_deg'][detector['frequency'].index(CENTRE)]:.1f} in the detector run")
     amp_ok, free, amplitude, running, y_primary, y_secondary = startup_run(corner, point)
     result = {
         "corner": corner.name,
@@ -334,7 +375,7 @@ def parameters(corner):
         "oscillator": {"amplitude": list(AMPLITUDES), "current": currents,
                        "capacitance": capacitances},
         "injection": {"frequency": frequencies, "current": i3, "phase_deg": i3_phase,
-                      "conductance": load_g, "capacitance": load_c},
+                      "conductance": load_g, "capacitance": load_c, "ref_pin_deg": injection_pin},
         "detector": detector,
         "timing": {"amp_ok": amp_ok, "first_edge": FIRST_EDGE, "period": h.CAL_PERIOD},
         # a check on the model, not an input to it

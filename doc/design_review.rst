@@ -5,7 +5,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
 requirements and the plan alone. A second reading of the plan and the specification added two
 cases (R2-1 and R2-2). The first circuit was then reviewed against its own runs (DR-9 to DR-13),
 and the revised plan once more (DR-14 to DR-18). A review of the drawn core and of the benches'
-integration added DR-19 to DR-24. Each row gives the failing case, its severity, the fix and the test or run
+integration added DR-19 to DR-24, and a review of how the lock detector is judged added DR-25 to
+DR-28. Each row gives the failing case, its severity, the fix and the test or run
 that covers it. "Pending" means that run comes with a later part.
 
 .. list-table::
@@ -225,3 +226,43 @@ that covers it. "Pending" means that run comes with a later part.
      - Moderate
      - Contacts and Metal1 on all four sides of every ring.
      - DRC and LVS in ``signoff/core.toml``.
+   * - DR-25
+     - LOCK_OK comes out of an SR latch that always sits at a rail, and the benches read it 1.3 ns
+       after the falling edge while the logic samples it 2 ns after. A StrongARM that had not
+       resolved would have shown the previous cycle's decision.
+     - Serious
+     - Every bench that judges a comparator reads it 20 ps before the logic's rising edge and
+       counts the decision only when the StrongARM's latch nodes have split by 80% of VDDD within
+       1.5 ns of the falling edge, the bound of the logic's timing constraint. An unresolved
+       decision is a wrong one.
+     - ``lockdet`` (latch split and unresolved count at every point), ``whole`` (each decision's
+       split), ``strongarm_block`` (split at 1.5 ns for both comparators) and
+       ``tests/test_measure_latch.py``.
+   * - DR-26
+     - The points beyond the lock edges came from a table. At fast_hot its edges were taken at
+       code 8 while code 7 is judged, so the upper point lay 0.3 GHz beyond that code's edge. A
+       bench that fails only when a beyond point captures passes an edge tabled too far out.
+     - Serious
+     - lockdet takes the fine code and both edges from the model at the corner and checks them
+       both ways on the transistors: 0.25 GHz inside each edge must capture and 1 GHz beyond it
+       must not. The operating-point table keeps only COARSE and the fine code of the benches
+       that run no model.
+     - ``lockdet`` at every corner. At slow_cold the model's upper edge stands 0.55 GHz above the
+       transistors', so the bench fails there (pending).
+   * - DR-27
+     - VRL was set midway between outputs of the very samples that ``lock_detector_mismatch``
+       judges, so its margin on those draws held by construction.
+     - Moderate
+     - VRL and VRA are set from the corners and 16 samples of another seed set
+       (``make thresholds``), with the margin in sigma stated in the datasheet. The sign-off's 16
+       samples are judged once, as they fall.
+     - ``make thresholds`` and ``benches/thresholds.py`` with ``tests/test_thresholds.py``.
+   * - DR-28
+     - The model's sampling phase was measured with REF loaded by a 60 fF stand-in and against
+       the source EMF, and I3's phase with the real injection pair on REF. A difference in REF's
+       phase at the pin enters the predicted held output three times over.
+     - Moderate
+     - Both phases are taken against v(ref) at the IP's REF pin, in parameter runs that load REF
+       with the real blocks.
+     - The parameter runs in ``benches/tank.py`` at every corner, through ``whole`` and
+       ``calibration``.

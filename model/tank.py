@@ -18,7 +18,7 @@ def pair_capacitance(parameters, amplitude):
 
 def injection_current(parameters, frequency):
     """I3 as a complex current into the tank at the output frequency, with its phase against
-    REF (0 is cos of three times REF's phase)."""
+    REF at the IP's pin (0 is cos of three times that phase)."""
     table = parameters["injection"]
     magnitude = np.interp(frequency, table["frequency"], table["current"])
     phase = np.interp(frequency, table["frequency"], np.unwrap(np.radians(table["phase_deg"])))

@@ -427,7 +427,24 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
   sample drawing the same tank noise from its table (clean-clone run of `.ci/run`, 2026-12-21,
   xmu 0.498) its centre read 140.1 mV and 1 GHz beyond each edge -2.6 and -3.6 mV. Before the
   table each sample's seed also drew its own noise, so the 19.2 mV of the gear run may owe to
-  that draw as much as to the devices' mismatch; this has not been separated.
+  that draw as much as to the devices' mismatch.
+- Separated (centre point of sample 16 rerun by hand with `lockdet.point_run` from the files of
+  that clean-clone run, 2026-12-21, 15 trials): with noise tables of seeds 1, 2, 3, 4 and 16 the
+  centre read 140.0 to 140.1 mV, and the nominal typical part read 123.5 to 123.7 mV with seeds 1
+  to 4. Every trial locked with LOCK_OK 1. The noise draw moves the centre by 0.2 mV at most, and
+  sample 16's devices lift it 16 mV above the nominal part.
+- At the gear run's point (59.0 GHz, code 8, gear at 1 ps) on today's netlist, sample 16 read
+  41.8 and 42.0 mV with two tables and the nominal part 16.5 mV. The old `trrandom` source raised
+  them to 112.2 and 90.2 mV, and the same source at 1 pA also gave 112.2 mV, so its breakpoints
+  every 4 ps moved the gear result and its noise did not.
+- The 19.2 mV cannot be rerun. The kit draws mismatch in the order of the netlist's instances
+  and the core comes first. Its schematic held 90 devices with mismatch on the day of that run and
+  the sign-off core holds 202, so seed 16 now gives every device of every block another draw.
+  The devices' mismatch of that netlist is the likely cause, and the block is not found.
+- The kit's `mm_ok=0` skips that instance's draws, so every later instance takes its neighbour's
+  numbers. A block can be switched off alone only with a copy of the mismatch libraries in which
+  `mm_ok` multiplies each draw; such a copy (outside the project) kept every other node within
+  1e-7 V of the kit's result.
 
 ## AMP_OK never rose at slow_cold
 
@@ -496,7 +513,17 @@ crossing of slow transistors cold at 1.14 V is the locked slow_cold corner itsel
   60.5 GHz from START 0 is the slow_cold point. In the runs from START 14 code 0 read as locked
   after codes 14 and 15 had held the lock, while a trial from the supply ramp read 15.1 mV at
   60.25 GHz: the held output depends on the state that the oscillator comes from, which the
-  model has to carry. With VRL 39 mV the whole runs at typical (60 GHz, START 0) and fast_hot
+  model has to carry.
+- Later (model of the clean-clone run of 2026-12-21, at slow_cold with COARSE 0 and at typical):
+  the model does not show this. At code 0 and 60.25 GHz Adler's condition holds, the band from the
+  supply ramp (57.28 to 60.89 GHz at slow_cold) holds the point as well as the hold-in band after
+  code 15 (57.88 to 60.89 GHz), and the held output is 100.3 mV from either state (106.1 mV at
+  typical). Stepped through codes 14, 15 and 0, the model accepts all three. Its locked output
+  depends on the frequency and the codes alone, and the starting state only decides whether a lock
+  forms, so it cannot show a lock that reads low. The 15.1 mV was such a lock. The whole run from
+  START 0 at 60.25 GHz accepted code 0 too, about 16 ns after injection, while the point run
+  decided 10 ns after it, so the detector's slow rise at slow_cold may explain the low reading.
+  That has not been run. With VRL 39 mV the whole runs at typical (60 GHz, START 0) and fast_hot
   (61.5 GHz, START 0) decided 0, 1 and 1 and ended locked.
 - Open: 62 GHz lies within 0.75 GHz of the upper edge at every code at typical and read
   -32.2 mV at code 8, so calibration at 62 GHz is likely to accept no code. A detector whose
@@ -1084,3 +1111,49 @@ final extraction put through the former merge.
 - Kept stripes cost about 1.6 times the CPU of the joined netlist.
 - In the same runs the extracted core ran at 64.35 GHz with the stripes kept and at 63.93 GHz
   with them joined, over the last nanosecond (single runs, no detectors on the primary).
+
+## Lock decisions read where the logic reads them
+
+- Seen: LOCK_OK comes out of the SR latch behind the StrongARM, which holds the previous decision
+  and always sits at a rail, so lockdet's check for an undecided output could never fire. It read
+  LOCK_OK 1.3 ns after the falling edge, the typical decision time, while the logic samples it on
+  the rising edge 2 ns after. A StrongARM that had not resolved would have shown the decision of
+  the cycle before.
+- Fix: every bench that judges a comparator reads it 20 ps before the logic's rising edge and
+  counts the decision only when the StrongARM's latch nodes (LA and LB) have split by 80% of
+  VDDD within 1.5 ns of the falling edge, the bound that the logic's timing constraint gives the
+  comparators. An unresolved decision counts as wrong in lockdet and as a mismatch in whole. The
+  strongarm block bench checks the split 1.5 ns after each falling edge for both comparators.
+- Result: in the lockdet runs at the corners (2026-12-21, drawn core extracted, other blocks
+  schematic) every decision split, at 0.54 ns at the centre and at most 0.68 ns at any point.
+  The strongarm block bench at typical found every judged decision of both comparators split by
+  1.20 V at 1.5 ns, and still 2 of 12 lock and 2 of 12 amplitude decisions wrong 1 mV from the
+  thresholds, as before.
+
+## Lockdet at the model's edges
+
+- Seen: the points beyond the lock edges came from a table of bisected edges. At fast_hot the
+  table held code 8's edges while code 7 is judged, so the upper point lay 0.3 GHz beyond code
+  7's edge instead of 1 GHz. The bench failed only when a beyond point captured, so an edge tabled
+  too far out passed.
+- Fix: lockdet takes the fine code that calibration around the model settles on at 60 GHz and
+  that code's capture edges from the supply ramp, from the model's parameter runs at the same
+  corner. At a corner it checks them both ways: the point 0.25 GHz inside each edge must capture
+  and the point 1 GHz beyond it must not, so a stale edge fails the bench either way. A mismatch
+  sample runs the parameter runs with the kit's nominal sections, because the kit draws mismatch
+  by instance order and the parameter decks order their instances differently from a trial.
+  The operating-point table keeps COARSE and the fine code of the benches that run no model.
+- Result (`signoff sim signoff/pucora.toml lockdet --corner C --samples 0`, 2026-12-21):
+
+| Corner | Model's edges at code 7, GHz | Transistors' edges (lockrange), GHz | 0.25 GHz inside | 1 GHz beyond, mV | Centre, mV | Margin, mV |
+|---|---|---|---|---|---|---|
+| typical | 56.893 to 62.649 | 56.54 to 63.10 | both captured | 3.1 and -8.5 | 124.5 | 121.4 |
+| slow_cold | 55.245 to 64.028 | 55.49 to 63.48 | 63.778 GHz not captured | not run | 81.1 | none |
+| fast_hot | 58.431 to 63.353 | 58.08 to 63.90 | both captured | 0.3 and -32.3 | 114.2 | 113.9 |
+
+- At slow_cold the model's band is 0.8 GHz wider than the transistors' and its upper edge stands
+  0.55 GHz too high, so the bench fails there as a stale edge and `lock_detector` has no figure
+  at slow_cold. At typical and fast_hot the model's band is 0.8 and 0.9 GHz narrower. The model
+  takes lock from Adler's condition at the free-running amplitude and has no capture time, while
+  a trial must lock within 10 ns of injection. That is a likely cause at the upper edge, where the
+  pull-in is slowest, and it is not mended.
