@@ -24,11 +24,14 @@ REF_EMF_PEAK = 0.225          # 450 mVpp single-ended EMF behind 50 ohm
 CAL_PERIOD = 4e-9             # 250 MHz calibration clock
 CLOCK_DELAY = 2e-9            # first rising CAL_CLK edge
 EDGE = 50e-12
-# VRL sits midway between the lowest locked centre output (66.2 mV, mismatch sample 7 at typical)
-# and the highest output 1 GHz beyond an edge (11.1 mV, below the slow_cold band) of the lockdet
-# runs, so both sides keep about 27 mV against the comparator's offset.
+# THRESHOLDS
+# VRA lies midway between the lowest amplitude-detector output of a running oscillator (48.8 mV)
+# and the highest with the tank quiet (3.1 mV), over the corners and 16 samples of seed set 1000
+# (make thresholds). The same rule puts VRL at 79.0 mV, 2 mV under slow_cold's locked centre,
+# where calibration at 58 GHz accepts no code, so VRL stays where the sign-off's own lockdet
+# samples put it in the first circuit (design notes, 'Thresholds from another seed set').
 VRL = 0.039                   # lock threshold, differential
-VRA = 0.030                   # amplitude threshold, differential
+VRA = 0.026                   # amplitude threshold, differential
 HARMONIC = 3
 
 # LOCK TRIAL

@@ -1157,3 +1157,39 @@ final extraction put through the former merge.
   takes lock from Adler's condition at the free-running amplitude and has no capture time, while
   a trial must lock within 10 ns of injection. That is a likely cause at the upper edge, where the
   pull-in is slowest, and it is not mended.
+
+## Thresholds from another seed set
+
+- Seen: VRL (39 mV) was set midway between the lowest locked centre output and the highest
+  output beyond an edge of the very mismatch samples that `lock_detector_mismatch` judges, so its
+  margin on those draws held by construction.
+- Run (`make thresholds`, seed set 1000, 2026-12-21, drawn core extracted, other blocks
+  schematic; the slow_cold and fast_hot lockdet runs of the same day stand for the corners): the
+  lockdet trials at typical and in 16 samples of seed set 1000, the corners, and the amplitude
+  detector's block bench with the tank quiet at the corners and in 16 samples of the same set.
+  `benches/thresholds.py` takes the outputs from the trial notes, so slow_cold, which fails its
+  edge check, still gives its centre and the trials it ran.
+
+| Output | Corners | Samples (mean, sigma, range) |
+|---|---|---|
+| Locked centre, mV | 124.5, 81.1, 114.2 | 115.7, 13.9, 87.1 to 134.9 |
+| Beyond an edge, not locked, mV | 3.1, -8.5, 0.3, -32.3 | 1.1, 19.6, -54.4 to 76.9 |
+| Amplitude detector running, before injection, mV | 54.3 to 84.1 | 64.8, 8.7, 48.8 to 87.4 |
+| Amplitude detector with the tank quiet, mV | 0.0 | -0.1, 1.8, -3.1 to 3.1 |
+
+- VRA: midway between 48.8 and 3.1 mV is 26.0 mV, 4.5 sigma under the running samples' mean and
+  14.9 sigma over the quiet ones. VRA is now 26 mV (was 30).
+- VRL: the same rule gives 79.0 mV, midway between slow_cold's centre (81.1 mV) and 76.9 mV in
+  sample 8 at 63.649 GHz, 1 GHz above the model's edge. That point held its phase from 12 ns on
+  (drift under 4 MHz) but its phase ripple of 0.53 rad over the judged span exceeds the
+  lock-trial rule's 0.5 rad, so the rule calls it unlocked. Without it the worst unlocked output
+  is 35.3 mV (sample 6 at 64.649 GHz, running free at 61.4 GHz), and the rule would give 58.2 mV.
+  Around the model of 2026-12-21, 58 mV leaves calibration at 58 GHz with no accepted code at
+  typical and moves fast_hot's code at 60 GHz to 6, and 79 mV also moves slow_cold's to 5. We
+  keep VRL at 39 mV, which sits 5.5 sigma under the locked samples' mean and 1.9 sigma over the
+  unlocked ones. In this draw samples 6 and 8 decide wrong at it (14 of 16 correct).
+- Open: the lock detector does not separate a locked centre from every point 1 GHz beyond the
+  model's edge under mismatch. Two causes show in this draw. A lock near the upper edge carries a
+  phase ripple at REF's period that the lock-trial rule reads as no lock, and a free-running
+  sample can hold 35 mV on the detector. Averaging the trial's phase over each REF period, and a
+  detector whose offset under a running oscillator is trimmed or sampled twice, are the next steps.
