@@ -93,7 +93,7 @@ Simulation CPU minutes (the ngspice processes of a bench, noted in its log) and 
 time of one run, with eight cores shared. Before: the clean-clone run of 2026-12-21 at trap
 0.5 ps with the tank noise as `trrandom` (commit a80362e). After: the clean-clone run of
 2026-12-21 with the noise from its table, xmu 0.498 and the trial cuts of the design notes.
-The benches that use the model include its parameter runs, about 3.2 CPU minutes a corner.
+The benches that use the model include its parameter runs, about 5 CPU minutes a corner.
 
 | Bench | Runs | CPU minutes before | CPU minutes after | Wall minutes, longest run, after |
 |---|---|---|---|---|
@@ -173,7 +173,7 @@ wire loads beside the top level in `ip/pucora.spice`.
 | IBIAS | analog in | 50 uA reference current into the pin |
 | COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 0, 4 and 7 at slow_cold, typical and fast_hot) |
 | CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
-| VRA_P, VRA_N | analog in | Amplitude threshold pair (30 mV differential around 0.3 V in the benches) |
+| VRA_P, VRA_N | analog in | Amplitude threshold pair (26 mV differential around 0.3 V in the benches) |
 | VRL_P, VRL_N | analog in | Lock threshold pair (39 mV differential around 0.3 V) |
 | AMP_OK, LOCK_OK | digital out | Latched comparator decisions |
 | INJ_EN, FINE3..0 | digital in | From the calibration logic |
@@ -189,7 +189,7 @@ The calibration logic adds RST_N and START3..0 as inputs and CAL_DONE and CAL_LO
 | `rtl/` | Calibration logic and its co-simulation wrapper |
 | `flow/` | Configuration, constraints and scripts of the logic's run through the stock OpenROAD flow |
 | `model/` | The Adler-type model of the coupled tank, with `benches/tank.py` for its parameter runs |
-| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly and the integration setting, `points.py` for the operating point of each corner, `design.toml` for the design runs, `drawn_core.py` for the design runs of the core alone |
+| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly and the integration setting, `points.py` for each corner's COARSE and the fine code of the benches that run no model, `thresholds.py` for VRL and VRA from a design run, `design.toml` for the design runs, `drawn_core.py` for the design runs of the core alone |
 | `benches/blocks/` | Block benches of the comparator, bank driver and amplitude detector |
 | `measure/` | Waveform measurements (lock, phase, swing, envelope, power, decisions) |
 | `tests/` | Unit tests of `measure` and of the model, RTL tests in `tests/rtl/`, planted faults in `tests/faults/` |

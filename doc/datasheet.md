@@ -33,9 +33,9 @@ simulated.
 | IBIAS | in | 50 uA into the pin |
 | COARSE2..0 | in | Coarse trim, set once per part at test |
 | CAL_CLK | in | 250 MHz calibration clock |
-| VRA_P, VRA_N | in | Amplitude threshold, 30 mV differential around 0.3 V |
+| VRA_P, VRA_N | in | Amplitude threshold, 26 mV differential around 0.3 V |
 | VRL_P, VRL_N | in | Lock threshold, 39 mV differential around 0.3 V |
-| AMP_OK, LOCK_OK | out | Comparator decisions, latched on the falling edge of CAL_CLK |
+| AMP_OK, LOCK_OK | out | Comparator decisions, made within 1.5 ns of the falling edge of CAL_CLK and held until the next one |
 | RST_N | in | Calibration reset, active low |
 | START3..0 | in | First fine code of the calibration sweep |
 | INJ_EN | out | Injection enable from the logic |
@@ -64,17 +64,25 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   part faster than fast_hot has no coarse step left.
 - The fine bank moves the upper capture edge by about 2 GHz from code 0 to code 8 and little
   after, and moves the lower edge by under 1.5 GHz (model).
-- VRL (39 mV) lies midway between the lowest locked output at the band centre in mismatch
-  samples 1 to 15 at typical (66.2 mV) and the highest output 1 GHz beyond an edge (11.1 mV).
-  In the clean-clone run of 2026-12-21 (noise from its table, xmu 0.498) every sample's centre
-  read 67.0 mV or more and every point beyond an edge 13.6 mV or less.
-- VRA (30 mV) sits far above the quiet amplitude detector, which reads within 0.01 mV of zero
-  on its block bench.
+- VRA (26 mV) lies midway between the lowest amplitude-detector output of a running oscillator
+  (48.8 mV) and the highest with the tank quiet (3.1 mV), over the three corners and 16 mismatch
+  samples of a seed set other than the sign-off's (`make thresholds`, seed set 1000,
+  2026-12-21). It stands 4.5 sigma under the running samples' mean and 14.9 sigma over the quiet
+  ones.
+- VRL (39 mV) stands 5.5 sigma under the mean locked output at the band centre (115.7 mV, sigma
+  13.9 mV) and 1.9 sigma over the mean output beyond an edge (1.1 mV, sigma 19.6 mV) in those 16
+  samples. Midway between the worst locked output (81.1 mV, slow_cold) and the worst unlocked one
+  (76.9 mV, a sample's lock 1 GHz beyond the model's edge that the lock-trial rule reads as
+  unlocked) would be 79.0 mV, which leaves calibration at 58 GHz with no accepted code, so VRL
+  is not moved. Two of the 16 samples decide wrong at 39 mV (see Open items).
 
 ## Calibration
 
-The logic runs on CAL_CLK. The comparators latch on the falling edge and the logic samples them
-on the next rising edge.
+The logic runs on CAL_CLK. The comparators decide on the falling edge and the logic samples them
+on the next rising edge. The benches read AMP_OK and LOCK_OK 20 ps before that edge and count a
+decision only when the StrongARM's latch nodes have split by 80% of VDDD within 1.5 ns of the
+falling edge, the bound of the logic's timing constraint. In the lockdet runs every decision split
+within 0.82 ns.
 
 | State | Cycles | Action |
 |---|---|---|

@@ -587,8 +587,8 @@ calibration logic's sequence around it.
 |---|---|
 | AC, coils removed, pair and injection off | C and G of the primary at every COARSE, of the secondary at every fine code |
 | primary driven at 60 GHz, 0.1 to 0.6 V, pair on | Iosc and the pair's large-signal capacitance against amplitude |
-| primary held, REF at 56, 60 and 64 GHz, then driven in step with REF | I3 and its phase, and the switched injection pair's load |
-| track-and-hold circuit, quiet, cosine, sine, then REF stepped | G, sampling phase at 60 GHz and from the clock phase at 56 and 64 GHz, offset, residue at 10 ns |
+| primary held, REF at 56, 60 and 64 GHz, then driven in step with REF | I3 and its phase against REF at the pin, and the switched injection pair's load |
+| track-and-hold circuit with the core and the wires on REF, quiet, cosine, sine, then REF stepped | G, sampling phase at 60 GHz and from the clock phase at 56 and 64 GHz against REF at the pin, offset, residue at 10 ns |
 | start-up from the supply ramp, real tank, ammeters between coils and loads | AMP_OK time, the free-running frequency and amplitude, the load admittance of each winding |
 
 - The pair's small-signal negative conductance is kept out of the tank: the AC runs have the
@@ -606,10 +606,11 @@ calibration logic's sequence around it.
   the swing. At the 1 ps step of the start-up and lock runs the oscillator runs at 62.10 GHz at
   typical, against 63.19 and 63.62 GHz at 0.5 and 0.25 ps, and the coils alone read 2% high in
   reactance at 1 ps. The running loads' capacitance is within 1 fF of the AC runs'.
-- The sampling phase moves by about 12 degrees per GHz of output (21, 80 and 120 degrees at 56, 60
-  and 64 GHz at typical), because the clock buffer's tuned load turns REF's phase. The
-  detector's narrow window comes from that slope.
-- The runs cost 2.0 to 2.2 CPU minutes a corner, most of it the 38 ns detector run.
+- The sampling phase moves by about 10 degrees per GHz of output (-39, 12 and 45 degrees at 56,
+  60 and 64 GHz at typical against REF at the pin), because the clock buffer's tuned load turns
+  REF's phase. The detector's narrow window comes from that slope.
+- The runs cost about 5 CPU minutes a corner under load, most of it the 38 ns detector run
+  (about 200 s alone).
 
 Agreement with the transistors (`signoff sim benches/design.toml model --corner X`, 2026-12-20,
 model with parameters from the extracted core and schematic blocks; transistor edges from
@@ -1193,3 +1194,36 @@ final extraction put through the former merge.
   phase ripple at REF's period that the lock-trial rule reads as no lock, and a free-running
   sample can hold 35 mV on the detector. Averaging the trial's phase over each REF period, and a
   detector whose offset under a running oscillator is trimmed or sampled twice, are the next steps.
+
+## Phases against the REF pin
+
+- Seen: the model's sampling phase came from the track-and-hold circuit with REF loaded by a
+  60 fF stand-in for the injection pair, and I3's phase from a run with the real core on REF, both
+  against REF's source EMF. A difference in REF's phase at the pin between the two runs enters the
+  predicted held output three times over.
+- Fix: both parameter runs take their phase against v(ref) at the IP's pin, and the detector run
+  carries the core (oscillator pair off, injection pair on, its primary held at VDD as in the
+  injection run) and the lock detector's wire capacitors on REF. A sign check added 100 fF on REF
+  in each run at typical. It turned the pin by -20.2 degrees of REF and moved I3's phase by
+  -55.4 and the sampling phase by +53.7 degrees against the EMF, but only by +5.3 and -7.1 degrees
+  against the pin.
+- Result (calibration bench at each corner, 2026-12-21, degrees of the 60 GHz output unless
+  marked):
+
+| | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| REF at the pin against the EMF, injection run and detector run, degrees of REF | -24.5, -24.5 | -24.6, -24.6 | -24.3, -24.3 |
+| The same in the former detector run with 60 fF | -26.6 | -26.1 | -27.1 |
+| I3 phase plus sampling phase at 60 GHz, before and after | 47.9, 54.0 | 52.5, 60.7 | 43.3, 45.8 |
+| G before and after | 0.424, 0.468 | 0.487, 0.474 | 0.311, 0.358 |
+
+- The estimate of 15 to 30 degrees did not hold. Referring both phases to the pin alone moved
+  their sum by -6.4, -4.5 and -8.4 degrees, and the real loads with the wires moved it by +12.6,
+  +12.7 and +10.9 degrees. The wires carry most of it, because a detector run with the core but no
+  wires read -3.2 degrees for the sampling phase against 11.9 with them.
+- Calibration kept every decision (58 and 60 GHz locked at typical, 60 GHz at the other corners,
+  62 GHz none, 57 cycles). The whole runs at VRA 30 mV gave 2, 1 and 1 mismatches at typical,
+  slow_cold and fast_hot, against 1, 2 and 1 before. The model's held output at the mismatched
+  codes lies within 2 mV of VRL, so the phase no longer decides them. At typical code 0 was
+  read as locked while the output slipped (drift -1.0 GHz over 26 to 34 ns), where the model
+  gives about 22 mV.
