@@ -69,8 +69,17 @@ def point_run(corner, label, f_out, fine):
 
 
 def model_points(corner):
-    """Fine code and capture edges from the model of the corner, nominal in a mismatch sample."""
-    parameters = tank.parameters(h.nominal(corner) if corner.mismatch else corner)
+    """Fine code and capture edges from the model of the corner. A mismatch sample takes the
+    nominal model's edges at the operating point's code, which the corner's own run checks
+    against calibration around the model, so its parameter runs leave out the detector."""
+    if corner.mismatch:
+        fine = h.point(corner).fine
+        parameters = tank.parameters(h.nominal(corner), detector=False)
+        lower, upper = model.lock_band(parameters, fine, start="ramp", without=("detector",))
+        h.note(f"fine code {fine} of the operating point, nominal model edges {lower / 1e9:.3f} "
+               f"and {upper / 1e9:.3f} GHz")
+        return fine, lower, upper
+    parameters = tank.parameters(corner)
     fine, found = model.chosen_code(parameters, F_TARGET)
     if not found:
         raise h.BenchError(f"the model accepts no fine code at {F_TARGET / 1e9:g} GHz")

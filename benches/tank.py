@@ -352,18 +352,21 @@ def free_running_check(result, fine, free):
     return model_free
 
 
-def parameters(corner):
+def parameters(corner, detector=True):
     """Run the parameter runs at a corner, one ngspice at a time, and return the checked
-    parameter set, also written as model_parameters.json in the corner's folder."""
+    parameter set, also written as model_parameters.json in the corner's folder. Without the
+    detector the set gives the lock bands alone, and the longest run is spared."""
     point = h.point(corner)
     coils = coil_parameters((h.ROOT / "ip/coils.spice").read_text())
     primary, secondary, y_off = ac_runs(corner, point)
     currents, capacitances = pair_runs(corner, point, y_off)
     frequencies, i3, i3_phase, load_g, load_c, injection_pin = injection_runs(corner, point, y_off)
-    detector = detector_run(corner, point)
-    h.note("REF at the pin against its EMF at 60 GHz: "
-           f"{injection_pin[frequencies.index(CENTRE)]:.1f} degrees in the injection run, "
-           f"{detector['ref_pin_deg'][detector['frequency'].index(CENTRE)]:.1f} in the detector run")
+    if detector:
+        detector = detector_run(corner, point)
+        h.note("REF at the pin against its EMF at 60 GHz: "
+               f"{injection_pin[frequencies.index(CENTRE)]:.1f} degrees in the injection run, "
+               f"{detector['ref_pin_deg'][detector['frequency'].index(CENTRE)]:.1f} in the "
+               "detector run")
     amp_ok, free, amplitude, running, y_primary, y_secondary = startup_run(corner, point)
     result = {
         "corner": corner.name,
@@ -381,11 +384,14 @@ def parameters(corner):
         # a check on the model, not an input to it
         "transistors": {"fine": point.fine, "free_running": free, "primary_amplitude": amplitude},
     }
+    without = () if detector else ("detector",)
+    for section in without:
+        del result[section]
     result = json.loads(json.dumps(result, default=float))
     result["primary"]["running_conductance"] = 0.0
     result["secondary"]["running_conductance"] = 0.0
     try:
-        check(result)
+        check(result, without)
         extra = running_conductance(result, point.fine, running, y_primary, y_secondary)
         result["primary"]["running_conductance"], result["secondary"]["running_conductance"] = extra
         result["transistors"]["model_free_running"] = free_running_check(result, point.fine, free)

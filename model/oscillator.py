@@ -173,11 +173,12 @@ def expected_decisions(parameters, f_out, start, cycles):
     return decisions
 
 
-def lock_band(parameters, fine, start="ramp", coarse=None):
+def lock_band(parameters, fine, start="ramp", coarse=None, without=()):
     """Capture band (lower, upper) in Hz at a fine code from a starting state: "ramp" captures
     from the mode that the supply ramp starts, "locked" holds a lock made at the code below
-    (code 15 for code 0), as the sweep steps codes with injection on."""
-    p = load(parameters)
+    (code 15 for code 0), as the sweep steps codes with injection on. The band needs no
+    detector, so a set without it may name it in without."""
+    p = load(parameters, without)
     coarse = p["primary"]["coarse"] if coarse is None else coarse
     bands = lock.intervals(p, coarse, fine)
     if start == "ramp":

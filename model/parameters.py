@@ -58,11 +58,17 @@ def number(value, where):
     return float(value)
 
 
-def check(parameters):
-    """Raise ParameterError unless every entry of the schema is present and well formed."""
+def check(parameters, without=()):
+    """Raise ParameterError unless every entry of the schema is present and well formed. A set
+    for the lock bands alone may leave out the sections named in without (the detector)."""
     if not isinstance(parameters, dict):
         raise ParameterError("the parameter set is not a mapping")
+    unknown = set(without) - {"detector"}
+    if unknown:
+        raise ParameterError(f"only the detector section may be left out, not {sorted(unknown)}")
     for section, key, shape in SCHEMA:
+        if section in without:
+            continue
         where = f"{section}.{key}"
         if not isinstance(parameters.get(section), dict) or key not in parameters[section]:
             raise ParameterError(f"the parameter set has no {where}")
@@ -83,10 +89,14 @@ def check(parameters):
             if shape != "list" and len(value) != shape:
                 raise ParameterError(f"{where} holds {len(value)} values, not {shape}")
     for section, keys in SAME_LENGTH:
+        if section in without:
+            continue
         lengths = {len(parameters[section][key]) for key in keys}
         if len(lengths) != 1:
             raise ParameterError(f"the lists {', '.join(keys)} of {section} differ in length")
     for section, key in INCREASING:
+        if section in without:
+            continue
         values = parameters[section][key]
         if any(b <= a for a, b in zip(values, values[1:])):
             raise ParameterError(f"{section}.{key} does not increase")
@@ -100,10 +110,10 @@ def check(parameters):
     return parameters
 
 
-def load(source):
+def load(source, without=()):
     """A checked parameter set from a mapping or a JSON file."""
     if isinstance(source, dict):
-        return check(source)
+        return check(source, without)
     path = pathlib.Path(source)
     if not path.is_file():
         raise ParameterError(f"no parameter file {path}")
@@ -111,4 +121,4 @@ def load(source):
         parameters = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path} is not JSON: {error}") from None
-    return check(parameters)
+    return check(parameters, without)

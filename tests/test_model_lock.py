@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import model
-from model import lock
+from model import ParameterError, check, lock
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -143,3 +143,19 @@ def test_garbled_file_fails(tmp_path):
 def test_case_files_load_unchanged():
     parameters = case("model_two_modes")
     assert model.load(copy.deepcopy(parameters)) == parameters
+
+
+# BAND-ONLY PARAMETER SETS
+def test_band_without_the_detector():
+    full = case("model_two_modes")
+    bare = copy.deepcopy(full)
+    del bare["detector"]
+    with pytest.raises(ParameterError, match="detector"):
+        check(bare)
+    assert check(bare, without=("detector",)) is bare
+    assert model.lock_band(bare, 0, without=("detector",)) == model.lock_band(full, 0)
+    with pytest.raises(ParameterError, match="only the detector"):
+        check(full, without=("coils",))
+    del bare["coils"]["k"]
+    with pytest.raises(ParameterError, match="coils.k"):
+        check(bare, without=("detector",))
