@@ -31,7 +31,7 @@ runs at the same corner. Every transient integrates with trap at a 0.5 ps step (
 top-level benches), which reads the free-running frequency 0.21% under a 0.25 ps step
 (`make convergence`). The tank's noise is a seeded table of samples that sets no breakpoints
 (`ip/tank_noise.py`). The figures come from
-one run of `.ci/run` on a clean clone on 2026-12-21. Every row not met stands in
+one run of `.ci/run` on a clean clone on 2026-12-21 at commit 3edf8fd. Every row not met stands in
 `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
@@ -47,11 +47,11 @@ one run of `.ci/run` on a clean clone on 2026-12-21. Every row not met stands in
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 | 57 | | | met (model) |
 | whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
 | whole_locks | `whole.locked` | 1 | 1 | 1 | 1 | met |
-| whole_decisions | `whole.decision_mismatches` | 0 | 1 | 2 | 1 | pending |
+| whole_decisions | `whole.decision_mismatches` | 0 | 2 | 1 | 1 | pending |
 | startup | `startup.time_ns` | at most 10 ns | 5.74 | 6.44 | 5.23 | met, margin 3.56 ns |
 | stability | `startup.locked_ripple_pct` | at most 10 % | 3.08 | 4.00 | 2.99 | met, margin 6.00 % |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 121.5 | 74.7 | 109.1 | met, margin 34.7 mV |
-| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in all 16 samples (margins 61.4 to 142.8 mV) | | | met |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 121.4 | no figure (model's upper edge stale) | 113.9 | pending |
+| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in 15 samples (margins 61.3 to 141.4 mV), no figure in sample 8 | | | pending |
 | power | `power.total_mw` | at most 20 mW | 15.40 | | | met, margin 4.60 mW |
 | model_agreement | `lockrange.model_error_pct` | at most 20 % | 12.2 (model 5.76 GHz) | | | met, margin 7.8 % |
 | logic_bench | `logic.failures` | 0 | 0 | | | met |
@@ -67,20 +67,29 @@ one run of `.ci/run` on a clean clone on 2026-12-21. Every row not met stands in
 
 Further figures:
 
-- Every lockdet mismatch sample decided right. The lowest centre output was 67.0 mV (sample 6)
-  and the highest output 1 GHz beyond an edge 13.6 mV (sample 8). Sample 8 again captured REF 1
-  and 2 GHz above the tabled upper edge and was judged at 66.15 GHz, within lockdet's 60 minutes.
+- lockdet judges at the model's capture edges of the model's code and checks them both ways at
+  each corner (0.25 GHz inside must capture, 1 GHz beyond must not). It reads LOCK_OK where the
+  logic samples it and counts a decision only when the StrongARM's latch has split within 1.5 ns.
+  Every judged decision split within 0.65 ns. At slow_cold 63.778 GHz, 0.25 GHz inside the
+  model's upper edge, did not capture, so the bench failed there on a stale edge (centre
+  81.1 mV). Fifteen mismatch samples decided right, the lowest centre being 68.4 mV (sample 6)
+  and the highest output beyond an edge 18.2 mV (sample 9). Sample 8 captured REF 1, 2 and 3 GHz
+  above the model's upper edge and gave no figure.
+- VRA is 26 mV, midway between the lowest running and the highest quiet amplitude-detector
+  output over the corners and 16 samples of seed set 1000 (`make thresholds`). The same rule
+  would put VRL at 79.0 mV, which leaves calibration at 58 GHz with no accepted code, so VRL
+  stays at 39 mV (design notes).
 - Operating points: COARSE 0, 4 and 7 at slow_cold, typical and fast_hot, fine code 7 at every
-  corner from calibration around the model at 60 GHz, which is also the code of
-  `benches/points.py` for lockdet, jump, startup and power.
+  corner from calibration around the model at 60 GHz. `benches/points.py` keeps COARSE and that
+  code for jump, startup and power, and lockdet fails if the model settles elsewhere.
 - At typical the lock range went from 7.31 to 6.71 to 6.56 GHz, the swing from 467 to 512 to
   509 mVpp and the model's error from 11.5 to 14.9 to 12.2% over the clean-clone runs of
   2026-12-20 (gear at 1 ps, core before its wiring change, model with a fitted trim), 2026-12-21
   at trap 0.5 ps, and 2026-12-21 with the tank noise read from its table and xmu 0.498.
-- Whole runs with REF and START chosen by the model: 60.75 GHz from START 1 at typical,
-  60.75 GHz from START 0 at slow_cold and 59.5 GHz from START 2 at fast_hot. The transistors
-  decided 0, 0, 0 (model 0, 0, 1), 0, 0, 0 (model 0, 1, 1) and 0, 1, 1 (model 0, 0, 1). Every
-  run ended locked.
+- Whole runs with REF and START chosen by the model, with the model's phases against the REF
+  pin: 60.75 GHz from START 0 at typical, 61.0 GHz from START 0 at slow_cold and 59.25 GHz from
+  START 5 at fast_hot. The transistors decided 1, 0, 0 (model 0, 0, 1), 0, 0, 0 (model 0, 0, 1)
+  and 0, 1, 1 (model 0, 0, 1). Every run ended locked.
 - Calibration around the model settled on codes 8 and 7 at 58 and 60 GHz at typical, and
   accepted no code at 62 GHz (parked at 8). At slow_cold and fast_hot it settled on code 7.
 - The four planted faults were caught: the swapped track-and-hold clock phase and the tenfold
@@ -90,29 +99,32 @@ Further figures:
 ### Run times
 
 Simulation CPU minutes (the ngspice processes of a bench, noted in its log) and the longest wall
-time of one run, with eight cores shared. Before: the clean-clone run of 2026-12-21 at trap
-0.5 ps with the tank noise as `trrandom` (commit a80362e). After: the clean-clone run of
-2026-12-21 with the noise from its table, xmu 0.498 and the trial cuts of the design notes.
-The benches that use the model include its parameter runs, about 5 CPU minutes a corner.
+time of one run, with eight cores shared. Before: the clean-clone run of 2026-12-21 at commit
+30a0ccc. After: the clean-clone run of 2026-12-21 at commit 3edf8fd, where lockdet runs the
+model's parameter runs at every corner and sample, checks both edges at each corner, and reads
+each decision at the logic's edge. The benches that use the model include its parameter runs,
+about 5 CPU minutes a corner under load.
 
 | Bench | Runs | CPU minutes before | CPU minutes after | Wall minutes, longest run, after |
 |---|---|---|---|---|
-| lockrange | 3 corners and the core's configuration | 60.6 to 71.3 a corner (12 to 14 trials) | 39.4 to 52.4 a corner (9 to 12 trials) | 57.0 |
-| lockdet | 3 corners and 16 samples | 299, with sample 8 stopped at its 30-minute limit | 249.6 | 19.1 |
-| track_hold | 3 | 15.4 | 14.5 | 4.9 |
-| whole | 3 | 64.4 | 56.2 | 24.0 |
-| startup | 3 | 15.4 | 14.5 | 5.6 |
-| jump | 3 | 18.1 | 15.0 | 5.2 |
-| calibration | 3 | 15.1 | 9.7 | 3.7 |
-| power | 1 | 5.2 | 3.7 | 3.7 |
+| lockrange | 3 corners | 39.4 to 52.4 a corner (9 to 12 trials) | 43.9 to 46.1 a corner | 50.0 |
+| lockdet | 3 corners and 16 samples | 249.6 (62 trials) | 351.3 (87 trials and 19 parameter sets) | 29.0 |
+| track_hold | 3 | 14.5 | 14.9 | 5.1 |
+| whole | 3 | 56.2 | 57.7 | 24.3 |
+| startup | 3 | 14.5 | 13.1 | 5.2 |
+| jump | 3 | 15.0 | 16.6 | 5.8 |
+| calibration | 3 | 9.7 | 17.8 | 6.8 |
+| power | 1 | 3.7 | 3.9 | 3.9 |
 
-The whole `.ci/run` (`make check`) took 130 minutes before (spec checks 97, faults 31) and
-83 minutes after (spec checks 73, faults 7), on a clean clone on this machine. A lock trial
-under the sign-off run's full load costs about 4 CPU minutes (lockdet: 249.6 CPU minutes for 62
-trials of 21.3 ns), against 2.1 minutes for a 20 ns trial run alone (one lock-trial deck run by
-hand with the noise table, before xmu).
-`make typical` runs the whole bench alone at typical; in the sign-off run it cost 18.1 CPU minutes
-at typical under full load.
+The whole `.ci/run` (`make check`) took 83 minutes before and 100 minutes after (spec checks 89,
+faults 10), on a clean clone on this machine. A later commit drops the detector run from the
+parameter runs of the mismatch samples, which need only the nominal model's edges; it was run on
+one sample's parameter set by hand (same edges), not through another `.ci/run`. A lock trial
+under the sign-off run's full load costs about 4 CPU minutes, against 2.1 minutes for a 20 ns
+trial run alone. `make typical` runs the whole bench alone at typical; in the sign-off run it cost
+19.4 CPU minutes at typical under full load. `make thresholds` runs lockdet at typical with 16
+samples of seed set 1000, lockdet at the other corners and the amplitude detector's block bench,
+about an hour on eight cores.
 
 ## Running it
 

@@ -82,7 +82,7 @@ The logic runs on CAL_CLK. The comparators decide on the falling edge and the lo
 on the next rising edge. The benches read AMP_OK and LOCK_OK 20 ps before that edge and count a
 decision only when the StrongARM's latch nodes have split by 80% of VDDD within 1.5 ns of the
 falling edge, the bound of the logic's timing constraint. In the lockdet runs every decision split
-within 0.82 ns.
+within 0.65 ns in the sign-off run and 0.82 ns in the threshold run.
 
 | State | Cycles | Action |
 |---|---|---|
@@ -113,12 +113,13 @@ source so that it sets no breakpoints.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 (`signoff run`
-on `signoff/pucora.toml` and `signoff/core.toml`; the run took 83 minutes on eight cores).
-Transistor rows simulate the drawn core from its extraction and the other blocks as schematics
-with estimated wire loads. The calibration rows run the logic around the model, whose parameters
-come from block runs at the same corner in the same run. The table is printed by
-`doc/results.py` from that run's figures.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 at commit
+3edf8fd (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`; the run took 100
+minutes on eight cores). Transistor rows simulate the drawn core from its extraction and the
+other blocks as schematics with estimated wire loads. The calibration rows run the logic around
+the model, whose parameters come from block runs at the same corner in the same run. The table is
+printed by `doc/results.py` from that run's figures, which hold no value for a row with a failed
+run.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -134,11 +135,11 @@ come from block runs at the same corner in the same run. The table is printed by
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
 | whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
 | whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 2 | 1 | extracted core, other blocks schematic | not met |
-| startup | `startup.time_ns` | at most 10 ns | 5.738 | 6.438 | 5.234 | extracted core, other blocks schematic | met |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 3.083 | 4 | 2.995 | extracted core, other blocks schematic | met |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 121.5 | 74.72 | 109.1 | extracted core, other blocks schematic | met |
-| lock_detector_mismatch | `lockdet.correct` | at least 1 | 16 of 16 samples at 1 |  |  | extracted core, other blocks schematic | met |
+| whole_decisions | `whole.decision_mismatches` | at most 0 | 2 | 1 | 1 | extracted core, other blocks schematic | not met |
+| startup | `startup.time_ns` | at most 10 ns | 5.738 | 6.436 | 5.234 | extracted core, other blocks schematic | met |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 3.083 | 4.003 | 2.995 | extracted core, other blocks schematic | met |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV |  |  |  | extracted core, other blocks schematic | no figure |
+| lock_detector_mismatch | `lockdet.correct` | at least 1 |  |  |  | extracted core, other blocks schematic | no figure |
 | power | `power.total_mw` | at most 20 mW | 15.4 |  |  | extracted core, other blocks schematic | met |
 | model_agreement | `lockrange.model_error_pct` | at most 20 % | 12.2 |  |  | model against the extracted core | met |
 | logic_bench | `logic.failures` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
@@ -150,10 +151,17 @@ come from block runs at the same corner in the same run. The table is printed by
 | track_hold_gain | `track_hold.g` | at least 0.4 | 0.4203 | 0.503 | 0.3088 | schematic | not met |
 | track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7115 | 0.6705 | 0.7092 | schematic | met |
 
-Every mismatch sample decided right, with margins from 61.4 mV (sample 6, centre 67.0 mV) to
-142.8 mV; the highest output beyond an edge was 13.6 mV (sample 8, 1 GHz below). Sample 8 still
-captured REF 1 and 2 GHz above the tabled upper edge, reading -0.3 and -3.7 mV with LOCK_OK at 0
-there, and lockdet judged it at 66.15 GHz, the first point that it did not capture.
+lockdet judges the lock detector at the model's capture edges of the model's code (code 7 at
+every corner). At typical the centre (59.771 GHz) read 124.5 mV and the points 1 GHz beyond the
+edges 3.1 and -8.5 mV, a margin of 121.4 mV. At fast_hot they read 114.2, 0.3 and -32.3 mV, a
+margin of 113.9 mV. At slow_cold the point 0.25 GHz inside the model's upper edge (63.778 GHz)
+did not capture, because the model's band there is 0.8 GHz wider than the transistors', so the
+bench failed on a stale edge and the row has no figure at slow_cold. Its centre read 81.1 mV.
+Fifteen of the sixteen mismatch samples decided right, with margins from 61.3 mV (sample 6,
+centre 68.4 mV) to 141.4 mV. The highest output at a judged point beyond an edge was 18.2 mV
+(sample 9). Sample 8 captured REF 1, 2 and 3 GHz above the model's upper edge, reading -0.7 to
+2.6 mV there with LOCK_OK at 0, so lockdet reached no uncaptured point and gave no figure. Every
+decision's latch split within 0.65 ns of the falling edge, against the 1.5 ns bound.
 
 In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
 LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.56 GHz against 1.5 GHz.
@@ -173,7 +181,8 @@ from the transistors with the core extracted:
 | Model's error on the lock range | 12.2% | 10.0% | 15.5% |
 | Swing at the centre, mVpp | 511 | 408 | 588 |
 | Start-up to 90% of the final amplitude, ns | 5.74 | 6.44 | 5.23 |
-| Lock detector margin at the table's code 7, mV | 121.5 | 74.7 | 109.1 |
+| Lock detector margin at the model's code 7, mV | 121.4 | no figure | 113.9 |
+| Model's capture edges at code 7, GHz | 56.89 to 62.65 | 55.25 to 64.03 | 58.43 to 63.35 |
 | Calibration cycles at 60 GHz (model) | 57 | 57 | 57 |
 
 - Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 15.40 mW.
@@ -214,8 +223,14 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
 - Calibration at 62 GHz at typical accepts no code. 62 GHz lies within 1 GHz of the upper
   capture edge at every code, where the locked phase nears 90 degrees, and the lock detector
   reads locked only over the middle of the band (58.0 to 61.0 GHz at code 7).
-- The model's decisions in the 64 ns whole runs differ from the transistors' in 1, 2 and 1 of 3
-  at typical, slow_cold and fast_hot. Every whole run ended locked.
+- The model's decisions in the 64 ns whole runs differ from the transistors' in 2, 1 and 1 of 3
+  at typical, slow_cold and fast_hot. The model's held output at those codes lies within 2 mV of
+  VRL, and at typical code 0 read as locked while the output slipped. Every whole run ended
+  locked.
+- lockdet has no figure at slow_cold, where the model's upper edge stands 0.55 GHz above the
+  transistors', and none in mismatch sample 8, which captured REF 3 GHz above the model's edge.
+- The midway rule over another seed set would put VRL at 79.0 mV, 2 mV from slow_cold's locked
+  centre, so VRL is kept at 39 mV. At 39 mV two of that set's 16 samples decide wrong.
 - The track-and-hold gain is 0.31 at fast_hot against the project's own 0.4.
 - The comparators decide 2 of 12 decisions wrongly 1 mV either side of each threshold on their
   block bench, and the detector leaves 7.0% of a step at the decision at slow_cold.
