@@ -1160,7 +1160,8 @@ final extraction put through the former merge.
   pull-in is slowest, and it is not mended.
 - In the clean-clone run of `.ci/run` (2026-12-21, commit 3edf8fd) the corners gave the figures
   above, and 15 of the 16 mismatch samples decided right with margins of 61.3 to 141.4 mV. Three
-  samples stepped one point further below the lower edge. Sample 8 captured REF 1, 2 and 3 GHz
+  samples (6, 11, 15) stepped one point further below the lower edge and one (14) above the
+  upper edge. Sample 8 captured REF 1, 2 and 3 GHz
   above the model's upper edge (63.649 to 65.649 GHz) with the detector at -0.7 to 2.6 mV,
   LOCK_OK 0 and a common mode of 303 to 317 mV, so the bench reached no uncaptured point and gave
   no figure. With the former table's edge, 0.5 GHz higher, the same sample was judged at
