@@ -84,6 +84,10 @@ def report(corner, w, f_out, start, expected):
                                  "xcmpl")
         split = "none" if read.split is None else f"{read.split * 1e9:.3f} ns"
         if read.value is not None:
+            if read.value != decision.decision:
+                raise h.BenchError(f"LOCK_OK reads {read.value} half a period after the falling "
+                                   f"edge but {decision.decision} before the rising edge at "
+                                   f"{decision.time * 1e9:.2f} ns, the same instant")
             resolved.append(decision)
         h.note(f"decision at {decision.time * 1e9:.2f} ns: code {decision.code}, "
                f"LOCK_OK {decision.decision}, latch split {split}"

@@ -76,9 +76,9 @@ Further figures:
   and the highest output beyond an edge 18.2 mV (sample 9). Sample 8 captured REF 1, 2 and 3 GHz
   above the model's upper edge and gave no figure.
 - VRA is 26 mV, midway between the lowest running and the highest quiet amplitude-detector
-  output over the corners and 16 samples of seed set 1000 (`make thresholds`). The same rule
-  would put VRL at 79.0 mV, which leaves calibration at 58 GHz with no accepted code, so VRL
-  stays at 39 mV (design notes).
+  output over the corners and 16 samples of seed set 1000 (`make thresholds`, extracted core and
+  schematic blocks). The same rule would put VRL at 79.0 mV, which leaves calibration at 58 GHz
+  with no accepted code in the model, so VRL stays at 39 mV (design notes).
 - Operating points: COARSE 0, 4 and 7 at slow_cold, typical and fast_hot, fine code 7 at every
   corner from calibration around the model at 60 GHz. `benches/points.py` keeps COARSE and that
   code for jump, startup and power, and lockdet fails if the model settles elsewhere.

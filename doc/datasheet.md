@@ -67,21 +67,23 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
 - VRA (26 mV) lies midway between the lowest amplitude-detector output of a running oscillator
   (48.8 mV) and the highest with the tank quiet (3.1 mV), over the three corners and 16 mismatch
   samples of a seed set other than the sign-off's (`make thresholds`, seed set 1000,
-  2026-12-21). It stands 4.5 sigma under the running samples' mean and 14.9 sigma over the quiet
+  2026-12-21, extracted core and schematic blocks for lockdet, the amplitude detector's
+  schematic block bench for the quiet outputs). It stands 4.5 sigma under the running samples' mean and 14.9 sigma over the quiet
   ones.
 - VRL (39 mV) stands 5.5 sigma under the mean locked output at the band centre (115.7 mV, sigma
   13.9 mV) and 1.9 sigma over the mean output beyond an edge (1.1 mV, sigma 19.6 mV) in those 16
   samples. Midway between the worst locked output (81.1 mV, slow_cold) and the worst unlocked one
   (76.9 mV, a sample's lock 1 GHz beyond the model's edge that the lock-trial rule reads as
-  unlocked) would be 79.0 mV, which leaves calibration at 58 GHz with no accepted code, so VRL
-  is not moved. Two of the 16 samples decide wrong at 39 mV (see Open items).
+  unlocked) would be 79.0 mV, which leaves calibration at 58 GHz with no accepted code (model of
+  2026-12-21), so VRL is not moved. Two of the 16 samples decide wrong at 39 mV (see Open items).
 
 ## Calibration
 
 The logic runs on CAL_CLK. The comparators decide on the falling edge and the logic samples them
 on the next rising edge. The benches read AMP_OK and LOCK_OK 20 ps before that edge and count a
 decision only when the StrongARM's latch nodes have split by 80% of VDDD within 1.5 ns of the
-falling edge, the bound of the logic's timing constraint. In the lockdet runs every decision split
+falling edge, the bound of the logic's timing constraint. In the lockdet runs (extracted core,
+schematic blocks) every decision split
 within 0.65 ns in the sign-off run and 0.82 ns in the threshold run.
 
 | State | Cycles | Action |
@@ -224,8 +226,9 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
   capture edge at every code, where the locked phase nears 90 degrees, and the lock detector
   reads locked only over the middle of the band (58.0 to 61.0 GHz at code 7).
 - The model's decisions in the 64 ns whole runs differ from the transistors' in 2, 1 and 1 of 3
-  at typical, slow_cold and fast_hot. The model's held output at those codes lies within 2 mV of
-  VRL, and at typical code 0 read as locked while the output slipped. Every whole run ended
+  at typical, slow_cold and fast_hot. The model holds 39.0 to 43.7 mV at three of those codes,
+  within 5 mV of VRL, and at typical code 0 the transistors read a lock while the output slipped
+  (model 22.1 mV). Every whole run ended
   locked.
 - lockdet has no figure at slow_cold, where the model's upper edge stands 0.55 GHz above the
   transistors', and none in mismatch sample 8, which captured REF 3 GHz above the model's edge.

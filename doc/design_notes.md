@@ -1231,7 +1231,9 @@ final extraction put through the former merge.
   wires read -3.2 degrees for the sampling phase against 11.9 with them.
 - Calibration kept every decision (58 and 60 GHz locked at typical, 60 GHz at the other corners,
   62 GHz none, 57 cycles). The whole runs at VRA 30 mV gave 2, 1 and 1 mismatches at typical,
-  slow_cold and fast_hot, against 1, 2 and 1 before. The model's held output at the mismatched
-  codes lies within 2 mV of VRL, so the phase no longer decides them. At typical code 0 was
-  read as locked while the output slipped (drift -1.0 GHz over 26 to 34 ns), where the model
-  gives about 22 mV.
+  slow_cold and fast_hot, against 1, 2 and 1 before. The clean-clone run at VRA 26 mV gave the
+  same decisions. The model's held output at the third cycle of each mismatched code (model of
+  that run, stepped as the logic steps it) is 40.3 mV at typical code 2, 43.7 mV at slow_cold
+  code 2 and 39.0 mV at fast_hot code 6, within 5 mV of VRL. At typical code 0 was read as
+  locked while the output slipped (drift -1.0 GHz over 26 to 34 ns), where the model holds
+  22.1 mV.
