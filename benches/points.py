@@ -13,7 +13,7 @@ class Point(NamedTuple):
 # jump); lockdet fails when calibration around the model settles elsewhere at 60 GHz. Capture
 # edges come from the model at each run.
 POINTS = {
-    "typical": Point(coarse=4, fine=7),
+    "typical": Point(coarse=3, fine=7),
     "slow_cold": Point(coarse=0, fine=7),
     "fast_hot": Point(coarse=7, fine=7),
 }

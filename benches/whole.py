@@ -1,3 +1,6 @@
+import math
+from typing import NamedTuple
+
 import harness as h
 import measure
 import model
@@ -8,39 +11,70 @@ RELEASE = 3e-9
 
 # The run holds three whole codes after injection is enabled: START, START+1 and START+2,
 # decided at about 34, 46 and 58 ns. REF and START come from the model, which must expect the
-# first code rejected and the third accepted, because a comparator stuck at one level would
-# match a run whose expected decisions are all equal.
+# third code accepted, so that the run ends locked, and not every code the same, because a
+# comparator stuck at one level would match such a run.
 LOCK_WINDOW = (52e-9, 58e-9)
 SETTLE = 0.5e-9
 RUN_CODES = 3
-REF_GRID = [59e9 + 0.25e9 * step for step in range(17)]   # output frequencies tried, 59 to 63 GHz
+REF_GRID = [57e9 + 0.25e9 * step for step in range(25)]   # output frequencies tried, 57 to 63 GHz
 START_GRID = range(16)
+
+# MODEL ERRORS
+# The largest gaps between the model and the transistors at the corners: the locked centre
+# output of lockdet, and the capture edges at the lockdet code against lockrange.
+HELD_ERROR = 17e-3
+EDGE_ERROR = 0.55e9
+
+
+class Choice(NamedTuple):
+    f_out: float
+    start: int
+    expected: dict            # the model's decision by code, over a whole sweep
+    held: list                # the model's held output behind the run's decisions, V
+    clearance: list           # each run code's distance from its nearest capture edge, Hz
+    score: float
 
 
 def operating_point(parameters):
-    """The lowest output frequency of the grid, and the lowest START there, at which the model
-    expects the run's first code rejected and its third accepted."""
-    cache = {}
+    """The run of the grid whose expected decisions the model's own errors are least likely to
+    flip. Each code of the run scores the smaller of its held output's distance from VRL in
+    units of HELD_ERROR and REF's distance from that code's nearest capture edge in units of
+    EDGE_ERROR, and the run scores its worst code. Ties go to the lower frequency and START."""
+    threshold = parameters["detector"]["threshold"]
+    coarse = parameters["primary"]["coarse"]
+    edges = {code: [edge for band in model.intervals(parameters, coarse, code) for edge in band]
+             for code in START_GRID}
+    cache, best = {}, None
     for f_out in REF_GRID:
         for start in START_GRID:
-            expected = sweep(parameters, f_out, start, cache)
+            outputs = []
+            decisions, _ = model.calibrate(parameters, f_out, start, cache=cache, outputs=outputs)
+            expected = dict(decisions)
+            held = dict(zip((code for code, _ in decisions), outputs))
             codes = [(start + offset) % 16 for offset in range(RUN_CODES)]
-            if not expected[codes[0]] and expected[codes[-1]]:
-                return f_out, start, expected
-    raise h.BenchError("the model expects no run with a rejected first code and an accepted "
-                       "third code on the grid")
-
-
-def sweep(parameters, f_out, start, cache=None):
-    """The model's decision for every code of a whole sweep from START, by code."""
-    decisions, _ = model.calibrate(parameters, f_out, start, cache=cache)
-    return dict(decisions)
+            if not expected[codes[-1]] or all(expected[code] for code in codes):
+                continue
+            clearance = [min((abs(f_out - edge) for edge in edges[code]), default=math.inf)
+                         for code in codes]
+            score = min(min(abs(held[code] - threshold) / HELD_ERROR, distance / EDGE_ERROR)
+                        for code, distance in zip(codes, clearance))
+            if best is None or score > best.score:
+                best = Choice(f_out, start, expected, [held[code] for code in codes], clearance,
+                              score)
+    if best is None:
+        raise h.BenchError("the model expects no run on the grid that ends accepted after a "
+                           "rejected code")
+    return best
 
 
 def main():
     corner = h.Corner()
     parameters = tank.parameters(corner)
-    f_out, start, expected = operating_point(parameters)
+    choice = operating_point(parameters)
+    f_out, start, expected = choice.f_out, choice.start, choice.expected
+    h.note("model: held output " + ", ".join(f"{held * 1e3:.1f}" for held in choice.held)
+           + " mV, REF " + ", ".join(f"{distance / 1e9:.2f}" for distance in choice.clearance)
+           + f" GHz from the codes' capture edges, score {choice.score:.2f}")
     name = "whole"
     netlist = (h.circuit(corner, h.steady(f_out), h.level("RST", "rst_n", corner.vddd, start=RELEASE),
                          logic=True)

@@ -1,9 +1,9 @@
 .subckt lock_detector REF SECP SECN BUFP BUFN GCLK GDUM VBOSC LDP LDN VDD VSS
 
 * FIXED PHASE SHIFT
-* 100 ohm and 40 fF: of 100 and 330 ohm tried in the whole circuit, 100 ohm puts the sample
-* nearer the output peak at the lock-range centre (99 mV held against 50 mV)
-XRPS REF NPS VSS rppd w=2u l=0.5u
+* 86 ohm and 40 fF: the sample leads 100 ohm's by 8 degrees of the output, which spans the
+* detector's window over 58 to 62 GHz at typical. 79 ohm centres it better but takes G under 0.4.
+XRPS REF NPS VSS rppd w=2.3u l=0.5u
 XCPS3 NPS VSS cap_cmim w=5u l=5u
 * 100 fF couples the shifted REF onto one buffer base with little loss at 20 GHz, and the
 * same to ground holds the other base still, so the buffer is driven single ended

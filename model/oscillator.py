@@ -99,10 +99,11 @@ class Oscillator:
 # CALIBRATION
 # The logic's sequence at each rising edge, as the calibration RTL runs it, so that a sweep
 # can be stepped through the Oscillator without the RTL.
-def calibrate(parameters, f_out, start, cycles=None, cache=None):
+def calibrate(parameters, f_out, start, cycles=None, cache=None, outputs=None):
     """Run the calibration logic around the model from reset release. Returns the decisions
     [(code, accepted), ...] in order, and the chosen code with whether a run was found. cache
-    is shared by the oscillators of one parameter set (see Oscillator)."""
+    is shared by the oscillators of one parameter set (see Oscillator). A list given as
+    outputs receives the held output behind each decision, in the same order."""
     oscillator = Oscillator(parameters, f_out, cache)
     state, rst_meta, wait_count, amp_seen = "RESET", False, 0, False
     phase, step, accepted, inj_en, fine = 0, 0, {}, False, start
@@ -127,6 +128,8 @@ def calibrate(parameters, f_out, start, cycles=None, cache=None):
                 if phase == CYCLES_PER_CODE - 1:
                     accepted[fine] = lock_ok
                     decisions.append((fine, lock_ok))
+                    if outputs is not None:
+                        outputs.append(oscillator.held)
                     if step == CODES - 1:
                         state = "DECIDE"
                     else:

@@ -70,6 +70,20 @@ def test_short_run_decisions():
     assert decisions == [(14, True), (15, True), (0, True)]
 
 
+def test_held_outputs_follow_the_decisions():
+    parameters, band, _ = aligned()
+    outputs = []
+    decisions, _ = model.calibrate(parameters, band[1] + 2e9, start=5, outputs=outputs)
+    assert len(outputs) == len(decisions) == 16
+    threshold = parameters["detector"]["threshold"]
+    assert all(held < threshold for held in outputs)
+    outputs = []
+    decisions = model.calibrate(parameters, (band[0] + band[1]) / 2, start=0, cycles=None,
+                                outputs=outputs)[0]
+    assert [held > threshold for held in outputs] == [accepted for _, accepted in decisions]
+    assert min(outputs) > threshold
+
+
 def test_held_output_flips_with_the_sampling_phase():
     parameters, band, f_out = aligned()
     first = lock.detector_output(parameters, f_out, 0, 0, band)

@@ -79,7 +79,7 @@ Further figures:
   output over the corners and 16 samples of seed set 1000 (`make thresholds`, extracted core and
   schematic blocks). The same rule would put VRL at 79.0 mV, which leaves calibration at 58 GHz
   with no accepted code in the model, so VRL stays at 39 mV (design notes).
-- Operating points: COARSE 0, 4 and 7 at slow_cold, typical and fast_hot, fine code 7 at every
+- Operating points: COARSE 0, 3 and 7 at slow_cold, typical and fast_hot, fine code 7 at every
   corner from calibration around the model at 60 GHz. `benches/points.py` keeps COARSE and that
   code for jump, startup and power, and lockdet fails if the model settles elsewhere.
 - At typical the lock range went from 7.31 to 6.71 to 6.56 GHz, the swing from 467 to 512 to
@@ -183,7 +183,7 @@ wire loads beside the top level in `ip/pucora.spice`.
 | REF | analog in | 20 GHz sine, 450 mVpp EMF behind 50 ohm, not terminated on chip |
 | OUTP, OUTN | analog out | 60 GHz LO into the mixer LO port (20 fF with 25 ohm a side) |
 | IBIAS | analog in | 50 uA reference current into the pin |
-| COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 0, 4 and 7 at slow_cold, typical and fast_hot) |
+| COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 0, 3 and 7 at slow_cold, typical and fast_hot) |
 | CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
 | VRA_P, VRA_N | analog in | Amplitude threshold pair (26 mV differential around 0.3 V in the benches) |
 | VRL_P, VRL_N | analog in | Lock threshold pair (39 mV differential around 0.3 V) |

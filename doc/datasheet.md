@@ -60,8 +60,9 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
 
 - COARSE moves the whole band by about 0.5 GHz a step and is a per-part trim of the process
   spread, chosen at test so that 60 GHz sits inside the lock detector's window at the middle fine
-  codes. The simulated parts use COARSE 0 at slow_cold, 4 at typical and 7 at fast_hot, so a
-  part faster than fast_hot has no coarse step left.
+  codes. The simulated parts use COARSE 0 at slow_cold, 3 at typical and 7 at fast_hot, so a
+  part faster than fast_hot has no coarse step left. At typical, COARSE 3 with the RC phase
+  shift's 86 ohm spans the detector's window over 58 to 62 GHz (model).
 - The fine bank moves the upper capture edge by about 2 GHz from code 0 to code 8 and little
   after, and moves the lower edge by under 1.5 GHz (model).
 - VRA (26 mV) lies midway between the lowest amplitude-detector output of a running oscillator

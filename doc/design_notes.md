@@ -1237,3 +1237,72 @@ final extraction put through the former merge.
   code 2 and 39.0 mV at fast_hot code 6, within 5 mV of VRL. At typical code 0 was read as
   locked while the output slipped (drift -1.0 GHz over 26 to 34 ns), where the model holds
   22.1 mV.
+
+## Detector window moved for 58 to 62 GHz
+
+- Seen: calibration around the model accepted no code at 62 GHz at typical (see 'Calibration at
+  62 GHz accepts no code at typical'). In the model of the clean-clone run of 2026-12-21 the held
+  output at 62 GHz was -6.4 to 23.4 mV at codes 6 to 15 with COARSE 4, while 58 GHz cleared VRL at
+  codes 4 to 13.
+- Cause: the held output clears VRL over a window of about 3.5 GHz that hardly moves with the fine
+  code, and at COARSE 4 that window sat 0.5 GHz too low for 62 GHz. With COARSE 3 alone the model
+  of that run accepted 58 GHz at codes 9 and 10 only, with 0.5 mV over VRL at the chosen code.
+- Fix: COARSE 3 at typical, and the RC phase shift's resistor down from 100 to 86 ohm, which turns
+  the sampling phase at 60 GHz by -7.6 degrees of the output. Calibration at typical with COARSE
+  3 and the resistor at each value (`signoff sim signoff/pucora.toml calibration --corner
+  typical`, 2026-12-21, logic around the model; held output over VRL at the code that calibration
+  settles on), and G of the track-and-hold bench at typical (`signoff sim signoff/pucora.toml
+  track_hold --corner typical`, schematic):
+
+| Resistor | G, detector run | G, track_hold | Sampling phase at 60 GHz | 58 GHz: codes accepted, margin | 62 GHz: codes accepted, margin |
+|---|---|---|---|---|---|
+| 120 ohm | 0.481 | not run | 18.4 degrees | none | 10, +27.6 mV |
+| 100 ohm | 0.468 | 0.420 | 11.9 degrees | 2, +0.5 mV | 9, +21.9 mV |
+| 86 ohm (shipped) | 0.451 | 0.404 | 4.3 degrees | 3, +3.1 mV | 8, +12.6 mV |
+| 79 ohm | 0.441 | 0.396 | -0.3 degrees | 4, +3.8 mV | 7, +9.1 mV |
+| 74 ohm | 0.433 | not run | -4.6 degrees | 4, +3.7 mV | 5, +5.7 mV |
+
+- G falls with the resistor, so the margin at 58 GHz stops growing under 86 ohm, and at 79 ohm
+  the track-and-hold gain falls under its 0.4 at typical. With 79 ohm, 60 GHz accepted every
+  code at every corner (margins at the chosen code of 65.7, 49.5 and 41.9 mV at typical,
+  slow_cold and fast_hot). The figures come from the model. The transistors were not run at 58
+  and 62 GHz.
+- The 86 ohm rows were run once with a 0.4 um salicide block, under the kit's 0.5 um minimum, and
+  again as shipped with 0.5 um and 2.3 um width. They gave the same figures to 0.1 mV.
+
+## Whole runs chosen by the model's margin
+
+- Seen: the whole bench took the lowest output frequency and START at which the model expected
+  the first code rejected and the third accepted. That rule puts one of the run's codes at the
+  edge of the model's decision, and in the clean-clone run of 2026-12-21 every mismatched code
+  held within 5 mV of VRL in the model (see 'Phases against the REF pin'), or slipped just
+  beyond its edge.
+- Fix: the bench now scores every run of the grid (57 to 63 GHz in 0.25 GHz steps, every START)
+  by its worst code. A code scores the smaller of its held output's distance from VRL in units of
+  17 mV, and REF's distance from its nearest capture edge in units of 0.55 GHz. Those are the
+  model's largest errors at the corners against the transistors: the locked centre output of
+  lockdet (110.7 against 124.5 mV at typical, 91.0 against 81.1 mV at slow_cold, 97.0 against
+  114.2 mV at fast_hot) and the capture edges at code 7. The run must still end on an accepted
+  code, so that the run ends locked, and not expect one decision for all three codes. The model's
+  sweep now returns the held output behind each decision for this.
+- Result (`signoff sim signoff/pucora.toml whole --corner C`, 2026-12-21, drawn core extracted,
+  other blocks schematic, COARSE 3 at typical):
+
+| Corner | RC shift | Run | Model's held output, mV | Score | Decisions, model | Decisions, transistors |
+|---|---|---|---|---|---|---|
+| typical | 79 ohm | 58.75 GHz, START 0 | 18.0, 34.2, 48.0 | 0.28 | 0, 0, 1 | 0, 0, 1 |
+| slow_cold | 79 ohm | 58.0 GHz, START 0 | 30.5, 42.6, 52.0 | 0.21 | 0, 1, 1 | 0, 1, 1 |
+| fast_hot | 79 ohm | 59.75 GHz, START 0 | 34.4, 47.4, 57.7 | 0.27 | 0, 1, 1 | 1, 1, 1 |
+| typical | 86 ohm | 61.25 GHz, START 2 | 30.8, 47.0, 60.0 | 0.36 | 0, 1, 1 | 0, 0, 1 |
+| slow_cold | 86 ohm | 61.0 GHz, START 2 | 34.2, 43.3, 51.9 | 0.26 | 0, 1, 1 | 0, 0, 1 |
+| fast_hot | 86 ohm | 59.5 GHz, START 2 | 33.5, 43.8, 51.3 | 0.28 | 0, 1, 1 | 0, 1, 1 |
+
+- Every run ended locked and every latch split within 1.0 ns. No run of the grid scores over 0.4
+  at any corner: the held output moves by about 10 mV a fine code, so a run whose decisions
+  change holds one code within 4 to 9 mV of VRL, well inside the model's 17 mV error. The count
+  of mismatches is therefore down to chance at the marked code, and `whole_decisions` stays open.
+- Three of the four mismatches since this change read 0 at the middle code, just after a
+  rejected one, where the model expected a lock. The model has no capture time, and near an edge
+  the pull-in can take much of the 12 ns dwell. That has not been run alone.
+- A zero count would need a model whose held output is right to about 5 mV, or a detector whose
+  output steps by more than the model's error from one fine code to the next.
