@@ -99,7 +99,8 @@ within 0.65 ns in the sign-off run and 0.82 ns in the threshold run.
 
 Calibration ends 57 to 61 cycles after RST_N is released (61 when AMP_OK never rises), against
 a limit of 64. Each code is decided about 10 ns after it is applied, and the detector must settle
-within that dwell.
+within that dwell. It leaves 0.1, 3.1 and 0.7% of a step at typical, slow_cold and fast_hot
+(`track_hold`, schematic, same run as the results).
 
 ## Simulation
 
@@ -117,7 +118,7 @@ source so that it sets no breakpoints.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 at commit
-3edf8fd (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`; the run took 100
+e26c241 (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`; the run took 62
 minutes on eight cores). Transistor rows simulate the drawn core from its extraction and the
 other blocks as schematics with estimated wire loads. The calibration rows run the logic around
 the model, whose parameters come from block runs at the same corner in the same run. The table is
@@ -126,48 +127,49 @@ run.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.556 |  |  | extracted core, other blocks schematic | met |
-| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.556 | 7.984 | 5.822 | extracted core, other blocks schematic | met |
-| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.556 |  |  | extracted core, other blocks schematic | met |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 508.5 | 401.8 | 583.7 | extracted core, other blocks schematic | met |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.551 |  |  | extracted core, other blocks schematic | met |
+| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.551 | 8.042 | 5.928 | extracted core, other blocks schematic | met |
+| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.551 |  |  | extracted core, other blocks schematic | met |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 517.6 | 403.8 | 585.5 | extracted core, other blocks schematic | met |
 | calibration_locked_60 | `calibration.locked_60` | at least 1 | 1 | 1 | 1 | logic around the model | met |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 cycles | 57 | 57 | 57 | logic around the model | met |
 | calibration_locked_58 | `calibration.locked_58` | at least 1 | 1 |  |  | logic around the model | met |
 | calibration_cycles_58 | `calibration.cycles_58` | at most 64 cycles | 57 |  |  | logic around the model | met |
-| calibration_locked_62 | `calibration.locked_62` | at least 1 | 0 |  |  | logic around the model | not met |
+| calibration_locked_62 | `calibration.locked_62` | at least 1 | 1 |  |  | logic around the model | met |
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
 | whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
 | whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| whole_decisions | `whole.decision_mismatches` | at most 0 | 2 | 1 | 1 | extracted core, other blocks schematic | not met |
-| startup | `startup.time_ns` | at most 10 ns | 5.738 | 6.436 | 5.234 | extracted core, other blocks schematic | met |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 3.083 | 4.003 | 2.995 | extracted core, other blocks schematic | met |
+| whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 1 | 0 | extracted core, other blocks schematic | not met |
+| startup | `startup.time_ns` | at most 10 ns | 5.779 | 6.431 | 5.23 | extracted core, other blocks schematic | met |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 2.775 | 3.993 | 2.896 | extracted core, other blocks schematic | met |
 | lock_detector | `lockdet.margin_mv` | at least 40 mV |  |  |  | extracted core, other blocks schematic | no figure |
-| lock_detector_mismatch | `lockdet.correct` | at least 1 |  |  |  | extracted core, other blocks schematic | no figure |
-| power | `power.total_mw` | at most 20 mW | 15.4 |  |  | extracted core, other blocks schematic | met |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 12.2 |  |  | model against the extracted core | met |
+| lock_detector_mismatch | `lockdet.correct` | at least 1 | 15 of 16 samples at 1 |  |  | extracted core, other blocks schematic | not met |
+| power | `power.total_mw` | at most 20 mW | 15.43 |  |  | extracted core, other blocks schematic | met |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 13.74 |  |  | model against the extracted core | met |
 | logic_bench | `logic.failures` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | flow_routed | `flow.violations` | at most 0 | 0 |  |  | routed logic, OpenSTA | met |
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 |  |  | routed logic, OpenSTA | met |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.1298 |  |  | routed logic, OpenSTA | met |
 | jump_locks | `jump.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| track_hold_gain | `track_hold.g` | at least 0.4 | 0.4203 | 0.503 | 0.3088 | schematic | not met |
-| track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7115 | 0.6705 | 0.7092 | schematic | met |
+| track_hold_gain | `track_hold.g` | at least 0.4 | 0.4038 | 0.4921 | 0.3023 | schematic | not met |
+| track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7235 | 0.6851 | 0.7203 | schematic | met |
 
 lockdet judges the lock detector at the model's capture edges of the model's code (code 7 at
-every corner). At typical the centre (59.771 GHz) read 124.5 mV and the points 1 GHz beyond the
-edges 3.1 and -8.5 mV, a margin of 121.4 mV. At fast_hot they read 114.2, 0.3 and -32.3 mV, a
-margin of 113.9 mV. At slow_cold the point 0.25 GHz inside the model's upper edge (63.778 GHz)
-did not capture, because the model's band there is 0.8 GHz wider than the transistors', so the
-bench failed on a stale edge and the row has no figure at slow_cold. Its centre read 81.1 mV.
-Fifteen of the sixteen mismatch samples decided right, with margins from 61.3 mV (sample 6,
-centre 68.4 mV) to 141.4 mV. The highest output at a judged point beyond an edge was 18.2 mV
-(sample 9). Sample 8 captured REF 1, 2 and 3 GHz above the model's upper edge, reading -0.7 to
-2.6 mV there with LOCK_OK at 0, so lockdet reached no uncaptured point and gave no figure. Every
-decision's latch split within 0.65 ns of the falling edge, against the 1.5 ns bound.
+every corner). At typical the centre (60.350 GHz) read 121.5 mV and the points 1 GHz beyond the
+edges 8.6 and -68.5 mV, a margin of 112.9 mV. At fast_hot they read 106.7, 3.7 and -25.7 mV, a
+margin of 103.0 mV. At slow_cold the point 0.25 GHz inside the model's upper edge (63.750 GHz)
+did not capture, because the model's band there is wider than the transistors', so the bench
+failed on a stale edge and the row has no figure at slow_cold. Its centre read 87.5 mV. Fifteen
+of the sixteen mismatch samples decided right, with margins from 51.0 mV (sample 6) to 137.4 mV.
+Sample 2 did not lock 1 GHz above the model's upper edge, but read 59.4 mV there with LOCK_OK at
+1. Its free-running oscillator (64.26 GHz) had beaten 83 MHz from three times REF before
+injection, which charged the detector to 101 mV, and the output had not decayed below VRL by the
+decision. Every decision's latch split within 0.68 ns of the falling edge, against the 1.5 ns
+bound.
 
 In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
-LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.56 GHz against 1.5 GHz.
+LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.55 GHz against 1.5 GHz.
 The four planted faults were each caught by the check they aimed at: a swapped track-and-hold
 clock phase and a tenfold RC phase-shift capacitor by `calibration_locked_60` through the
 model, an off-by-one dwell in the logic by `logic_bench`, and an open fine-bank unit in the
@@ -178,17 +180,18 @@ from the transistors with the core extracted:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| COARSE, fine code at 60 GHz (calibration around the model) | 4, 7 | 0, 7 | 7, 7 |
-| Capture edges at that code, GHz | 56.54 to 63.10 | 55.49 to 63.48 | 58.08 to 63.90 |
-| Model's lock range at that code, GHz | 5.76 | 8.78 | 4.92 |
-| Model's error on the lock range | 12.2% | 10.0% | 15.5% |
-| Swing at the centre, mVpp | 511 | 408 | 588 |
-| Start-up to 90% of the final amplitude, ns | 5.74 | 6.44 | 5.23 |
-| Lock detector margin at the model's code 7, mV | 121.4 | no figure | 113.9 |
-| Model's capture edges at code 7, GHz | 56.89 to 62.65 | 55.25 to 64.03 | 58.43 to 63.35 |
+| COARSE, fine code at 60 GHz (calibration around the model) | 3, 7 | 0, 7 | 7, 7 |
+| Capture edges at that code, GHz | 57.07 to 63.63 | 55.51 to 63.55 | 58.14 to 64.06 |
+| Model's lock range at that code, GHz | 5.65 | 8.64 | 4.93 |
+| Model's error on the lock range | 13.7% | 7.5% | 16.9% |
+| Swing at the centre, mVpp | 522 | 410 | 590 |
+| Start-up to 90% of the final amplitude, ns | 5.78 | 6.43 | 5.23 |
+| Lock detector margin at the model's code 7, mV | 112.9 | no figure | 103.0 |
+| Model's capture edges at code 7, GHz | 57.53 to 63.18 | 55.36 to 64.00 | 58.49 to 63.41 |
 | Calibration cycles at 60 GHz (model) | 57 | 57 | 57 |
+| Calibration at 58, 60 and 62 GHz: code, held output over VRL (model) | 9, 7 and 11; 3.1, 67.9 and 12.6 mV | | |
 
-- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 15.40 mW.
+- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 15.43 mW.
 - The logic routes in the stock OpenROAD flow with no violation. Its worst slack is 0.3 ps at the
   slow Liberty (setup, from AMP_OK to the INJ_EN register, with AMP_OK taken 1.5 ns after the
   falling edge, the comparator's bound) and 130 ps at the fast one (hold), both with a 5%
@@ -223,20 +226,19 @@ where it is above 490 mVpp. Near the edges it falls under 300 mVpp.
 
 The rows not met, with their reasons, are kept in `signoff/pending` and printed by every CI run.
 
-- Calibration at 62 GHz at typical accepts no code. 62 GHz lies within 1 GHz of the upper
-  capture edge at every code, where the locked phase nears 90 degrees, and the lock detector
-  reads locked only over the middle of the band (58.0 to 61.0 GHz at code 7).
-- The model's decisions in the 64 ns whole runs differ from the transistors' in 2, 1 and 1 of 3
-  at typical, slow_cold and fast_hot. The model holds 39.0 to 43.7 mV at three of those codes,
-  within 5 mV of VRL, and at typical code 0 the transistors read a lock while the output slipped
-  (model 22.1 mV). Every whole run ended
-  locked.
-- lockdet has no figure at slow_cold, where the model's upper edge stands 0.55 GHz above the
-  transistors', and none in mismatch sample 8, which captured REF 3 GHz above the model's edge.
+- The model's decisions in the 64 ns whole runs differ from the transistors' in 1, 1 and 0 of 3
+  at typical, slow_cold and fast_hot. Both misses read 0 at the middle code of the run, where
+  the model held 47.0 and 43.3 mV, just after a rejected code. The held output moves by about
+  10 mV a fine code, so every run whose decisions change holds one code within 9 mV of VRL,
+  inside the model's 17 mV error. Every whole run ended locked.
+- lockdet has no figure at slow_cold, where the model's upper edge stands above the
+  transistors'. Mismatch sample 2 reads LOCK_OK 1 without a lock 1 GHz above the model's edge,
+  from the charge that a slow beat before injection left on the detector.
 - The midway rule over another seed set would put VRL at 79.0 mV, 2 mV from slow_cold's locked
-  centre, so VRL is kept at 39 mV. At 39 mV two of that set's 16 samples decide wrong.
-- The track-and-hold gain is 0.31 at fast_hot against the project's own 0.4.
+  centre, so VRL is kept at 39 mV. At 39 mV two of that set's 16 samples decide wrong. That run
+  was made before COARSE at typical and the phase shift changed.
+- The track-and-hold gain is 0.30 at fast_hot against the project's own 0.4.
 - The comparators decide 2 of 12 decisions wrongly 1 mV either side of each threshold on their
-  block bench, and the detector leaves 7.0% of a step at the decision at slow_cold.
+  block bench.
 - The crossed corners were last run at the former integration step and before the core's
   wiring change.

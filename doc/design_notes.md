@@ -1269,6 +1269,14 @@ final extraction put through the former merge.
   and 62 GHz.
 - The 86 ohm rows were run once with a 0.4 um salicide block, under the kit's 0.5 um minimum, and
   again as shipped with 0.5 um and 2.3 um width. They gave the same figures to 0.1 mV.
+- The track_hold bench's residue of a detector step at the decision fell at slow_cold from 7.0% to
+  3.1% (0.1% at typical, 0.7% at fast_hot), under the 5% that the dwell allows. The bench steps
+  the drive at one phase and divides by the held step at that phase, and the turned sampling
+  phase makes that step larger. The detector's own time constant did not change, so the part
+  left the open list through the phase, not through a faster detector.
+- In the clean-clone run of `.ci/run` (2026-12-21, commit e26c241) the calibration rows were met
+  at 58, 60 and 62 GHz with the figures above, the lock range at typical was 6.55 GHz (57.07 to
+  63.63 GHz at code 7) with a model error of 13.7%, and the swing 518 mVpp.
 
 ## Whole runs chosen by the model's margin
 
@@ -1297,6 +1305,8 @@ final extraction put through the former merge.
 | slow_cold | 86 ohm | 61.0 GHz, START 2 | 34.2, 43.3, 51.9 | 0.26 | 0, 1, 1 | 0, 0, 1 |
 | fast_hot | 86 ohm | 59.5 GHz, START 2 | 33.5, 43.8, 51.3 | 0.28 | 0, 1, 1 | 0, 1, 1 |
 
+- The clean-clone run of `.ci/run` (2026-12-21, commit e26c241) chose the same runs at 86 ohm and
+  gave the same decisions.
 - Every run ended locked and every latch split within 1.0 ns. No run of the grid scores over 0.4
   at any corner: the held output moves by about 10 mV a fine code, so a run whose decisions
   change holds one code within 4 to 9 mV of VRL, well inside the model's 17 mV error. The count
@@ -1306,3 +1316,17 @@ final extraction put through the former merge.
   the pull-in can take much of the 12 ns dwell. That has not been run alone.
 - A zero count would need a model whose held output is right to about 5 mV, or a detector whose
   output steps by more than the model's error from one fine code to the next.
+
+## Free-running beat charged the detector in a mismatch sample
+
+- Seen (clean-clone run of `.ci/run`, 2026-12-21, commit e26c241): mismatch sample 2 read
+  LOCK_OK 1 at 64.176 GHz, 1 GHz above the nominal model's upper edge, with 59.4 mV held, while
+  the output ran at 61.4 GHz after injection and did not lock.
+- Cause: before injection the sample ran free at 64.26 GHz, 83 MHz from three times REF. The
+  low-pass passes a beat that slow, so the held output stood at 101 mV when INJ_EN rose. Injection
+  pulled the oscillator down to 61.4 GHz, where the beat is averaged, but the output had decayed
+  only to 59.4 mV at the decision 10 ns later (mean over 2 ns: 101.5, 89.6, 77.9, 68.1 and
+  59.4 mV from 10 ns on). With COARSE 3 the nominal free-running frequency at typical (64.10 GHz)
+  lies 0.9 GHz above the model's upper edge, close to the point that lockdet judges there.
+- Not mended. Discharging the detector when INJ_EN rises, or deciding on a second sample after
+  the first dwell, would remove the charge left by the free-running beat.
