@@ -17,13 +17,13 @@ DPI = 110
 # TRANSISTOR BANDS
 # Capture edges in GHz as (lowest, highest) of the bracket that a run left, None where the edge
 # lay below the grid. Code 7, the code that calibration around the model settles on at 60 GHz at
-# every corner: the lockrange runs of the clean-clone run of .ci/run of 2026-12-21 (trap at 0.5 ps
+# every corner: the lockrange runs of the clean-clone run of .ci/run of 2026-12-21 at e26c241 (trap at 0.5 ps
 # with xmu 0.498, tank noise from its table), each edge the middle of its last 100 MHz bracket,
 # with the drawn core extracted and the other blocks as schematics.
 TRANSISTOR_BANDS = {
-    "typical": {7: ((56.54, 56.54), (63.10, 63.10))},
-    "slow_cold": {7: ((55.49, 55.49), (63.48, 63.48))},
-    "fast_hot": {7: ((58.08, 58.08), (63.90, 63.90))},
+    "typical": {7: ((57.07, 57.07), (63.63, 63.63))},
+    "slow_cold": {7: ((55.51, 55.51), (63.55, 63.55))},
+    "fast_hot": {7: ((58.14, 58.14), (64.06, 64.06))},
 }
 
 # MODEL BANDS
@@ -45,16 +45,15 @@ def model_bands(corner, path):
     MODEL_BANDS[corner] = bands
 
 # DETECTOR AND SWING
-# detscan at typical, COARSE 4, fine code 7, one trial a point from its own supply ramp,
-# 2026-12-21, trap at 0.5 ps, drawn core extracted: output GHz, captured, held output mV, swing
-# mVpp.
+# detscan at typical, COARSE 3, fine code 7, RC phase shift at 86 ohm, one trial a point from its
+# own supply ramp, 2026-12-21, trap at 0.5 ps, drawn core extracted: output GHz, captured, held
+# output mV, swing mVpp.
 DETSCAN = [
-    (55.5, 0, 2.29, 252.3), (56.0, 0, 2.98, 221.3), (56.5, 1, -1.75, 206.1),
-    (57.0, 1, 5.75, 256.3), (57.5, 1, 26.37, 327.7), (58.0, 1, 62.81, 400.0),
-    (58.5, 1, 101.03, 455.3), (59.0, 1, 127.06, 491.3), (59.5, 1, 132.01, 509.6),
-    (60.0, 1, 118.00, 514.0), (60.5, 1, 94.10, 505.8), (61.0, 1, 64.69, 483.6),
-    (61.5, 1, 30.93, 446.3), (62.0, 1, -4.32, 385.8), (62.5, 1, -20.83, 301.5),
-    (63.0, 1, -24.21, 233.7), (63.5, 0, -10.53, 214.4),
+    (56, 0, 6.50, 265.2), (56.5, 0, 8.70, 232.4), (57, 0, 5.40, 218.5), (57.5, 1, 13.90, 266.3),
+    (58, 1, 36.90, 336.4), (58.5, 1, 73.50, 406.5), (59, 1, 108.50, 459.4), (59.5, 1, 130.10, 495.2),
+    (60, 1, 130.90, 515.2), (60.5, 1, 115.70, 522.5), (61, 1, 92.50, 518.2), (61.5, 1, 64.90, 502.4),
+    (62, 1, 32.50, 473.4), (62.5, 1, -2.40, 422.2), (63, 1, -20.80, 327.5), (63.5, 1, -11.40, 238.4),
+    (64, 0, 86.10, 213.0), (64.5, 0, 3.20, 240.7),
 ]
 VRL_MV = 39
 SWING_LIMIT_MVPP = 300

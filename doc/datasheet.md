@@ -205,22 +205,24 @@ The curves are drawn by `doc/plots.py` from the figures of the runs named under 
 
 Capture band against fine code at each corner's COARSE. The shaded band is the model's capture
 from the supply ramp's mode, with its parameters from the block runs of the clean-clone run of
-2026-12-21. The red marks are the transistors' edges at code 7, the calibrated code, from the
-lockrange runs of the same run (drawn core extracted, bisected to 100 MHz).
+2026-12-21 at commit e26c241. The red marks are the transistors' edges at code 7, the calibrated
+code, from the lockrange runs of the same run (drawn core extracted, bisected to 100 MHz).
 
 ![Lock detector output against frequency](detector.png)
 
 Held lock-detector output 10 ns after injection against the output frequency (three times REF)
-at typical, fine code 7, one trial a point from its own supply ramp (`detscan`, 2026-12-21,
-drawn core extracted, other blocks schematic, before the tank noise was read from its table and
-before xmu). The output clears VRL from 58.0 to 61.0 GHz of the 56.5 to 63.0 GHz that the
-oscillator captured in that run.
+at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`detscan`,
+2026-12-21, drawn core extracted, other blocks schematic, RC phase shift at 86 ohm). The
+oscillator captured from 57.5 to 63.5 GHz, and the output clears VRL from 58.5 to 61.5 GHz at
+this code. Calibration reaches 58 and 62 GHz at other codes (9 and 11 in the model). At 64.0 GHz
+the oscillator did not lock but the output read 86.1 mV: it ran free at 64.1 GHz before
+injection, and the slow beat against three times REF charged the detector (see Open items).
 
 ![Swing across the lock range](swing.png)
 
 Differential output swing over the 4 ns before the decision across the lock range at typical,
 fine code 7, from the same run. The swing row is judged within 250 MHz of the lock-range centre,
-where it is above 490 mVpp. Near the edges it falls under 300 mVpp.
+where it is above 515 mVpp. Near the edges it falls under 300 mVpp.
 
 ## Open items
 
@@ -233,7 +235,8 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
   inside the model's 17 mV error. Every whole run ended locked.
 - lockdet has no figure at slow_cold, where the model's upper edge stands above the
   transistors'. Mismatch sample 2 reads LOCK_OK 1 without a lock 1 GHz above the model's edge,
-  from the charge that a slow beat before injection left on the detector.
+  from the charge that a slow beat before injection left on the detector. The nominal part does
+  the same at 64.0 GHz (86.1 mV, detscan above), 0.1 GHz under its free-running frequency.
 - The midway rule over another seed set would put VRL at 79.0 mV, 2 mV from slow_cold's locked
   centre, so VRL is kept at 39 mV. At 39 mV two of that set's 16 samples decide wrong. That run
   was made before COARSE at typical and the phase shift changed.

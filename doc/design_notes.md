@@ -1311,8 +1311,9 @@ final extraction put through the former merge.
   at any corner: the held output moves by about 10 mV a fine code, so a run whose decisions
   change holds one code within 4 to 9 mV of VRL, well inside the model's 17 mV error. The count
   of mismatches is therefore down to chance at the marked code, and `whole_decisions` stays open.
-- Three of the four mismatches since this change read 0 at the middle code, just after a
-  rejected one, where the model expected a lock. The model has no capture time, and near an edge
+- Two of the three mismatches since this change read 0 at the middle code, just after a
+  rejected one, where the model expected a lock. The third read 1 at a first code that the model
+  held 4.6 mV under VRL. The model has no capture time, and near an edge
   the pull-in can take much of the 12 ns dwell. That has not been run alone.
 - A zero count would need a model whose held output is right to about 5 mV, or a detector whose
   output steps by more than the model's error from one fine code to the next.
@@ -1328,5 +1329,11 @@ final extraction put through the former merge.
   only to 59.4 mV at the decision 10 ns later (mean over 2 ns: 101.5, 89.6, 77.9, 68.1 and
   59.4 mV from 10 ns on). With COARSE 3 the nominal free-running frequency at typical (64.10 GHz)
   lies 0.9 GHz above the model's upper edge, close to the point that lockdet judges there.
+- The nominal part does the same. A detscan at typical, COARSE 3, code 7 from 56 to 64.5 GHz in
+  0.5 GHz steps (`DETSCAN_POINTS=7:56,...,7:64.5 DETSCAN_JOBS=7 signoff sim signoff/pucora.toml
+  detscan --corner typical`, 2026-12-21, 43.2 CPU minutes) read 86.1 mV with LOCK_OK 1 at
+  64.0 GHz, where it did not lock, 0.1 GHz under the free-running 64.10 GHz. It captured from
+  57.5 to 63.5 GHz and read over VRL from 58.5 to 61.5 GHz. lockdet's point above the edge lies
+  at 64.176 GHz, where the nominal part read 8.6 mV, so the row does not see this.
 - Not mended. Discharging the detector when INJ_EN rises, or deciding on a second sample after
   the first dwell, would remove the charge left by the free-running beat.
