@@ -20,8 +20,9 @@ REF_GRID = [57e9 + 0.25e9 * step for step in range(25)]   # output frequencies t
 START_GRID = range(16)
 
 # MODEL ERRORS
-# The largest gaps between the model and the transistors at the corners: the locked centre
-# output of lockdet, and the capture edges at the lockdet code against lockrange.
+# The largest gaps between the model and the transistors at the corners in the clean-clone run
+# of 2026-12-21 at 3edf8fd: lockdet's locked centre output, and the capture edges at lockdet's
+# code against lockrange's.
 HELD_ERROR = 17e-3
 EDGE_ERROR = 0.55e9
 
@@ -56,8 +57,7 @@ def operating_point(parameters):
                 continue
             clearance = [min((abs(f_out - edge) for edge in edges[code]), default=math.inf)
                          for code in codes]
-            score = min(min(abs(held[code] - threshold) / HELD_ERROR, distance / EDGE_ERROR)
-                        for code, distance in zip(codes, clearance))
+            score = run_score([held[code] for code in codes], clearance, threshold)
             if best is None or score > best.score:
                 best = Choice(f_out, start, expected, [held[code] for code in codes], clearance,
                               score)
@@ -65,6 +65,20 @@ def operating_point(parameters):
         raise h.BenchError("the model expects no run on the grid that ends accepted after a "
                            "rejected code")
     return best
+
+
+def run_score(held, clearance, threshold):
+    """The worst code's score: the smaller of its held output's distance from the threshold in
+    units of HELD_ERROR and its clearance from a capture edge in units of EDGE_ERROR."""
+    if len(held) != len(clearance) or not held:
+        raise h.BenchError("a run needs one held output and one clearance for each code")
+    values = [*held, *clearance, threshold]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value)
+           for value in values) or any(distance < 0 for distance in clearance):
+        raise h.BenchError(f"the run's held outputs {held} or clearances {clearance} are not "
+                           "numbers, or a clearance is negative")
+    return min(min(abs(output - threshold) / HELD_ERROR, distance / EDGE_ERROR)
+               for output, distance in zip(held, clearance))
 
 
 def main():

@@ -69,7 +69,8 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   (48.8 mV) and the highest with the tank quiet (3.1 mV), over the three corners and 16 mismatch
   samples of a seed set other than the sign-off's (`make thresholds`, seed set 1000,
   2026-12-21, extracted core and schematic blocks for lockdet, the amplitude detector's
-  schematic block bench for the quiet outputs). It stands 4.5 sigma under the running samples' mean and 14.9 sigma over the quiet
+  schematic block bench for the quiet outputs, with COARSE 4 at typical and the phase shift at
+  100 ohm, before the present trim). It stands 4.5 sigma under the running samples' mean and 14.9 sigma over the quiet
   ones.
 - VRL (39 mV) stands 5.5 sigma under the mean locked output at the band centre (115.7 mV, sigma
   13.9 mV) and 1.9 sigma over the mean output beyond an edge (1.1 mV, sigma 19.6 mV) in those 16

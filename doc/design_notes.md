@@ -1252,7 +1252,8 @@ final extraction put through the former merge.
   3 and the resistor at each value (`signoff sim signoff/pucora.toml calibration --corner
   typical`, 2026-12-21, logic around the model; held output over VRL at the code that calibration
   settles on), and G of the track-and-hold bench at typical (`signoff sim signoff/pucora.toml
-  track_hold --corner typical`, schematic):
+  track_hold --corner typical`, schematic; the 100 ohm figure from the clean-clone run at
+  3edf8fd):
 
 | Resistor | G, detector run | G, track_hold | Sampling phase at 60 GHz | 58 GHz: codes accepted, margin | 62 GHz: codes accepted, margin |
 |---|---|---|---|---|---|
@@ -1288,9 +1289,13 @@ final extraction put through the former merge.
 - Fix: the bench now scores every run of the grid (57 to 63 GHz in 0.25 GHz steps, every START)
   by its worst code. A code scores the smaller of its held output's distance from VRL in units of
   17 mV, and REF's distance from its nearest capture edge in units of 0.55 GHz. Those are the
-  model's largest errors at the corners against the transistors: the locked centre output of
-  lockdet (110.7 against 124.5 mV at typical, 91.0 against 81.1 mV at slow_cold, 97.0 against
-  114.2 mV at fast_hot) and the capture edges at code 7. The run must still end on an accepted
+  model's largest errors at the corners against the transistors in the clean-clone run at
+  3edf8fd: the locked centre output of lockdet (110.7 against 124.5 mV at typical, 91.0 against
+  81.1 mV at slow_cold, 97.0 against 114.2 mV at fast_hot) and the capture edges at code 7. In
+  the run at e26c241 the centre gaps were 13.3, -2.4 and 13.8 mV (model 108.2, 89.9 and
+  92.9 mV), and the edge gaps up to 0.45, 0.45 and 0.65 GHz, the largest at fast_hot's upper
+  edge (model 63.41 GHz, transistors 64.06 GHz). The constants were not moved, so that the
+  chosen runs stay those of that run. The run must still end on an accepted
   code, so that the run ends locked, and not expect one decision for all three codes. The model's
   sweep now returns the held output behind each decision for this.
 - Result (`signoff sim signoff/pucora.toml whole --corner C`, 2026-12-21, drawn core extracted,
