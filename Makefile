@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench bands convergence crossed layout extract layout-png plots signoff pending check clean thresholds
+.PHONY: all rtl test-measure test-rtl test typical bench bands convergence crossed swing layout extract layout-png plots signoff pending check clean thresholds
 
 all: rtl
 
@@ -64,6 +64,14 @@ crossed: rtl extract
 	    'signoff sim benches/design.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 \
 	        > build/crossed/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	cat build/crossed/*.log
+
+# Locked swing and the oscillator tail's mean current at 60 GHz at every crossing of supply and
+# temperature with typical, slow and fast transistors, eight runs side by side.
+SWING_CORNERS := typical,slow_cold,fast_hot,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_high,ss_hot,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low
+swing: rtl extract
+	mkdir -p build/swing
+	signoff sim benches/design.toml swing --corner $(SWING_CORNERS) --out build/swing \
+	    > build/swing.log 2>&1; status=$$?; cat build/swing.log; exit $$status
 
 # VRL and VRA from a seed set other than the sign-off's: lockdet at typical and in its 16 samples
 # and at the other corners, and the amplitude detector's block bench with the tank quiet at the

@@ -27,4 +27,11 @@ CROSSED = {
     "ff_hot_low": "fast_hot",
     "ss_bcs": "fast_hot",
     "ff_wcs": "slow_cold",
+    "tt_cold_low": "typical",
+    "tt_cold_high": "typical",
+    "tt_hot_low": "typical",
+    "tt_hot_high": "typical",
+    "ss_hot_high": "slow_cold",
+    "ff_cold_low": "fast_hot",
+    "ff_cold_high": "fast_hot",
 }

@@ -105,6 +105,13 @@ def _cycles(times, values, start, stop):
     return crossings
 
 
+def mean_level(t, v, t_from, t_to):
+    """Time average of v over [t_from, t_to], by the trapezoidal rule."""
+    times, values = trace(t, v)
+    start, stop = window(times, t_from, t_to)
+    return integral(times, values, start, stop) / (stop - start)
+
+
 def envelope(t, v, t_from, t_to):
     """Peak amplitude of each whole cycle of v within [t_from, t_to].
 

@@ -9,6 +9,7 @@ from measure import (
     differential_swing,
     envelope,
     frequency,
+    mean_level,
     ripple_percent,
     startup_time,
 )
@@ -120,6 +121,39 @@ def test_envelope_of_a_flat_line():
     t = grid(0.5e-9)
     with pytest.raises(MeasurementError, match="no whole cycle"):
         envelope(t, np.full(t.size, 0.3), 0.0, 0.5e-9)
+
+
+# MEAN LEVEL
+def test_mean_level_of_a_biased_sine():
+    t = grid(1e-9)
+    v = 0.118 + 0.3 * np.sin(2 * math.pi * F_OSC * t)
+    # 30 whole periods, so the sine averages out and the bias is left
+    assert mean_level(t, v, 0.25e-9, 0.75e-9) == pytest.approx(0.118, abs=1e-4)
+
+
+def test_mean_level_of_a_ramp_sees_its_window():
+    t = grid(2e-9)
+    v = 0.05 + 0.1 * t / 1e-9
+    assert mean_level(t, v, 0.0, 1e-9) == pytest.approx(0.10, rel=1e-4)
+    assert mean_level(t, v, 1e-9, 2e-9) == pytest.approx(0.20, rel=1e-4)
+
+
+@pytest.mark.parametrize("t_from, t_to, message", [(0.6e-9, 0.4e-9, "empty window"),
+                                                   (0.0, 2e-9, "outside the record")])
+def test_mean_level_window_errors(t_from, t_to, message):
+    t = grid(1e-9)
+    with pytest.raises(MeasurementError, match=message):
+        mean_level(t, np.zeros(t.size), t_from, t_to)
+
+
+def test_mean_level_of_a_garbled_trace():
+    t = grid(1e-9)
+    v = np.zeros(t.size)
+    v[10] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        mean_level(t, v, 0.0, 1e-9)
+    with pytest.raises(MeasurementError, match="shape"):
+        mean_level(t, v[:-1], 0.0, 1e-9)
 
 
 # START-UP
