@@ -132,7 +132,7 @@ def ground_drop():
             f"VDD vdd 0 pwl(0 0 0.5n {VDD})"]
     for tag, params in (("z", ""), ("d", drawn)):
         deck += [f"IIB{tag} vdd ibias{tag} pwl(0 0 0.5n 50u)", f"RIB{tag} vdd ibias{tag} 1meg",
-                 f"XB{tag} ibias{tag} vdd vbosc{tag} vbinj{tag} vct2{tag} vgth{tag} vdd 0 bias",
+                 f"XB{tag} ibias{tag} vdd vbosc{tag} vbbuf{tag} vbinj{tag} vct2{tag} vgth{tag} vdd 0 bias",
                  f"XC{tag} vdd vdd vct2{tag} vct2{tag} 0 vbosc{tag} vbinj{tag} 0 0 0 0 vdd 0 core_drop {params}"]
     vectors = [f"i(v.xc{tag}.v{tail})" for tag in "zd" for tail in ("osc", "inj")]
     analysis = f"tran 5p {SETTLE[1]:g}"
@@ -220,7 +220,7 @@ def timed(netlist, label):
             f".include {ROOT / 'ip/bias.spice'}",
             f".include {ROOT / 'ip/coarse_bank.spice'}",
             f"VDD vdd 0 pwl(0 0 0.5n {VDD})", "IIB vdd ibias pwl(0 0 0.5n 50u)", "RIB vdd ibias 1meg",
-            "XB ibias 0 vbosc vbinj vct2 vgth vdd 0 bias",
+            "XB ibias 0 vbosc vbbuf vbinj vct2 vgth vdd 0 bias",
             "XT primp primn vdd secp secn vct2 bufp bufn vdd gclk gdum vgth coils",
             "XC primp primn secp secn 0 vbosc vbinj vdd 0 0 0 vdd 0 core",
             "XK primp primn vdd 0 0 0 coarse_bank",

@@ -28,7 +28,7 @@ def main():
                + "XCORE primp primn secp secn ref 0 vbinj f3 f2 f1 f0 vdd 0 core\n"
                + "RSEC secp secn 1k\nVSEC secn 0 0.3\n"
                + "VF3 f3 0 {vdd}\nVF2 f2 0 0\nVF1 f1 0 0\nVF0 f0 0 0\n"
-               + "XBIAS ibias inj_en vbosc vbinj vct2 vgth vdd 0 bias\n"
+               + "XBIAS ibias inj_en vbosc vbbuf vbinj vct2 vgth vdd 0 bias\n"
                + h.level("INJ", "inj_en", corner.vddd, start=ENABLE))
     vectors = ["i(vcp)", "i(vcn)", "v(xcore.ei)"]
     control = h.transient(name, vectors, STOP, h.TRIAL_STEP)

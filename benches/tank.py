@@ -11,7 +11,7 @@ from model.extract import admittance_fit, coil_parameters, phasor, running_condu
 CENTRE = 60e9
 SWEEP = (50e9, 70e9, 41)              # AC sweep of both ports
 FIT_BAND = (54e9, 66e9)
-AMPLITUDES = (0.1, 0.2, 0.3, 0.45, 0.6, 0.8)  # primary differential drive, V peak
+AMPLITUDES = (0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2)  # primary differential drive, V peak
 AMPLITUDE_SPAN = 0.6e-9
 SETTLE = 0.3e-9
 INJECTION_STEPS = ((0.0, 60e9), (1.5e-9, 56e9), (2.5e-9, 64e9))
@@ -53,9 +53,9 @@ def tank_deck(corner, coarse, fine, pair_on, ports, inj_en=False):
             + "XCORE primp primn outp outn ref vbcore vbinj fine3 fine2 fine1 fine0 vdd 0 core\n"
             + pair
             + "XCOARSE primp primn coarse2 coarse1 coarse0 0 coarse_bank\n"
-            + "XBIAS ibias inj_en vbosc vbinj vct2 vgth vdd 0 bias\n"
+            + "XBIAS ibias inj_en vbosc vbbuf vbinj vct2 vgth vdd 0 bias\n"
             + "XAMP primp primn ado adr vdd 0 amp_detector\n"
-            + "XLOCK ref outp outn bufp bufn gclk gdum vbosc ldp ldn vdd 0 lock_detector\n"
+            + "XLOCK ref outp outn bufp bufn gclk gdum vbbuf ldp ldn vdd 0 lock_detector\n"
             + "XWCOARSE primp primn 0 coarse_bank_wires\n"
             + "XWLOCK ref bufp bufn ldp ldn 0 lock_detector_wires\n"
             + "XWAMP primp primn ado adr 0 amp_detector_wires\n"

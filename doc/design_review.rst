@@ -5,8 +5,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
 requirements and the plan alone. A second reading of the plan and the specification added two
 cases (R2-1 and R2-2). The first circuit was then reviewed against its own runs (DR-9 to DR-13),
 and the revised plan once more (DR-14 to DR-18). A review of the drawn core and of the benches'
-integration added DR-19 to DR-24, and a review of how the lock detector is judged added DR-25 to
-DR-28. Each row gives the failing case, its severity, the fix and the test or run
+integration added DR-19 to DR-24, a review of how the lock detector is judged added DR-25 to
+DR-28, and the oscillator's bias at the crossed ranges added DR-29. Each row gives the failing case, its severity, the fix and the test or run
 that covers it. "Pending" means that run comes with a later part.
 
 .. list-table::
@@ -266,3 +266,9 @@ that covers it. "Pending" means that run comes with a later part.
        with the real blocks.
      - The parameter runs in ``benches/tank.py`` at every corner, through ``whole`` and
        ``calibration``.
+   * - DR-29
+     - Slow transistors at 85 C, a crossing no locked corner reaches, swung 193 mVpp locked. The
+       VBE reference lost a quarter of the tail current there.
+     - Serious
+     - VBOSC from a replica of one pair emitter, rising with temperature.
+     - ``swing_slow_hot``, ``make swing``.

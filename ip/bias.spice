@@ -1,4 +1,4 @@
-.subckt bias IBIAS INJ_EN VBOSC VBINJ VCT2 VGTH VDD VSS
+.subckt bias IBIAS INJ_EN VBOSC VBBUF VBINJ VCT2 VGTH VDD VSS
 
 * IBIAS REFERENCE
 * 2u/0.2u diode at 50 uA
@@ -17,16 +17,16 @@ XMP6 VBINJ NP0 VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.
 XMP7 VBINJ NP0 VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP10 NIG NP0 VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* OSCILLATOR BASE REFERENCE
-* Nx=2 at 200 uA is 5.6 times the pair's current density. Its rppd makes up the VBE step and
-* the tail drop, so the pair current follows VBE over temperature. 200 uA rather than less
-* because VBOSC carries 0.6 pF of base coupling and must settle within 3 ns of the supply ramp.
+* CLOCK BUFFER BASE REFERENCE
+* Nx=2 at 200 uA, a VBE plus an rppd drop, so the buffer's 35 ohm tail follows VBE. 200 uA rather
+* than less because VBBUF carries the buffer's base coupling and must settle within 3 ns of the
+* supply ramp.
 XQR NQ NQ NE VSS npn13G2 Nx=2
 XRR NE VSS VSS rppd w=2u l=5.6u
 * 200 fF, the most that 200 uA charges to 0.9 V within 1 ns
 XCF NQ VSS cap_cmim w=11.5u l=11.5u
-* 100 ohm keeps the base current spikes of the pair off the reference diode
-XRF NQ VBOSC VSS rppd w=2u l=0.5u
+* 100 ohm keeps the base current spikes of the buffer off the reference diode
+XRF NQ VBBUF VSS rppd w=2u l=0.5u
 
 * INJECTION TAIL REFERENCE
 * The reference diode works at the pair's emitter level rather than at its own VGS, so the tail
@@ -75,4 +75,53 @@ XRG NA VGTH VSS rppd w=0.5u l=99.7u
 XRG2 VGTH VSS VSS rppd w=0.5u l=28u
 * 150 fF: AC ground for the centre tap of the clock gate winding, 53 ohm at 20 GHz
 XCG VGTH VSS cap_cmim w=10u l=10u
+
+* OSCILLATOR TAIL REPLICA
+* XQO is one emitter of the oscillator pair at its idle density: its emitter resistor is the
+* 25 ohm tail at an eighth of the width and its base feed four stripes of the pair's 2.2 kohm,
+* so the tail idles at eight times the current in XRO whatever VBE, beta and the rppd corner do.
+* NR sits 0.18 to 0.36 V under VDD, where a plain PMOS mirror lost 10% with slow devices and 5%
+* at 1.14 V, so the mirror's input works at the outputs' drain level instead.
+* two 50 uA legs from the IBIAS diode into the mirror, one into the level follower
+XMN2 NG1 IBIAS VSS VSS sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN3 NG1 IBIAS VSS VSS sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4 VB IBIAS VSS VSS sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror input, two 8u/0.5u units as the outputs
+XMP11 ND1 NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP12 ND1 NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* XMP14 sits one VSG under NR at half of XMP13's current and width, so XMP13 holds the input's
+* drain (ND1) within 40 mV of NR and inputs and outputs see the same VDS
+XMP13 NG1 VB ND1 VDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMP14 VB VB NR VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* thirteen output units, 650 uA into NR
+XMP20 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP21 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP22 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP23 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP24 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP25 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP26 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP27 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP28 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP29 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP30 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP31 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP32 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* XMP15, with its gate at VSS, takes 270, 226 and 186 uA from NR at -20, 27 and 85 C, and less
+* with slow PMOS. The idle tail rises by 11% from 27 to 85 C, where the pair's gain per mA falls,
+* and loses 4% with slow devices, against 9% with the VBE reference.
+XMP15 VSS VSS NR VDD sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XQO NR NBO NO VSS npn13G2 Nx=1
+XRBO1 NR NBO1 VSS rppd w=0.5u l=4u
+XRBO2 NBO1 NBO2 VSS rppd w=0.5u l=4u
+XRBO3 NBO2 NBO3 VSS rppd w=0.5u l=4u
+XRBO4 NBO3 NBO VSS rppd w=0.5u l=4u
+* 192 ohm, trimmed from eight times the tail so the pair's locked current at typical is that of
+* the VBE reference it replaced (calibration at 58 and 62 GHz depends on it)
+XRO NO VSS VSS rppd w=1.25u l=0.67u
+* 200 fF on the replica node
+XCO NR VSS cap_cmim w=11.5u l=11.5u
+* 860 ohm: the pair's rectified base current lowers VBOSC as the swing grows, which holds the
+* locked current at the strong corners, as the 0.9 kohm source of the VBE reference did
+XRFO NR VBOSC VSS rppd w=0.5u l=1.4u
 .ends bias

@@ -1,4 +1,4 @@
-.subckt lock_detector REF SECP SECN BUFP BUFN GCLK GDUM VBOSC LDP LDN VDD VSS
+.subckt lock_detector REF SECP SECN BUFP BUFN GCLK GDUM VBBUF LDP LDN VDD VSS
 
 * FIXED PHASE SHIFT
 * 86 ohm and 40 fF: the sample leads 100 ohm's by 8 degrees of the output, which spans the
@@ -9,16 +9,16 @@ XCPS3 NPS VSS cap_cmim w=5u l=5u
 * same to ground holds the other base still, so the buffer is driven single ended
 XCPS NPS BB1 cap_cmim w=8.2u l=8.2u
 XCPS2 BB2 VSS cap_cmim w=8.2u l=8.2u
-* 2.2 kohm from VBOSC: bases sit 0.3 V under VDD, so the collectors can swing 0.6 V below VDD
+* 2.2 kohm from VBBUF: bases sit 0.3 V under VDD, so the collectors can swing 0.6 V below VDD
 * before the base-collector junction conducts
-XRBB1 VBOSC BB1 VSS rppd w=0.5u l=4u
-XRBB2 VBOSC BB2 VSS rppd w=0.5u l=4u
+XRBB1 VBBUF BB1 VSS rppd w=0.5u l=4u
+XRBB2 VBBUF BB2 VSS rppd w=0.5u l=4u
 
 * CLOCK BUFFER
 * Nx=2 pair, switched hard like the injection pair so its delay tracks it
 XQB1 BUFP BB1 EB VSS npn13G2 Nx=2
 XQB2 BUFN BB2 EB VSS npn13G2 Nx=2
-* 35 ohm tail from VBOSC: 2 mA, following VBE like the oscillator pair
+* 35 ohm tail from VBBUF: 2 mA, following VBE
 XRTB EB VSS VSS rppd w=5u l=0.42u
 * 2.6 kohm across the coil: loaded Q near 4
 XRQ BUFP BUFN VSS rppd w=1u l=9.7u

@@ -8,11 +8,11 @@ XCORE PRIMP PRIMN OUTP OUTN REF VBOSC VBINJ F3 F2 F1 F0 VDD VSS core
 XCOARSE PRIMP PRIMN C2 C1 C0 VSS coarse_bank
 
 * BIAS
-XBIAS IBIAS INJ_EN VBOSC VBINJ VCT2 VGTH VDD VSS bias
+XBIAS IBIAS INJ_EN VBOSC VBBUF VBINJ VCT2 VGTH VDD VSS bias
 
 * DETECTORS
 XAMP PRIMP PRIMN ADO ADR VDD VSS amp_detector
-XLOCK REF OUTP OUTN BUFP BUFN GCLK GDUM VBOSC LDP LDN VDD VSS lock_detector
+XLOCK REF OUTP OUTN BUFP BUFN GCLK GDUM VBBUF LDP LDN VDD VSS lock_detector
 
 * COMPARATORS
 XCMPA ADO ADR VRA_P VRA_N CAL_CLK AMP_OK VDDD VSS strongarm

@@ -29,7 +29,9 @@ PAD = 0.15         # half a via pad or wire
 GAP = 0.3          # between unrelated wires of one level
 
 # SUPPLY
-OSCILLATOR_TAIL = 5e-3   # design tail currents of ip/core.spice
+# The oscillator tail's most at any crossing of supply and temperature, 5.38 mA free running at
+# fast_hot (make swing); locked it is 4.67 mA at most. Each pair device carries half of it.
+OSCILLATOR_TAIL = 5.5e-3
 INJECTION_TAIL = 6e-3
 FINGERS = 48             # XMT's fingers
 TIE_STRIP = 6.0    # injection tail's tie strip, under its sources
@@ -661,6 +663,8 @@ def current_limits(supply, strap_cuts):
         ("oscillator tail head", plan.wire_current(["Metal1"], head.width()), OSCILLATOR_TAIL),
         ("oscillator tail riser", plan.wire_current(["Metal2"], 2 * TAIL_RISER), OSCILLATOR_TAIL),
         ("oscillator Via1 field", supply["field_cuts"][0] * plan.CUT_LIMIT, OSCILLATOR_TAIL),
+        ("oscillator emitter", plan.wire_current(["Metal2"], supply["oscillator_emitter"].height()),
+         OSCILLATOR_TAIL / 2),
         ("injection tail riser", plan.wire_current(["Metal2", "Metal3"], 2 * TAIL_RISER), INJECTION_TAIL),
         ("injection riser cuts", supply["riser_cuts"][0] * plan.CUT_LIMIT, INJECTION_TAIL / 2),
         ("drain bar", plan.wire_current(["Metal1", "Metal2", "Metal3"], drain[3] - drain[1]), INJECTION_TAIL / 2),

@@ -59,6 +59,7 @@ one run of `.ci/run` on a clean clone on 2026-12-21 at commit e26c241. Every row
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 | | | met, margin 0.3 ps |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.130 | | | met, margin 130 ps |
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
+| swing_slow_hot (own row) | `lockrange.swing_mvpp` | at least 300 mVpp | | no figure at 85 C (window limit, see `signoff/pending`); 315 mVpp at 60 GHz (`make swing`) | | pending |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.404 | 0.492 | 0.302 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.723 | 0.685 | 0.720 | met, margin 185 mV |
 | core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.55 | | | met, margin 5.05 GHz |
@@ -83,9 +84,10 @@ Further figures:
   schematic blocks, run before the change of COARSE and of the phase shift). The same rule would
   put VRL at 79.0 mV, which leaves calibration at 58 GHz with no accepted code in the model, so
   VRL stays at 39 mV (design notes).
-- Operating points: COARSE 0, 3 and 7 at slow_cold, typical and fast_hot, fine code 7 at every
-  corner from calibration around the model at 60 GHz. `benches/points.py` keeps COARSE and that
-  code for jump, startup and power, and lockdet fails if the model settles elsewhere.
+- Operating points: COARSE 0, 3 and 7 at slow_cold, typical and fast_hot, fine code 7, 7 and 6
+  from calibration around the model at 60 GHz. `benches/points.py` keeps COARSE and that
+  code for jump, startup, power and the model's parameter runs, and lockdet fails if the model
+  settles elsewhere.
 - Whole runs are chosen where the model's own errors are least likely to flip a decision: 61.25
   GHz from START 2 at typical, 61.0 GHz from START 2 at slow_cold and 59.5 GHz from START 2 at
   fast_hot. The transistors decided 0, 0, 1 (model 0, 1, 1), 0, 0, 1 (model 0, 1, 1) and 0, 1, 1
@@ -139,6 +141,7 @@ The tools are those of this machine: ngspice 45 with XSPICE and its Icarus co-si
 | `python3 benches/drawn_core.py ground`, `bank`, `timing` | Design runs of the drawn core alone: tail currents with the drawn paths' resistance, the fine bank's capacitance per side at codes 0, 8 and 15, and the run time of each netlist |
 | `make bands` | Design run: the capture band against fine code at every corner |
 | `make crossed` | Design run: each block's shortest bench at the crossed corners of `benches/design.toml` |
+| `make swing` | Design run: the locked swing and the oscillator tail's mean current at 60 GHz at every crossing of supply and temperature with typical, slow and fast transistors |
 | `make plots` | The datasheet's curves and results table from the last `make signoff` or `make check` |
 
 `bash .ci/run` installs what the checks need and then runs `make check`.

@@ -14,6 +14,11 @@ emitter-follower amplitude detector on the primary and a sampling lock detector 
 are read by two StrongARM comparators, whose decisions (AMP_OK, LOCK_OK) let the calibration
 logic choose the fine code at power-up. No 60 GHz divider or counter is needed.
 
+The pair's tail current is set from IBIAS through a replica of one pair emitter at an eighth of
+its current. The idle tail rises by about 11% from 27 to 85 C and loses 4% with slow devices, so
+the oscillator keeps its swing where the pair's gain per mA is lowest (slow transistors at
+85 C).
+
 ![Core layout](core_layout.png)
 
 The core (oscillator pair, injection pair and fine bank, 7197 um2) is drawn. Its VSS pin is a
@@ -197,6 +202,35 @@ from the transistors with the core extracted:
   slow Liberty (setup, from AMP_OK to the INJ_EN register, with AMP_OK taken 1.5 ns after the
   falling edge, the comparator's bound) and 130 ps at the fast one (hold), both with a 5%
   derate.
+
+## Swing over supply and temperature
+
+Locked swing and the oscillator tail's mean current in one lock trial at 60 GHz at every
+crossing of supply and temperature with typical, slow and fast transistors, each with the
+COARSE of its process (3, 0 and 7) and the fine code that calibration settles on at that
+process's corner (`make swing`, 2026-12-22, extracted core, other blocks schematic). The
+free-running figures are taken over the 4 ns before INJ_EN rises.
+
+| Process | VDD, V | Temperature, C | Fine code | Locked swing, mVpp | Tail locked, mA | Free running, GHz | Tail free running, mA |
+|---|---|---|---|---|---|---|---|
+| tt | 1.14 | -20 | 7 | 520 | 3.35 | 64.45 | 3.90 |
+| tt | 1.26 | -20 | 7 | 580 | 3.72 | 64.74 | 4.82 |
+| tt | 1.2 | 27 | 7 | 534 | 3.74 | 64.11 | 4.42 |
+| tt | 1.14 | 85 | 7 | 461 | 3.73 | 63.30 | 4.14 |
+| tt | 1.26 | 85 | 7 | 507 | 4.04 | 63.57 | 4.70 |
+| ss | 1.14 | -20 | 7 | 433 | 3.04 | 63.50 | 3.43 |
+| ss | 1.26 | -20 | 7 | 470 | 3.32 | 63.89 | 4.09 |
+| ss | 1.14 | 85 | 7 | 315 | 3.27 | 62.09 | 3.50 |
+| ss | 1.26 | 85 | 7 | 342 | 3.50 | 62.48 | 3.94 |
+| ff | 1.14 | -20 | 6 | 627 | 3.78 | 65.03 | 4.19 |
+| ff | 1.26 | -20 | 6 | 713 | 4.28 | 65.25 | 5.32 |
+| ff | 1.14 | 85 | 6 | 575 | 4.23 | 64.06 | 4.66 |
+| ff | 1.26 | 85 | 6 | 649 | 4.67 | 64.23 | 5.38 |
+
+The lowest swing, 315 mVpp, is with slow transistors at 85 C and 1.14 V. The most the tail
+averages is 5.38 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
+array of the tail, or either pair emitter's wire at half the tail, takes less than 5.5 mA under
+the kit's limits.
 
 ## Curves
 

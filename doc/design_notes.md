@@ -1342,3 +1342,69 @@ final extraction put through the former merge.
   at 64.176 GHz, where the nominal part read 8.6 mV, so the row does not see this.
 - Not mended. Discharging the detector when INJ_EN rises, or deciding on a second sample after
   the first dwell, would remove the charge left by the free-running beat.
+
+## Swing under 300 mVpp with slow transistors at 85 C
+
+- Seen (`make swing`, 2026-12-22, extracted core, schematic blocks, one lock trial at 60 GHz at
+  the corner's COARSE and fine code 7, with the former VBE reference): the locked swing was
+  193 mVpp at ss_hot (ss, 1.14 V, 85 C) and 245 mVpp at ss_hot_high (ss, 1.26 V, 85 C), against
+  300 mVpp. The own row `swing_slow_hot` (`lockrange` at slow_cold's process, supply and trim at
+  85 C) had no figure: its parameter runs stopped because the amplitude detector did not pass
+  VRA within 8 ns (`signoff sim signoff/pucora.toml lockrange --corner slow_cold --at temp=85`,
+  2026-12-22).
+- Cause: VBOSC was a VBE at 0.1 mA an emitter plus 200 uA in a 760 ohm rppd. The pair idles at
+  about 0.375 mA an emitter, so its tail was that drop less a VBE difference that grows with
+  temperature, and the 200 uA came from PMOS units with 0.2 V across them at 1.14 V, so it fell
+  with the supply. With the collectors held at VDD the pair idled at 2.36 mA at ss_hot against
+  3.00 mA at typical (DC run), and there it barely cleared the tank's loss: the trial's tail
+  averaged 2.29 mA free running and 2.35 mA locked, with no base pumping.
+- Fix: VBOSC now comes from a replica of one pair emitter (`bias`, OSCILLATOR TAIL REPLICA). XQO
+  runs at the pair's idle density, with the tail resistor at an eighth of its width and four
+  stripes of the pair's base feed, so the tail idles at eight times the replica current. The
+  replica's PMOS mirror has its input held at the outputs' drain level, and a PMOS from NR with
+  its gate at VSS takes a current that falls with temperature and with slow PMOS, so the idle
+  tail rises by 11% from 27 to 85 C and loses 4% with slow devices, against 9% before (DC runs
+  with the collectors at VDD). The clock buffer
+  keeps the VBE reference on a node of its own, VBBUF, so the lock detector's clock is as
+  before.
+- The pair's locked current at typical sets the lock band there, and calibration at 58 and
+  62 GHz has little margin on it, so the replica was trimmed to within 4% of the former
+  reference's locked current at typical (3.74 against 3.60 mA) rather than to its idle current. A stiff VBOSC let base pumping add 8% at
+  typical. The 860 ohm between the replica and VBOSC restores the droop that the former
+  reference's 0.9 kohm source gave.
+- Recorded attempts, each run as `make swing` and `signoff sim ... calibration --corner typical`
+  on 2026-12-22:
+  1. The replica from a plain mirror of ten 8u/0.5u units (500 uA): every crossing over
+     300 mVpp (353 at ss_hot), but the typical tail rose 23%. The transistors' lower capture edge
+     at code 7 rose from 57.07 to about 58.54 GHz and calibration at 58 GHz accepted no code.
+  2. The mirror's input held at VCT2 plus a PMOS VSG, with a 5.2 kohm rppd from NR to VSS:
+     typical unchanged (515 mVpp), but 264 mVpp at ss_hot_high, and the oscillator started slowly
+     (127 mVpp free running at 10 ns at ss_hot). That input ran in deep triode, which made the
+     current fall with the supply.
+  3. As 2 with eleven units and a 1 pF start capacitor: 296 mVpp at ss_hot_high, the typical
+     swing 8% up, and calibration at 62 GHz lost its code.
+  4. The shipped replica above, first with a 100 ohm feed: 346 mVpp at ss_hot, but the typical
+     locked tail 3.88 mA against 3.60 mA, and calibration at 58 GHz lost its code. The 860 ohm
+     feed gave the figures below.
+- The model's driven runs of the pair now reach 1.2 V, because the free-running primary
+  amplitude at fast_hot passed their former top of 0.8 V.
+- Calibration around the model now settles on fine code 6 at fast_hot, so that is the corner's
+  operating point.
+- `make swing` with the VBE reference and with the replica (2026-12-22; fine code 7 everywhere
+  before, 6 with fast transistors after):
+
+| Corner | Swing before, mVpp | Swing after, mVpp | Tail locked before, after, mA | Tail free running before, after, mA |
+|---|---|---|---|---|
+| typical | 515 | 534 | 3.60, 3.74 | 4.19, 4.42 |
+| slow_cold | 416 | 433 | 2.91, 3.04 | 3.26, 3.43 |
+| fast_hot | 557 | 649 | 4.14, 4.67 | 4.83, 5.38 |
+| tt_cold_low | 539 | 520 | 3.49, 3.35 | 4.14, 3.90 |
+| tt_cold_high | 670 | 580 | 4.39, 3.72 | 5.89, 4.82 |
+| tt_hot_low | 330 | 461 | 2.85, 3.73 | 3.00, 4.14 |
+| tt_hot_high | 416 | 507 | 3.42, 4.04 | 3.84, 4.70 |
+| ss_cold_high | 518 | 470 | 3.68, 3.32 | 4.53, 4.09 |
+| ss_hot | 193 | 315 | 2.35, 3.27 | 2.29, 3.50 |
+| ss_hot_high | 245 | 342 | 2.79, 3.50 | 2.96, 3.94 |
+| ff_cold_low | 655 | 627 | 4.19, 3.78 | 5.30, 4.19 |
+| ff_cold_high | 801 | 713 | 5.25, 4.28 | 7.95, 5.32 |
+| ff_hot_low | 449 | 575 | 3.44, 4.23 | 3.77, 4.66 |
