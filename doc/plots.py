@@ -16,14 +16,14 @@ DPI = 110
 
 # TRANSISTOR BANDS
 # Capture edges in GHz as (lowest, highest) of the bracket that a run left, None where the edge
-# lay below the grid. Code 7, the code that calibration around the model settles on at 60 GHz at
-# every corner: the lockrange runs of the clean-clone run of .ci/run of 2026-12-21 at e26c241 (trap at 0.5 ps
-# with xmu 0.498, tank noise from its table), each edge the middle of its last 100 MHz bracket,
-# with the drawn core extracted and the other blocks as schematics.
+# lay below the grid. At the code that calibration around the model settles on at 60 GHz (7, 7
+# and 6): the lockrange runs of the clean-clone run of .ci/run of 2026-12-22 at 549c9c4 (trap at
+# 0.5 ps with xmu 0.498, tank noise from its table), each edge the middle of its last 100 MHz
+# bracket, with the drawn core extracted and the other blocks as schematics.
 TRANSISTOR_BANDS = {
-    "typical": {7: ((57.07, 57.07), (63.63, 63.63))},
-    "slow_cold": {7: ((55.51, 55.51), (63.55, 63.55))},
-    "fast_hot": {7: ((58.14, 58.14), (64.06, 64.06))},
+    "typical": {7: ((57.32, 57.32), (63.32, 63.32))},
+    "slow_cold": {7: ((55.83, 55.83), (63.39, 63.39))},
+    "fast_hot": {6: ((58.87, 58.87), (62.82, 62.82))},
 }
 
 # MODEL BANDS
@@ -46,7 +46,7 @@ def model_bands(corner, path):
 
 # DETECTOR AND SWING
 # detscan at typical, COARSE 3, fine code 7, RC phase shift at 86 ohm, one trial a point from its
-# own supply ramp, 2026-12-21, trap at 0.5 ps, drawn core extracted: output GHz, captured, held
+# own supply ramp, 2026-12-21, with the former VBE reference of the oscillator tail, trap at 0.5 ps, drawn core extracted: output GHz, captured, held
 # output mV, swing mVpp.
 DETSCAN = [
     (56, 0, 6.50, 265.2), (56.5, 0, 8.70, 232.4), (57, 0, 5.40, 218.5), (57.5, 1, 13.90, 266.3),

@@ -31,54 +31,55 @@ runs at the same corner. Every transient integrates with trap at a 0.5 ps step (
 top-level benches), which reads the free-running frequency 0.21% under a 0.25 ps step
 (`make convergence`). The tank's noise is a seeded table of samples that sets no breakpoints
 (`ip/tank_noise.py`). The figures come from
-one run of `.ci/run` on a clean clone on 2026-12-21 at commit e26c241. Every row not met stands in
-`signoff/pending` with its reason.
+one run of `.ci/run` on a clean clone on 2026-12-22 at commit 549c9c4, with the oscillator tail
+set by its replica bias. Every row not met stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.55 (57.07 to 63.63, code 7) | | | met, margin 5.05 GHz |
-| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.55 | | | met |
-| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.55 | 8.04 (55.51 to 63.55, code 7) | 5.93 (58.14 to 64.06, code 7) | met, margin 4.93 GHz |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 518 | 404 | 585 | met, margin 104 mVpp |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.00 (57.32 to 63.32, code 7) | | | met, margin 4.50 GHz |
+| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.00 | | | met |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.00 | 7.57 (55.83 to 63.39, code 7) | 3.94 (58.87 to 62.82, code 6) | met, margin 2.94 GHz |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 535 | 422 | 680 | met, margin 122 mVpp |
+| swing_slow_hot (own row) | `lockrange.swing_mvpp` | at least 300 mVpp | | no figure at 85 C (no lower edge within the window's moves, see `signoff/pending`); 315 mVpp at 60 GHz (`make swing`) | | pending |
 | calibration_locked_60 | `calibration.locked_60` | 1 | 1 | 1 | 1 | met (model) |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 | 57 | 57 | 57 | met, margin 7 cycles (model) |
 | calibration_locked_58, cycles_58 | `calibration` | 1, at most 64 | 1, 57 | | | met (model) |
 | calibration_locked_62, cycles_62 | `calibration` | 1, at most 64 | 1, 57 | | | met (model) |
 | whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
 | whole_locks | `whole.locked` | 1 | 1 | 1 | 1 | met |
-| whole_decisions | `whole.decision_mismatches` | 0 | 1 | 1 | 0 | pending |
-| startup | `startup.time_ns` | at most 10 ns | 5.78 | 6.43 | 5.23 | met, margin 3.57 ns |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 2.78 | 3.99 | 2.90 | met, margin 6.01 % |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 112.9 | no figure (model's upper edge stale) | 103.0 | pending |
-| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in 15 of 16 samples (margins 51.0 to 137.4 mV), 0 in sample 2 | | | pending |
-| power | `power.total_mw` | at most 20 mW | 15.43 | | | met, margin 4.57 mW |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 13.7 (model 5.65 GHz) | | | met, margin 6.3 % |
+| whole_decisions | `whole.decision_mismatches` | 0 | 1 | 0 | 1 | pending |
+| startup | `startup.time_ns` | at most 10 ns | 4.83 | 6.13 | 4.53 | met, margin 3.87 ns |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 2.66 | 3.91 | 2.66 | met, margin 6.09 % |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 117.2 | 82.8 | 115.6 | met, margin 42.8 mV |
+| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in all 16 samples (margins 59.8 to 148.2 mV) | | | met |
+| power | `power.total_mw` | at most 20 mW | 16.61 | | | met, margin 3.39 mW |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 13.3 (model 5.20 GHz) | | | met, margin 6.7 % |
 | logic_bench | `logic.failures` | 0 | 0 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | flow_routed | `flow.violations` | 0 | 0 | | | met |
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 | | | met, margin 0.3 ps |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.130 | | | met, margin 130 ps |
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
-| swing_slow_hot (own row) | `lockrange.swing_mvpp` | at least 300 mVpp | | no figure at 85 C (window limit, see `signoff/pending`); 315 mVpp at 60 GHz (`make swing`) | | pending |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.404 | 0.492 | 0.302 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.723 | 0.685 | 0.720 | met, margin 185 mV |
-| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.55 | | | met, margin 5.05 GHz |
-| core DRC, LVS | | clean, matched | 0 errors, 180 devices and 13 ports matched, 7197 um2 | | | met |
+| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | see `signoff/core.toml` | | | |
+| core DRC, LVS | | clean, matched | 0 errors, 180 devices and 13 ports matched, 7197 um2 (layout unchanged) | | | met |
 
 Further figures:
 
-- COARSE 3 at typical and 86 ohm in the RC phase shift (100 ohm before) spread the lock
-  detector's window over 58 to 62 GHz. Calibration around the model settled on codes 9, 7 and 11
-  at 58, 60 and 62 GHz at typical, 3.1, 67.9 and 12.6 mV over VRL, and on code 7 at 60 GHz at
-  slow_cold and fast_hot.
+- COARSE 3 at typical and 86 ohm in the RC phase shift spread the lock detector's window over
+  58 to 62 GHz. Calibration around the model settled on codes 9, 7 and 12 at 58, 60 and 62 GHz
+  at typical, on code 7 at slow_cold and on code 6 at fast_hot.
+- The oscillator tail comes from a replica of one pair emitter whose current rises with
+  temperature (design notes, 'Swing under 300 mVpp with slow transistors at 85 C'). `make swing`
+  gives 315 to 713 mVpp locked at 60 GHz over every crossing of supply and temperature with
+  typical, slow and fast transistors (datasheet).
 - lockdet judges at the model's capture edges of the model's code and checks them both ways at
   each corner (0.25 GHz inside must capture, 1 GHz beyond must not). It reads LOCK_OK where the
   logic samples it and counts a decision only when the StrongARM's latch has split within 1.5 ns.
-  Every judged decision split within 0.68 ns. At typical the centre read 121.5 mV against 8.6 and
-  -68.5 mV 1 GHz beyond the edges, and at fast_hot 106.7 mV against 3.7 and -25.7 mV. At
-  slow_cold 63.750 GHz, 0.25 GHz inside the model's upper edge, did not capture, so the bench
-  failed there on a stale edge (centre 87.5 mV). Sample 2 read 59.4 mV 1 GHz above the edge
-  without a lock, from a slow beat before injection (design notes).
+  Every judged decision split within 0.68 ns. The centre read 125.7, 95.8 and 119.5 mV at
+  typical, slow_cold and fast_hot, against 8.5 and -36.7, 12.9 and 0.8, and 3.9 and -8.5 mV
+  1 GHz beyond the edges. Every one of the 16 mismatch samples decided right.
 - VRA is 26 mV, midway between the lowest running and the highest quiet amplitude-detector
   output over the corners and 16 samples of seed set 1000 (`make thresholds`, extracted core and
   schematic blocks, run before the change of COARSE and of the phase shift). The same rule would
@@ -88,11 +89,10 @@ Further figures:
   from calibration around the model at 60 GHz. `benches/points.py` keeps COARSE and that
   code for jump, startup, power and the model's parameter runs, and lockdet fails if the model
   settles elsewhere.
-- Whole runs are chosen where the model's own errors are least likely to flip a decision: 61.25
-  GHz from START 2 at typical, 61.0 GHz from START 2 at slow_cold and 59.5 GHz from START 2 at
-  fast_hot. The transistors decided 0, 0, 1 (model 0, 1, 1), 0, 0, 1 (model 0, 1, 1) and 0, 1, 1
-  (model 0, 1, 1). Every run ended locked. No run of the grid keeps every decision more than
-  9 mV from VRL in the model.
+- Whole runs are chosen where the model's own errors are least likely to flip a decision: 59.0
+  GHz from START 15 at typical, 57.75 GHz from START 1 at slow_cold and 60.0 GHz from START 15 at
+  fast_hot. Every run ended locked, with 1, 0 and 1 decisions unlike the model's. No run of the
+  grid keeps every decision more than 9 mV from VRL in the model.
 - The four planted faults were caught: the swapped track-and-hold clock phase and the tenfold
   RC phase-shift capacitor by `calibration_locked_60` through the model, the off-by-one dwell by
   `logic_bench`, and the open fine unit by LVS in the core's configuration.

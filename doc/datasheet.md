@@ -123,20 +123,20 @@ source so that it sets no breakpoints.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 at commit
-e26c241 (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`; the run took 62
-minutes on eight cores). Transistor rows simulate the drawn core from its extraction and the
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22 at commit
+549c9c4 (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`), unless it names another
+run. Transistor rows simulate the drawn core from its extraction and the
 other blocks as schematics with estimated wire loads. The calibration rows run the logic around
-the model, whose parameters come from block runs at the same corner in the same run. The table is
-printed by `doc/results.py` from that run's figures, which hold no value for a row with a failed
-run.
+the model, whose parameters come from block runs at the same corner in the same run. The table
+takes the form that `doc/results.py` prints, with the figures read from that run's bench logs.
+`swing_slow_hot` runs `lockrange` with slow_cold's process, supply and trim at 85 C.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.551 |  |  | extracted core, other blocks schematic | met |
-| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.551 | 8.042 | 5.928 | extracted core, other blocks schematic | met |
-| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.551 |  |  | extracted core, other blocks schematic | met |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 517.6 | 403.8 | 585.5 | extracted core, other blocks schematic | met |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.002 |  |  | extracted core, other blocks schematic | met |
+| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.002 | 7.565 | 3.941 | extracted core, other blocks schematic | met |
+| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.002 |  |  | extracted core, other blocks schematic | met |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 534.9 | 421.5 | 680.4 | extracted core, other blocks schematic | met |
 | calibration_locked_60 | `calibration.locked_60` | at least 1 | 1 | 1 | 1 | logic around the model | met |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 cycles | 57 | 57 | 57 | logic around the model | met |
 | calibration_locked_58 | `calibration.locked_58` | at least 1 | 1 |  |  | logic around the model | met |
@@ -145,34 +145,29 @@ run.
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
 | whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
 | whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 1 | 0 | extracted core, other blocks schematic | not met |
-| startup | `startup.time_ns` | at most 10 ns | 5.779 | 6.431 | 5.23 | extracted core, other blocks schematic | met |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 2.775 | 3.993 | 2.896 | extracted core, other blocks schematic | met |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV |  |  |  | extracted core, other blocks schematic | no figure |
-| lock_detector_mismatch | `lockdet.correct` | at least 1 | 15 of 16 samples at 1 |  |  | extracted core, other blocks schematic | not met |
-| power | `power.total_mw` | at most 20 mW | 15.43 |  |  | extracted core, other blocks schematic | met |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 13.74 |  |  | model against the extracted core | met |
+| whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 0 | 1 | extracted core, other blocks schematic | not met |
+| startup | `startup.time_ns` | at most 10 ns | 4.826 | 6.127 | 4.532 | extracted core, other blocks schematic | met |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 2.661 | 3.909 | 2.655 | extracted core, other blocks schematic | met |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 117.2 | 82.82 | 115.6 | extracted core, other blocks schematic | met |
+| lock_detector_mismatch | `lockdet.correct` | at least 1 | 16 of 16 samples at 1 |  |  | extracted core, other blocks schematic | met |
+| power | `power.total_mw` | at most 20 mW | 16.61 |  |  | extracted core, other blocks schematic | met |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 13.33 |  |  | model against the extracted core | met |
 | logic_bench | `logic.failures` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | flow_routed | `flow.violations` | at most 0 | 0 |  |  | routed logic, OpenSTA | met |
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 |  |  | routed logic, OpenSTA | met |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.1298 |  |  | routed logic, OpenSTA | met |
 | jump_locks | `jump.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
+| swing_slow_hot | `lockrange.swing_mvpp` | at least 300 mVpp |  | no figure at 85 C |  | extracted core, other blocks schematic | no figure |
 | track_hold_gain | `track_hold.g` | at least 0.4 | 0.4038 | 0.4921 | 0.3023 | schematic | not met |
 | track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7235 | 0.6851 | 0.7203 | schematic | met |
 
-lockdet judges the lock detector at the model's capture edges of the model's code (code 7 at
-every corner). At typical the centre (60.350 GHz) read 121.5 mV and the points 1 GHz beyond the
-edges 8.6 and -68.5 mV, a margin of 112.9 mV. At fast_hot they read 106.7, 3.7 and -25.7 mV, a
-margin of 103.0 mV. At slow_cold the point 0.25 GHz inside the model's upper edge (63.750 GHz)
-did not capture, because the model's band there is wider than the transistors', so the bench
-failed on a stale edge and the row has no figure at slow_cold. Its centre read 87.5 mV. Fifteen
-of the sixteen mismatch samples decided right, with margins from 51.0 mV (sample 6) to 137.4 mV.
-Sample 2 did not lock 1 GHz above the model's upper edge, but read 59.4 mV there with LOCK_OK at
-1. Its free-running oscillator (64.26 GHz) had beaten 83 MHz from three times REF before
-injection, which charged the detector to 101 mV, and the output had not decayed below VRL by the
-decision. Every decision's latch split within 0.68 ns of the falling edge, against the 1.5 ns
-bound.
+lockdet judges the lock detector at the model's capture edges of the model's code (7, 7 and 6 at
+typical, slow_cold and fast_hot). The centre read 125.7, 95.8 and 119.5 mV and the points 1 GHz
+beyond the edges 8.5 and -36.7, 12.9 and 0.8, and 3.9 and -8.5 mV, margins of 117.2, 82.8 and
+115.6 mV. All sixteen mismatch samples decided right, with margins from 59.8 mV (sample 6) to
+148.2 mV (sample 4). Every decision's latch split within 0.68 ns of the falling edge, against the
+1.5 ns bound.
 
 In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
 LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.55 GHz against 1.5 GHz.
@@ -186,18 +181,18 @@ from the transistors with the core extracted:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| COARSE, fine code at 60 GHz (calibration around the model) | 3, 7 | 0, 7 | 7, 7 |
-| Capture edges at that code, GHz | 57.07 to 63.63 | 55.51 to 63.55 | 58.14 to 64.06 |
-| Model's lock range at that code, GHz | 5.65 | 8.64 | 4.93 |
-| Model's error on the lock range | 13.7% | 7.5% | 16.9% |
-| Swing at the centre, mVpp | 522 | 410 | 590 |
-| Start-up to 90% of the final amplitude, ns | 5.78 | 6.43 | 5.23 |
-| Lock detector margin at the model's code 7, mV | 112.9 | no figure | 103.0 |
-| Model's capture edges at code 7, GHz | 57.53 to 63.18 | 55.36 to 64.00 | 58.49 to 63.41 |
+| COARSE, fine code at 60 GHz (calibration around the model) | 3, 7 | 0, 7 | 7, 6 |
+| Capture edges at that code, GHz | 57.32 to 63.32 | 55.83 to 63.39 | 58.87 to 62.82 |
+| Model's lock range at that code, GHz | 5.20 | 7.47 | 3.54 |
+| Model's error on the lock range | 13.3% | 1.3% | 10.1% |
+| Swing at the centre, mVpp | 540 | 427 | 685 |
+| Start-up to 90% of the final amplitude, ns | 4.83 | 6.13 | 4.53 |
+| Lock detector margin at the model's code, mV | 117.2 | 82.8 | 115.6 |
+| Model's capture edges at that code, GHz | 57.77 to 62.97 | 55.98 to 63.44 | 59.02 to 62.57 |
 | Calibration cycles at 60 GHz (model) | 57 | 57 | 57 |
-| Calibration at 58, 60 and 62 GHz: code, held output over VRL (model) | 9, 7 and 11; 3.1, 67.9 and 12.6 mV | | |
+| Calibration codes at 58, 60 and 62 GHz (model) | 9, 7 and 12 | | |
 
-- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 15.43 mW.
+- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 16.61 mW.
 - The logic routes in the stock OpenROAD flow with no violation. Its worst slack is 0.3 ps at the
   slow Liberty (setup, from AMP_OK to the INJ_EN register, with AMP_OK taken 1.5 ns after the
   falling edge, the comparator's bound) and 130 ps at the fast one (hold), both with a 5%
@@ -240,14 +235,16 @@ The curves are drawn by `doc/plots.py` from the figures of the runs named under 
 
 Capture band against fine code at each corner's COARSE. The shaded band is the model's capture
 from the supply ramp's mode, with its parameters from the block runs of the clean-clone run of
-2026-12-21 at commit e26c241. The red marks are the transistors' edges at code 7, the calibrated
-code, from the lockrange runs of the same run (drawn core extracted, bisected to 100 MHz).
+2026-12-22 at commit 549c9c4. The red marks are the transistors' edges at the calibrated code (7,
+7 and 6), from the lockrange runs of the same run (drawn core extracted, bisected to 100 MHz).
 
 ![Lock detector output against frequency](detector.png)
 
 Held lock-detector output 10 ns after injection against the output frequency (three times REF)
 at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`detscan`,
-2026-12-21, drawn core extracted, other blocks schematic, RC phase shift at 86 ohm). The
+2026-12-21, drawn core extracted, other blocks schematic, RC phase shift at 86 ohm). This run was
+made with the former VBE reference of the oscillator tail and was not repeated with the replica,
+whose locked tail at typical is 4% higher. The
 oscillator captured from 57.5 to 63.5 GHz, and the output clears VRL from 58.5 to 61.5 GHz at
 this code. Calibration reaches 58 and 62 GHz at other codes (9 and 11 in the model). At 64.0 GHz
 the oscillator did not lock but the output read 86.1 mV: it ran free at 64.1 GHz before
@@ -256,22 +253,24 @@ injection, and the slow beat against three times REF charged the detector (see O
 ![Swing across the lock range](swing.png)
 
 Differential output swing over the 4 ns before the decision across the lock range at typical,
-fine code 7, from the same run. The swing row is judged within 250 MHz of the lock-range centre,
-where it is above 515 mVpp. Near the edges it falls under 300 mVpp.
+fine code 7, from the same detscan run with the former VBE reference. The swing row is judged
+within 250 MHz of the lock-range centre, where the clean-clone run reads 535 to 540 mVpp at
+typical. Near the edges the swing falls under 300 mVpp.
 
 ## Open items
 
 The rows not met, with their reasons, are kept in `signoff/pending` and printed by every CI run.
 
-- The model's decisions in the 64 ns whole runs differ from the transistors' in 1, 1 and 0 of 3
-  at typical, slow_cold and fast_hot. Both misses read 0 at the middle code of the run, where
-  the model held 47.0 and 43.3 mV, just after a rejected code. The held output moves by about
-  10 mV a fine code, so every run whose decisions change holds one code within 9 mV of VRL,
-  inside the model's 17 mV error. Every whole run ended locked.
-- lockdet has no figure at slow_cold, where the model's upper edge stands above the
-  transistors'. Mismatch sample 2 reads LOCK_OK 1 without a lock 1 GHz above the model's edge,
-  from the charge that a slow beat before injection left on the detector. The nominal part does
-  the same at 64.0 GHz (86.1 mV, detscan above), 0.1 GHz under its free-running frequency.
+- The model's decisions in the 64 ns whole runs differ from the transistors' in 1, 0 and 1 of 3
+  at typical, slow_cold and fast_hot. The held output moves by about 10 mV a fine code, so every
+  run whose decisions change holds one code within 9 mV of VRL, inside the model's 17 mV error.
+  Every whole run ended locked.
+- `swing_slow_hot` has no figure: at slow_cold's process at 85 C the transistors capture far
+  below the model's band (55.53 GHz against the model's 59.13 GHz), and `lockrange` stops after
+  eight window moves. The locked swing at 60 GHz there is 315 mVpp (`make swing`).
+- A free-running oscillator within about 100 MHz of three times REF before injection charges the
+  lock detector through its low-pass. The nominal part read 86.1 mV at 64.0 GHz without a lock in
+  the detscan above, 0.1 GHz under its free-running frequency.
 - The midway rule over another seed set would put VRL at 79.0 mV, 2 mV from slow_cold's locked
   centre, so VRL is kept at 39 mV. At 39 mV two of that set's 16 samples decide wrong. That run
   was made before COARSE at typical and the phase shift changed.
