@@ -62,7 +62,7 @@ set by its replica bias. Every row not met stands in `signoff/pending` with its 
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.404 | 0.492 | 0.302 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.723 | 0.685 | 0.720 | met, margin 185 mV |
-| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | see `signoff/core.toml` | | | |
+| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.00 | | | met, margin 4.50 GHz |
 | core DRC, LVS | | clean, matched | 0 errors, 180 devices and 13 ports matched, 7197 um2 (layout unchanged) | | | met |
 
 Further figures:
@@ -96,6 +96,8 @@ Further figures:
 - The four planted faults were caught: the swapped track-and-hold clock phase and the tenfold
   RC phase-shift capacitor by `calibration_locked_60` through the model, the off-by-one dwell by
   `logic_bench`, and the open fine unit by LVS in the core's configuration.
+- The clean-clone run at 549c9c4 took 99 minutes (SIGNOFF OPEN for pucora with every failure on
+  the pending list, SIGNOFF PASS for the core). The run times below predate it.
 
 ### Run times
 

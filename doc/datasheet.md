@@ -170,7 +170,7 @@ beyond the edges 8.5 and -36.7, 12.9 and 0.8, and 3.9 and -8.5 mV, margins of 11
 1.5 ns bound.
 
 In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
-LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.55 GHz against 1.5 GHz.
+LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.00 GHz against 1.5 GHz.
 The four planted faults were each caught by the check they aimed at: a swapped track-and-hold
 clock phase and a tenfold RC phase-shift capacitor by `calibration_locked_60` through the
 model, an off-by-one dwell in the logic by `logic_bench`, and an open fine-bank unit in the
