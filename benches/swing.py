@@ -28,6 +28,8 @@ def main():
     resistance = tail_resistance(corner)
     vectors = ("v(outp)", "v(outn)", "v(xdut.xcore.et)")
     w, state, free = h.capture(corner, "swing", F_OUT, fine, vectors=vectors)
+    if not state.locked:
+        raise h.BenchError(f"no lock at {F_OUT / 1e9:g} GHz at fine code {fine}")
     t = w["time"]
     stop = t[-1]
     swing = measure.differential_swing(t, w["v(outp)"], w["v(outn)"], stop - SPAN, stop)
@@ -38,7 +40,6 @@ def main():
     # can be held to it.
     tail = w["v(xdut.xcore.et)"]
     h.figure("fine_code", fine)
-    h.figure("locked", int(state.locked))
     h.figure("swing_mvpp", swing.differential_pp * 1e3)
     h.figure("free_swing_mvpp", free_swing.differential_pp * 1e3)
     h.figure("free_ghz", free / 1e9)

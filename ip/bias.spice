@@ -78,8 +78,9 @@ XCG VGTH VSS cap_cmim w=10u l=10u
 
 * OSCILLATOR TAIL REPLICA
 * XQO is one emitter of the oscillator pair at its idle density: its emitter resistor is the
-* 25 ohm tail at an eighth of the width and its base feed four stripes of the pair's 2.2 kohm,
-* so the tail idles at eight times the current in XRO whatever VBE, beta and the rppd corner do.
+* 25 ohm tail's length at an eighth of its width and its base feed four stripes of the pair's
+* 2.2 kohm, so the tail idles at the ratio of XRO to the tail (7.7) times the current in XRO,
+* whatever VBE, beta and the rppd corner do.
 * NR sits 0.18 to 0.36 V under VDD, where a plain PMOS mirror lost 10% with slow devices and 5%
 * at 1.14 V, so the mirror's input works at the outputs' drain level instead.
 * two 50 uA legs from the IBIAS diode into the mirror, one into the level follower
@@ -90,7 +91,7 @@ XMN4 VB IBIAS VSS VSS sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMP11 ND1 NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP12 ND1 NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * XMP14 sits one VSG under NR at half of XMP13's current and width, so XMP13 holds the input's
-* drain (ND1) within 40 mV of NR and inputs and outputs see the same VDS
+* drain (ND1) within 45 mV of NR and inputs and outputs see the same VDS
 XMP13 NG1 VB ND1 VDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMP14 VB VB NR VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * thirteen output units, 650 uA into NR
@@ -116,10 +117,10 @@ XRBO1 NR NBO1 VSS rppd w=0.5u l=4u
 XRBO2 NBO1 NBO2 VSS rppd w=0.5u l=4u
 XRBO3 NBO2 NBO3 VSS rppd w=0.5u l=4u
 XRBO4 NBO3 NBO VSS rppd w=0.5u l=4u
-* 192 ohm, trimmed from eight times the tail so the pair's locked current at typical is that of
-* the VBE reference it replaced (calibration at 58 and 62 GHz depends on it)
+* 192 ohm, trimmed from eight times the tail so the pair's locked current at typical is within
+* 4% of the VBE reference's it replaced (calibration at 58 and 62 GHz depends on it)
 XRO NO VSS VSS rppd w=1.25u l=0.67u
-* 200 fF on the replica node
+* 200 fF: AC ground for the replica node against the pair's base current spikes
 XCO NR VSS cap_cmim w=11.5u l=11.5u
 * 860 ohm: the pair's rectified base current lowers VBOSC as the swing grows, which holds the
 * locked current at the strong corners, as the 0.9 kohm source of the VBE reference did

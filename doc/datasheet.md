@@ -15,7 +15,8 @@ are read by two StrongARM comparators, whose decisions (AMP_OK, LOCK_OK) let the
 logic choose the fine code at power-up. No 60 GHz divider or counter is needed.
 
 The pair's tail current is set from IBIAS through a replica of one pair emitter at an eighth of
-its current. The idle tail rises by about 11% from 27 to 85 C and loses 4% with slow devices, so
+its current. The idle tail rises by about 11% from 27 to 85 C and loses 4% with slow devices (DC
+runs of the schematic bias and core with the collectors at VDD), so
 the oscillator keeps its swing where the pair's gain per mA is lowest (slow transistors at
 85 C).
 
@@ -75,7 +76,7 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   samples of a seed set other than the sign-off's (`make thresholds`, seed set 1000,
   2026-12-21, extracted core and schematic blocks for lockdet, the amplitude detector's
   schematic block bench for the quiet outputs, with COARSE 4 at typical and the phase shift at
-  100 ohm, before the present trim). It stands 4.5 sigma under the running samples' mean and 14.9 sigma over the quiet
+  100 ohm, before the present trim and the replica bias). It stands 4.5 sigma under the running samples' mean and 14.9 sigma over the quiet
   ones.
 - VRL (39 mV) stands 5.5 sigma under the mean locked output at the band centre (115.7 mV, sigma
   13.9 mV) and 1.9 sigma over the mean output beyond an edge (1.1 mV, sigma 19.6 mV) in those 16
@@ -91,7 +92,8 @@ on the next rising edge. The benches read AMP_OK and LOCK_OK 20 ps before that e
 decision only when the StrongARM's latch nodes have split by 80% of VDDD within 1.5 ns of the
 falling edge, the bound of the logic's timing constraint. In the lockdet runs (extracted core,
 schematic blocks) every decision split
-within 0.65 ns in the sign-off run and 0.82 ns in the threshold run.
+within 0.68 ns in the sign-off run of 2026-12-22 and 0.82 ns in the threshold run, which was
+made with the former VBE reference.
 
 | State | Cycles | Action |
 |---|---|---|

@@ -1372,8 +1372,9 @@ final extraction put through the former merge.
   reference's locked current at typical (3.74 against 3.60 mA) rather than to its idle current. A stiff VBOSC let base pumping add 8% at
   typical. The 860 ohm between the replica and VBOSC restores the droop that the former
   reference's 0.9 kohm source gave.
-- Recorded attempts, each run as `make swing` and `signoff sim ... calibration --corner typical`
-  on 2026-12-22:
+- Recorded attempts, each judged by the lock trial that `make swing` runs (the first in a scratch
+  copy of it) and by `signoff sim ... calibration --corner typical`, 2026-12-22, in copies of the
+  project with that bias:
   1. The replica from a plain mirror of ten 8u/0.5u units (500 uA): every crossing over
      300 mVpp (353 at ss_hot), but the typical tail rose 23%. The transistors' lower capture edge
      at code 7 rose from 57.07 to about 58.54 GHz and calibration at 58 GHz accepted no code.
