@@ -30,8 +30,7 @@ def main():
     def trial(code, f_out):
         _, state, free = h.capture(corner, f"band_{coarse}_{code}_{f_out / 1e6:.0f}", f_out, code,
                                    coarse_code=coarse)
-        h.note(f"code {code} at {f_out / 1e9:.3f} GHz: locked {state.locked}, excursion "
-               f"{state.excursion:.2f} rad, drift {state.drift / 1e6:.0f} MHz, free running "
+        h.note(f"code {code} at {f_out / 1e9:.3f} GHz: {h.judged(state)}, free running "
                f"{free / 1e9:.2f} GHz")
         return state.locked, free
 

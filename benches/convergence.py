@@ -43,8 +43,8 @@ def main():
         name = f"step{step * 1e15:.0f}fs_{f_out / 1e6:.0f}"
         w, state, free = h.capture(corner, name, f_out, fine, step=step, method=method,
                                    inject_at=inject_at)
-        h.note(f"{step * 1e12:g} ps, {f_out / 1e9:.3f} GHz: locked {state.locked}, excursion "
-               f"{state.excursion:.3f} rad, free running {free / 1e9:.3f} GHz")
+        h.note(f"{step * 1e12:g} ps, {f_out / 1e9:.3f} GHz: {h.judged(state)}, free running "
+               f"{free / 1e9:.3f} GHz")
         return state.locked, w
 
     def free_running(step):

@@ -37,7 +37,11 @@ HARMONIC = 3
 # LOCK TRIAL
 # A trial starts from the supply ramp, runs free until INJ_EN rises at 10 ns and is judged over
 # the last 4 ns before calibration would decide, 10 ns after injection. Start-up takes up to
-# 6.4 ns (slow_cold), and injection at 8 ns moved the upper edge (design notes).
+# 6.4 ns (slow_cold), and injection at 8 ns moved the upper edge (design notes). The output is
+# locked when the mean phase of its crossings against three times REF holds over four 1 ns
+# spans and no other tone near the carrier reaches a quarter of it (measure.lock_state): near
+# the edges the oscillator's own mode grows back beside the forced carrier while the mean phase
+# still holds (design notes, 'Lock judged by single crossings').
 INJECT_AT = 10e-9
 DECIDE_AFTER = 10e-9
 JUDGE_SPAN = 4e-9
@@ -329,6 +333,13 @@ def capture(corner, name, f_out, fine_code, coarse_code=None, vectors=("v(outp)"
                                stop - JUDGE_SPAN, stop)
     free = measure.frequency(w["time"], differential, inject_at - 2e-9, inject_at)
     return w, state, free
+
+
+def judged(state):
+    """A lock state as a note: the verdict and the figures that the lock rule judges."""
+    return (f"locked {state.locked}, drift {state.drift / 1e6:.1f} MHz, wander {state.wander:.3f} "
+            f"rad, coherence {state.coherence:.2f}, other tone {state.tone:.3f} of the carrier at "
+            f"{state.tone_frequency / 1e9:.2f} GHz, single crossings spread {state.spread:.2f} rad")
 
 
 def waves(corner, name, required):

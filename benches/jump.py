@@ -36,9 +36,8 @@ def main():
                                 JUMP_AT - h.JUDGE_SPAN, JUMP_AT)
     after = measure.lock_state(t, differential, F_OUT / h.HARMONIC, h.HARMONIC,
                                STOP - h.JUDGE_SPAN, STOP)
-    h.note(f"code {LAST_CODE} before the jump: locked {before.locked}, excursion "
-           f"{before.excursion:.2f} rad; code {chosen} after it: locked {after.locked}, "
-           f"excursion {after.excursion:.2f} rad")
+    h.note(f"code {LAST_CODE} before the jump: {h.judged(before)}; code {chosen} after it: "
+           f"{h.judged(after)}")
     h.figure("from_code", LAST_CODE)
     h.figure("to_code", chosen)
     h.figure("held_before", int(before.locked))

@@ -32,8 +32,7 @@ def main():
 
     def trial(f_out):
         w, state, free = h.capture(corner, f"trial_{f_out / 1e6:.0f}", f_out, fine)
-        h.note(f"trial {f_out / 1e9:.3f} GHz: locked {state.locked}, excursion "
-               f"{state.excursion:.3f} rad, drift {state.drift / 1e6:.1f} MHz, free running "
+        h.note(f"trial {f_out / 1e9:.3f} GHz: {h.judged(state)}, free running "
                f"{free / 1e9:.2f} GHz")
         return state.locked, w
 

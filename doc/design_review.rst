@@ -6,7 +6,7 @@ requirements and the plan alone. A second reading of the plan and the specificat
 cases (R2-1 and R2-2). The first circuit was then reviewed against its own runs (DR-9 to DR-13),
 and the revised plan once more (DR-14 to DR-18). A review of the drawn core and of the benches'
 integration added DR-19 to DR-24, a review of how the lock detector is judged added DR-25 to
-DR-28, and the oscillator's bias at the crossed ranges added DR-29. Each row gives the failing case, its severity, the fix and the test or run
+DR-28, the oscillator's bias at the crossed ranges added DR-29, and the lock-trial rule DR-30. Each row gives the failing case, its severity, the fix and the test or run
 that covers it. "Pending" means that run comes with a later part.
 
 .. list-table::
@@ -272,3 +272,9 @@ that covers it. "Pending" means that run comes with a later part.
      - Serious
      - VBOSC from a replica of one pair emitter, rising with temperature.
      - ``swing_slow_hot``, ``make swing``.
+   * - DR-30
+     - Near both edges the oscillator's own mode, pulled to 60.3 GHz, beats beside the forced
+       carrier at up to its size; single crossings scatter while the mean phase holds.
+     - Moderate
+     - Lock judged on the mean phase and on any other tone under a quarter of the carrier.
+     - ``tests/test_measure_lock.py``, ``lockrange``.

@@ -9,11 +9,16 @@ from .waveform import rising_crossings
 
 class LockState(NamedTuple):
     locked: bool
-    excursion: float    # max minus min of the phase, rad
-    drift: float        # f_osc minus harmonic * f_ref from the phase slope, Hz
+    drift: float        # f_osc minus harmonic * f_ref from the slope of the segments' mean phases, Hz
+    wander: float       # max minus min of the segments' mean phases, rad
+    coherence: float    # least length of a segment's mean unit phasor, 0 to 1
+    spread: float       # max minus min of the single crossings' phases about their mean, rad
+    tone: float         # largest other tone within f_ref / 2 of the carrier, over the carrier
+    tone_frequency: float  # where that tone lies, Hz
     frequency: float    # mean frequency from the crossing count, Hz
     times: np.ndarray   # rising crossings, s
-    phases: np.ndarray  # unwrapped phase at each crossing, rad
+    phases: np.ndarray  # phase at each crossing within half a turn of the whole window's mean, rad
+    means: np.ndarray   # unwrapped mean phase of each segment, rad
 
 
 class Edge(NamedTuple):
@@ -34,28 +39,50 @@ def lock_state(
     harmonic,
     t_from,
     t_to,
-    max_excursion=0.5,
-    max_drift=20e6,
+    max_drift=10e6,
+    max_wander=0.5,
+    min_coherence=0.5,
+    max_tone=0.25,
     frequency_tolerance=0.01,
+    segments=4,
     level=0.0,
 ):
-    """Lock test of v against harmonic * f_ref over the rising crossings in [t_from, t_to].
+    """Lock test of v against harmonic * f_ref on the mean phase over [t_from, t_to].
 
-    The phase of the oscillator against the reference harmonic at each rising
-    crossing t_k is -2*pi*harmonic*f_ref*t_k modulo 2*pi, unwrapped, so its slope
-    over 2*pi (drift) is f_osc - harmonic*f_ref. The output counts as locked when
-    the phase excursion is below max_excursion (rad, default 0.5), the magnitude
-    of the drift is below max_drift (Hz, default 20 MHz) and the mean frequency
-    lies within frequency_tolerance (relative, default 1%) of harmonic*f_ref.
-    Raises MeasurementError with fewer than 3 crossings.
+    At each rising crossing t_k the output's phase against the reference harmonic is
+    -2*pi*harmonic*f_ref*t_k modulo 2*pi. The window is cut from t_from into `segments` equal
+    spans of whole REF periods, so that a pattern that repeats with REF weighs the same in every
+    span. A span's mean phase is the angle of the mean unit phasor of its crossings, and that
+    phasor's length is its coherence: near 1 when the crossings scatter by jitter about a steady
+    phase, near 0 when the phase turns through a whole cycle within the span. The means are
+    unwrapped from span to span; their least-squares slope against the spans' mean crossing
+    times, over 2*pi, is the drift, f_osc - harmonic*f_ref, and their range is the wander. The output counts as locked when the drift
+    is under max_drift (Hz, default 10 MHz), the wander under max_wander (rad, default 0.5),
+    every span's coherence at least min_coherence (default 0.5), no other tone within f_ref / 2
+    of the carrier larger than max_tone of it (default a quarter), and the mean frequency from
+    the crossing count within frequency_tolerance (relative, default 1%) of harmonic*f_ref, which
+    rejects a subharmonic whose crossings sample the reference at a constant phase. The tones are
+    read from a Hann-windowed spectrum of the window, leaving out 3 / (t_to - t_from) either side
+    of the carrier, where its own window spreads it; a second tone at a quarter of the carrier
+    moves single crossings by up to 0.25 rad either way. The single crossings' spread is
+    returned but not judged. Raises MeasurementError when a span holds
+    fewer than 3 crossings or spans fall shorter than one REF period.
     """
     times, values = trace(t, v)
     start, stop = window(times, t_from, t_to)
     reference = positive_number(f_ref, "f_ref")
     multiple = positive_number(harmonic, "harmonic")
-    excursion_limit = positive_number(max_excursion, "max_excursion")
     drift_limit = positive_number(max_drift, "max_drift")
+    wander_limit = positive_number(max_wander, "max_wander")
+    coherence_limit = finite_number(min_coherence, "min_coherence")
     tolerance = positive_number(frequency_tolerance, "frequency_tolerance")
+    count = int(finite_number(segments, "segments"))
+    if count != segments or count < 2:
+        raise MeasurementError(f"segments must be a whole number of at least 2, got {segments!r}")
+    periods = math.floor((stop - start) * reference / count + 1e-9)
+    if periods < 1:
+        raise MeasurementError(f"{count} segments of {start:.6e} to {stop:.6e} s are shorter "
+                               "than one REF period")
     crossings = rising_crossings(times, values, start, stop, finite_number(level, "level"))
     if crossings.size < 3:
         raise MeasurementError(
@@ -66,21 +93,77 @@ def lock_state(
     # PHASE AGAINST THE REFERENCE
     target = multiple * reference
     cycles = target * crossings
-    phases = np.unwrap(-2.0 * math.pi * (cycles - np.floor(cycles)))
-    centred = crossings - np.mean(crossings)
-    slope = np.sum(centred * (phases - np.mean(phases))) / np.sum(centred * centred)
-    drift = float(slope / (2.0 * math.pi))
-    excursion = float(np.max(phases) - np.min(phases))
-    mean_frequency = float((crossings.size - 1) / (crossings[-1] - crossings[0]))
+    turned = np.exp(-2j * math.pi * (cycles - np.floor(cycles)))
+    centre = np.angle(np.mean(turned))
+    phases = centre + np.angle(turned * np.exp(-1j * centre))
+    spread = float(np.max(phases) - np.min(phases))
 
-    # The frequency check rejects a subharmonic such as target / 2, whose
-    # crossings sample the reference at a constant phase.
+    drift, wander, coherence, means = mean_phase(crossings, turned, start, periods / reference,
+                                                 count, "rising crossings")
+    mean_frequency = float((crossings.size - 1) / (crossings[-1] - crossings[0]))
+    tone, tone_frequency = other_tone(times, values, start, stop, target, reference / 2)
+
     locked = (
-        excursion < excursion_limit
-        and abs(drift) < drift_limit
+        abs(drift) < drift_limit
+        and wander < wander_limit
+        and coherence >= coherence_limit
+        and tone <= positive_number(max_tone, "max_tone")
         and abs(mean_frequency - target) < tolerance * target
     )
-    return LockState(bool(locked), excursion, drift, mean_frequency, crossings, phases)
+    return LockState(bool(locked), drift, wander, coherence, spread, tone, tone_frequency,
+                     mean_frequency, crossings, phases, means)
+
+
+def other_tone(times, values, start, stop, carrier, reach, per_cycle=16, resolution=400):
+    """Largest tone within reach of the carrier frequency, leaving out 3 / (stop - start) either
+    side of it, over the carrier's amplitude, and its frequency. The window's values are
+    resampled at per_cycle points a carrier cycle, weighted by a Hann window and transformed on a
+    grid of the carrier frequency over resolution."""
+    span = stop - start
+    count = int(math.ceil(span * carrier * per_cycle)) + 1
+    grid = np.linspace(start, stop, count)
+    weights = np.hanning(count)
+    sampled = (np.interp(grid, times, values) - np.mean(np.interp(grid, times, values))) * weights
+    step = grid[1] - grid[0]
+    size = max(count, int(math.ceil(resolution / (carrier * step))))
+    spectrum = np.abs(np.fft.rfft(sampled, size)) * 2 / np.sum(weights)
+    frequencies = np.fft.rfftfreq(size, step)
+    level = abs(np.sum(sampled * np.exp(-2j * math.pi * carrier * (grid - start)))) * 2 / np.sum(weights)
+    if level <= 0:
+        raise MeasurementError(f"no carrier at {carrier:.6e} Hz between {start:.6e} and {stop:.6e} s")
+    others = (np.abs(frequencies - carrier) <= reach) & (np.abs(frequencies - carrier) > 3 / span)
+    index = int(np.argmax(np.where(others, spectrum, -1.0)))
+    return float(spectrum[index] / level), float(frequencies[index])
+
+
+def mean_phase(times, turned, start, length, segments, what="samples"):
+    """Mean phase of unit phasors sampled at times, over `segments` spans of length s from start.
+
+    A span's mean phase is the angle of the mean of its phasors, and that mean's length is its
+    coherence. Returns (drift, wander, coherence, means): the least-squares slope of the
+    unwrapped means against the spans' mean sample times over 2*pi (Hz), the means' range (rad),
+    the least coherence and the unwrapped means. Raises MeasurementError when a span holds fewer
+    than 3 samples.
+    """
+    index = np.floor((times - start) / length).astype(int)
+    means, coherences, middles = [], [], []
+    for segment in range(segments):
+        inside = index == segment
+        members = turned[inside]
+        if members.size < 3:
+            raise MeasurementError(
+                f"segment {segment} from {start + segment * length:.6e} s holds {members.size} "
+                f"{what}, at least 3 are needed for its mean phase"
+            )
+        mean = np.mean(members)
+        means.append(np.angle(mean))
+        coherences.append(abs(mean))
+        middles.append(np.mean(times[inside]))
+    means = np.unwrap(np.array(means))
+    middles = np.array(middles) - np.mean(middles)
+    slope = np.sum(middles * (means - np.mean(means))) / np.sum(middles * middles)
+    return (float(slope / (2.0 * math.pi)), float(np.max(means) - np.min(means)),
+            float(min(coherences)), means)
 
 
 def bisect_edge(trial, inside, outside, resolution, verify=True, max_trials=64):

@@ -26,6 +26,20 @@ def adler_phase(t, detune, lock):
     return phase if detune > 0 else -phase
 
 
+def jittered(t, offset, pattern, noise, seed=5, frequency=F_LOCK):
+    """A carrier at frequency + offset whose phase at each cycle moves by pattern[cycle % 3] plus a
+    uniform draw of noise peak to peak, all in cycles, joined linearly from cycle to cycle."""
+    rng = np.random.default_rng(seed)
+    edges = np.arange(int(t[-1] * frequency) + 2) / frequency
+    shifts = np.array([pattern[k % 3] for k in range(edges.size)])
+    shifts = shifts + rng.uniform(-noise / 2, noise / 2, edges.size)
+    total = (frequency + offset) * t + np.interp(t, edges, shifts)
+    return np.sin(2 * math.pi * total)
+
+
+PATTERN = (0.0, 0.05, -0.05)
+
+
 # LOCKED
 @pytest.mark.parametrize("phase", [0.0, 1.0, math.pi, 2 * math.pi - 1e-9, -2.5])
 def test_exact_harmonic_is_locked(phase):
@@ -33,10 +47,13 @@ def test_exact_harmonic_is_locked(phase):
     v = 0.3 * np.sin(2 * math.pi * F_LOCK * t + phase)
     state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
     assert state.locked
-    assert state.excursion < 0.01
+    assert state.wander < 0.01
+    assert state.spread < 0.01
+    assert state.coherence > 0.999
     assert abs(state.drift) < 0.1e6
     assert state.frequency == pytest.approx(F_LOCK, rel=1e-5)
     assert state.times.size == state.phases.size == 240
+    assert state.means.size == 4
     assert np.all(np.abs(state.phases - state.phases[0]) < 0.01)
 
 
@@ -46,6 +63,21 @@ def test_phase_is_the_oscillator_lead():
     late = lock_state(t, np.sin(2 * math.pi * F_LOCK * t - 0.5), F_REF, HARMONIC, 0.5e-9, 2e-9)
     lead = (early.phases[0] - late.phases[0]) % (2 * math.pi)
     assert lead == pytest.approx(1.0, abs=0.01)
+    assert (early.means[0] - late.means[0]) % (2 * math.pi) == pytest.approx(1.0, abs=0.01)
+
+
+def test_jitter_and_a_pattern_with_ref_are_locked():
+    # Single crossings spread by 0.4 cycle of noise and a pattern that repeats every REF period,
+    # about a phase that holds: the old rule's 0.5 rad bound on single crossings called this
+    # unlocked.
+    t = grid(6e-9)
+    state = lock_state(t, jittered(t, 0.0, PATTERN, 0.4), F_REF, HARMONIC, 0.0, 6e-9)
+    assert state.spread > 2.0
+    assert state.locked
+    assert abs(state.drift) < 5e6
+    assert state.wander < 0.25
+    assert 0.6 < state.coherence < 0.9
+    assert state.tone < 0.15
 
 
 def test_level_for_a_single_ended_output():
@@ -56,7 +88,57 @@ def test_level_for_a_single_ended_output():
         lock_state(t, v, F_REF, HARMONIC, 1e-9, 3e-9)
 
 
+@pytest.mark.parametrize("offset", [3.2e9, -3.2e9])
+def test_a_small_second_tone_is_locked(offset):
+    t = grid(5e-9, 0.5e-12)
+    v = np.sin(2 * math.pi * F_LOCK * t) + 0.15 * np.sin(2 * math.pi * (F_LOCK + offset) * t + 1.0)
+    state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
+    assert state.tone == pytest.approx(0.15, rel=0.1)
+    assert state.tone_frequency == pytest.approx(F_LOCK + offset, abs=0.1e9)
+    assert state.locked
+
+
+@pytest.mark.parametrize("above, below", [(0.3, 0.1), (0.1, 0.3)])
+def test_the_larger_of_two_tones_is_read(above, below):
+    t = grid(5e-9, 0.5e-12)
+    v = (np.sin(2 * math.pi * F_LOCK * t) + above * np.sin(2 * math.pi * (F_LOCK + 2e9) * t)
+         + below * np.sin(2 * math.pi * (F_LOCK - 3e9) * t))
+    state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
+    assert state.tone == pytest.approx(max(above, below), rel=0.1)
+    expected = F_LOCK + 2e9 if above > below else F_LOCK - 3e9
+    assert state.tone_frequency == pytest.approx(expected, abs=0.1e9)
+
+
+def test_harmonics_of_ref_are_not_a_second_tone():
+    t = grid(5e-9, 0.5e-12)
+    v = np.sin(2 * math.pi * F_LOCK * t) + 0.5 * np.sin(2 * math.pi * 2 * F_REF * t)
+    state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
+    assert state.tone < 0.05
+    assert state.locked
+
+
 # UNLOCKED
+@pytest.mark.parametrize("offset, ratio", [(3.2e9, 0.35), (-3.2e9, 0.35), (3.2e9, 0.9), (-1.0e9, 0.35)])
+def test_a_second_tone_is_not_locked(offset, ratio):
+    # The oscillator's own mode beside the forced carrier: the mean phase holds, the output is
+    # not one tone.
+    t = grid(5e-9, 0.5e-12)
+    v = np.sin(2 * math.pi * F_LOCK * t) + ratio * np.sin(2 * math.pi * (F_LOCK + offset) * t + 1.0)
+    state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
+    assert abs(state.drift) < 10e6
+    assert state.tone == pytest.approx(ratio, rel=0.1)
+    assert state.tone_frequency == pytest.approx(F_LOCK + offset, abs=0.1e9)
+    assert not state.locked
+
+
+@pytest.mark.parametrize("offset", [20e6, -20e6])
+def test_slow_beat_under_jitter_is_not_locked(offset):
+    t = grid(6e-9)
+    state = lock_state(t, jittered(t, offset, PATTERN, 0.4), F_REF, HARMONIC, 0.0, 6e-9)
+    assert not state.locked
+    assert state.drift == pytest.approx(offset, rel=0.3)
+
+
 @pytest.mark.parametrize("offset", [50e6, -50e6])
 def test_offset_sine_is_not_locked(offset):
     t = grid(5e-9)
@@ -64,8 +146,7 @@ def test_offset_sine_is_not_locked(offset):
     state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
     assert not state.locked
     assert state.drift == pytest.approx(offset, rel=1e-3)
-    span = state.times[-1] - state.times[0]
-    assert state.excursion == pytest.approx(2 * math.pi * abs(offset) * span, abs=0.01)
+    assert state.wander == pytest.approx(2 * math.pi * abs(offset) * 3e-9, rel=0.01)
     assert state.frequency == pytest.approx(F_LOCK + offset, rel=1e-5)
 
 
@@ -84,55 +165,74 @@ def test_adler_slip_is_not_locked(sign):
 
     v = 0.3 * np.sin(2 * math.pi * F_LOCK * t + theta)
     state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
-    beat = math.sqrt(detune**2 - lock**2) / (2 * math.pi)
+    # Over 1.3 beats the segment means jump by the slips, so the drift says little; the
+    # wander sees them.
     assert not state.locked
-    assert state.excursion > 2 * math.pi
-    assert sign * state.drift > 0.5 * beat
-    assert abs(state.drift) < 2 * beat
+    assert state.wander > 1.0
+
+
+def test_a_turn_within_each_segment_is_not_locked():
+    # A 500 MHz beat turns the phase once in each 2 ns segment, so the segment means agree and
+    # the frequency is within 1%; only the coherence sees it.
+    t = grid(5e-9)
+    v = np.sin(2 * math.pi * (F_LOCK + 500e6) * t)
+    state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9, segments=2)
+    assert state.coherence < 0.05
+    assert abs(state.frequency / F_LOCK - 1) < 0.01
+    assert not state.locked
 
 
 def test_subharmonic_is_not_locked():
     t = grid(5e-9)
     v = np.sin(2 * math.pi * 0.5 * F_LOCK * t + 0.2)
     state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
-    assert state.excursion < 0.01
+    assert state.wander < 0.01
     assert abs(state.drift) < 0.1e6
     assert not state.locked
 
 
 # LIMITS
-@pytest.mark.parametrize("offset, locked", [(15e6, True), (-15e6, True), (25e6, False), (-25e6, False)])
+@pytest.mark.parametrize("offset, locked", [(7e6, True), (-7e6, True), (13e6, False), (-13e6, False)])
 def test_drift_limit(offset, locked):
-    t = grid(2e-9)
+    t = grid(4e-9)
     v = np.sin(2 * math.pi * (F_LOCK + offset) * t)
-    state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 2e-9)
-    assert state.excursion < 0.2
+    state = lock_state(t, v, F_REF, HARMONIC, 0.0, 4e-9)
+    assert state.wander < 0.4
+    assert state.drift == pytest.approx(offset, rel=0.01)
     assert state.locked is locked
 
 
-@pytest.mark.parametrize("depth, locked", [(0.2, True), (0.3, False)])
-def test_excursion_limit(depth, locked):
-    t = grid(5e-9)
-    wobble = depth * np.sin(2 * math.pi * 1e9 * t)
-    v = np.sin(2 * math.pi * F_LOCK * t + wobble)
-    state = lock_state(t, v, F_REF, HARMONIC, 1e-9, 5e-9)
-    assert state.excursion == pytest.approx(2 * depth, rel=0.02)
-    assert abs(state.drift) < 10e6
+@pytest.mark.parametrize("depth, locked", [(0.4, True), (0.6, False), (-0.4, True), (-0.6, False)])
+def test_wander_limit(depth, locked):
+    # The phase steps by depth over the middle two of four 1 ns segments and back, so the means
+    # read 0, depth, depth, 0 with no slope.
+    t = grid(4e-9)
+    step = np.where((t >= 1e-9) & (t < 3e-9), depth, 0.0)
+    v = np.sin(2 * math.pi * F_LOCK * t + step)
+    state = lock_state(t, v, F_REF, HARMONIC, 0.0, 4e-9)
+    assert state.wander == pytest.approx(abs(depth), abs=0.01)
+    assert abs(state.drift) < 0.5e6
     assert state.locked is locked
 
 
 def test_custom_limits():
-    t = grid(2e-9)
+    # 25 MHz over 5 ns: the means' centres span 3.75 ns, a wander of 0.59 rad.
+    t = grid(5e-9)
     v = np.sin(2 * math.pi * (F_LOCK + 25e6) * t)
-    assert lock_state(t, v, F_REF, HARMONIC, 1e-9, 2e-9, max_drift=30e6).locked
-    assert not lock_state(t, v, F_REF, HARMONIC, 1e-9, 2e-9, max_drift=30e6, max_excursion=0.1).locked
+    assert lock_state(t, v, F_REF, HARMONIC, 0.0, 5e-9, max_drift=30e6, max_wander=1.0).locked
+    assert not lock_state(t, v, F_REF, HARMONIC, 0.0, 5e-9, max_drift=30e6).locked
+    assert not lock_state(t, v, F_REF, HARMONIC, 0.0, 5e-9, max_wander=1.0).locked
 
 
 # ERRORS
 def test_lock_state_errors():
     t = grid(1e-9)
     v = np.sin(2 * math.pi * F_LOCK * t)
-    with pytest.raises(MeasurementError, match="at least 3"):
+    with pytest.raises(MeasurementError, match="segment 0 .* holds [12] rising crossings, at least 3"):
+        lock_state(t, np.sin(math.pi * F_LOCK * t), F_REF, HARMONIC, 0.5e-9, 0.6e-9, segments=2)
+    with pytest.raises(MeasurementError, match="2 rising crossings .* at least 3"):
+        lock_state(t, np.sin(2 * math.pi * F_REF * t), F_REF, HARMONIC, 0.5e-9, 0.6e-9, segments=2)
+    with pytest.raises(MeasurementError, match="shorter than one REF period"):
         lock_state(t, v, F_REF, HARMONIC, 0.5e-9, 0.52e-9)
     with pytest.raises(MeasurementError, match="outside the record"):
         lock_state(t, v, F_REF, HARMONIC, 0.5e-9, 2e-9)
@@ -140,6 +240,18 @@ def test_lock_state_errors():
         lock_state(t, v, 0.0, HARMONIC, 0.5e-9, 1e-9)
     with pytest.raises(MeasurementError, match="NaN"):
         lock_state(t, np.where(t > 0.7e-9, math.nan, v), F_REF, HARMONIC, 0.5e-9, 1e-9)
+    with pytest.raises(MeasurementError, match="segments"):
+        lock_state(t, v, F_REF, HARMONIC, 0.5e-9, 1e-9, segments=1)
+    with pytest.raises(MeasurementError, match="not strictly increasing"):
+        lock_state(t[::-1], v, F_REF, HARMONIC, 0.5e-9, 1e-9)
+
+
+def test_a_segment_without_crossings_fails():
+    # The output stops in the last of four segments.
+    t = grid(4e-9)
+    v = np.where(t < 3e-9, np.sin(2 * math.pi * F_LOCK * t), -0.1)
+    with pytest.raises(MeasurementError, match="segment 3 .* holds 0"):
+        lock_state(t, v, F_REF, HARMONIC, 0.0, 4e-9)
 
 
 # EDGE SEARCH

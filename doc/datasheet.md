@@ -123,6 +123,15 @@ at 60 GHz keeps its Q within 2% and its frequency within 0.5% under the same opt
 without). The tank's noise is a seeded table of samples every 4 ps, read by a behavioural
 source so that it sets no breakpoints.
 
+A lock trial starts from the supply ramp, runs free until INJ_EN rises at 10 ns and is judged
+over 16 to 20 ns, where calibration would decide. It counts as locked when the output holds its
+mean phase against three times REF over four 1 ns spans (drift under 10 MHz, wander under
+0.5 rad) and no other tone within 10 GHz of the carrier reaches a quarter of it. Near both edges
+the oscillator's own mode, pulled to about 60.3 GHz by the injection pair, grows back beside the
+forced carrier while the mean phase still holds; such an output is not counted as locked, and
+the lock range is the band of single-tone locks (design notes, 'Lock judged by single
+crossings').
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22 at commit

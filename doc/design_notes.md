@@ -1409,3 +1409,45 @@ final extraction put through the former merge.
 | ff_cold_low | 655 | 627 | 4.19, 3.78 | 5.30, 4.19 |
 | ff_cold_high | 801 | 713 | 5.25, 4.28 | 7.95, 5.32 |
 | ff_hot_low | 449 | 575 | 3.44, 4.23 | 3.77, 4.66 |
+
+## Lock judged by single crossings
+
+- Seen: the lock-trial rule bounded the phase of single output crossings against three times REF
+  to 0.5 rad peak to peak over the 4 ns before the judgement. At typical, code 7, trials run on to
+  40 ns at 56.73, 56.93, 63.90 and 64.19 GHz held the mean phase of each 4 ns window within
+  0.01 cycle from 20 to 40 ns, while their single crossings spread over most of a cycle, and the
+  rule called them unlocked. They looked like locks with jitter, which would put the
+  transistors' band near 7.5 GHz and the model's 5.2 GHz more than 20% short of it.
+- Cause: they are not locks. The output's spectrum over 20 to 40 ns of the same runs (a design
+  run of `harness.injected` to 40 ns at typical, 2026-12-23, outside the project's benches)
+  holds the oscillator's own mode beside the forced carrier. The injection pair's load pulls that
+  mode from 64.1 GHz down to about 60.3 GHz, and near the edges it grows back:
+
+| REF output frequency, GHz | 56.53 | 56.73 | 56.93 | 63.90 | 64.19 | 64.39 |
+|---|---|---|---|---|---|---|
+| Carrier, mV | 74 | 81 | 89 | 104 | 94 | 88 |
+| Own mode, GHz and mV | 60.15, 108 | 60.15, 110 | 60.15, 90 | 60.55, 76 | 60.55, 93 | 60.50, 115 |
+
+  The carrier's mean phase holds because the mode beats against it and averages out. Closer in,
+  in 20 ns trials judged over 16 to 20 ns, the mode stood at 90 mV beside a 102 mV carrier at
+  57.0 GHz and at 47 mV beside 114 mV at 57.2 GHz, and under 13 mV at 57.4, 63.0, 63.2 and
+  63.4 GHz. The lock detector samples a steady output only where the mode has died away.
+- Fix: `measure.lock_state` judges the mean phase of four 1 ns spans of whole REF periods (drift
+  under 10 MHz, wander under 0.5 rad, each span's mean unit phasor at least 0.5 long, frequency
+  within 1%), so that jitter and a pattern that repeats with REF no longer count, and the largest
+  other tone within 10 GHz of the carrier, which must stay under a quarter of it. A second tone of
+  a quarter moves single crossings by 0.25 rad either way, the bound that the former rule set on
+  the crossings themselves.
+- Result (`signoff sim signoff/pucora.toml lockrange --corner typical`, 2026-12-23, drawn core
+  extracted, other blocks schematic): captured from 57.22 to 63.52 GHz, 6.30 GHz, against 57.32
+  to 63.32 GHz under the former rule. The model's 5.20 GHz is 17.5% short of it, within the
+  specification's 20%.
+- Model, tried and not adopted: lock possible where a forced steady state exists and is stable,
+  judged from the eigenvalues of the tank's state equations on phasors, with the amplitude free.
+  For a pair whose current does not change with amplitude this is Adler's condition; with the
+  measured pair it gave 57.34 to 63.16 GHz at typical, 5.82 GHz, 7.6% short. With slow
+  transistors at 85 C and 1.14 V, though, the model's pair has a small-signal gain only 1.25 to
+  1.34 times its loss without injection, and the injection pair's 1.70 mS load takes it under
+  the loss, so the model's forced state is stable at every frequency from 40 to 80 GHz and the
+  band has no edge, while the transistors keep running free there. The model keeps Adler's
+  condition at the free-running amplitude.
