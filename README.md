@@ -30,16 +30,17 @@ loads. The calibration rows run the logic around the model, whose parameters com
 runs at the same corner. Every transient integrates with trap at a 0.5 ps step (xmu 0.498 in the
 top-level benches), which reads the free-running frequency 0.21% under a 0.25 ps step
 (`make convergence`). The tank's noise is a seeded table of samples that sets no breakpoints
-(`ip/tank_noise.py`). The figures come from
-one run of `.ci/run` on a clean clone on 2026-12-22 at commit 549c9c4, with the oscillator tail
-set by its replica bias. Every row not met stands in `signoff/pending` with its reason.
+(`ip/tank_noise.py`). A lock trial counts as locked when the output holds its mean phase
+against three times REF and carries no other tone of a quarter of the carrier or more near it
+(datasheet, Simulation). The figures come from one run of `.ci/run` on a clean clone on
+2026-12-23 at commit 8015901. Every row not met stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.00 (57.32 to 63.32, code 7) | | | met, margin 4.50 GHz |
-| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.00 | | | met |
-| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.00 | 7.57 (55.83 to 63.39, code 7) | 3.94 (58.87 to 62.82, code 6) | met, margin 2.94 GHz |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 535 | 422 | 680 | met, margin 122 mVpp |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.30 (57.22 to 63.52, code 7) | | | met, margin 4.80 GHz |
+| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.30 | | | met |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.30 | 8.17 (55.63 to 63.79, code 7) | 4.14 (58.77 to 62.92, code 6) | met, margin 3.14 GHz |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 536 | 424 | 680 | met, margin 124 mVpp |
 | swing_slow_hot (own row) | `lockrange.swing_mvpp` | at least 300 mVpp | | no figure at 85 C (no lower edge within the window's moves, see `signoff/pending`); 315 mVpp at 60 GHz (`make swing`) | | pending |
 | calibration_locked_60 | `calibration.locked_60` | 1 | 1 | 1 | 1 | met (model) |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 | 57 | 57 | 57 | met, margin 7 cycles (model) |
@@ -51,9 +52,9 @@ set by its replica bias. Every row not met stands in `signoff/pending` with its 
 | startup | `startup.time_ns` | at most 10 ns | 4.83 | 6.13 | 4.53 | met, margin 3.87 ns |
 | stability | `startup.locked_ripple_pct` | at most 10 % | 2.66 | 3.91 | 2.66 | met, margin 6.09 % |
 | lock_detector | `lockdet.margin_mv` | at least 40 mV | 117.2 | 82.8 | 115.6 | met, margin 42.8 mV |
-| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in all 16 samples (margins 59.8 to 148.2 mV) | | | met |
+| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in all 16 samples (margins 64.6 to 148.2 mV) | | | met |
 | power | `power.total_mw` | at most 20 mW | 16.61 | | | met, margin 3.39 mW |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 13.3 (model 5.20 GHz) | | | met, margin 6.7 % |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 17.5 (model 5.20 GHz) | | | met, margin 2.5 % |
 | logic_bench | `logic.failures` | 0 | 0 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | flow_routed | `flow.violations` | 0 | 0 | | | met |
@@ -62,7 +63,7 @@ set by its replica bias. Every row not met stands in `signoff/pending` with its 
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.404 | 0.492 | 0.302 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.723 | 0.685 | 0.720 | met, margin 185 mV |
-| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.00 | | | met, margin 4.50 GHz |
+| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.30 | | | met, margin 4.80 GHz |
 | core DRC, LVS | | clean, matched | 0 errors, 180 devices and 13 ports matched, 7197 um2 (layout unchanged) | | | met |
 
 Further figures:
@@ -96,34 +97,33 @@ Further figures:
 - The four planted faults were caught: the swapped track-and-hold clock phase and the tenfold
   RC phase-shift capacitor by `calibration_locked_60` through the model, the off-by-one dwell by
   `logic_bench`, and the open fine unit by LVS in the core's configuration.
-- The clean-clone run at 549c9c4 took 99 minutes (SIGNOFF OPEN for pucora with every failure on
-  the pending list, SIGNOFF PASS for the core). The run times below predate it.
+- The clean-clone run at 8015901 took 109 minutes (SIGNOFF OPEN for pucora with every failure on
+  the pending list, SIGNOFF PASS for the core).
 
 ### Run times
 
 Simulation CPU minutes (the ngspice processes of a bench, noted in its log) and the longest wall
-time of one run, with eight cores shared. Before: the clean-clone run of 2026-12-21 at commit
-3edf8fd. After: the clean-clone run of 2026-12-21 at commit e26c241, where the mismatch samples'
-parameter runs leave out the detector run. The benches that use the model include its parameter
-runs.
+time of one run, with eight cores shared, in the clean-clone run of 2026-12-23 at commit 8015901.
+The benches that use the model include its parameter runs.
 
-| Bench | Runs | CPU minutes before | CPU minutes after | Wall minutes, longest run, after |
-|---|---|---|---|---|
-| lockrange | 3 corners | 43.9 to 46.1 a corner | 30.8 to 32.3 a corner | 35.8 |
-| lockdet | 3 corners and 16 samples | 351.3 (87 trials) | 191.3 (67 trials) | 17.3 |
-| track_hold | 3 | 14.9 | 10.7 | 3.6 |
-| whole | 3 | 57.7 | 37.3 | 18.9 |
-| startup | 3 | 13.1 | 8.8 | 3.7 |
-| jump | 3 | 16.6 | 10.3 | 3.6 |
-| calibration | 3 | 17.8 | 11.9 | 5.2 |
-| power | 1 | 3.9 | 2.2 | 2.2 |
+| Bench | Runs | CPU minutes | Wall minutes, longest run |
+|---|---|---|---|
+| lockrange | 3 corners and slow_cold at 85 C | 36.7 to 41.0 a corner, 31.9 at 85 C | 46.3 |
+| lockdet | 3 corners and 16 samples | 272.8 (63 trials) | 22.6 |
+| track_hold | 3 | 15.3 | 5.2 |
+| whole | 3 | 49.5 | 25.2 |
+| startup | 3 | 11.4 | 4.6 |
+| jump | 3 | 13.2 | 4.7 |
+| calibration | 3 | 18.1 | 9.1 |
+| power | 1 | 2.9 | 2.9 |
 
-The whole `.ci/run` (`make check`) took 100 minutes before and 62 minutes after (spec checks 54,
-faults 8), on a clean clone on this machine. lockdet ran 67 trials against 87, and the lighter
-load speeds every other bench. `make typical`
-runs the whole bench alone at typical; in the sign-off run it cost 12.6 CPU minutes at typical.
-`make thresholds` runs lockdet at typical with 16 samples of seed set 1000, lockdet at the other
-corners and the amplitude detector's block bench, about an hour on eight cores.
+The whole `.ci/run` (`make check`) took 109 minutes: the sign-off's spec checks 98 minutes and
+its faults 11, with the core's configuration beside them (its lockrange 33.1 CPU minutes). The
+lockrange run with slow_cold's process at 85 C starts after every other run and took 32 minutes
+alone, so it sets the run's length. `make typical` runs the whole bench alone at typical; in the
+sign-off run it cost 16.2 CPU minutes at typical. `make thresholds` runs lockdet at typical with
+16 samples of seed set 1000, lockdet at the other corners and the amplitude detector's block
+bench, about an hour on eight cores.
 
 ## Running it
 

@@ -92,7 +92,7 @@ on the next rising edge. The benches read AMP_OK and LOCK_OK 20 ps before that e
 decision only when the StrongARM's latch nodes have split by 80% of VDDD within 1.5 ns of the
 falling edge, the bound of the logic's timing constraint. In the lockdet runs (extracted core,
 schematic blocks) every decision split
-within 0.68 ns in the sign-off run of 2026-12-22 and 0.82 ns in the threshold run, which was
+within 0.68 ns in the sign-off run of 2026-12-23 and 0.82 ns in the threshold run, which was
 made with the former VBE reference.
 
 | State | Cycles | Action |
@@ -134,8 +134,8 @@ crossings').
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22 at commit
-549c9c4 (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`), unless it names another
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at commit
+8015901 (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`), unless it names another
 run. Transistor rows simulate the drawn core from its extraction and the
 other blocks as schematics with estimated wire loads. The calibration rows run the logic around
 the model, whose parameters come from block runs at the same corner in the same run. The table
@@ -144,10 +144,10 @@ takes the form that `doc/results.py` prints, with the figures read from that run
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.002 |  |  | extracted core, other blocks schematic | met |
-| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.002 | 7.565 | 3.941 | extracted core, other blocks schematic | met |
-| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.002 |  |  | extracted core, other blocks schematic | met |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 534.9 | 421.5 | 680.4 | extracted core, other blocks schematic | met |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.302 |  |  | extracted core, other blocks schematic | met |
+| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.302 | 8.165 | 4.141 | extracted core, other blocks schematic | met |
+| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.302 |  |  | extracted core, other blocks schematic | met |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 536.1 | 424.1 | 680.4 | extracted core, other blocks schematic | met |
 | calibration_locked_60 | `calibration.locked_60` | at least 1 | 1 | 1 | 1 | logic around the model | met |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 cycles | 57 | 57 | 57 | logic around the model | met |
 | calibration_locked_58 | `calibration.locked_58` | at least 1 | 1 |  |  | logic around the model | met |
@@ -162,7 +162,7 @@ takes the form that `doc/results.py` prints, with the figures read from that run
 | lock_detector | `lockdet.margin_mv` | at least 40 mV | 117.2 | 82.82 | 115.6 | extracted core, other blocks schematic | met |
 | lock_detector_mismatch | `lockdet.correct` | at least 1 | 16 of 16 samples at 1 |  |  | extracted core, other blocks schematic | met |
 | power | `power.total_mw` | at most 20 mW | 16.61 |  |  | extracted core, other blocks schematic | met |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 13.33 |  |  | model against the extracted core | met |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 17.46 |  |  | model against the extracted core | met |
 | logic_bench | `logic.failures` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | flow_routed | `flow.violations` | at most 0 | 0 |  |  | routed logic, OpenSTA | met |
@@ -176,12 +176,12 @@ takes the form that `doc/results.py` prints, with the figures read from that run
 lockdet judges the lock detector at the model's capture edges of the model's code (7, 7 and 6 at
 typical, slow_cold and fast_hot). The centre read 125.7, 95.8 and 119.5 mV and the points 1 GHz
 beyond the edges 8.5 and -36.7, 12.9 and 0.8, and 3.9 and -8.5 mV, margins of 117.2, 82.8 and
-115.6 mV. All sixteen mismatch samples decided right, with margins from 59.8 mV (sample 6) to
+115.6 mV. All sixteen mismatch samples decided right, with margins from 64.6 mV (sample 6) to
 148.2 mV (sample 4). Every decision's latch split within 0.68 ns of the falling edge, against the
 1.5 ns bound.
 
 In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
-LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.00 GHz against 1.5 GHz.
+LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.30 GHz against 1.5 GHz.
 The four planted faults were each caught by the check they aimed at: a swapped track-and-hold
 clock phase and a tenfold RC phase-shift capacitor by `calibration_locked_60` through the
 model, an off-by-one dwell in the logic by `logic_bench`, and an open fine-bank unit in the
@@ -193,10 +193,10 @@ from the transistors with the core extracted:
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | COARSE, fine code at 60 GHz (calibration around the model) | 3, 7 | 0, 7 | 7, 6 |
-| Capture edges at that code, GHz | 57.32 to 63.32 | 55.83 to 63.39 | 58.87 to 62.82 |
+| Capture edges at that code, GHz | 57.22 to 63.52 | 55.63 to 63.79 | 58.77 to 62.92 |
 | Model's lock range at that code, GHz | 5.20 | 7.47 | 3.54 |
-| Model's error on the lock range | 13.3% | 1.3% | 10.1% |
-| Swing at the centre, mVpp | 540 | 427 | 685 |
+| Model's error on the lock range | 17.5% | 8.6% | 14.5% |
+| Swing at the centre, mVpp | 540 | 429 | 685 |
 | Start-up to 90% of the final amplitude, ns | 4.83 | 6.13 | 4.53 |
 | Lock detector margin at the model's code, mV | 117.2 | 82.8 | 115.6 |
 | Model's capture edges at that code, GHz | 57.77 to 62.97 | 55.98 to 63.44 | 59.02 to 62.57 |
@@ -246,7 +246,7 @@ The curves are drawn by `doc/plots.py` from the figures of the runs named under 
 
 Capture band against fine code at each corner's COARSE. The shaded band is the model's capture
 from the supply ramp's mode, with its parameters from the block runs of the clean-clone run of
-2026-12-22 at commit 549c9c4. The red marks are the transistors' edges at the calibrated code (7,
+2026-12-23 at commit 8015901. The red marks are the transistors' edges at the calibrated code (7,
 7 and 6), from the lockrange runs of the same run (drawn core extracted, bisected to 100 MHz).
 
 ![Lock detector output against frequency](detector.png)
@@ -255,9 +255,9 @@ Held lock-detector output 10 ns after injection against the output frequency (th
 at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`detscan`,
 2026-12-21, drawn core extracted, other blocks schematic, RC phase shift at 86 ohm). This run was
 made with the former VBE reference of the oscillator tail and was not repeated with the replica,
-whose locked tail at typical is 4% higher. The
-oscillator captured from 57.5 to 63.5 GHz, and the output clears VRL from 58.5 to 61.5 GHz at
-this code. Calibration reaches 58 and 62 GHz at other codes (9 and 11 in the model). At 64.0 GHz
+whose locked tail at typical is 4% higher, and its trials were judged by the former rule on
+single crossings. The oscillator captured from 57.5 to 63.5 GHz, and the output clears VRL from
+58.5 to 61.5 GHz at this code. Calibration reaches 58 and 62 GHz at other codes (9 and 11 in the model). At 64.0 GHz
 the oscillator did not lock but the output read 86.1 mV: it ran free at 64.1 GHz before
 injection, and the slow beat against three times REF charged the detector (see Open items).
 
@@ -265,7 +265,7 @@ injection, and the slow beat against three times REF charged the detector (see O
 
 Differential output swing over the 4 ns before the decision across the lock range at typical,
 fine code 7, from the same detscan run with the former VBE reference. The swing row is judged
-within 250 MHz of the lock-range centre, where the clean-clone run reads 535 to 540 mVpp at
+within 250 MHz of the lock-range centre, where the clean-clone run reads 536 to 541 mVpp at
 typical. Near the edges the swing falls under 300 mVpp.
 
 ## Open items

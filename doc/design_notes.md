@@ -1430,7 +1430,7 @@ final extraction put through the former merge.
 
   The carrier's mean phase holds because the mode beats against it and averages out. Closer in,
   in 20 ns trials judged over 16 to 20 ns, the mode stood at 90 mV beside a 102 mV carrier at
-  57.0 GHz and at 47 mV beside 114 mV at 57.2 GHz, and under 13 mV at 57.4, 63.0, 63.2 and
+  57.0 GHz and at 47 mV beside 114 mV at 57.2 GHz, and at 13 mV or less at 57.4, 63.0, 63.2 and
   63.4 GHz. The lock detector samples a steady output only where the mode has died away.
 - Fix: `measure.lock_state` judges the mean phase of four 1 ns spans of whole REF periods (drift
   under 10 MHz, wander under 0.5 rad, each span's mean unit phasor at least 0.5 long, frequency
@@ -1441,7 +1441,9 @@ final extraction put through the former merge.
 - Result (`signoff sim signoff/pucora.toml lockrange --corner typical`, 2026-12-23, drawn core
   extracted, other blocks schematic): captured from 57.22 to 63.52 GHz, 6.30 GHz, against 57.32
   to 63.32 GHz under the former rule. The model's 5.20 GHz is 17.5% short of it, within the
-  specification's 20%.
+  specification's 20%. The clean-clone run of `.ci/run` at commit 8015901 gave the same band at
+  typical, 55.63 to 63.79 GHz at slow_cold (model 8.6% short) and 58.77 to 62.92 GHz at fast_hot
+  (model 14.5% short), and every other row as before.
 - Model, tried and not adopted: lock possible where a forced steady state exists and is stable,
   judged from the eigenvalues of the tank's state equations on phasors, with the amplitude free.
   For a pair whose current does not change with amplitude this is Adler's condition; with the
