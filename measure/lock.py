@@ -56,8 +56,9 @@ def lock_state(
     phasor's length is its coherence: near 1 when the crossings scatter by jitter about a steady
     phase, near 0 when the phase turns through a whole cycle within the span. The means are
     unwrapped from span to span; their least-squares slope against the spans' mean crossing
-    times, over 2*pi, is the drift, f_osc - harmonic*f_ref, and their range is the wander. The output counts as locked when the drift
-    is under max_drift (Hz, default 10 MHz), the wander under max_wander (rad, default 0.5),
+    times, over 2*pi, is the drift, f_osc - harmonic*f_ref, and their range is the wander. The
+    output counts as locked when the drift is under max_drift (Hz, default 10 MHz), the wander
+    under max_wander (rad, default 0.5),
     every span's coherence at least min_coherence (default 0.5), no other tone within f_ref / 2
     of the carrier larger than max_tone of it (default a quarter), and the mean frequency from
     the crossing count within frequency_tolerance (relative, default 1%) of harmonic*f_ref, which
@@ -65,8 +66,9 @@ def lock_state(
     read from a Hann-windowed spectrum of the window, leaving out 3 / (t_to - t_from) either side
     of the carrier, where its own window spreads it; a second tone at a quarter of the carrier
     moves single crossings by up to 0.25 rad either way. The single crossings' spread is
-    returned but not judged. Raises MeasurementError when a span holds
-    fewer than 3 crossings or spans fall shorter than one REF period.
+    returned but not judged. Raises MeasurementError when a span holds fewer than 3 crossings,
+    spans fall shorter than one REF period, or the window is too short to hold any frequency
+    beside the carrier's own spread.
     """
     times, values = trace(t, v)
     start, stop = window(times, t_from, t_to)
@@ -123,7 +125,8 @@ def other_tone(times, values, start, stop, carrier, reach, per_cycle=16, resolut
     count = int(math.ceil(span * carrier * per_cycle)) + 1
     grid = np.linspace(start, stop, count)
     weights = np.hanning(count)
-    sampled = (np.interp(grid, times, values) - np.mean(np.interp(grid, times, values))) * weights
+    resampled = np.interp(grid, times, values)
+    sampled = (resampled - np.mean(resampled)) * weights
     step = grid[1] - grid[0]
     size = max(count, int(math.ceil(resolution / (carrier * step))))
     spectrum = np.abs(np.fft.rfft(sampled, size)) * 2 / np.sum(weights)
@@ -132,6 +135,9 @@ def other_tone(times, values, start, stop, carrier, reach, per_cycle=16, resolut
     if level <= 0:
         raise MeasurementError(f"no carrier at {carrier:.6e} Hz between {start:.6e} and {stop:.6e} s")
     others = (np.abs(frequencies - carrier) <= reach) & (np.abs(frequencies - carrier) > 3 / span)
+    if not others.any():
+        raise MeasurementError(f"a window of {span:.6e} s spreads the carrier over the whole "
+                               f"{reach:.6e} Hz either side of it, so no other tone can be read")
     index = int(np.argmax(np.where(others, spectrum, -1.0)))
     return float(spectrum[index] / level), float(frequencies[index])
 

@@ -246,6 +246,14 @@ def test_lock_state_errors():
         lock_state(t[::-1], v, F_REF, HARMONIC, 0.5e-9, 1e-9)
 
 
+def test_a_window_too_short_for_a_second_tone_fails():
+    # 0.25 ns spreads the carrier by 3 / 0.25 ns = 12 GHz, past the 10 GHz that is searched.
+    t = grid(1e-9)
+    v = np.sin(2 * math.pi * F_LOCK * t)
+    with pytest.raises(MeasurementError, match="no other tone can be read"):
+        lock_state(t, v, F_REF, HARMONIC, 0.5e-9, 0.75e-9, segments=2)
+
+
 def test_a_segment_without_crossings_fails():
     # The output stops in the last of four segments.
     t = grid(4e-9)

@@ -81,8 +81,8 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
 - VRL (39 mV) stands 5.5 sigma under the mean locked output at the band centre (115.7 mV, sigma
   13.9 mV) and 1.9 sigma over the mean output beyond an edge (1.1 mV, sigma 19.6 mV) in those 16
   samples. Midway between the worst locked output (81.1 mV, slow_cold) and the worst unlocked one
-  (76.9 mV, a sample's lock 1 GHz beyond the model's edge that the lock-trial rule reads as
-  unlocked) would be 79.0 mV, which leaves calibration at 58 GHz with no accepted code (model of
+  (76.9 mV, a sample's lock 1 GHz beyond the model's edge that the former single-crossing rule
+  read as unlocked) would be 79.0 mV, which leaves calibration at 58 GHz with no accepted code (model of
   2026-12-21), so VRL is not moved. Two of the 16 samples decide wrong at 39 mV (see Open items).
 
 ## Calibration

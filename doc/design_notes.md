@@ -1419,7 +1419,8 @@ final extraction put through the former merge.
   rule called them unlocked. They looked like locks with jitter, which would put the
   transistors' band near 7.5 GHz and the model's 5.2 GHz more than 20% short of it.
 - Cause: they are not locks. The output's spectrum over 20 to 40 ns of the same runs (a design
-  run of `harness.injected` to 40 ns at typical, 2026-12-23, outside the project's benches)
+  run of `harness.injected` to 40 ns at typical, 2026-12-23, outside the project's benches,
+  drawn core extracted, other blocks schematic)
   holds the oscillator's own mode beside the forced carrier. The injection pair's load pulls that
   mode from 64.1 GHz down to about 60.3 GHz, and near the edges it grows back:
 
@@ -1429,7 +1430,7 @@ final extraction put through the former merge.
 | Own mode, GHz and mV | 60.15, 108 | 60.15, 110 | 60.15, 90 | 60.55, 76 | 60.55, 93 | 60.50, 115 |
 
   The carrier's mean phase holds because the mode beats against it and averages out. Closer in,
-  in 20 ns trials judged over 16 to 20 ns, the mode stood at 90 mV beside a 102 mV carrier at
+  in 20 ns lock trials judged over 16 to 20 ns (the same kind of design run), the mode stood at 90 mV beside a 102 mV carrier at
   57.0 GHz and at 47 mV beside 114 mV at 57.2 GHz, and at 13 mV or less at 57.4, 63.0, 63.2 and
   63.4 GHz. The lock detector samples a steady output only where the mode has died away.
 - Fix: `measure.lock_state` judges the mean phase of four 1 ns spans of whole REF periods (drift
