@@ -124,22 +124,25 @@ plots:
 signoff: rtl extract
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run signoff/crossings.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Everything CI runs, in order. The drawn core's configuration runs beside the whole circuit's,
-# because each holds a lock-range search that takes most of an hour, and its log follows. The
-# verdicts come last, after the pending list.
+# Everything CI runs, in order. The drawn core's configuration and the crossings' run beside the
+# whole circuit's, because each holds a lock-range search that takes most of an hour, and their
+# logs follow. The verdicts come last, after the pending list.
 check: rtl extract test
 	@$(MAKE) --no-print-directory pending
 	@mkdir -p build/logs
 	@signoff run signoff/core.toml > build/logs/core.log 2>&1 & core=$$!; \
+	    signoff run signoff/crossings.toml > build/logs/crossings.log 2>&1 & crossings=$$!; \
 	    signoff run $(CONFIG); whole=$$?; \
-	    wait $$core; drawn=$$?; \
+	    wait $$core; drawn=$$?; wait $$crossings; crossed=$$?; \
 	    echo; echo "signoff run signoff/core.toml"; cat build/logs/core.log; \
-	    test $$whole -eq 0 && test $$drawn -eq 0
+	    echo; echo "signoff run signoff/crossings.toml"; cat build/logs/crossings.log; \
+	    test $$whole -eq 0 && test $$drawn -eq 0 && test $$crossed -eq 0
 
 clean:
 	rm -rf build

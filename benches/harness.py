@@ -322,6 +322,40 @@ def injected(corner, name, f_out, inject_at, fine_code, stop, step=TRIAL_STEP,
     return waves(corner, name, vectors)
 
 
+def logic_run(corner, name, f_out, start, stop, vectors, release, linear=False):
+    """The whole circuit with its calibration logic from the supply ramp, REF locked at f_out,
+    START set to start and RST_N released at release. Returns the saved vectors, on the step's
+    grid when linear (see transient)."""
+    logic = ROOT / "build/rtl/calibration_cosim.vvp"
+    if not logic.is_file():
+        raise BenchError(f"{logic} is missing, so the logic cannot run")
+    netlist = (circuit(corner, steady(f_out), level("RST", "rst_n", corner.vddd, start=release),
+                       logic=True)
+               + code_levels("start", start, 4, corner.vddd)
+               + "XLOGIC cal_clk rst_n amp_ok lock_ok start3 start2 start1 start0\n"
+               + "+ inj_en fine3 fine2 fine1 fine0 cal_done cal_locked vddd 0 calibration\n")
+    # The logic's compiled image is linked into the run folder, because d_cosim opens it by a
+    # relative name when the transient starts.
+    control = f"shell ln -sf {logic} .\n" + transient(name, vectors, stop, TRIAL_STEP, linear)
+    run(corner, name, netlist, control)
+    return waves(corner, name, vectors)
+
+
+def logic_decisions(corner, w, stop, settle):
+    """The logic's decisions after INJ_EN rises, from a logic_run record: each change of FINE
+    with LOCK_OK as the logic read it (measure.decisions). Before the supplies and the logic
+    settle the FINE lines are undecided, so earlier edges are left out. Returns INJ_EN's rising
+    instant and the decisions."""
+    t = w["time"]
+    injection = measure.crossing_times(t, w["v(inj_en)"], corner.vddd / 2)
+    if injection.size == 0:
+        raise BenchError("INJ_EN never rose, so the oscillator was never injected")
+    bits = [w[f"v(fine{bit})"] for bit in (3, 2, 1, 0)]
+    made = measure.decisions(t, w["v(cal_clk)"], bits, w["v(lock_ok)"], corner.vddd, settle,
+                             t_from=injection[0], t_to=stop - settle)
+    return float(injection[0]), made
+
+
 def capture(corner, name, f_out, fine_code, coarse_code=None, vectors=("v(outp)", "v(outn)"),
             step=TRIAL_STEP, method=METHOD, inject_at=INJECT_AT):
     """One lock trial at f_out: returns the saved vectors, the lock state over the judged window
@@ -346,13 +380,18 @@ def waves(corner, name, required):
     return measure.read_wrdata(corner.folder / f"{name}.txt", required=required)
 
 
-def transient(name, vectors, stop, step):
+def transient(name, vectors, stop, step, linear=False):
     """Control lines that save vectors, run a transient to stop with a fixed step, and write
-    NAME.txt. The tank's noise table ends at its span, so no transient may run past it."""
+    NAME.txt. The tank's noise table ends at its span, so no transient may run past it. With
+    linear the vectors are written on the step's grid: where the logic's edges cut the step,
+    ngspice keeps points closer than the file's nine digits of time can tell apart, and over a
+    run of hundreds of ns some of them print as one instant."""
     if stop > tank_noise.SPAN_NS * 1e-9:
         raise BenchError(f"{name} stops at {stop * 1e9:g} ns, past the tank noise table's "
                          f"{tank_noise.SPAN_NS} ns")
-    return f"save {' '.join(vectors)}\ntran {step:g} {stop:g} 0 {step:g}\n" + writer(name, vectors)
+    grid = f"linearize {' '.join(vectors)}\n" if linear else ""
+    return (f"save {' '.join(vectors)}\ntran {step:g} {stop:g} 0 {step:g}\n" + grid
+            + writer(name, vectors))
 
 
 def writer(name, vectors):

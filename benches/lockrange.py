@@ -9,11 +9,14 @@ import tank
 # The fine code is the one that calibration around the model settles on at 60 GHz. Each edge is
 # bisected to 100 MHz in a 0.4 GHz window that starts at the model's capture edge and reaches
 # outward. Where the window does not hold the edge, it moves by its width, at most WINDOW_MOVES
-# times, and the model's error shows in model_error_pct. The bisected band must hold 60 GHz, so
-# no trial of its own is spent there.
+# times, and the model's error shows in model_error_pct. With --wide the window doubles at each
+# move, for a crossing of supply and temperature where the model's band lies some GHz from the
+# transistors'; the locked corners keep the fixed window, so their bisection grid stays. The
+# bisected band must hold 60 GHz, so no trial of its own is spent there.
 F_TARGET = 60e9
 WINDOW = 0.4e9
 WINDOW_MOVES = 8
+WIDE_GROWTH = 2
 RESOLUTION = 100e6
 SWING_OFFSET = 250e6
 SWING_SPAN = 4e-9
@@ -37,10 +40,11 @@ def main():
         return state.locked, w
 
     # EDGES
+    growth = WIDE_GROWTH if "--wide" in sys.argv[1:] else 1
     found = []
     for guess, sign in zip(predicted, (-1, 1)):
         window = measure.bracket_edge(lambda f: trial(f)[0], guess, guess + sign * WINDOW,
-                                      WINDOW_MOVES)
+                                      WINDOW_MOVES, growth)
         if len(window.trials) > 2:
             h.note(f"the window about the model's edge {guess / 1e9:.3f} GHz moved to "
                    f"{window.locked / 1e9:.3f} to {window.unlocked / 1e9:.3f} GHz")

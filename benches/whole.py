@@ -89,41 +89,21 @@ def main():
     h.note("model: held output " + ", ".join(f"{held * 1e3:.1f}" for held in choice.held)
            + " mV, REF " + ", ".join(f"{distance / 1e9:.2f}" for distance in choice.clearance)
            + f" GHz from the codes' capture edges, score {choice.score:.2f}")
-    name = "whole"
-    netlist = (h.circuit(corner, h.steady(f_out), h.level("RST", "rst_n", corner.vddd, start=RELEASE),
-                         logic=True)
-               + h.code_levels("start", start, 4, corner.vddd)
-               + "XLOGIC cal_clk rst_n amp_ok lock_ok start3 start2 start1 start0\n"
-               + "+ inj_en fine3 fine2 fine1 fine0 cal_done cal_locked vddd 0 calibration\n")
     vectors = ["v(outp)", "v(outn)", "v(cal_clk)", "v(fine3)", "v(fine2)", "v(fine1)",
                "v(fine0)", "v(lock_ok)", "v(amp_ok)", "v(inj_en)", *h.latch_nodes("xcmpl")]
-    # The logic's compiled image is linked into the run folder, because d_cosim opens it by a
-    # relative name when the transient starts.
-    control = (f"shell ln -sf {h.ROOT / 'build/rtl/calibration_cosim.vvp'} .\n"
-               + h.transient(name, vectors, STOP, h.TRIAL_STEP))
-    if not (h.ROOT / "build/rtl/calibration_cosim.vvp").is_file():
-        raise h.BenchError("build/rtl/calibration_cosim.vvp is missing, so the logic cannot run")
-    h.run(corner, name, netlist, control)
-
-    report(corner, h.waves(corner, name, vectors), f_out, start, expected)
+    w = h.logic_run(corner, "whole", f_out, start, STOP, vectors, RELEASE)
+    report(corner, w, f_out, start, expected)
 
 
 def report(corner, w, f_out, start, expected):
     t = w["time"]
 
     # DECISIONS
-    # Only edges after injection is enabled: before the supplies and the logic settle, the FINE
-    # lines are undecided.
-    injection = measure.crossing_times(t, w["v(inj_en)"], corner.vddd / 2)
-    if injection.size == 0:
-        raise h.BenchError("INJ_EN never rose, so the oscillator was never injected")
-    bits = [w[f"v(fine{bit})"] for bit in (3, 2, 1, 0)]
-    made = measure.decisions(t, w["v(cal_clk)"], bits, w["v(lock_ok)"], corner.vddd, SETTLE,
-                             t_from=injection[0], t_to=STOP - SETTLE)
+    injected, made = h.logic_decisions(corner, w, STOP, SETTLE)
     if not made:
         raise h.BenchError("the logic made no decision after injection, so it did not act")
     h.note(f"REF at {f_out / h.HARMONIC / 1e9:.4g} GHz, start code {start}, "
-           f"injection enabled at {injection[0] * 1e9:.2f} ns")
+           f"injection enabled at {injected * 1e9:.2f} ns")
     # A decision whose latch had not split by the comparators' bound counts as a mismatch,
     # whatever the SR latch still showed.
     resolved = []
@@ -146,7 +126,7 @@ def report(corner, w, f_out, start, expected):
                                *LOCK_WINDOW)
     h.figure("f_out_ghz", f_out / 1e9)
     h.figure("start_code", start)
-    h.figure("injection_ns", injection[0] * 1e9)
+    h.figure("injection_ns", injected * 1e9)
     h.figure("decisions", len(made))
     h.figure("accepted", sum(d.decision for d in made))
     h.figure("locked", int(state.locked))

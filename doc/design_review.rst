@@ -278,3 +278,9 @@ that covers it. "Pending" means that run comes with a later part.
      - Moderate
      - Lock judged on the mean phase and on any other tone under a quarter of the carrier.
      - ``tests/test_measure_lock.py``, ``lockrange``.
+   * - DR-31
+     - With the replica bias, 58 GHz calibration at typical accepted only the edge code, ending
+       beside a second tone of 0.65 of the carrier.
+     - Serious
+     - Typical locked tail back to 3.6 mA; base-feed drop halved.
+     - ``calibrated_58``, ``make swing``.

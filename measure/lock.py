@@ -218,12 +218,13 @@ def bisect_edge(trial, inside, outside, resolution, verify=True, max_trials=64):
     return Edge(locked, unlocked, trials)
 
 
-def bracket_edge(trial, inside, outside, max_moves):
+def bracket_edge(trial, inside, outside, max_moves, growth=1):
     """Move a window across a lock edge until its inside end locks and its outside end does not.
 
-    trial(frequency) returns True when the circuit locks. The window keeps its width and moves
-    by it, outward while the outside end locks and inward while the inside end does not, at most
-    max_moves times. Returns an Edge with the two ends and every (frequency, result) pair in
+    trial(frequency) returns True when the circuit locks. The window moves by its width, outward
+    while the outside end locks and inward while the inside end does not, at most max_moves
+    times, and its width is multiplied by growth (at least 1) at each move, so that a window
+    that doubles reaches an edge far from the guess in few trials. Returns an Edge with the two ends and every (frequency, result) pair in
     order, which bisect_edge can take with verify=False. A window that still does not hold the
     edge raises MeasurementError.
     """
@@ -235,6 +236,9 @@ def bracket_edge(trial, inside, outside, max_moves):
     moves = int(max_moves)
     if moves < 0:
         raise MeasurementError(f"max_moves {max_moves} is negative")
+    factor = finite_number(growth, "growth")
+    if factor < 1:
+        raise MeasurementError(f"growth {growth} is under 1, so the window would shrink")
     trials = []
     known = {}
 
@@ -249,8 +253,10 @@ def bracket_edge(trial, inside, outside, max_moves):
 
     for _ in range(moves + 1):
         if not run(near):
+            width *= factor
             near, far = near - width, near
         elif run(far):
+            width *= factor
             near, far = far, far + width
         else:
             return Edge(near, far, trials)

@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -7,6 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
 import harness  # noqa: E402
+import measure  # noqa: E402
 
 
 # CLOCK ALIGNMENT
@@ -106,3 +108,20 @@ def test_nominal_header_drops_the_mismatch_sections(tmp_path):
     assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in text and ".lib /kit/cornerRES.lib res_typ\n" in text
     assert "_mismatch" not in text and not same.mismatch and same.folder == tmp_path / "nominal"
     assert corner.mismatch and corner.header == header
+
+
+def test_a_linear_transient_writes_the_step_grid(tmp_path):
+    # A pulse edge cuts the step; on the grid every instant is one step after the last.
+    deck = tmp_path / "grid.sp"
+    deck.write_text("* grid\nV1 a 0 pulse(0 1 1n 1f 1f 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\n"
+                    "set num_threads=1\n" + harness.transient("grid", ["v(a)", "v(b)"], 4e-9,
+                                                              harness.TRIAL_STEP, linear=True)
+                    + "quit\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    w = measure.read_wrdata(tmp_path / "grid.txt", required=("v(a)", "v(b)"))
+    steps = np.diff(w["time"])
+    assert len(w["time"]) == round(4e-9 / harness.TRIAL_STEP) + 1
+    assert np.allclose(steps, harness.TRIAL_STEP, rtol=1e-6)
+    assert "linearize" not in harness.transient("plain", ["v(a)"], 4e-9, harness.TRIAL_STEP)

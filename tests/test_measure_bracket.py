@@ -55,3 +55,25 @@ def test_garbled_input_fails():
         bracket_edge(lambda f: 1, 61.0, 62.0, 2)
     with pytest.raises(MeasurementError):
         bracket_edge(band(55.0, 62.0, []), float("nan"), 62.0, 2)
+
+
+def test_a_doubling_window_reaches_a_far_edge_in_few_trials():
+    calls = []
+    edge = bracket_edge(band(55.0, 62.0, calls), 59.1, 58.7, 4, growth=2)
+    assert (edge.locked, edge.unlocked) == pytest.approx((56.3, 53.1))
+    assert calls == pytest.approx([59.1, 58.7, 57.9, 56.3, 53.1])
+    # the same window without growth runs out of moves
+    with pytest.raises(MeasurementError):
+        bracket_edge(band(55.0, 62.0, []), 59.1, 58.7, 4)
+
+
+def test_a_doubling_window_also_moves_inward():
+    edge = bracket_edge(band(57.1, 63.7, []), 56.5, 55.5, 2, growth=2)
+    assert (edge.locked, edge.unlocked) == pytest.approx((58.5, 56.5))
+
+
+def test_a_shrinking_window_fails():
+    with pytest.raises(MeasurementError):
+        bracket_edge(band(55.0, 62.0, []), 59.1, 58.7, 4, growth=0.5)
+    with pytest.raises(MeasurementError):
+        bracket_edge(band(55.0, 62.0, []), 59.1, 58.7, 4, growth=float("nan"))

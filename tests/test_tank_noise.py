@@ -45,19 +45,36 @@ def test_the_density_at_60_ghz_is_the_coil_models_formula():
     assert measured == pytest.approx(expected, rel=0.15)
 
 
-def test_ngspice_reads_the_table_as_drawn(tmp_path):
+def test_the_segments_add_up_to_one_interpolation():
+    values = tank_noise.samples()
+    pieces = tank_noise.segments(values)
+    assert len(pieces) == -(-tank_noise.SPAN_NS // tank_noise.SEGMENT_NS)
+    t = np.arange(len(values) * 4) * STEP / 4
+    total = sum(np.interp(t, [index * STEP for index, _ in points], [value for _, value in points])
+                for points in pieces)
+    assert np.max(np.abs(total - np.interp(t, np.arange(len(values)) * STEP, values))) < 1e-12
+    # each segment is zero at both ends of the table, so its end slopes extend as zero
+    for points in pieces:
+        assert points[0] == (0, 0.0) and points[-1] == (len(values) - 1, 0.0)
+
+
+@pytest.mark.parametrize("start_ns", [0, tank_noise.SEGMENT_NS - 0.02, 2 * tank_noise.SEGMENT_NS - 0.02])
+def test_ngspice_reads_the_table_as_drawn(tmp_path, start_ns):
     values = tank_noise.samples()
     deck = tmp_path / "noise.sp"
+    stop_ns = start_ns + 0.04
     deck.write_text(f"* tank noise table read back\n.include {ROOT / 'ip/tank_noise.spice'}\n"
                     "X1 a 0 tank_noise sigma=1\nR1 a 0 1\n.options method=trap\n.control\n"
-                    "set num_threads=1\ntran 0.5p 40p 0 0.5p\nwrdata out.txt v(a)\nquit\n.endc\n.end\n")
+                    f"set num_threads=1\ntran 0.5p {stop_ns}n {start_ns}n 0.5p\n"
+                    "wrdata out.txt v(a)\nquit\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     data = np.loadtxt(tmp_path / "out.txt")
     # The current flows from P through the source to N, so node a sits at minus the table.
-    drawn = np.round(values[:20], tank_noise.DIGITS)
-    expected = -np.interp(data[:, 0], np.arange(20) * STEP, drawn)
+    drawn = np.round(values, tank_noise.DIGITS)
+    expected = -np.interp(data[:, 0], np.arange(len(values)) * STEP, drawn)
     assert np.max(np.abs(data[:, 1] - expected)) < 1e-3
+    assert np.ptp(expected) > 0.5
     # No breakpoints: after the first few points every step but the last is the maximum step.
     steps = np.diff(data[:, 0])
     assert np.all(steps[10:-1] > 0.49e-12)

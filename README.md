@@ -135,7 +135,7 @@ The tools are those of this machine: ngspice 45 with XSPICE and its Icarus co-si
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the logic and the drawn core and runs the whole circuit with its logic at typical, printing its figures and its run time |
-| `make check` | The test command: builds the logic and the drawn core, runs the unit and RTL tests, prints `signoff/pending`, then runs `signoff run` on `signoff/pucora.toml` and `signoff/core.toml` |
+| `make check` | The test command: builds the logic and the drawn core, runs the unit and RTL tests, prints `signoff/pending`, then runs `signoff run` on `signoff/pucora.toml`, with `signoff/core.toml` and `signoff/crossings.toml` beside it |
 | `make bench BENCH=lockrange CORNER=slow_cold` | One bench at one corner while designing |
 | `signoff sim signoff/pucora.toml flow --corner typical` | The calibration logic through the stock OpenROAD flow to a routed, filled layout, timed at the slow and fast Liberty with a 5% derate |
 | `make layout`, `make extract` | The core's GDS under `build/layout/` with the resistance of each high-current path, and its extraction with MOS fingers joined (`build/extracted/core_merged.spice`) |

@@ -213,28 +213,30 @@ from the transistors with the core extracted:
 
 Locked swing and the oscillator tail's mean current in one lock trial at 60 GHz at every
 crossing of supply and temperature with typical, slow and fast transistors, each with the
-COARSE of its process (3, 0 and 7) and the fine code that calibration settles on at that
-process's corner (`make swing`, 2026-12-22, extracted core, other blocks schematic). The
-free-running figures are taken over the 4 ns before INJ_EN rises.
+COARSE of its process (3, 0 and 7) and the fine code that calibration around the model settles on
+at that process's corner, 7 at each (`make swing`, 2026-12-23, extracted core, other blocks
+schematic). The free-running figures are taken over the 4 ns before INJ_EN rises.
 
 | Process | VDD, V | Temperature, C | Fine code | Locked swing, mVpp | Tail locked, mA | Free running, GHz | Tail free running, mA |
 |---|---|---|---|---|---|---|---|
-| tt | 1.14 | -20 | 7 | 520 | 3.35 | 64.45 | 3.90 |
-| tt | 1.26 | -20 | 7 | 580 | 3.72 | 64.74 | 4.82 |
-| tt | 1.2 | 27 | 7 | 534 | 3.74 | 64.11 | 4.42 |
-| tt | 1.14 | 85 | 7 | 461 | 3.73 | 63.30 | 4.14 |
-| tt | 1.26 | 85 | 7 | 507 | 4.04 | 63.57 | 4.70 |
-| ss | 1.14 | -20 | 7 | 433 | 3.04 | 63.50 | 3.43 |
-| ss | 1.26 | -20 | 7 | 470 | 3.32 | 63.89 | 4.09 |
-| ss | 1.14 | 85 | 7 | 315 | 3.27 | 62.09 | 3.50 |
-| ss | 1.26 | 85 | 7 | 342 | 3.50 | 62.48 | 3.94 |
-| ff | 1.14 | -20 | 6 | 627 | 3.78 | 65.03 | 4.19 |
-| ff | 1.26 | -20 | 6 | 713 | 4.28 | 65.25 | 5.32 |
-| ff | 1.14 | 85 | 6 | 575 | 4.23 | 64.06 | 4.66 |
-| ff | 1.26 | 85 | 6 | 649 | 4.67 | 64.23 | 5.38 |
+| tt | 1.14 | -20 | 7 | 477 | 3.03 | 64.40 | 3.41 |
+| tt | 1.26 | -20 | 7 | 545 | 3.46 | 64.70 | 4.37 |
+| tt | 1.2 | 27 | 7 | 513 | 3.59 | 64.10 | 4.22 |
+| tt | 1.14 | 85 | 7 | 457 | 3.70 | 63.29 | 4.07 |
+| tt | 1.26 | 85 | 7 | 510 | 4.07 | 63.57 | 4.73 |
+| ss | 1.14 | -20 | 7 | 404 | 2.83 | 63.47 | 3.11 |
+| ss | 1.26 | -20 | 7 | 449 | 3.16 | 63.87 | 3.86 |
+| ss | 1.14 | 85 | 7 | 321 | 3.31 | 62.10 | 3.55 |
+| ss | 1.26 | 85 | 7 | 354 | 3.59 | 62.49 | 4.07 |
+| ff | 1.14 | -20 | 7 | 535 | 3.22 | 65.22 | 3.59 |
+| ff | 1.26 | -20 | 7 | 626 | 3.79 | 65.44 | 4.89 |
+| ff | 1.14 | 85 | 7 | 526 | 4.03 | 64.35 | 4.57 |
+| ff | 1.26 | 85 | 7 | 605 | 4.52 | 64.51 | 5.44 |
 
-The lowest swing, 315 mVpp, is with slow transistors at 85 C and 1.14 V. The most the tail
-averages is 5.38 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
+The lowest swing, 321 mVpp, is with slow transistors at 85 C and 1.14 V; there, with fine code 10,
+the same trial swings 299.7 mVpp (a design run of the same bench with that code; 293.1 mVpp
+with the former trim of the replica). The most the tail
+averages is 5.44 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
 array of the tail, or either pair emitter's wire at half the tail, takes less than 5.5 mA under
 the kit's limits.
 
@@ -252,21 +254,20 @@ from the supply ramp's mode, with its parameters from the block runs of the clea
 ![Lock detector output against frequency](detector.png)
 
 Held lock-detector output 10 ns after injection against the output frequency (three times REF)
-at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`detscan`,
-2026-12-21, drawn core extracted, other blocks schematic, RC phase shift at 86 ohm). This run was
-made with the former VBE reference of the oscillator tail and was not repeated with the replica,
-whose locked tail at typical is 4% higher, and its trials were judged by the former rule on
-single crossings. The oscillator captured from 57.5 to 63.5 GHz, and the output clears VRL from
-58.5 to 61.5 GHz at this code. Calibration reaches 58 and 62 GHz at other codes (9 and 11 in the model). At 64.0 GHz
-the oscillator did not lock but the output read 86.1 mV: it ran free at 64.1 GHz before
-injection, and the slow beat against three times REF charged the detector (see Open items).
+at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`DETSCAN_POINTS=...
+signoff sim` of `detscan` at typical, 2026-12-23, drawn core extracted, other blocks schematic,
+the replica bias as shipped, lock judged on the mean phase and a second tone). The oscillator
+captured from 57.0 to 63.5 GHz, and the output clears VRL from 58.5 to 61.5 GHz at this code.
+Calibration reaches 58 and 62 GHz at other codes. At 58 GHz the held output peaks near the lower
+capture edge of the codes that hold it (see Calibration). At 64.0 GHz the oscillator did not lock
+but the output read 41.6 mV: it ran free near 64.1 GHz before injection, and the slow beat
+against three times REF charged the detector (see Open items).
 
 ![Swing across the lock range](swing.png)
 
 Differential output swing over the 4 ns before the decision across the lock range at typical,
-fine code 7, from the same detscan run with the former VBE reference. The swing row is judged
-within 250 MHz of the lock-range centre, where the clean-clone run reads 536 to 541 mVpp at
-typical. Near the edges the swing falls under 300 mVpp.
+fine code 7, from the same detscan run. The swing row is judged within 250 MHz of the lock-range
+centre. Near the edges the swing falls under 300 mVpp.
 
 ## Open items
 
@@ -280,8 +281,8 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
   below the model's band (55.53 GHz against the model's 59.13 GHz), and `lockrange` stops after
   eight window moves. The locked swing at 60 GHz there is 315 mVpp (`make swing`).
 - A free-running oscillator within about 100 MHz of three times REF before injection charges the
-  lock detector through its low-pass. The nominal part read 86.1 mV at 64.0 GHz without a lock in
-  the detscan above, 0.1 GHz under its free-running frequency.
+  lock detector through its low-pass. The nominal part read 41.6 mV (LOCK_OK 0) at 64.0 GHz
+  without a lock in the detscan above, near its free-running frequency.
 - The midway rule over another seed set would put VRL at 79.0 mV, 2 mV from slow_cold's locked
   centre, so VRL is kept at 39 mV. At 39 mV two of that set's 16 samples decide wrong. That run
   was made before COARSE at typical and the phase shift changed.

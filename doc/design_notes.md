@@ -1454,3 +1454,76 @@ final extraction put through the former merge.
   the loss, so the model's forced state is stable at every frequency from 40 to 80 GHz and the
   band has no edge, while the transistors keep running free there. The model keeps Adler's
   condition at the free-running amplitude.
+
+## Calibration at 58 GHz accepted one code after the replica bias
+
+- Seen: the whole circuit with its logic, calibrating itself from power-up at typical with REF at
+  58 GHz out and START 0 (the `calibrated_58` run of `benches/startup.py`, 268 ns, drawn core
+  extracted, other blocks schematic, 2026-12-23, with the replica as trimmed before this change), read LOCK_OK 1 at
+  code 12 alone (40.8 mV held). Codes 9 to 11 held 37.3 to 38.7 mV, under VRL's 39 mV, codes 2
+  to 4 held -32.0 to -11.9 mV. CAL_DONE rose at 230.1 ns with CAL_LOCKED high on code 12, and over
+  the last 4 ns the output carried a second tone at 61.18 GHz of 0.65 of the carrier (envelope
+  ripple 127%). That run's file held 40 rows whose instants printed alike where the logic's edges
+  cut the step, so its figures were read with those rows dropped; the bench now writes the step's
+  grid (`linearize`).
+- Cause: at 58 GHz the held output rises with the fine code up to the lower capture edge, so the
+  best codes are those where 58 GHz sits at the edge. There the swing falls (250 to 280 mVpp
+  against 512 mVpp at 60 GHz at code 7), and an output that slips just beyond the edge reads as
+  much as a locked one (38.9 mV unlocked at code 13, 39.7 mV locked at code 12, in the
+  first attempt below). The replica's locked tail at typical, 4% over the VBE reference's, turned
+  the locked phase at 58 GHz by about 9 degrees: at code 10 the held output fell from 41.3 to
+  35.5 mV with the swing unchanged (276 and 277 mVpp).
+- Attempts, each judged by lock trials from the supply ramp at typical (`DETSCAN_POINTS=...
+  signoff sim build/cal.toml detscan --corner typical`, 2026-12-23, in copies of the project;
+  held output in mV at the codes named):
+
+| Attempt | Locked tail at typical, mA | 58 GHz | 62 GHz | Slow transistors at 85 C, 1.14 V, code 7, mVpp |
+|---|---|---|---|---|
+| former replica trim | 3.74 | 35.5, 35.8 (codes 10, 11), 39.1 and 33.8 not captured (12, 13) | -8.9, 42.5, 56.1, 57.6 (5, 8, 11, 14) | 315 |
+| 1. fourteen mirror units, XMP15 16.5u | 3.59 | 41.3, 40.8, 39.7 (10 to 12), 38.9 not captured (13) | 2.7, 44.0, 55.1, 55.9 | 310 |
+| 2. replica resistor 12% longer | | 20.7, 28.1 (8, 10), 34.1 not captured (12) | not run | not run |
+| 3. as 1, RC phase shift 79 ohm | | 41.1, 43.4, 41.3 (8, 10, 12) | 39.3, 51.5, 53.2 (8, 11, 14) | not run |
+| 4. as 1, clock tuning capacitors -2% | | 41.6, 41.3 (9, 11) | 47.4, 54.8 (9, 13) | not run |
+| 5. as 1, clock tuning capacitors +2% | | 39.5, 40.1 (9, 11) | 51.1, 57.0 (9, 13) | not run |
+| 6. former replica trim, XRFO 1.5 kohm | 3.64 | not run | not run | 292 |
+| 7. former replica trim, XRFO 2.2 kohm | 3.53 | not run | not run | 270 |
+| 8. as 1, XMP15 17.5u, XRFO 430 ohm (shipped) | 3.59 | 41.3, 40.8, 39.7 (10 to 12) | 43.8, 56.0 (8, 14) | 321 |
+
+  The swing column is `make swing`'s trial at 60 GHz (in scratch copies for 6 and 7). The RC
+  phase shift at 79 ohm costs the track-and-hold gain its 0.4 at typical (see 'Detector window
+  moved for 58 to 62 GHz'). The droop across XRFO takes twice the share of the locked tail with
+  slow transistors at 85 C that it takes at typical (attempts 6 and 7), so halving it and trimming
+  the replica back holds typical and gives the weak corner 2% over the former bias.
+- Fix: attempt 8. The locked tail at typical is back at the VBE reference's 3.6 mA, and slow
+  transistors at 85 C keep 3.31 mA locked (3.27 mA before).
+- Result (the `calibrated_58` run and the same run at 62 GHz, `signoff sim build/cal.toml cal
+  --corner typical` in a copy of the project as shipped, 2026-12-23, drawn core extracted,
+  other blocks schematic): at 58 GHz codes 8 to 13 read LOCK_OK 1 (40.8 to 44.3 mV held) and
+  calibration chose code 10, with CAL_DONE at 230.1 ns and the output locked, its largest other
+  tone 0.016 of the carrier. The envelope ripple over the last 5 ns is 14.3% peak to peak, most of
+  it a pattern that repeats with REF (141.7, 133.9 and 135.2 mV on the three cycles of a REF
+  period). At 62 GHz eight codes read LOCK_OK 1 and calibration chose code 11, locked, other tone
+  0.006, ripple 7.4%. Calibration around the model at typical chose codes 9, 7 and 11 at 58, 60
+  and 62 GHz, at slow_cold code 7 and at fast_hot code 7 (6 before), so fast_hot's operating
+  point is now code 7. `make swing` reads 321 to 626 mVpp over every crossing (datasheet); with
+  slow transistors at 85 C and 1.14 V and fine code 10 the same trial reads 299.7 mVpp, against
+  293.1 mVpp with the former trim. The free-running tail at fast_hot is 5.44 mA, under the
+  5.5 mA that the drawn wires are sized for.
+- Not mended: the window at 58 GHz still peaks near the lower capture edge and clears VRL by
+  1.8 to 5.3 mV, against the lock comparator's untrimmed offset of 4.5 mV sigma (that count over
+  the mismatch samples was not run again). A detector with two samplers a quarter of the 60 GHz
+  period apart would remove the window.
+
+## Lock-range search at 85 C ran out of window moves
+
+- Seen: `swing_slow_hot` (`lockrange` with slow_cold's process, supply and trim at 85 C) had no
+  figure. With the window moving by its 0.4 GHz eight times, the transistors still captured at
+  55.53 GHz, 3.6 GHz under the model's lower edge (clean-clone run of `.ci/run` at 8015901). That
+  run came after every other run of the sign-off and set the CI run's length (32 minutes alone).
+- Cause: there the model's oscillator barely clears the tank's loss and its band is 2.4 GHz
+  wide, while the transistors' weak pair lets the injection hold the output over some 10 GHz
+  (see 'Lock judged by single crossings').
+- Fix: `lockrange --wide` doubles the window at each move, and the row runs in its own
+  configuration, `signoff/crossings.toml`, whose corner is that crossing (ss_hot), beside the
+  whole circuit's from the start of CI. The locked corners keep the fixed window, so their
+  bisection grid stays.
