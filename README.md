@@ -72,9 +72,15 @@ Further figures:
   58 to 62 GHz. Calibration around the model settled on codes 9, 7 and 12 at 58, 60 and 62 GHz
   at typical, on code 7 at slow_cold and on code 6 at fast_hot.
 - The oscillator tail comes from a replica of one pair emitter whose current rises with
-  temperature (design notes, 'Swing under 300 mVpp with slow transistors at 85 C'). `make swing`
-  gives 315 to 713 mVpp locked at 60 GHz over every crossing of supply and temperature with
-  typical, slow and fast transistors (datasheet).
+  temperature, trimmed so that the locked tail at typical is 3.59 mA, on which the lock
+  detector's window at 58 GHz depends (design notes, 'Swing under 300 mVpp with slow transistors
+  at 85 C' and 'Calibration at 58 GHz accepted one code after the replica bias'). `make swing`
+  gives 321 to 626 mVpp locked at 60 GHz over every crossing of supply and temperature with
+  typical, slow and fast transistors (2026-12-23, datasheet).
+- On transistors at typical, the whole circuit with its logic calibrates itself from power-up at
+  58 GHz (row `calibrated_58`): codes 8 to 13 read LOCK_OK 1, calibration ends on code 10 after
+  57 cycles, locked, with no other tone over 0.016 of the carrier. The same run at 62 GHz ends on
+  code 11 with codes 8 to 15 accepted (design run, datasheet, Calibration).
 - lockdet judges at the model's capture edges of the model's code and checks them both ways at
   each corner (0.25 GHz inside must capture, 1 GHz beyond must not). It reads LOCK_OK where the
   logic samples it and counts a decision only when the StrongARM's latch has split within 1.5 ns.

@@ -15,10 +15,10 @@ are read by two StrongARM comparators, whose decisions (AMP_OK, LOCK_OK) let the
 logic choose the fine code at power-up. No 60 GHz divider or counter is needed.
 
 The pair's tail current is set from IBIAS through a replica of one pair emitter at an eighth of
-its current. The idle tail rises by about 11% from 27 to 85 C and loses 4% with slow devices (DC
-runs of the schematic bias and core with the collectors at VDD), so
-the oscillator keeps its swing where the pair's gain per mA is lowest (slow transistors at
-85 C).
+its current. The replica's current rises by 17% from 27 to 85 C (DC run of the schematic bias
+block, tt), so the oscillator keeps its swing where the pair's gain per mA is lowest (slow
+transistors at 85 C): the locked tail is 3.59 mA at typical, where the lock detector's window at
+58 GHz depends on it, and 3.31 mA with slow transistors at 85 C and 1.14 V (`make swing`).
 
 ![Core layout](core_layout.png)
 
@@ -68,7 +68,8 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   spread, chosen at test so that 60 GHz sits inside the lock detector's window at the middle fine
   codes. The simulated parts use COARSE 0 at slow_cold, 3 at typical and 7 at fast_hot, so a
   part faster than fast_hot has no coarse step left. At typical, COARSE 3 with the RC phase
-  shift's 86 ohm spans the detector's window over 58 to 62 GHz (model).
+  shift's 86 ohm spans the detector's window over 58 to 62 GHz (model, and the transistors'
+  calibration runs under Calibration).
 - The fine bank moves the upper capture edge by about 2 GHz from code 0 to code 8 and little
   after, and moves the lower edge by under 1.5 GHz (model).
 - VRA (26 mV) lies midway between the lowest amplitude-detector output of a running oscillator
@@ -109,6 +110,20 @@ Calibration ends 57 to 61 cycles after RST_N is released (61 when AMP_OK never r
 a limit of 64. Each code is decided about 10 ns after it is applied, and the detector must settle
 within that dwell. It leaves 0.1, 3.1 and 0.7% of a step at typical, slow_cold and fast_hot
 (`track_hold`, schematic, same run as the results).
+
+On transistors, the whole circuit with its logic calibrates itself from the supply ramp at
+typical with REF at 58 GHz out and START 0 (row `calibrated_58`, one 268 ns run of the `startup`
+bench). Held output before each decision, in mV, and the outcome (`signoff sim` of that run and of
+the same run at 62 GHz, 2026-12-23, drawn core extracted, other blocks schematic):
+
+| REF, GHz out | Codes with LOCK_OK 1 | Held output at those codes, mV | Chosen code | CAL_DONE, ns | Other tone, of the carrier | Envelope ripple, last 5 ns |
+|---|---|---|---|---|---|---|
+| 58 | 8 to 13 | 40.8 to 44.3 | 10 | 230.1 | 0.016 | 14.3% |
+| 62 | 8 to 15 | 47.7 to 66.5 | 11 | 230.1 | 0.006 | 7.4% |
+
+At 58 GHz the held output rises with the code up to the codes' lower capture edge and clears VRL
+by 1.8 to 5.3 mV; most of the ripple there is a pattern that repeats with REF. The stability row
+judges the locked ripple at 60 GHz.
 
 ## Simulation
 

@@ -1527,3 +1527,11 @@ final extraction put through the former merge.
   configuration, `signoff/crossings.toml`, whose corner is that crossing (ss_hot), beside the
   whole circuit's from the start of CI. The locked corners keep the fixed window, so their
   bisection grid stays.
+- Result (`signoff sim signoff/crossings.toml lockrange --corner ss_hot`, 2026-12-23, the circuit
+  as shipped, drawn core extracted, other blocks schematic, 25 trials, 71.5 CPU minutes): at fine
+  code 9 the output holds lock from 49.88 to 66.08 GHz, 16.2 GHz against the model's 2.2 GHz
+  (59.43 to 61.63 GHz). The band's centre is 57.98 GHz, where the swing is 223, 241 and 258 mVpp
+  at the centre less 250 MHz, the centre and plus 250 MHz, so the row has a figure and misses its
+  300 mVpp (pending). At 60 GHz the same crossing swings 321 mVpp at code 7. Far from the
+  oscillator's own band the weak pair no longer competes with the injection, so the output follows
+  REF, smaller the further it is from the tank's resonance.
