@@ -282,5 +282,5 @@ that covers it. "Pending" means that run comes with a later part.
      - With the replica bias, 58 GHz calibration at typical accepted only the edge code, ending
        beside a second tone of 0.65 of the carrier.
      - Serious
-     - Typical locked tail back to 3.6 mA; base-feed drop halved.
+     - Open: a retrim that fixed it broke lockdet; pending.
      - ``calibrated_58``, ``make swing``.

@@ -41,7 +41,8 @@ against three times REF and carries no other tone of a quarter of the carrier or
 | lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.30 | | | met |
 | lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.30 | 8.17 (55.63 to 63.79, code 7) | 4.14 (58.77 to 62.92, code 6) | met, margin 3.14 GHz |
 | swing | `lockrange.swing_mvpp` | at least 300 mVpp | 536 | 424 | 680 | met, margin 124 mVpp |
-| swing_slow_hot (own row) | `lockrange.swing_mvpp` | at least 300 mVpp | | no figure at 85 C (no lower edge within the window's moves, see `signoff/pending`); 315 mVpp at 60 GHz (`make swing`) | | pending |
+| swing_slow_hot (own row, `signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp | | 223.3 with a retrim not shipped; not run with the shipped trim (`signoff/pending`) | | pending |
+| calibrated_58 (own row) | `startup.calibrated_58_locked` | 1 | 0: code 12 alone accepted, second tone 0.65 of the carrier (`signoff/pending`) | | | pending |
 | calibration_locked_60 | `calibration.locked_60` | 1 | 1 | 1 | 1 | met (model) |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 | 57 | 57 | 57 | met, margin 7 cycles (model) |
 | calibration_locked_58, cycles_58 | `calibration` | 1, at most 64 | 1, 57 | | | met (model) |
@@ -72,15 +73,9 @@ Further figures:
   58 to 62 GHz. Calibration around the model settled on codes 9, 7 and 12 at 58, 60 and 62 GHz
   at typical, on code 7 at slow_cold and on code 6 at fast_hot.
 - The oscillator tail comes from a replica of one pair emitter whose current rises with
-  temperature, trimmed so that the locked tail at typical is 3.59 mA, on which the lock
-  detector's window at 58 GHz depends (design notes, 'Swing under 300 mVpp with slow transistors
-  at 85 C' and 'Calibration at 58 GHz accepted one code after the replica bias'). `make swing`
-  gives 321 to 626 mVpp locked at 60 GHz over every crossing of supply and temperature with
-  typical, slow and fast transistors (2026-12-23, datasheet).
-- On transistors at typical, the whole circuit with its logic calibrates itself from power-up at
-  58 GHz (row `calibrated_58`): codes 8 to 13 read LOCK_OK 1, calibration ends on code 10 after
-  57 cycles, locked, with no other tone over 0.016 of the carrier. The same run at 62 GHz ends on
-  code 11 with codes 8 to 15 accepted (design run, datasheet, Calibration).
+  temperature (design notes, 'Swing under 300 mVpp with slow transistors at 85 C'). `make swing`
+  gives 315 to 713 mVpp locked at 60 GHz over every crossing of supply and temperature with
+  typical, slow and fast transistors (datasheet).
 - lockdet judges at the model's capture edges of the model's code and checks them both ways at
   each corner (0.25 GHz inside must capture, 1 GHz beyond must not). It reads LOCK_OK where the
   logic samples it and counts a decision only when the StrongARM's latch has split within 1.5 ns.

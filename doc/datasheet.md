@@ -15,10 +15,10 @@ are read by two StrongARM comparators, whose decisions (AMP_OK, LOCK_OK) let the
 logic choose the fine code at power-up. No 60 GHz divider or counter is needed.
 
 The pair's tail current is set from IBIAS through a replica of one pair emitter at an eighth of
-its current. The replica's current rises by 17% from 27 to 85 C (DC run of the schematic bias
-block, tt), so the oscillator keeps its swing where the pair's gain per mA is lowest (slow
-transistors at 85 C): the locked tail is 3.59 mA at typical, where the lock detector's window at
-58 GHz depends on it, and 3.31 mA with slow transistors at 85 C and 1.14 V (`make swing`).
+its current. The idle tail rises by about 11% from 27 to 85 C and loses 4% with slow devices (DC
+runs of the schematic bias and core with the collectors at VDD), so
+the oscillator keeps its swing where the pair's gain per mA is lowest (slow transistors at
+85 C).
 
 ![Core layout](core_layout.png)
 
@@ -68,8 +68,7 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   spread, chosen at test so that 60 GHz sits inside the lock detector's window at the middle fine
   codes. The simulated parts use COARSE 0 at slow_cold, 3 at typical and 7 at fast_hot, so a
   part faster than fast_hot has no coarse step left. At typical, COARSE 3 with the RC phase
-  shift's 86 ohm spans the detector's window over 58 to 62 GHz (model, and the transistors'
-  calibration runs under Calibration).
+  shift's 86 ohm spans the detector's window over 58 to 62 GHz (model).
 - The fine bank moves the upper capture edge by about 2 GHz from code 0 to code 8 and little
   after, and moves the lower edge by under 1.5 GHz (model).
 - VRA (26 mV) lies midway between the lowest amplitude-detector output of a running oscillator
@@ -110,20 +109,6 @@ Calibration ends 57 to 61 cycles after RST_N is released (61 when AMP_OK never r
 a limit of 64. Each code is decided about 10 ns after it is applied, and the detector must settle
 within that dwell. It leaves 0.1, 3.1 and 0.7% of a step at typical, slow_cold and fast_hot
 (`track_hold`, schematic, same run as the results).
-
-On transistors, the whole circuit with its logic calibrates itself from the supply ramp at
-typical with REF at 58 GHz out and START 0 (row `calibrated_58`, one 268 ns run of the `startup`
-bench). Held output before each decision, in mV, and the outcome (`signoff sim` of that run and of
-the same run at 62 GHz, 2026-12-23, drawn core extracted, other blocks schematic):
-
-| REF, GHz out | Codes with LOCK_OK 1 | Held output at those codes, mV | Chosen code | CAL_DONE, ns | Other tone, of the carrier | Envelope ripple, last 5 ns |
-|---|---|---|---|---|---|---|
-| 58 | 8 to 13 | 40.8 to 44.3 | 10 | 230.1 | 0.016 | 14.3% |
-| 62 | 8 to 15 | 47.7 to 66.5 | 11 | 230.1 | 0.006 | 7.4% |
-
-At 58 GHz the held output rises with the code up to the codes' lower capture edge and clears VRL
-by 1.8 to 5.3 mV; most of the ripple there is a pattern that repeats with REF. The stability row
-judges the locked ripple at 60 GHz.
 
 ## Simulation
 
@@ -228,30 +213,28 @@ from the transistors with the core extracted:
 
 Locked swing and the oscillator tail's mean current in one lock trial at 60 GHz at every
 crossing of supply and temperature with typical, slow and fast transistors, each with the
-COARSE of its process (3, 0 and 7) and the fine code that calibration around the model settles on
-at that process's corner, 7 at each (`make swing`, 2026-12-23, extracted core, other blocks
-schematic). The free-running figures are taken over the 4 ns before INJ_EN rises.
+COARSE of its process (3, 0 and 7) and the fine code that calibration settles on at that
+process's corner (`make swing`, 2026-12-22, extracted core, other blocks schematic). The
+free-running figures are taken over the 4 ns before INJ_EN rises.
 
 | Process | VDD, V | Temperature, C | Fine code | Locked swing, mVpp | Tail locked, mA | Free running, GHz | Tail free running, mA |
 |---|---|---|---|---|---|---|---|
-| tt | 1.14 | -20 | 7 | 477 | 3.03 | 64.40 | 3.41 |
-| tt | 1.26 | -20 | 7 | 545 | 3.46 | 64.70 | 4.37 |
-| tt | 1.2 | 27 | 7 | 513 | 3.59 | 64.10 | 4.22 |
-| tt | 1.14 | 85 | 7 | 457 | 3.70 | 63.29 | 4.07 |
-| tt | 1.26 | 85 | 7 | 510 | 4.07 | 63.57 | 4.73 |
-| ss | 1.14 | -20 | 7 | 404 | 2.83 | 63.47 | 3.11 |
-| ss | 1.26 | -20 | 7 | 449 | 3.16 | 63.87 | 3.86 |
-| ss | 1.14 | 85 | 7 | 321 | 3.31 | 62.10 | 3.55 |
-| ss | 1.26 | 85 | 7 | 354 | 3.59 | 62.49 | 4.07 |
-| ff | 1.14 | -20 | 7 | 535 | 3.22 | 65.22 | 3.59 |
-| ff | 1.26 | -20 | 7 | 626 | 3.79 | 65.44 | 4.89 |
-| ff | 1.14 | 85 | 7 | 526 | 4.03 | 64.35 | 4.57 |
-| ff | 1.26 | 85 | 7 | 605 | 4.52 | 64.51 | 5.44 |
+| tt | 1.14 | -20 | 7 | 520 | 3.35 | 64.45 | 3.90 |
+| tt | 1.26 | -20 | 7 | 580 | 3.72 | 64.74 | 4.82 |
+| tt | 1.2 | 27 | 7 | 534 | 3.74 | 64.11 | 4.42 |
+| tt | 1.14 | 85 | 7 | 461 | 3.73 | 63.30 | 4.14 |
+| tt | 1.26 | 85 | 7 | 507 | 4.04 | 63.57 | 4.70 |
+| ss | 1.14 | -20 | 7 | 433 | 3.04 | 63.50 | 3.43 |
+| ss | 1.26 | -20 | 7 | 470 | 3.32 | 63.89 | 4.09 |
+| ss | 1.14 | 85 | 7 | 315 | 3.27 | 62.09 | 3.50 |
+| ss | 1.26 | 85 | 7 | 342 | 3.50 | 62.48 | 3.94 |
+| ff | 1.14 | -20 | 6 | 627 | 3.78 | 65.03 | 4.19 |
+| ff | 1.26 | -20 | 6 | 713 | 4.28 | 65.25 | 5.32 |
+| ff | 1.14 | 85 | 6 | 575 | 4.23 | 64.06 | 4.66 |
+| ff | 1.26 | 85 | 6 | 649 | 4.67 | 64.23 | 5.38 |
 
-The lowest swing, 321 mVpp, is with slow transistors at 85 C and 1.14 V; there, with fine code 10,
-the same trial swings 299.7 mVpp (a design run of the same bench with that code; 293.1 mVpp
-with the former trim of the replica). The most the tail
-averages is 5.44 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
+The lowest swing, 315 mVpp, is with slow transistors at 85 C and 1.14 V. The most the tail
+averages is 5.38 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
 array of the tail, or either pair emitter's wire at half the tail, takes less than 5.5 mA under
 the kit's limits.
 
@@ -269,20 +252,21 @@ from the supply ramp's mode, with its parameters from the block runs of the clea
 ![Lock detector output against frequency](detector.png)
 
 Held lock-detector output 10 ns after injection against the output frequency (three times REF)
-at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`DETSCAN_POINTS=...
-signoff sim` of `detscan` at typical, 2026-12-23, drawn core extracted, other blocks schematic,
-the replica bias as shipped, lock judged on the mean phase and a second tone). The oscillator
-captured from 57.0 to 63.5 GHz, and the output clears VRL from 58.5 to 61.5 GHz at this code.
-Calibration reaches 58 and 62 GHz at other codes. At 58 GHz the held output peaks near the lower
-capture edge of the codes that hold it (see Calibration). At 64.0 GHz the oscillator did not lock
-but the output read 41.6 mV: it ran free near 64.1 GHz before injection, and the slow beat
-against three times REF charged the detector (see Open items).
+at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`detscan`,
+2026-12-21, drawn core extracted, other blocks schematic, RC phase shift at 86 ohm). This run was
+made with the former VBE reference of the oscillator tail and was not repeated with the replica,
+whose locked tail at typical is 4% higher, and its trials were judged by the former rule on
+single crossings. The oscillator captured from 57.5 to 63.5 GHz, and the output clears VRL from
+58.5 to 61.5 GHz at this code. Calibration reaches 58 and 62 GHz at other codes (9 and 11 in the model). At 64.0 GHz
+the oscillator did not lock but the output read 86.1 mV: it ran free at 64.1 GHz before
+injection, and the slow beat against three times REF charged the detector (see Open items).
 
 ![Swing across the lock range](swing.png)
 
 Differential output swing over the 4 ns before the decision across the lock range at typical,
-fine code 7, from the same detscan run. The swing row is judged within 250 MHz of the lock-range
-centre. Near the edges the swing falls under 300 mVpp.
+fine code 7, from the same detscan run with the former VBE reference. The swing row is judged
+within 250 MHz of the lock-range centre, where the clean-clone run reads 536 to 541 mVpp at
+typical. Near the edges the swing falls under 300 mVpp.
 
 ## Open items
 
@@ -292,12 +276,17 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
   at typical, slow_cold and fast_hot. The held output moves by about 10 mV a fine code, so every
   run whose decisions change holds one code within 9 mV of VRL, inside the model's 17 mV error.
   Every whole run ended locked.
-- `swing_slow_hot` has no figure: at slow_cold's process at 85 C the transistors capture far
-  below the model's band (55.53 GHz against the model's 59.13 GHz), and `lockrange` stops after
-  eight window moves. The locked swing at 60 GHz there is 315 mVpp (`make swing`).
+- `swing_slow_hot` now runs in `signoff/crossings.toml` at ss_hot with a search window that
+  doubles. With a retrim of the replica that is not shipped it read 223.3 mVpp at the centre of a
+  49.88 to 66.08 GHz lock band (57.98 GHz); with the shipped trim it has not been run there. The
+  locked swing at 60 GHz there is 315 mVpp (`make swing`).
+- `calibrated_58`: the whole circuit calibrating itself from power-up at 58 GHz at typical
+  accepts code 12 alone and ends beside a second tone of 0.65 of the carrier. A retrim that
+  accepted codes 8 to 13 and ended locked broke lockdet at slow_cold and in a mismatch sample, so
+  it is not shipped (design notes).
 - A free-running oscillator within about 100 MHz of three times REF before injection charges the
-  lock detector through its low-pass. The nominal part read 41.6 mV (LOCK_OK 0) at 64.0 GHz
-  without a lock in the detscan above, near its free-running frequency.
+  lock detector through its low-pass. The nominal part read 86.1 mV at 64.0 GHz without a lock in
+  the detscan above, 0.1 GHz under its free-running frequency.
 - The midway rule over another seed set would put VRL at 79.0 mV, 2 mV from slow_cold's locked
   centre, so VRL is kept at 39 mV. At 39 mV two of that set's 16 samples decide wrong. That run
   was made before COARSE at typical and the phase shift changed.

@@ -1494,10 +1494,14 @@ final extraction put through the former merge.
   moved for 58 to 62 GHz'). The droop across XRFO takes twice the share of the locked tail with
   slow transistors at 85 C that it takes at typical (attempts 6 and 7), so halving it and trimming
   the replica back holds typical and gives the weak corner 2% over the former bias.
-- Fix: attempt 8. The locked tail at typical is back at the VBE reference's 3.6 mA, and slow
-  transistors at 85 C keep 3.31 mA locked (3.27 mA before).
-- Result (the `calibrated_58` run and the same run at 62 GHz, `signoff sim build/cal.toml cal
-  --corner typical` in a copy of the project as shipped, 2026-12-23, drawn core extracted,
+- Attempt 8, not shipped: the locked tail at typical is back at the VBE reference's 3.6 mA, and
+  slow transistors at 85 C keep 3.31 mA locked (3.27 mA before). In the clean-clone run of
+  `.ci/run` (2026-12-23) with it, lockdet failed at slow_cold (the model's lower edge moved to
+  54.34 GHz and 0.25 GHz inside it did not capture; the transistors' edge was 54.89 GHz) and in
+  mismatch sample 10 (still locked 3 GHz above the model's upper edge). The former trim stays,
+  and `calibrated_58` stays open.
+- Design runs of attempt 8 (the `calibrated_58` run and the same run at 62 GHz, `signoff sim build/cal.toml cal
+  --corner typical` in a copy of the project with attempt 8, 2026-12-23, drawn core extracted,
   other blocks schematic): at 58 GHz codes 8 to 13 read LOCK_OK 1 (40.8 to 44.3 mV held) and
   calibration chose code 10, with CAL_DONE at 230.1 ns and the output locked, its largest other
   tone 0.016 of the carrier. The envelope ripple over the last 5 ns is 14.3% peak to peak, most of
@@ -1527,8 +1531,8 @@ final extraction put through the former merge.
   configuration, `signoff/crossings.toml`, whose corner is that crossing (ss_hot), beside the
   whole circuit's from the start of CI. The locked corners keep the fixed window, so their
   bisection grid stays.
-- Result (`signoff sim signoff/crossings.toml lockrange --corner ss_hot`, 2026-12-23, the circuit
-  as shipped, drawn core extracted, other blocks schematic, 25 trials, 71.5 CPU minutes): at fine
+- Result (`signoff sim signoff/crossings.toml lockrange --corner ss_hot`, 2026-12-23, attempt 8 of
+  the entry above, drawn core extracted, other blocks schematic, 25 trials, 71.5 CPU minutes): at fine
   code 9 the output holds lock from 49.88 to 66.08 GHz, 16.2 GHz against the model's 2.2 GHz
   (59.43 to 61.63 GHz). The band's centre is 57.98 GHz, where the swing is 223, 241 and 258 mVpp
   at the centre less 250 MHz, the centre and plus 250 MHz, so the row has a figure and misses its
