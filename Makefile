@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl test-measure test-rtl test typical bench bands convergence crossed swing layout extract layout-png plots signoff pending check clean thresholds
+.PHONY: all rtl noise test-measure test-rtl test typical bench bands convergence crossed swing layout extract layout-png plots signoff pending check clean thresholds detscan
 
 all: rtl
 
@@ -18,8 +18,16 @@ rtl: build/rtl/calibration_cosim.vvp
 build/rtl/calibration_cosim.vvp: rtl/calibration.sv rtl/calibration_cosim.sv tests/rtl/build.sh
 	tests/rtl/build.sh
 
+# TANK NOISE
+# The seeded noise table that every simulation includes, generated here and not committed.
+NOISE := build/noise/tank_noise.spice
+noise: $(NOISE)
+
+$(NOISE): ip/tank_noise.py
+	$(PYTHON) ip/tank_noise.py $@
+
 # TESTS
-test-measure:
+test-measure: $(NOISE)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 test-rtl:
@@ -73,10 +81,19 @@ swing: rtl extract
 	signoff sim benches/design.toml swing --corner $(SWING_CORNERS) --out build/swing \
 	    > build/swing.log 2>&1; status=$$?; cat build/swing.log; exit $$status
 
+# The datasheet's detector and swing curves: detscan at typical, fine code 7, 56 to 64.5 GHz in
+# 0.5 GHz steps, four trials at a time.
+DETSCAN_GRID := $(shell seq -s, -f '7:%g' 56 0.5 64.5)
+detscan: rtl extract
+	mkdir -p build/detscan
+	DETSCAN_POINTS=$(DETSCAN_GRID) DETSCAN_JOBS=4 signoff sim benches/design.toml detscan \
+	    --corner typical --out build/detscan > build/detscan.log 2>&1; status=$$?; \
+	    cat build/detscan.log; exit $$status
+
 # VRL and VRA from a seed set other than the sign-off's: lockdet at typical and in its 16 samples
 # and at the other corners, and the amplitude detector's block bench with the tank quiet at the
-# corners and in 16 samples. The outputs come from the trial notes, so a lockdet run that fails its
-# edge check still gives its trials, and make goes on.
+# corners and in 16 samples. The outputs come from the trial notes, so a lockdet run that fails
+# still gives the trials it made, and make goes on.
 THRESHOLD_SEED ?= 1000
 thresholds: rtl extract
 	mkdir -p build/thresholds
@@ -105,7 +122,7 @@ build/layout/core.gds: layout/core.py ip/core.spice
 # schematic's devices. Resistor stripes and every capacitor stay where Magic puts them.
 extract: build/extracted/core_merged.spice
 
-build/extracted/core_merged.spice: build/layout/core.gds layout/merge.py
+build/extracted/core_merged.spice: build/layout/core.gds layout/merge.py | $(NOISE)
 	signoff extract layout/extract.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 

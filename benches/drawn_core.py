@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from harness import TRIAL_STEP, options  # noqa: E402
+from harness import TRIAL_STEP, options, tank_noise  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -216,7 +216,7 @@ def bank_report():
 # RUN TIME
 def timed(netlist, label):
     deck = [f"* {label} core free running from the supply ramp, fine code 8, coarse code 4", header(), f".include {netlist}",
-            f".include {ROOT / 'ip/coils.spice'}", f".include {ROOT / 'ip/tank_noise.spice'}",
+            f".include {ROOT / 'ip/coils.spice'}", f".include {ROOT / tank_noise.OUTPUT}",
             f".include {ROOT / 'ip/bias.spice'}",
             f".include {ROOT / 'ip/coarse_bank.spice'}",
             f"VDD vdd 0 pwl(0 0 0.5n {VDD})", "IIB vdd ibias pwl(0 0 0.5n 50u)", "RIB vdd ibias 1meg",

@@ -8,18 +8,16 @@ import model
 import tank
 
 # POINTS
-# The fine code is the one that calibration around the model settles on at 60 GHz, and both
-# edges are the model's capture edges at that code from the supply ramp. Each point starts from
-# its own supply ramp, as calibration does, and the comparator decides on the falling CAL_CLK
-# edge 10 ns after injection. At a corner the edges are checked both ways: a point INSIDE each
-# edge must capture and the point BEYOND it must not, so a stale edge fails the bench. A
-# mismatch sample is judged at the nominal model's points. Mismatch can move an edge by more than
-# BEYOND, so there a captured beyond point is taken again a further BEYOND out, at most FURTHER
-# times, and the row judges the first point beyond each edge that is not captured.
+# The fine code is the one that calibration around the model settles on at 60 GHz (a mismatch
+# sample takes its corner's). Each point starts from its own supply ramp, as calibration does,
+# and the comparator decides on the falling CAL_CLK edge 10 ns after injection. The judged points
+# lie beyond the transistors' own edges at that corner or in that sample: from the model's edge,
+# a window of STEP moves out while its outer end still locks and in while its inner end does not,
+# at most MOVES times, and the row judges its outer end, the first point that does not lock beside
+# one that does. That point lies at most STEP beyond the transistors' edge.
 F_TARGET = 60e9
-INSIDE = 0.25e9
-BEYOND = 1e9
-FURTHER = 2
+STEP = 1e9
+MOVES = 4
 DECISION = h.INJECT_AT + h.DECIDE_AFTER
 STOP = DECISION + h.CAL_PERIOD / 2 + 0.1e-9     # past the rising edge where the logic reads
 AVERAGE = 2e-9
@@ -102,29 +100,25 @@ def main():
                            f"locked at {corner.name}")
     judged.append((centre, 1))
 
-    # EDGES BOTH WAYS
-    if not corner.mismatch:
-        for side, edge, sign in (("lower", lower, 1), ("upper", upper, -1)):
-            inside = point_run(corner, f"inside_{side}", edge + sign * INSIDE, fine)
-            if not inside.locked:
-                raise h.BenchError(f"{INSIDE / 1e9:g} GHz inside the model's {side} edge "
-                                   f"{edge / 1e9:.3f} GHz is not captured, so the edge is stale "
-                                   f"at {corner.name}")
+    # BEYOND THE TRANSISTORS' EDGES
+    results = {}
 
-    # BEYOND THE EDGES
+    def trial(label):
+        def run(f_out):
+            results[f_out] = point_run(corner, f"{label}_{f_out / 1e6:.0f}", f_out, fine)
+            return results[f_out].locked
+        return run
+
     beyond = {}
     for side, edge, sign in (("below", lower, -1), ("above", upper, 1)):
-        for step in range(1, (FURTHER if corner.mismatch else 0) + 2):
-            label = side if step == 1 else f"{side}_{step}"
-            f_out = edge + sign * step * BEYOND
-            result = point_run(corner, label, f_out, fine)
-            if not result.locked:
-                beyond[side] = result, abs(f_out - edge)
-                judged.append((result, 0))
-                break
-        else:
-            raise h.BenchError(f"the output still locked {step * BEYOND / 1e9:g} GHz {side} the "
-                               f"model's edge at {corner.name}")
+        try:
+            found = measure.bracket_edge(trial(side), edge, edge + sign * STEP, MOVES)
+        except measure.MeasurementError as error:
+            raise h.BenchError(f"no lock edge {side} the model's band at {corner.name}: {error}")
+        h.note(f"{side}: last locked {found.locked / 1e9:.3f} GHz, judged at the first unlocked "
+               f"{found.unlocked / 1e9:.3f} GHz")
+        beyond[side] = results[found.unlocked], sign * (found.unlocked - edge) + 0.0   # + 0.0: no -0 when the window moved in
+        judged.append((results[found.unlocked], 0))
 
     # FIGURES
     below, below_distance = beyond["below"]

@@ -7,9 +7,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 
 # VRL and VRA from a design run with a seed set other than the sign-off's (make thresholds). The
-# lock detector's outputs come from the trial notes of lockdet runs, so a run that failed its
-# edge check still gives the trials it made: the centre must decide high and every uncaptured
-# point beyond an edge low. The amplitude detector must decide high in every trial before
+# lock detector's outputs come from the trial notes of lockdet runs, so a run that failed
+# still gives the trials it made: the centre must decide high and every uncaptured point beyond
+# an edge low. The amplitude detector must decide high in every trial before
 # injection, with the oscillator running, and low in its block bench with the tank quiet.
 USAGE = ("usage: thresholds.py FOLDER... (spec/lockdet and spec/amp_detector_block folders of "
          "design runs)")

@@ -46,7 +46,7 @@ KX4 LP2 LS1 {kxo}
 * TANK NOISE
 * Devices are silent in a transient, so the whole tank's noise enters here as one seeded
 * current across the primary: 40 pA/rtHz at 60 GHz from the noise bench at typical. The
-* current is linear between unit samples every 4 ps (ip/tank_noise.spice), whose density is
+* current is linear between unit samples every 4 ps (the table that ip/tank_noise.py writes), whose density is
 * 2 sigma^2 ts sinc^4(f ts): 0.69 of the low-frequency value at 60 GHz, so
 * sigma = 40p / sqrt(8 ps) / 0.83 = 17 uA. A behavioural source reads the samples, because a
 * source function with its own time step makes every step a breakpoint (design notes).

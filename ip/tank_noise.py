@@ -1,4 +1,4 @@
-"""Writes ip/tank_noise.spice: the tank's transient noise as a seeded piecewise-linear current.
+"""Writes build/noise/tank_noise.spice, a build product that is not committed: the tank's transient noise as a seeded piecewise-linear current.
 
 The table holds unit Gaussian samples every STEP seconds from 0 to SPAN; the coil model scales
 it by its sigma. A behavioural source reads the table, so the samples set no breakpoints: a
@@ -14,7 +14,7 @@ cut into segments of SEGMENT_NS, one source each. Segment k holds the samples of
 zero one step before and one step after it, so it is the sum of the samples' linear hat
 functions over its span, and the segments add up to the one linear interpolation of all samples.
 
-    python3 ip/tank_noise.py [output]
+    python3 ip/tank_noise.py [output]   (make noise)
 """
 import pathlib
 import sys
@@ -26,6 +26,7 @@ SPAN_NS = 280        # the longest transient (the whole circuit's calibration) s
 SEGMENT_NS = 80      # samples a source: 20,000 parse in under a second
 SEED = 1             # fixed, so every run and every mismatch sample draws the same noise
 DIGITS = 3
+OUTPUT = "build/noise/tank_noise.spice"   # below the project's root
 
 HEADER = """\
 * Tank noise: unit Gaussian samples every {step} ps from 0 to {span} ns, seed {seed}, linear
@@ -81,7 +82,8 @@ def text(step_ps=STEP_PS, span_ns=SPAN_NS, seed=SEED, segment_ns=SEGMENT_NS):
 
 
 def main():
-    out = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).with_suffix(".spice")
+    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).parents[1] / OUTPUT)
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text())
 
 

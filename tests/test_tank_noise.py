@@ -13,8 +13,10 @@ from ip import tank_noise  # noqa: E402
 STEP = tank_noise.STEP_PS * 1e-12
 
 
-def test_the_committed_table_is_the_generators_output():
-    assert (ROOT / "ip/tank_noise.spice").read_text() == tank_noise.text()
+def test_the_built_table_is_the_generators_output():
+    built = ROOT / tank_noise.OUTPUT
+    assert built.is_file(), f"{built} is missing: make noise"
+    assert built.read_text() == tank_noise.text()
 
 
 def test_samples_are_unit_gaussian_and_start_and_end_at_zero():
@@ -63,7 +65,7 @@ def test_ngspice_reads_the_table_as_drawn(tmp_path, start_ns):
     values = tank_noise.samples()
     deck = tmp_path / "noise.sp"
     stop_ns = start_ns + 0.04
-    deck.write_text(f"* tank noise table read back\n.include {ROOT / 'ip/tank_noise.spice'}\n"
+    deck.write_text(f"* tank noise table read back\n.include {ROOT / tank_noise.OUTPUT}\n"
                     "X1 a 0 tank_noise sigma=1\nR1 a 0 1\n.options method=trap\n.control\n"
                     f"set num_threads=1\ntran 0.5p {stop_ns}n {start_ns}n 0.5p\n"
                     "wrdata out.txt v(a)\nquit\n.endc\n.end\n")

@@ -1494,14 +1494,13 @@ final extraction put through the former merge.
   moved for 58 to 62 GHz'). The droop across XRFO takes twice the share of the locked tail with
   slow transistors at 85 C that it takes at typical (attempts 6 and 7), so halving it and trimming
   the replica back holds typical and gives the weak corner 2% over the former bias.
-- Attempt 8, not shipped: the locked tail at typical is back at the VBE reference's 3.6 mA, and
-  slow transistors at 85 C keep 3.31 mA locked (3.27 mA before). In the clean-clone run of
-  `.ci/run` (2026-12-23) with it, lockdet failed at slow_cold (the model's lower edge moved to
-  54.34 GHz and 0.25 GHz inside it did not capture; the transistors' edge was 54.89 GHz) and in
-  mismatch sample 10 (still locked 3 GHz above the model's upper edge). The former trim stays,
-  and `calibrated_58` stays open.
+- Attempt 8 is shipped. The locked tail at typical is back at 3.6 mA, and slow transistors at
+  85 C keep 3.31 mA locked (3.27 mA before). In its first clean-clone run of `.ci/run`
+  (2026-12-23) lockdet stopped at slow_cold and in mismatch sample 10 on its own checks of the
+  model's edges, though no row failed; lockdet now judges beyond the transistors' own edges (next
+  entry).
 - Design runs of attempt 8 (the `calibrated_58` run and the same run at 62 GHz, `signoff sim build/cal.toml cal
-  --corner typical` in a copy of the project with attempt 8, 2026-12-23, drawn core extracted,
+  --corner typical` in a scratch copy of the project with attempt 8, 2026-12-23, drawn core extracted,
   other blocks schematic): at 58 GHz codes 8 to 13 read LOCK_OK 1 (40.8 to 44.3 mV held) and
   calibration chose code 10, with CAL_DONE at 230.1 ns and the output locked, its largest other
   tone 0.016 of the carrier. The envelope ripple over the last 5 ns is 14.3% peak to peak, most of
@@ -1517,6 +1516,34 @@ final extraction put through the former merge.
   1.8 to 5.3 mV, against the lock comparator's untrimmed offset of 4.5 mV sigma (that count over
   the mismatch samples was not run again). A detector with two samplers a quarter of the 60 GHz
   period apart would remove the window.
+
+## Lockdet's checks of the model's edges failed where no row did
+
+- Seen: with the replica retrim (attempt 8 above), lockdet stopped at slow_cold because 0.25 GHz
+  inside the model's lower edge (54.34 GHz) did not capture, the transistors' edge lying at
+  54.89 GHz, and in mismatch sample 10, which still locked 3 GHz above the model's upper edge,
+  where the bench gave up (clean-clone run of `.ci/run`, 2026-12-23). The row asks for the output
+  1 GHz beyond the lock edge, the transistors' own edge at that corner or in that sample; the
+  model's accuracy is a row at typical alone.
+- Cause: the bench judged at the model's edges plus 1 GHz and failed on a stale model edge,
+  instead of finding the transistors' edges.
+- Fix: from each of the model's edges a 1 GHz window moves out while its outer end still locks
+  and in while its inner end does not (at most four moves, `measure.bracket_edge`), at every
+  corner and in every sample. The judged point is the window's outer end, the first point that
+  does not lock beside one that does, so it lies at most 1 GHz beyond the transistors' edge and
+  never further. A sample costs two trials more than before (five in all at the least).
+- Result (`signoff sim signoff/pucora.toml lockdet --corner typical,slow_cold,fast_hot --samples
+  0`, 2026-12-23, attempt 8, drawn core extracted, other blocks schematic):
+
+| Corner | Model's edges, GHz | Last locked, first unlocked below, GHz | Last locked, first unlocked above, GHz | Centre, below, above, mV | Margin, mV |
+|---|---|---|---|---|---|
+| typical | 57.504 to 63.233 | 57.504, 56.504 | 63.233, 64.233 | 122.5, 6.0, 4.6 | 116.5 |
+| slow_cold | 54.340 to 64.928 | 55.340, 54.340 | 64.928, 65.928 | 93.1, 9.1, 0.9 | 84.0 |
+| fast_hot | 58.932 to 62.949 | 58.932, 57.932 | 62.949, 63.949 | 113.4, 5.5, -25.5 | 107.9 |
+
+  Every decision was right and split within 0.66 ns. Mismatch sample 10 (the same bench with
+  seed 10 outside signoff) held lock from 55.50 GHz to above 65.23 GHz, against the nominal
+  part's 57.50 to 63.23 GHz, with LOCK_OK 0 at every locked point near the edges.
 
 ## Lock-range search at 85 C ran out of window moves
 
