@@ -17,7 +17,7 @@ import tank
 # one that does. That point lies at most STEP beyond the transistors' edge.
 F_TARGET = 60e9
 STEP = 1e9
-MOVES = 4
+MOVES = 8
 DECISION = h.INJECT_AT + h.DECIDE_AFTER
 STOP = DECISION + h.CAL_PERIOD / 2 + 0.1e-9     # past the rising edge where the logic reads
 AVERAGE = 2e-9

@@ -1528,7 +1528,7 @@ final extraction put through the former merge.
 - Cause: the bench judged at the model's edges plus 1 GHz and failed on a stale model edge,
   instead of finding the transistors' edges.
 - Fix: from each of the model's edges a 1 GHz window moves out while its outer end still locks
-  and in while its inner end does not (at most four moves, `measure.bracket_edge`), at every
+  and in while its inner end does not (at most eight moves, `measure.bracket_edge`), at every
   corner and in every sample. The judged point is the window's outer end, the first point that
   does not lock beside one that does, so it lies at most 1 GHz beyond the transistors' edge and
   never further. A sample costs two trials more than before (five in all at the least).
