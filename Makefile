@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export ROOT := $(CURDIR)
 
-.PHONY: all rtl noise test-measure test-rtl test typical bench bands convergence crossed swing layout extract layout-png plots signoff pending check clean thresholds detscan
+.PHONY: all rtl noise test-measure test-rtl test typical bench bands convergence crossed swing layout extract layout-png plots signoff pending check clean thresholds detscan offsets
 
 all: rtl
 
@@ -89,6 +89,16 @@ detscan: rtl extract
 	DETSCAN_POINTS=$(DETSCAN_GRID) DETSCAN_JOBS=4 signoff sim benches/design.toml detscan \
 	    --corner typical --out build/detscan > build/detscan.log 2>&1; status=$$?; \
 	    cat build/detscan.log; exit $$status
+
+# The lock comparator's untrimmed offset in the 16 mismatch samples of its block bench, carried
+# through the calibration's choice on the held outputs of the last sign-off run's calibration at
+# 58 GHz (the startup bench at typical).
+offsets: $(NOISE)
+	mkdir -p build/offsets
+	signoff sim benches/design.toml strongarm_offset --corner typical -j 2 --out build/offsets \
+	    > build/offsets.log 2>&1; status=$$?; cat build/offsets.log; exit $$status
+	$(PYTHON) benches/offsets.py build/signoff/pucora/spec/startup/typical/command.log \
+	    build/offsets/spec/strongarm_offset
 
 # VRL and VRA from a seed set other than the sign-off's: lockdet at typical and in its 16 samples
 # and at the other corners, and the amplitude detector's block bench with the tank quiet at the

@@ -10,11 +10,14 @@ import tank
 # POINTS
 # The fine code is the one that calibration around the model settles on at 60 GHz (a mismatch
 # sample takes its corner's). Each point starts from its own supply ramp, as calibration does,
-# and the comparator decides on the falling CAL_CLK edge 10 ns after injection. The judged points
-# lie beyond the transistors' own edges at that corner or in that sample: from the model's edge,
-# a window of STEP moves out while its outer end still locks and in while its inner end does not,
-# at most MOVES times, and the row judges its outer end, the first point that does not lock beside
-# one that does. That point lies at most STEP beyond the transistors' edge.
+# and the comparator decides on the falling CAL_CLK edge 10 ns after injection. At a corner the
+# judged points lie beyond the transistors' own edges: from the model's edge, a window of STEP
+# moves out while its outer end still locks and in while its inner end does not, at most MOVES
+# times, and the row judges its outer end, the first point that does not lock beside one that
+# does, at most STEP beyond the transistors' edge. A mismatch sample, whose trials cost the CI
+# run most of its time, is judged at the first point that does not lock stepping out by STEP
+# from STEP beyond the nominal model's edge, which lies within STEP of its own edge only when the
+# sample's lock reaches past that first point.
 F_TARGET = 60e9
 STEP = 1e9
 MOVES = 8
@@ -89,6 +92,17 @@ def model_points(corner):
     return fine, lower, upper
 
 
+def step_out(trial, edge, sign):
+    """A mismatch sample's judged point: the first of edge + STEP, edge + 2 STEP, ... outward that
+    does not lock, at most MOVES + 1 trials."""
+    for step in range(1, MOVES + 2):
+        f_out = edge + sign * step * STEP
+        if not trial(f_out):
+            return f_out
+    raise h.BenchError(f"the output still locked {(MOVES + 1) * STEP / 1e9:g} GHz beyond the "
+                       f"model's edge {edge / 1e9:.3f} GHz")
+
+
 def main():
     corner = h.Corner()
     fine, lower, upper = model_points(corner)
@@ -111,14 +125,19 @@ def main():
 
     beyond = {}
     for side, edge, sign in (("below", lower, -1), ("above", upper, 1)):
-        try:
-            found = measure.bracket_edge(trial(side), edge, edge + sign * STEP, MOVES)
-        except measure.MeasurementError as error:
-            raise h.BenchError(f"no lock edge {side} the model's band at {corner.name}: {error}")
-        h.note(f"{side}: last locked {found.locked / 1e9:.3f} GHz, judged at the first unlocked "
-               f"{found.unlocked / 1e9:.3f} GHz")
-        beyond[side] = results[found.unlocked], sign * (found.unlocked - edge) + 0.0   # + 0.0: no -0 when the window moved in
-        judged.append((results[found.unlocked], 0))
+        if corner.mismatch:
+            unlocked = step_out(trial(side), edge, sign)
+        else:
+            try:
+                found = measure.bracket_edge(trial(side), edge, edge + sign * STEP, MOVES)
+            except measure.MeasurementError as error:
+                raise h.BenchError(f"no lock edge {side} the model's band at {corner.name}: {error}")
+            h.note(f"{side}: last locked {found.locked / 1e9:.3f} GHz, judged at the first "
+                   f"unlocked {found.unlocked / 1e9:.3f} GHz")
+            unlocked = found.unlocked
+        # + 0.0: no -0 when the window moved in
+        beyond[side] = results[unlocked], sign * (unlocked - edge) + 0.0
+        judged.append((results[unlocked], 0))
 
     # FIGURES
     below, below_distance = beyond["below"]

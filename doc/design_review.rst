@@ -6,7 +6,7 @@ requirements and the plan alone. A second reading of the plan and the specificat
 cases (R2-1 and R2-2). The first circuit was then reviewed against its own runs (DR-9 to DR-13),
 and the revised plan once more (DR-14 to DR-18). A review of the drawn core and of the benches'
 integration added DR-19 to DR-24, a review of how the lock detector is judged added DR-25 to
-DR-28, the oscillator's bias at the crossed ranges added DR-29, and the lock-trial rule DR-30. Each row gives the failing case, its severity, the fix and the test or run
+DR-28, the oscillator's bias at the crossed ranges added DR-29, the lock-trial rule DR-30, and calibration at 58 GHz DR-31. Each row gives the failing case, its severity, the fix and the test or run
 that covers it. "Pending" means that run comes with a later part.
 
 .. list-table::
@@ -282,5 +282,6 @@ that covers it. "Pending" means that run comes with a later part.
      - With the replica bias, 58 GHz calibration at typical accepted only the edge code, ending
        beside a second tone of 0.65 of the carrier.
      - Serious
-     - Open: a retrim that fixed it broke lockdet; pending.
-     - ``calibrated_58``, ``make swing``.
+     - Fourteen mirror units, XMP15 17.5u, XRFO 430 ohm: codes 8 to 13 accepted, ends on code 10
+       locked. Lockdet now judges beyond the transistors' own edges.
+     - ``calibrated_58``, ``lockdet``, ``make swing``, ``make offsets``.

@@ -16,15 +16,15 @@ DPI = 110
 
 # TRANSISTOR BANDS
 # Capture edges in GHz as (lowest, highest) of the bracket that a run left, None where the edge
-# lay below the grid. At the code that calibration around the model settles on at 60 GHz (7, 7
-# and 6): the lockrange runs of the clean-clone run of .ci/run of 2026-12-23 at 8015901 (trap at
-# 0.5 ps with xmu 0.498, tank noise from its table, lock judged on the mean phase and a second
-# tone), each edge the middle of its last 100 MHz bracket, with the drawn core extracted and the
-# other blocks as schematics.
+# lay below the grid. At the code that calibration around the model settles on at 60 GHz (7 at
+# each corner): the lockrange runs of the clean-clone run of .ci/run of 2026-12-23 at 875bc0f
+# (trap at 0.5 ps with xmu 0.498, tank noise from its table, lock judged on the mean phase and a
+# second tone), each edge the middle of its last 100 MHz bracket, with the drawn core extracted
+# and the other blocks as schematics.
 TRANSISTOR_BANDS = {
-    "typical": {7: ((57.22, 57.22), (63.52, 63.52))},
-    "slow_cold": {7: ((55.63, 55.63), (63.79, 63.79))},
-    "fast_hot": {6: ((58.77, 58.77), (62.92, 62.92))},
+    "typical": {7: ((56.95, 56.95), (63.88, 63.88))},
+    "slow_cold": {7: ((54.89, 54.89), (65.08, 65.08))},
+    "fast_hot": {7: ((58.58, 58.58), (63.40, 63.40))},
 }
 
 # MODEL BANDS

@@ -1512,10 +1512,20 @@ final extraction put through the former merge.
   slow transistors at 85 C and 1.14 V and fine code 10 the same trial reads 299.7 mVpp, against
   293.1 mVpp with the former trim. The free-running tail at fast_hot is 5.44 mA, under the
   5.5 mA that the drawn wires are sized for.
+- Result with attempt 8 as shipped (`signoff sim signoff/pucora.toml startup --corner typical`,
+  2026-12-23, drawn core extracted, other blocks schematic): at 58 GHz codes 8 to 13 held 40.8,
+  43.7, 44.3, 43.4, 41.9 and 40.9 mV and read LOCK_OK 1, codes 7 and 14 held 35.8 and 33.6 mV.
+  Calibration ended on code 10 with CAL_DONE at 230.1 ns and CAL_LOCKED high, the output locked
+  with its largest other tone at 0.016 of the carrier; `calibrated_58` reads 1.
 - Not mended: the window at 58 GHz still peaks near the lower capture edge and clears VRL by
-  1.8 to 5.3 mV, against the lock comparator's untrimmed offset of 4.5 mV sigma (that count over
-  the mismatch samples was not run again). A detector with two samplers a quarter of the 60 GHz
-  period apart would remove the window.
+  1.8 to 5.3 mV. The lock comparator's offset on its block bench, driven from the detector's
+  source at a common mode of 0.13 V against VRL at 0.3 V (`make offsets`, 16 samples of the
+  sign-off's seed set, schematic), spans -9.25 to +9.25 mV with a sigma of 4.87 mV. Carried
+  through the logic's rule on the held outputs above, 14 samples end with CAL_LOCKED high on
+  code 10 (three to eight codes accepted) and two, at +6.75 and +9.25 mV, accept no code and park
+  FINE at 8 with CAL_LOCKED low. The block bench draws its mismatch apart from the whole circuit's, so these are the
+  comparator's spread, not the same samples as lockdet's. A detector with two samplers a quarter
+  of the 60 GHz period apart, or a higher window at 58 GHz, is the next step.
 
 ## Lockdet's checks of the model's edges failed where no row did
 
@@ -1527,11 +1537,18 @@ final extraction put through the former merge.
   model's accuracy is a row at typical alone.
 - Cause: the bench judged at the model's edges plus 1 GHz and failed on a stale model edge,
   instead of finding the transistors' edges.
-- Fix: from each of the model's edges a 1 GHz window moves out while its outer end still locks
-  and in while its inner end does not (at most eight moves, `measure.bracket_edge`), at every
-  corner and in every sample. The judged point is the window's outer end, the first point that
-  does not lock beside one that does, so it lies at most 1 GHz beyond the transistors' edge and
-  never further. A sample costs two trials more than before (five in all at the least).
+- Fix: at each corner, from each of the model's edges a 1 GHz window moves out while its outer
+  end still locks and in while its inner end does not (at most eight moves,
+  `measure.bracket_edge`). The judged point is the window's outer end, the first point that does
+  not lock beside one that does, so it lies at most 1 GHz beyond the transistors' edge and never
+  further. A mismatch sample steps out 1 GHz at a time from 1 GHz beyond the nominal model's edge
+  until a trial does not lock, now up to nine trials a side, and is judged there.
+- Not done: the window in every sample as well. In the clean-clone run of `.ci/run` with it
+  (2026-12-23, commit 875bc0f) lockdet cost 19.5 to 24.3 CPU minutes a sample against about 14,
+  and the sign-off's runs added up to some 925 CPU minutes, 116 minutes on eight cores against
+  CI's 120. A sample's judged point therefore lies within 1 GHz of its own edge only where its
+  lock reaches past the first point; where its edge lies inside the model's, the point lies up
+  to 1 GHz further out (sample 1 of that run: 57.504 GHz did not lock, 58.504 GHz did).
 - Result (`signoff sim signoff/pucora.toml lockdet --corner typical,slow_cold,fast_hot --samples
   0`, 2026-12-23, attempt 8, drawn core extracted, other blocks schematic):
 
