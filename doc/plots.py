@@ -16,15 +16,15 @@ DPI = 110
 
 # TRANSISTOR BANDS
 # Capture edges in GHz as (lowest, highest) of the bracket that a run left, None where the edge
-# lay below the grid. At the code that calibration around the model settles on at 60 GHz (7 at
-# each corner): the lockrange runs of the clean-clone run of .ci/run of 2026-12-23 at 875bc0f
-# (trap at 0.5 ps with xmu 0.498, tank noise from its table, lock judged on the mean phase and a
-# second tone), each edge the middle of its last 100 MHz bracket, with the drawn core extracted
-# and the other blocks as schematics.
+# lay below the grid. At the code that calibration around the model settles on at 60 GHz (7, 7
+# and 6): the lockrange runs of the clean-clone run of .ci/run of 2026-12-23 at 8015901 (trap at
+# 0.5 ps with xmu 0.498, tank noise from its table, lock judged on the mean phase and a second
+# tone), each edge the middle of its last 100 MHz bracket, with the drawn core extracted and the
+# other blocks as schematics.
 TRANSISTOR_BANDS = {
-    "typical": {7: ((56.95, 56.95), (63.88, 63.88))},
-    "slow_cold": {7: ((54.89, 54.89), (65.08, 65.08))},
-    "fast_hot": {7: ((58.58, 58.58), (63.40, 63.40))},
+    "typical": {7: ((57.22, 57.22), (63.52, 63.52))},
+    "slow_cold": {7: ((55.63, 55.63), (63.79, 63.79))},
+    "fast_hot": {6: ((58.77, 58.77), (62.92, 62.92))},
 }
 
 # MODEL BANDS
@@ -47,15 +47,14 @@ def model_bands(corner, path):
 
 # DETECTOR AND SWING
 # detscan at typical, COARSE 3, fine code 7, RC phase shift at 86 ohm, one trial a point from its
-# own supply ramp (make detscan, 2026-12-23), trap at 0.5 ps, lock judged on the mean phase and a
-# second tone, drawn core extracted, other blocks schematic: output GHz, captured, held output mV,
-# swing mVpp.
+# own supply ramp, 2026-12-21, with the former VBE reference of the oscillator tail, trap at 0.5 ps, drawn core extracted: output GHz, captured, held
+# output mV, swing mVpp.
 DETSCAN = [
-    (56, 0, 4.26, 258.0), (56.5, 0, 6.04, 228.7), (57, 1, 2.44, 216.1), (57.5, 1, 11.07, 265.3),
-    (58, 1, 33.05, 334.5), (58.5, 1, 68.83, 403.8), (59, 1, 104.23, 456.7), (59.5, 1, 127.86, 492.7),
-    (60, 1, 131.42, 513.0), (60.5, 1, 117.77, 520.3), (61, 1, 94.99, 516.2), (61.5, 1, 67.14, 500.7),
-    (62, 1, 34.10, 471.9), (62.5, 1, -2.62, 421.2), (63, 1, -27.07, 328.8), (63.5, 1, -15.46, 240.0),
-    (64, 0, 41.58, 209.7), (64.5, 0, 4.87, 235.3),
+    (56, 0, 6.50, 265.2), (56.5, 0, 8.70, 232.4), (57, 0, 5.40, 218.5), (57.5, 1, 13.90, 266.3),
+    (58, 1, 36.90, 336.4), (58.5, 1, 73.50, 406.5), (59, 1, 108.50, 459.4), (59.5, 1, 130.10, 495.2),
+    (60, 1, 130.90, 515.2), (60.5, 1, 115.70, 522.5), (61, 1, 92.50, 518.2), (61.5, 1, 64.90, 502.4),
+    (62, 1, 32.50, 473.4), (62.5, 1, -2.40, 422.2), (63, 1, -20.80, 327.5), (63.5, 1, -11.40, 238.4),
+    (64, 0, 86.10, 213.0), (64.5, 0, 3.20, 240.7),
 ]
 VRL_MV = 39
 SWING_LIMIT_MVPP = 300

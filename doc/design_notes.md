@@ -1543,10 +1543,11 @@ final extraction put through the former merge.
   not lock beside one that does, so it lies at most 1 GHz beyond the transistors' edge and never
   further. A mismatch sample steps out 1 GHz at a time from 1 GHz beyond the nominal model's edge
   until a trial does not lock, now up to nine trials a side, and is judged there.
-- Not done: the window in every sample as well. In the clean-clone run of `.ci/run` with it
-  (2026-12-23, commit 875bc0f) lockdet cost 19.5 to 24.3 CPU minutes a sample against about 14,
-  and the sign-off's runs added up to some 925 CPU minutes, 116 minutes on eight cores against
-  CI's 120. A sample's judged point therefore lies within 1 GHz of its own edge only where its
+- Not done: the window in every sample as well. A clean-clone run of `.ci/run` with it
+  (2026-12-23, commit 875bc0f, stopped after 95 minutes with four samples not yet started) spent
+  19.5 to 24.3 CPU minutes on each finished sample against about 14 before; its finished runs
+  and the others at their former cost come to some 925 CPU minutes, 116 minutes on eight cores
+  against CI's 120. A sample's judged point therefore lies within 1 GHz of its own edge only where its
   lock reaches past the first point; where its edge lies inside the model's, the point lies up
   to 1 GHz further out (sample 1 of that run: 57.504 GHz did not lock, 58.504 GHz did).
 - Result (`signoff sim signoff/pucora.toml lockdet --corner typical,slow_cold,fast_hot --samples
