@@ -282,6 +282,5 @@ that covers it. "Pending" means that run comes with a later part.
      - With the replica bias, 58 GHz calibration at typical accepted only the edge code, ending
        beside a second tone of 0.65 of the carrier.
      - Serious
-     - Fourteen mirror units, XMP15 17.5u, XRFO 430 ohm: codes 8 to 13 accepted, ends on code 10
-       locked. Lockdet now judges beyond the transistors' own edges.
-     - ``calibrated_58``, ``lockdet``, ``make swing``, ``make offsets``.
+     - Open: a retrim that fixed it made a mismatch sample decide locked 1 GHz beyond its edge.
+     - ``calibrated_58``, ``lockdet``, ``make offsets``.

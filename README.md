@@ -30,7 +30,7 @@ loads. The calibration rows run the logic around the model, whose parameters com
 runs at the same corner. Every transient integrates with trap at a 0.5 ps step (xmu 0.498 in the
 top-level benches), which reads the free-running frequency 0.21% under a 0.25 ps step
 (`make convergence`). The tank's noise is a seeded table of samples that sets no breakpoints
-(`ip/tank_noise.py`). A lock trial counts as locked when the output holds its mean phase
+(`ip/tank_noise.py`, which `make noise` runs into `build/` before any test or simulation). A lock trial counts as locked when the output holds its mean phase
 against three times REF and carries no other tone of a quarter of the carrier or more near it
 (datasheet, Simulation). The figures come from one run of `.ci/run` on a clean clone on
 2026-12-23 at commit 8015901. Every row not met stands in `signoff/pending` with its reason.
@@ -145,6 +145,8 @@ The tools are those of this machine: ngspice 45 with XSPICE and its Icarus co-si
 | `make bands` | Design run: the capture band against fine code at every corner |
 | `make crossed` | Design run: each block's shortest bench at the crossed corners of `benches/design.toml` |
 | `make swing` | Design run: the locked swing and the oscillator tail's mean current at 60 GHz at every crossing of supply and temperature with typical, slow and fast transistors |
+| `make detscan` | Design run: held lock-detector output and swing against output frequency at typical, fine code 7, for the datasheet's curves |
+| `make offsets` | Design run: the lock comparator's untrimmed offset in 16 mismatch samples of its block bench, carried through the calibration's choice on the held outputs of the last sign-off run's calibration at 58 GHz |
 | `make plots` | The datasheet's curves and results table from the last `make signoff` or `make check` |
 
 `bash .ci/run` installs what the checks need and then runs `make check`.
@@ -202,7 +204,7 @@ The calibration logic adds RST_N and START3..0 as inputs and CAL_DONE and CAL_LO
 | `rtl/` | Calibration logic and its co-simulation wrapper |
 | `flow/` | Configuration, constraints and scripts of the logic's run through the stock OpenROAD flow |
 | `model/` | The Adler-type model of the coupled tank, with `benches/tank.py` for its parameter runs |
-| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly and the integration setting, `points.py` for each corner's COARSE and the fine code of the benches that run no model, `thresholds.py` for VRL and VRA from a design run, `design.toml` for the design runs, `drawn_core.py` for the design runs of the core alone |
+| `benches/` | Command benches and decks that signoff runs, `harness.py` for deck assembly and the integration setting, `points.py` for each corner's COARSE and the fine code of the benches that run no model, `thresholds.py` for VRL and VRA from a design run, `offsets.py` for the comparator's offsets carried through the calibration's choice, `design.toml` for the design runs, `drawn_core.py` for the design runs of the core alone |
 | `benches/blocks/` | Block benches of the comparator, bank driver and amplitude detector |
 | `measure/` | Waveform measurements (lock, phase, swing, envelope, power, decisions) |
 | `tests/` | Unit tests of `measure` and of the model, RTL tests in `tests/rtl/`, planted faults in `tests/faults/` |

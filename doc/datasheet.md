@@ -15,12 +15,10 @@ are read by two StrongARM comparators, whose decisions (AMP_OK, LOCK_OK) let the
 logic choose the fine code at power-up. No 60 GHz divider or counter is needed.
 
 The pair's tail current is set from IBIAS through a replica of one pair emitter at an eighth of
-its current. A PMOS with its gate at VSS takes a share of the mirror's current that falls with
-temperature (350, 298 and 250 uA at -20, 27 and 85 C, DC run of the schematic bias block, tt),
-so the replica's current rises with temperature and the oscillator keeps its swing where the
-pair's gain per mA is lowest (slow transistors at 85 C). The locked tail is 3.59 mA at typical,
-where the lock detector's window at 58 GHz depends on it, and 3.31 mA with slow transistors at
-85 C and 1.14 V (`make swing`, 2026-12-23).
+its current. The idle tail rises by about 11% from 27 to 85 C and loses 4% with slow devices (DC
+runs of the schematic bias and core with the collectors at VDD), so
+the oscillator keeps its swing where the pair's gain per mA is lowest (slow transistors at
+85 C).
 
 ![Core layout](core_layout.png)
 
@@ -70,8 +68,7 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   spread, chosen at test so that 60 GHz sits inside the lock detector's window at the middle fine
   codes. The simulated parts use COARSE 0 at slow_cold, 3 at typical and 7 at fast_hot, so a
   part faster than fast_hot has no coarse step left. At typical, COARSE 3 with the RC phase
-  shift's 86 ohm spans the detector's window over 58 to 62 GHz (model, and the transistors'
-  calibration runs under Calibration).
+  shift's 86 ohm spans the detector's window over 58 to 62 GHz (model).
 - The fine bank moves the upper capture edge by about 2 GHz from code 0 to code 8 and little
   after, and moves the lower edge by under 1.5 GHz (model).
 - VRA (26 mV) lies midway between the lowest amplitude-detector output of a running oscillator
@@ -113,24 +110,6 @@ a limit of 64. Each code is decided about 10 ns after it is applied, and the det
 within that dwell. It leaves 0.1, 3.1 and 0.7% of a step at typical, slow_cold and fast_hot
 (`track_hold`, schematic, same run as the results).
 
-On transistors, the whole circuit with its logic calibrates itself from the supply ramp at
-typical with REF at 58 GHz out and START 0 (row `calibrated_58`, one 268 ns run of the `startup`
-bench, drawn core extracted, other blocks schematic). The 58 GHz line is that row's run in the
-clean-clone run named under Results; the 62 GHz line is the same run with REF at 62 GHz out
-(`signoff sim` of a scratch copy of the bench, 2026-12-23, the same circuit):
-
-| REF, GHz out | Codes with LOCK_OK 1 | Held output at those codes, mV | Chosen code | CAL_DONE, ns | Other tone, of the carrier | Envelope ripple, last 5 ns |
-|---|---|---|---|---|---|---|
-| 58 | 8 to 13 | 40.8 to 44.3 | 10 | 230.1 | 0.016 | 14.3% |
-| 62 | 8 to 15 | 47.7 to 66.5 | 11 | 230.1 | 0.006 | 7.4% |
-
-At 58 GHz the held output peaks near the codes' lower capture edge and clears VRL by 1.8 to
-5.3 mV; most of the ripple there is a pattern that repeats with REF, and the stability row
-judges the locked ripple at 60 GHz. The lock comparator's untrimmed offset on its block bench
-spans -9.25 to +9.25 mV (sigma 4.87 mV, 16 samples, `make offsets`); carried through the logic's
-rule on the held outputs at 58 GHz, 14 of the 16 end with CAL_LOCKED high on code 10 and two
-accept no code (see Open items).
-
 ## Simulation
 
 Every transient (lock trials, the whole circuit, the block benches and the model's parameter
@@ -141,7 +120,8 @@ capture edge 0.1 GHz low and the upper one 0.2 GHz low (`make convergence`, 2026
 typical, code 7, drawn core as shipped, tank noise from its table, before xmu). A lone Q-12 tank
 at 60 GHz keeps its Q within 2% and its frequency within 0.5% under the same options
 (`tests/test_integration_step.py`: Q 11.89 and 59.771 GHz with xmu, 11.99 and 59.772 GHz
-without). The tank's noise is a seeded table of samples every 4 ps, read by a behavioural
+without). The tank's noise is a seeded table of samples every 4 ps (`ip/tank_noise.py`, built by `make
+noise` into `build/`), read by a behavioural
 source so that it sets no breakpoints.
 
 A lock trial starts from the supply ramp, runs free until INJ_EN rises at 10 ns and is judged
@@ -161,7 +141,8 @@ run. Transistor rows simulate the drawn core from its extraction and the
 other blocks as schematics with estimated wire loads. The calibration rows run the logic around
 the model, whose parameters come from block runs at the same corner in the same run. The table
 takes the form that `doc/results.py` prints, with the figures read from that run's bench logs.
-`swing_slow_hot` runs `lockrange` with slow_cold's process, supply and trim at 85 C.
+`swing_slow_hot` runs `lockrange --wide` in `signoff/crossings.toml` at its one corner, ss_hot
+(slow transistors at 85 C and 1.14 V with slow_cold's passives and trim).
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -234,29 +215,28 @@ from the transistors with the core extracted:
 
 Locked swing and the oscillator tail's mean current in one lock trial at 60 GHz at every
 crossing of supply and temperature with typical, slow and fast transistors, each with the
-COARSE of its process (3, 0 and 7) and the fine code that calibration around the model settles on
-at that process's corner, 7 at each (`make swing`, 2026-12-23, extracted core, other blocks
-schematic). The free-running figures are taken over the 4 ns before INJ_EN rises.
+COARSE of its process (3, 0 and 7) and the fine code that calibration settles on at that
+process's corner (`make swing`, 2026-12-22, extracted core, other blocks schematic). The
+free-running figures are taken over the 4 ns before INJ_EN rises.
 
 | Process | VDD, V | Temperature, C | Fine code | Locked swing, mVpp | Tail locked, mA | Free running, GHz | Tail free running, mA |
 |---|---|---|---|---|---|---|---|
-| tt | 1.14 | -20 | 7 | 477 | 3.03 | 64.40 | 3.41 |
-| tt | 1.26 | -20 | 7 | 545 | 3.46 | 64.70 | 4.37 |
-| tt | 1.2 | 27 | 7 | 513 | 3.59 | 64.10 | 4.22 |
-| tt | 1.14 | 85 | 7 | 457 | 3.70 | 63.29 | 4.07 |
-| tt | 1.26 | 85 | 7 | 510 | 4.07 | 63.57 | 4.73 |
-| ss | 1.14 | -20 | 7 | 404 | 2.83 | 63.47 | 3.11 |
-| ss | 1.26 | -20 | 7 | 449 | 3.16 | 63.87 | 3.86 |
-| ss | 1.14 | 85 | 7 | 321 | 3.31 | 62.10 | 3.55 |
-| ss | 1.26 | 85 | 7 | 354 | 3.59 | 62.49 | 4.07 |
-| ff | 1.14 | -20 | 7 | 535 | 3.22 | 65.22 | 3.59 |
-| ff | 1.26 | -20 | 7 | 626 | 3.79 | 65.44 | 4.89 |
-| ff | 1.14 | 85 | 7 | 526 | 4.03 | 64.35 | 4.57 |
-| ff | 1.26 | 85 | 7 | 605 | 4.52 | 64.51 | 5.44 |
+| tt | 1.14 | -20 | 7 | 520 | 3.35 | 64.45 | 3.90 |
+| tt | 1.26 | -20 | 7 | 580 | 3.72 | 64.74 | 4.82 |
+| tt | 1.2 | 27 | 7 | 534 | 3.74 | 64.11 | 4.42 |
+| tt | 1.14 | 85 | 7 | 461 | 3.73 | 63.30 | 4.14 |
+| tt | 1.26 | 85 | 7 | 507 | 4.04 | 63.57 | 4.70 |
+| ss | 1.14 | -20 | 7 | 433 | 3.04 | 63.50 | 3.43 |
+| ss | 1.26 | -20 | 7 | 470 | 3.32 | 63.89 | 4.09 |
+| ss | 1.14 | 85 | 7 | 315 | 3.27 | 62.09 | 3.50 |
+| ss | 1.26 | 85 | 7 | 342 | 3.50 | 62.48 | 3.94 |
+| ff | 1.14 | -20 | 6 | 627 | 3.78 | 65.03 | 4.19 |
+| ff | 1.26 | -20 | 6 | 713 | 4.28 | 65.25 | 5.32 |
+| ff | 1.14 | 85 | 6 | 575 | 4.23 | 64.06 | 4.66 |
+| ff | 1.26 | 85 | 6 | 649 | 4.67 | 64.23 | 5.38 |
 
-The lowest swing, 321 mVpp, is with slow transistors at 85 C and 1.14 V; there, with fine code 10,
-the same trial swings 299.7 mVpp (a design run of the same bench with that code, 2026-12-23).
-The most the tail averages is 5.44 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
+The lowest swing, 315 mVpp, is with slow transistors at 85 C and 1.14 V. The most the tail
+averages is 5.38 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
 array of the tail, or either pair emitter's wire at half the tail, takes less than 5.5 mA under
 the kit's limits.
 
@@ -279,8 +259,8 @@ at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`
 made with the former VBE reference of the oscillator tail and was not repeated with the replica,
 whose locked tail at typical is 4% higher, and its trials were judged by the former rule on
 single crossings. The oscillator captured from 57.5 to 63.5 GHz, and the output clears VRL from
-58.5 to 61.5 GHz at this code. Calibration reaches 58 and 62 GHz at other codes (9 and 11 in the model). At 64.0 GHz
-the oscillator did not lock but the output read 86.1 mV: it ran free at 64.1 GHz before
+58.5 to 61.5 GHz at this code. Around the model, calibration settles on codes 9 and 12 at 58 and
+62 GHz. On transistors it fails at 58 GHz (see Open items). At 64.0 GHz the oscillator did not lock but the output read 86.1 mV: it ran free at 64.1 GHz before
 injection, and the slow beat against three times REF charged the detector (see Open items).
 
 ![Swing across the lock range](swing.png)
@@ -303,9 +283,12 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
   49.88 to 66.08 GHz lock band (57.98 GHz); with the shipped trim it has not been run there. The
   locked swing at 60 GHz there is 315 mVpp (`make swing`).
 - `calibrated_58`: the whole circuit calibrating itself from power-up at 58 GHz at typical
-  accepts code 12 alone and ends beside a second tone of 0.65 of the carrier. A retrim that
-  accepted codes 8 to 13 and ended locked broke lockdet at slow_cold and in a mismatch sample, so
-  it is not shipped (design notes).
+  accepts code 12 alone and ends beside a second tone of 0.65 of the carrier. A retrim of the
+  replica (fourteen mirror units, XMP15 17.5u, XRFO 430 ohm) accepted codes 8 to 13 and ended
+  locked on code 10, but with it mismatch sample 1 of lockdet held 75.8 mV unlocked at
+  64.233 GHz, just over its free-running frequency, and decided locked, so it is not shipped.
+  With that retrim the lock comparator's untrimmed offset (block bench, 16 samples, sigma
+  4.87 mV, `make offsets`) left two of 16 samples with no accepted code at 58 GHz (design notes).
 - A free-running oscillator within about 100 MHz of three times REF before injection charges the
   lock detector through its low-pass. The nominal part read 86.1 mV at 64.0 GHz without a lock in
   the detscan above, 0.1 GHz under its free-running frequency.

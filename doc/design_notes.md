@@ -1487,18 +1487,24 @@ final extraction put through the former merge.
 | 5. as 1, clock tuning capacitors +2% | | 39.5, 40.1 (9, 11) | 51.1, 57.0 (9, 13) | not run |
 | 6. former replica trim, XRFO 1.5 kohm | 3.64 | not run | not run | 292 |
 | 7. former replica trim, XRFO 2.2 kohm | 3.53 | not run | not run | 270 |
-| 8. as 1, XMP15 17.5u, XRFO 430 ohm (shipped) | 3.59 | 41.3, 40.8, 39.7 (10 to 12) | 43.8, 56.0 (8, 14) | 321 |
+| 8. as 1, XMP15 17.5u, XRFO 430 ohm | 3.59 | 41.3, 40.8, 39.7 (10 to 12) | 43.8, 56.0 (8, 14) | 321 |
 
   The swing column is `make swing`'s trial at 60 GHz (in scratch copies for 6 and 7). The RC
   phase shift at 79 ohm costs the track-and-hold gain its 0.4 at typical (see 'Detector window
   moved for 58 to 62 GHz'). The droop across XRFO takes twice the share of the locked tail with
   slow transistors at 85 C that it takes at typical (attempts 6 and 7), so halving it and trimming
   the replica back holds typical and gives the weak corner 2% over the former bias.
-- Attempt 8 is shipped. The locked tail at typical is back at 3.6 mA, and slow transistors at
-  85 C keep 3.31 mA locked (3.27 mA before). In its first clean-clone run of `.ci/run`
-  (2026-12-23) lockdet stopped at slow_cold and in mismatch sample 10 on its own checks of the
-  model's edges, though no row failed; lockdet now judges beyond the transistors' own edges (next
-  entry).
+- Attempt 8 is not shipped. The locked tail at typical is back at 3.6 mA, and slow transistors
+  at 85 C keep 3.31 mA locked (3.27 mA before). In its first clean-clone run of `.ci/run`
+  (2026-12-23, commit c955d05) lockdet stopped at slow_cold and in mismatch sample 10 on its own
+  checks of the model's edges, though no row failed (next entry). With those checks mended, a
+  second clean-clone run (commit 875bc0f, stopped after 95 minutes for its length) showed a row
+  failing: in mismatch sample 1 the output did not lock at 64.233 GHz, 1 GHz over the model's
+  upper edge (63.233 GHz locked), yet the detector held 75.8 mV and LOCK_OK read 1, so
+  `lock_detector_mismatch` fails with attempt 8. That point lies some 130 MHz over the
+  free-running frequency (64.10 GHz at typical), where the slow beat charges the detector (see
+  'Free-running beat charged the detector in a mismatch sample'). The former trim stays, and
+  `calibrated_58` stays open.
 - Design runs of attempt 8 (the `calibrated_58` run and the same run at 62 GHz, `signoff sim build/cal.toml cal
   --corner typical` in a scratch copy of the project with attempt 8, 2026-12-23, drawn core extracted,
   other blocks schematic): at 58 GHz codes 8 to 13 read LOCK_OK 1 (40.8 to 44.3 mV held) and
@@ -1512,19 +1518,20 @@ final extraction put through the former merge.
   slow transistors at 85 C and 1.14 V and fine code 10 the same trial reads 299.7 mVpp, against
   293.1 mVpp with the former trim. The free-running tail at fast_hot is 5.44 mA, under the
   5.5 mA that the drawn wires are sized for.
-- Result with attempt 8 as shipped (`signoff sim signoff/pucora.toml startup --corner typical`,
-  2026-12-23, drawn core extracted, other blocks schematic): at 58 GHz codes 8 to 13 held 40.8,
-  43.7, 44.3, 43.4, 41.9 and 40.9 mV and read LOCK_OK 1, codes 7 and 14 held 35.8 and 33.6 mV.
-  Calibration ended on code 10 with CAL_DONE at 230.1 ns and CAL_LOCKED high, the output locked
-  with its largest other tone at 0.016 of the carrier; `calibrated_58` reads 1.
-- Not mended: the window at 58 GHz still peaks near the lower capture edge and clears VRL by
+- The `calibrated_58` run with attempt 8 (`signoff sim signoff/pucora.toml startup --corner
+  typical`, 2026-12-23, drawn core extracted, other blocks schematic): at 58 GHz codes 8 to 13
+  held 40.8, 43.7, 44.3, 43.4, 41.9 and 40.9 mV and read LOCK_OK 1, codes 7 and 14 held 35.8 and
+  33.6 mV. Calibration ended on code 10 with CAL_DONE at 230.1 ns and CAL_LOCKED high, the output
+  locked with its largest other tone at 0.016 of the carrier; the row read 1.
+- Even with attempt 8 the window at 58 GHz peaks near the lower capture edge and clears VRL by
   1.8 to 5.3 mV. The lock comparator's offset on its block bench, driven from the detector's
   source at a common mode of 0.13 V against VRL at 0.3 V (`make offsets`, 16 samples of the
   sign-off's seed set, schematic), spans -9.25 to +9.25 mV with a sigma of 4.87 mV. Carried
-  through the logic's rule on the held outputs above, 14 samples end with CAL_LOCKED high on
+  through the logic's rule on attempt 8's held outputs above, 14 samples end with CAL_LOCKED high on
   code 10 (three to eight codes accepted) and two, at +6.75 and +9.25 mV, accept no code and park
-  FINE at 8 with CAL_LOCKED low. The block bench draws its mismatch apart from the whole circuit's, so these are the
-  comparator's spread, not the same samples as lockdet's. A detector with two samplers a quarter
+  FINE at 8 with CAL_LOCKED low. The block bench draws its mismatch apart from the whole
+  circuit's, so these are the comparator's spread, not the same samples as lockdet's. The count
+  was not made on the shipped trim's held outputs. A detector with two samplers a quarter
   of the 60 GHz period apart, or a higher window at 58 GHz, is the next step.
 
 ## Lockdet's checks of the model's edges failed where no row did
@@ -1547,9 +1554,11 @@ final extraction put through the former merge.
   (2026-12-23, commit 875bc0f, stopped after 95 minutes with four samples not yet started) spent
   19.5 to 24.3 CPU minutes on each finished sample against about 14 before; its finished runs
   and the others at their former cost come to some 925 CPU minutes, 116 minutes on eight cores
-  against CI's 120. A sample's judged point therefore lies within 1 GHz of its own edge only where its
-  lock reaches past the first point; where its edge lies inside the model's, the point lies up
-  to 1 GHz further out (sample 1 of that run: 57.504 GHz did not lock, 58.504 GHz did).
+  against CI's 120. A sample's judged point therefore lies within 1 GHz of its own edge only
+  where its lock reaches past the first point; where its edge lies inside the model's, the point
+  lies up to 1 GHz further out (sample 1 of that run: 57.504 GHz did not lock, 58.504 GHz did).
+  In the same run sample 1 decided locked at 64.233 GHz, unlocked (previous entry), a point that
+  both ways of judging share.
 - Result (`signoff sim signoff/pucora.toml lockdet --corner typical,slow_cold,fast_hot --samples
   0`, 2026-12-23, attempt 8, drawn core extracted, other blocks schematic):
 
@@ -1560,8 +1569,9 @@ final extraction put through the former merge.
 | fast_hot | 58.932 to 62.949 | 58.932, 57.932 | 62.949, 63.949 | 113.4, 5.5, -25.5 | 107.9 |
 
   Every decision was right and split within 0.66 ns. Mismatch sample 10 (the same bench with
-  seed 10 outside signoff) held lock from 55.50 GHz to above 65.23 GHz, against the nominal
-  part's 57.50 to 63.23 GHz, with LOCK_OK 0 at every locked point near the edges.
+  seed 10 outside signoff, windows in both directions) locked from 55.50 to 66.23 GHz and not at
+  54.50 or 67.23 GHz, against the nominal part's 57.50 to 63.23 GHz, with LOCK_OK 0 at every
+  point but the centre; its margin was 112.2 mV.
 
 ## Lock-range search at 85 C ran out of window moves
 
