@@ -76,12 +76,15 @@ Further figures:
   temperature (design notes, 'Swing under 300 mVpp with slow transistors at 85 C'). `make swing`
   gives 315 to 713 mVpp locked at 60 GHz over every crossing of supply and temperature with
   typical, slow and fast transistors (datasheet).
-- lockdet judges at the model's capture edges of the model's code and checks them both ways at
-  each corner (0.25 GHz inside must capture, 1 GHz beyond must not). It reads LOCK_OK where the
-  logic samples it and counts a decision only when the StrongARM's latch has split within 1.5 ns.
-  Every judged decision split within 0.68 ns. The centre read 125.7, 95.8 and 119.5 mV at
-  typical, slow_cold and fast_hot, against 8.5 and -36.7, 12.9 and 0.8, and 3.9 and -8.5 mV
-  1 GHz beyond the edges. Every one of the 16 mismatch samples decided right.
+- lockdet judges at the model's code. At each corner a 1 GHz window moves from each of the
+  model's capture edges until its inner end locks and its outer end does not, and judges the
+  outer end, at most 1 GHz beyond the transistors' own edge; a mismatch sample is judged at the
+  first point that does not lock stepping out 1 GHz at a time from 1 GHz beyond the nominal
+  model's edge. It reads LOCK_OK where the logic samples it and counts a decision only when the
+  StrongARM's latch has split within 1.5 ns. Every judged decision split within 0.68 ns. The
+  centre read 125.7, 95.8 and 119.5 mV at typical, slow_cold and fast_hot, against 8.5 and
+  -36.7, 12.9 and 0.8, and 3.9 and -8.5 mV at the judged points, each 1 GHz beyond a model edge
+  that locked. Every one of the 16 mismatch samples decided right.
 - VRA is 26 mV, midway between the lowest running and the highest quiet amplitude-detector
   output over the corners and 16 samples of seed set 1000 (`make thresholds`, extracted core and
   schematic blocks, run before the change of COARSE and of the phase shift). The same rule would

@@ -156,6 +156,8 @@ takes the form that `doc/results.py` prints, with the figures read from that run
 | calibration_cycles_58 | `calibration.cycles_58` | at most 64 cycles | 57 |  |  | logic around the model | met |
 | calibration_locked_62 | `calibration.locked_62` | at least 1 | 1 |  |  | logic around the model | met |
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
+| calibrated_58 | `startup.calibrated_58_locked` | at least 1 | 0 |  |  | extracted core, other blocks schematic, with the logic | not met |
+| swing_slow_hot (`signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp |  | SWINGFIG |  | extracted core, other blocks schematic | not met |
 | whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
 | whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
 | whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 0 | 1 | extracted core, other blocks schematic | not met |
@@ -171,14 +173,17 @@ takes the form that `doc/results.py` prints, with the figures read from that run
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 |  |  | routed logic, OpenSTA | met |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.1298 |  |  | routed logic, OpenSTA | met |
 | jump_locks | `jump.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| swing_slow_hot | `lockrange.swing_mvpp` | at least 300 mVpp |  | no figure at 85 C |  | extracted core, other blocks schematic | no figure |
 | track_hold_gain | `track_hold.g` | at least 0.4 | 0.4038 | 0.4921 | 0.3023 | schematic | not met |
 | track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7235 | 0.6851 | 0.7203 | schematic | met |
 
-lockdet judges the lock detector at the model's capture edges of the model's code (7, 7 and 6 at
-typical, slow_cold and fast_hot). The centre read 125.7, 95.8 and 119.5 mV and the points 1 GHz
-beyond the edges 8.5 and -36.7, 12.9 and 0.8, and 3.9 and -8.5 mV, margins of 117.2, 82.8 and
-115.6 mV. All sixteen mismatch samples decided right, with margins from 64.6 mV (sample 6) to
+lockdet judges the lock detector at the model's code (7, 7 and 6 at typical, slow_cold and
+fast_hot). At each corner a 1 GHz window moves from each of the model's capture edges until its
+inner end locks and its outer end does not, and the outer end is judged, so the point lies at most
+1 GHz beyond the transistors' own edge; at each corner both model edges locked and the points
+1 GHz beyond them did not. The centre read 125.7, 95.8 and 119.5 mV and the judged points 8.5 and
+-36.7, 12.9 and 0.8, and 3.9 and -8.5 mV, margins of 117.2, 82.8 and 115.6 mV. A mismatch sample
+is judged at the first point that does not lock stepping out 1 GHz at a time from 1 GHz beyond the
+nominal model's edge. All sixteen samples decided right, with margins from 64.6 mV (sample 6) to
 148.2 mV (sample 4). Every decision's latch split within 0.68 ns of the falling edge, against the
 1.5 ns bound.
 

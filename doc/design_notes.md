@@ -1573,6 +1573,10 @@ final extraction put through the former merge.
   54.50 or 67.23 GHz, against the nominal part's 57.50 to 63.23 GHz, with LOCK_OK 0 at every
   point but the centre; its margin was 112.2 mV.
 
+- With the shipped trim (clean-clone run of `.ci/run`, 2026-12-23, commit ba517ac) both model
+  edges locked at each corner and the points 1 GHz beyond them did not, so the judged points and
+  margins (117.2, 82.8 and 115.6 mV) are those of the former bench.
+
 ## Lock-range search at 85 C ran out of window moves
 
 - Seen: `swing_slow_hot` (`lockrange` with slow_cold's process, supply and trim at 85 C) had no
