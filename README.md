@@ -41,7 +41,7 @@ against three times REF and carries no other tone of a quarter of the carrier or
 | lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.30 | | | met |
 | lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.30 | 8.17 (55.63 to 63.79, code 7) | 4.14 (58.77 to 62.92, code 6) | met, margin 3.14 GHz |
 | swing | `lockrange.swing_mvpp` | at least 300 mVpp | 536 | 424 | 680 | met, margin 124 mVpp |
-| swing_slow_hot (own row, `signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp | | 223.3 with a retrim not shipped; not run with the shipped trim (`signoff/pending`) | | pending |
+| swing_slow_hot (own row, `signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp | | ss_hot: 241.8 at 58.01 GHz, centre of a 49.78 to 66.25 GHz band (run at ba517ac, `signoff/pending`) | | pending |
 | calibrated_58 (own row) | `startup.calibrated_58_locked` | 1 | 0: code 12 alone accepted, second tone 0.65 of the carrier (`signoff/pending`) | | | pending |
 | calibration_locked_60 | `calibration.locked_60` | 1 | 1 | 1 | 1 | met (model) |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 | 57 | 57 | 57 | met, margin 7 cycles (model) |

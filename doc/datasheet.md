@@ -157,7 +157,7 @@ takes the form that `doc/results.py` prints, with the figures read from that run
 | calibration_locked_62 | `calibration.locked_62` | at least 1 | 1 |  |  | logic around the model | met |
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
 | calibrated_58 | `startup.calibrated_58_locked` | at least 1 | 0 |  |  | extracted core, other blocks schematic, with the logic | not met |
-| swing_slow_hot (`signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp |  | SWINGFIG |  | extracted core, other blocks schematic | not met |
+| swing_slow_hot (`signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp |  | ss_hot: 241.8 at 58.01 GHz, the centre of a 49.78 to 66.25 GHz lock band (run at ba517ac) |  | extracted core, other blocks schematic | not met |
 | whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
 | whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
 | whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 0 | 1 | extracted core, other blocks schematic | not met |
@@ -283,10 +283,10 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
   at typical, slow_cold and fast_hot. The held output moves by about 10 mV a fine code, so every
   run whose decisions change holds one code within 9 mV of VRL, inside the model's 17 mV error.
   Every whole run ended locked.
-- `swing_slow_hot` now runs in `signoff/crossings.toml` at ss_hot with a search window that
-  doubles. With a retrim of the replica that is not shipped it read 223.3 mVpp at the centre of a
-  49.88 to 66.08 GHz lock band (57.98 GHz); with the shipped trim it has not been run there. The
-  locked swing at 60 GHz there is 315 mVpp (`make swing`).
+- `swing_slow_hot` runs in `signoff/crossings.toml` at ss_hot with a search window that
+  doubles. The clean-clone run at ba517ac found the output held from 49.78 to 66.25 GHz at fine
+  code 8 and a swing of 241.8 mVpp at the band's centre, 58.01 GHz, against 300. The locked
+  swing at 60 GHz there is 315 mVpp at code 7 (`make swing`).
 - `calibrated_58`: the whole circuit calibrating itself from power-up at 58 GHz at typical
   accepts code 12 alone and ends beside a second tone of 0.65 of the carrier. A retrim of the
   replica (fourteen mirror units, XMP15 17.5u, XRFO 430 ohm) accepted codes 8 to 13 and ended
