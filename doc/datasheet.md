@@ -156,7 +156,7 @@ takes the form that `doc/results.py` prints, with the figures read from that run
 | calibration_cycles_58 | `calibration.cycles_58` | at most 64 cycles | 57 |  |  | logic around the model | met |
 | calibration_locked_62 | `calibration.locked_62` | at least 1 | 1 |  |  | logic around the model | met |
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
-| calibrated_58 | `startup.calibrated_58_locked` | at least 1 | 0 |  |  | extracted core, other blocks schematic, with the logic | not met |
+| calibrated_58 | `startup.calibrated_58_locked` | at least 1 | 0 (run at ba517ac: code 12 alone, other tone 0.647) |  |  | extracted core, other blocks schematic, with the logic | not met |
 | swing_slow_hot (`signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp |  | ss_hot: 241.8 at 58.01 GHz, the centre of a 49.78 to 66.25 GHz lock band (run at ba517ac) |  | extracted core, other blocks schematic | not met |
 | whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
 | whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
