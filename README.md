@@ -101,6 +101,9 @@ Further figures:
 - The four planted faults were caught: the swapped track-and-hold clock phase and the tenfold
   RC phase-shift capacitor by `calibration_locked_60` through the model, the off-by-one dwell by
   `logic_bench`, and the open fine unit by LVS in the core's configuration.
+- The clean-clone run at ba517ac took 108 minutes (SIGNOFF OPEN for pucora and crossings with every
+  failure on the pending list, SIGNOFF PASS for the core); its lockdet corners and samples gave the
+  figures above.
 - The clean-clone run at 8015901 took 109 minutes (SIGNOFF OPEN for pucora with every failure on
   the pending list, SIGNOFF PASS for the core).
 
