@@ -86,6 +86,9 @@ def offsets(folder):
         found.append((int(run.name.rsplit("_", 1)[1]), value))
     if not found:
         raise OffsetError(f"no typical_sample_K run under {folder}")
+    numbers = [sample for sample, _ in found]
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise OffsetError(f"samples {numbers} under {folder} are not 1 to {len(numbers)}: a run is missing")
     return found
 
 

@@ -56,8 +56,13 @@ def run(folder, sample, text):
 def test_offsets_come_in_sample_order_and_a_bad_log_fails(tmp_path):
     run(tmp_path, 10, "offset_mv = -1.25\nramp_ok = 1\n")
     run(tmp_path, 2, "offset_mv = 3.5\nramp_ok = 1\n")
-    assert offsets.offsets(tmp_path) == [(2, 3.5), (10, -1.25)]
-    run(tmp_path, 3, "offset_mv = 0.5\nramp_ok = 0\n")
+    with pytest.raises(offsets.OffsetError):     # samples 1 and 3 to 9 are missing
+        offsets.offsets(tmp_path)
+    for sample in (1, 3, 4, 5, 6, 7, 8, 9):
+        run(tmp_path, sample, "offset_mv = 0.25\nramp_ok = 1\n")
+    found = offsets.offsets(tmp_path)
+    assert found[1] == (2, 3.5) and found[-1] == (10, -1.25) and len(found) == 10
+    (tmp_path / "typical_sample_3/run.log").write_text("offset_mv = 0.5\nramp_ok = 0\n")
     with pytest.raises(offsets.OffsetError):
         offsets.offsets(tmp_path)
     (tmp_path / "typical_sample_3/run.log").write_text("offset_mv = nan?\nramp_ok = 1\n")

@@ -292,8 +292,8 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
   replica (fourteen mirror units, XMP15 17.5u, XRFO 430 ohm) accepted codes 8 to 13 and ended
   locked on code 10, but with it mismatch sample 1 of lockdet held 75.8 mV unlocked at
   64.233 GHz, just over its free-running frequency, and decided locked, so it is not shipped.
-  With that retrim the lock comparator's untrimmed offset (block bench, 16 samples, sigma
-  4.87 mV, `make offsets`) left two of 16 samples with no accepted code at 58 GHz (design notes).
+  With that retrim the lock comparator's untrimmed offset (schematic block bench, 16 samples,
+  sigma 4.87 mV, `make offsets`) left two of 16 samples with no accepted code at 58 GHz (design notes).
 - A free-running oscillator within about 100 MHz of three times REF before injection charges the
   lock detector through its low-pass. The nominal part read 86.1 mV at 64.0 GHz without a lock in
   the detscan above, 0.1 GHz under its free-running frequency.
