@@ -27,10 +27,12 @@ EDGE = 50e-12
 # THRESHOLDS
 # VRA lies midway between the lowest amplitude-detector output of a running oscillator (48.8 mV)
 # and the highest with the tank quiet (3.1 mV), over the corners and 16 samples of seed set 1000
-# (make thresholds). The same rule puts VRL at 79.0 mV, 2 mV under slow_cold's locked centre,
-# where calibration at 58 GHz accepts no code, so VRL stays where the sign-off's own lockdet
-# samples put it in the first circuit (design notes, 'Thresholds from another seed set').
-VRL = 0.039                   # lock threshold, differential
+# (make thresholds). VRL lies about midway between the highest output 1 GHz or less beyond a lock
+# edge in lockdet (15.5 mV, with the detector shorted until injection) and the top of the window
+# at 58 GHz at typical (44.3 mV), so that the lock comparator's untrimmed offset of up to 9.25 mV
+# either way leaves calibration a code there (design notes, 'VRL between the outputs beyond an
+# edge and the window at 58 GHz').
+VRL = 0.030                   # lock threshold, differential
 VRA = 0.026                   # amplitude threshold, differential
 HARMONIC = 3
 

@@ -17,10 +17,12 @@ from typing import NamedTuple
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from harness import VRL  # noqa: E402
 from model.oscillator import CODES, centre  # noqa: E402
 
-VRL_MV = 39.0
+VRL_MV = VRL * 1e3
 DECISION = re.compile(r"^# calibration decision at [\d.]+ ns: code (\d+), LOCK_OK ([01]), "
                       r"held output (-?[\d.]+) mV$", re.M)
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)

@@ -15,7 +15,7 @@ class Point(NamedTuple):
 POINTS = {
     "typical": Point(coarse=3, fine=7),
     "slow_cold": Point(coarse=0, fine=7),
-    "fast_hot": Point(coarse=7, fine=6),
+    "fast_hot": Point(coarse=7, fine=7),
 }
 
 # CROSSED CORNERS

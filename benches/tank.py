@@ -55,7 +55,7 @@ def tank_deck(corner, coarse, fine, pair_on, ports, inj_en=False):
             + "XCOARSE primp primn coarse2 coarse1 coarse0 0 coarse_bank\n"
             + "XBIAS ibias inj_en vbosc vbbuf vbinj vct2 vgth vdd 0 bias\n"
             + "XAMP primp primn ado adr vdd 0 amp_detector\n"
-            + "XLOCK ref outp outn bufp bufn gclk gdum vbbuf ldp ldn vdd 0 lock_detector\n"
+            + "XLOCK ref outp outn bufp bufn gclk gdum vbbuf inj_en ldp ldn vdd 0 lock_detector\n"
             + "XWCOARSE primp primn 0 coarse_bank_wires\n"
             + "XWLOCK ref bufp bufn ldp ldn 0 lock_detector_wires\n"
             + "XWAMP primp primn ado adr 0 amp_detector_wires\n"

@@ -35,7 +35,7 @@ def deck(corner, phase_deg, drive, start=None):
             + source
             + "* mixer LO port\nCLOP secp lop 20f\nRLOP lop 0 25\nCLON secn lon 20f\nRLON lon 0 25\n"
             + "XBIAS ibias 0 vbosc vbbuf vbinj vct2 vgth vdd 0 bias\n"
-            + "XLOCK ref secp secn bufp bufn gclk gdum vbbuf ldp ldn vdd 0 lock_detector\n"
+            + "XLOCK ref secp secn bufp bufn gclk gdum vbbuf vddd ldp ldn vdd 0 lock_detector\n"
             + "XCMP ldp ldn vrl_p vrl_n cal_clk lock_ok vddd 0 strongarm\n"
             + f"VRLP vrl_p 0 {0.30 + h.VRL / 2:g}\nVRLN vrl_n 0 {0.30 - h.VRL / 2:g}\n")
 

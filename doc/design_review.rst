@@ -282,5 +282,6 @@ that covers it. "Pending" means that run comes with a later part.
      - With the replica bias, 58 GHz calibration at typical accepted only the edge code, ending
        beside a second tone of 0.65 of the carrier.
      - Serious
-     - Open: a retrim that fixed it made a mismatch sample decide locked 1 GHz beyond its edge.
+     - Replica retrimmed, the lock detector shorted until injection so a free-running beat
+       leaves no charge, and VRL at 30 mV, between the outputs beyond an edge and the window.
      - ``calibrated_58``, ``lockdet``, ``make offsets``.

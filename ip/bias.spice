@@ -94,7 +94,7 @@ XMP12 ND1 NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16
 * drain (ND1) within 45 mV of NR and inputs and outputs see the same VDS
 XMP13 NG1 VB ND1 VDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMP14 VB VB NR VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* thirteen output units, 650 uA into NR
+* fourteen output units, 700 uA into NR
 XMP20 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP21 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP22 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -108,21 +108,23 @@ XMP29 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.
 XMP30 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP31 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP32 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* XMP15, with its gate at VSS, takes 270, 226 and 186 uA from NR at -20, 27 and 85 C, and less
-* with slow PMOS. The idle tail rises by 11% from 27 to 85 C, where the pair's gain per mA falls,
-* and loses 4% with slow devices, against 9% with the VBE reference.
-XMP15 VSS VSS NR VDD sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMP33 NR NG1 VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* XMP15, with its gate at VSS, takes 350, 298 and 250 uA from NR at -20, 27 and 85 C (DC, tt),
+* and less with slow PMOS, so the replica current rises by 17% from 27 to 85 C, where the pair's
+* gain per mA falls. 17.5u with the fourteenth unit holds the locked tail at typical at the VBE
+* reference's 3.6 mA, on which the detector's window at 58 GHz depends.
+XMP15 VSS VSS NR VDD sg13_lv_pmos w=17.5u l=0.5u as=5.95p ad=5.95p ps=35.68u pd=35.68u
 XQO NR NBO NO VSS npn13G2 Nx=1
 XRBO1 NR NBO1 VSS rppd w=0.5u l=4u
 XRBO2 NBO1 NBO2 VSS rppd w=0.5u l=4u
 XRBO3 NBO2 NBO3 VSS rppd w=0.5u l=4u
 XRBO4 NBO3 NBO VSS rppd w=0.5u l=4u
-* 192 ohm, trimmed from eight times the tail so the pair's locked current at typical is within
-* 4% of the VBE reference's it replaced (calibration at 58 and 62 GHz depends on it)
+* 192 ohm: an eighth of the tail's width with 0.67u, the ratio of 7.7 above
 XRO NO VSS VSS rppd w=1.25u l=0.67u
 * 200 fF: AC ground for the replica node against the pair's base current spikes
 XCO NR VSS cap_cmim w=11.5u l=11.5u
-* 860 ohm: the pair's rectified base current lowers VBOSC as the swing grows, which holds the
-* locked current at the strong corners, as the 0.9 kohm source of the VBE reference did
-XRFO NR VBOSC VSS rppd w=0.5u l=1.4u
+* 430 ohm: the pair's rectified base current lowers VBOSC as the swing grows, which holds the
+* locked current at the strong corners. The drop takes twice the share of the locked tail with
+* slow transistors at 85 C that it takes at typical, so it is kept to half the former 860 ohm.
+XRFO NR VBOSC VSS rppd w=0.5u l=0.57u
 .ends bias

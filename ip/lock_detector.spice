@@ -1,4 +1,4 @@
-.subckt lock_detector REF SECP SECN BUFP BUFN GCLK GDUM VBBUF LDP LDN VDD VSS
+.subckt lock_detector REF SECP SECN BUFP BUFN GCLK GDUM VBBUF INJ_EN LDP LDN VDD VSS
 
 * FIXED PHASE SHIFT
 * 86 ohm and 40 fF: the sample leads 100 ohm's by 8 degrees of the output, which spans the
@@ -48,4 +48,17 @@ XRLP HP LDP VSS rppd w=0.5u l=22.8u
 XRLN HN LDN VSS rppd w=0.5u l=22.8u
 XCLP LDP VSS cap_cmim w=3.6u l=3.6u
 XCLN LDN VSS cap_cmim w=3.6u l=3.6u
+
+* RESET
+* While INJ_EN is low the free-running oscillator beats slowly against REF near its own
+* frequency and would leave the held output anywhere when injection starts. A switch shorts
+* the outputs to each other until INJ_EN rises, so the first decision after injection reads what
+* injection made. The hold nodes are left alone: the track-and-hold refreshes them every REF
+* cycle, and a short there would load the secondary through the sampling switches.
+* minimum inverter on VDD, as in the bias block, for the switches' gates
+XMRI1 RST INJ_EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRI2 RST INJ_EN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1u: some 2 kohm at the 0.15 V common mode, 60 ps across the outputs' 65 fF a side, against the
+* 24 kohm of the low-pass resistors; off, it adds under 1 fF a side
+XMRL LDP RST LDN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends lock_detector

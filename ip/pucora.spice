@@ -12,7 +12,7 @@ XBIAS IBIAS INJ_EN VBOSC VBBUF VBINJ VCT2 VGTH VDD VSS bias
 
 * DETECTORS
 XAMP PRIMP PRIMN ADO ADR VDD VSS amp_detector
-XLOCK REF OUTP OUTN BUFP BUFN GCLK GDUM VBBUF LDP LDN VDD VSS lock_detector
+XLOCK REF OUTP OUTN BUFP BUFN GCLK GDUM VBBUF INJ_EN LDP LDN VDD VSS lock_detector
 
 * COMPARATORS
 XCMPA ADO ADR VRA_P VRA_N CAL_CLK AMP_OK VDDD VSS strongarm

@@ -19,20 +19,20 @@ def notes(held):
 
 
 def test_no_offset_takes_the_midpoint_of_the_window():
-    result = offsets.outcome(HELD, 0.0)
+    result = offsets.outcome(HELD, 0.0, 39.0)
     assert result.accepted == (8, 9, 10, 11, 12, 13)
     assert (result.chosen, result.found, result.cal_locked) == (10, True, True)
 
 
 def test_a_positive_offset_narrows_the_window_and_a_negative_one_widens_it():
-    narrow = offsets.outcome(HELD, 2.5)      # threshold 41.5 mV
+    narrow = offsets.outcome(HELD, 2.5, 39.0)      # threshold 41.5 mV
     assert narrow.accepted == (10, 11, 12) and narrow.chosen == 11
-    wide = offsets.outcome(HELD, -9.5)       # threshold 29.5 mV: every code
+    wide = offsets.outcome(HELD, -9.5, 39.0)       # threshold 29.5 mV: every code
     assert len(wide.accepted) == 16 and wide.chosen == 7
 
 
 def test_an_offset_over_the_window_parks_the_code_with_cal_locked_low():
-    result = offsets.outcome(HELD, 6.0)      # threshold 45 mV, over every code
+    result = offsets.outcome(HELD, 6.0, 39.0)      # threshold 45 mV, over every code
     assert result.accepted == () and (result.chosen, result.found, result.cal_locked) == (8, False, False)
 
 

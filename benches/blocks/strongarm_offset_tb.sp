@@ -5,7 +5,7 @@ lock comparator input offset against VRL from the lock detector's source
 .param vddd=1.2
 * VRL of benches/harness.py. The detector's common mode sits at 0.13 V, where the held output
 * stands at 58 GHz near the lower capture edge (lockdet's trials at typical read 128 to 150 mV).
-.param vrl=39m cm=0.13
+.param vrl=30m cm=0.13
 * The differential input over VRL rises by 0.5 mV a cycle from -15 mV at the first decision
 * (2 ns) to +15 mV at the 61st (242 ns).
 .param first=-15m step=0.5m

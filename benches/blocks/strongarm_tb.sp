@@ -4,7 +4,7 @@ strongarm comparator block bench
 
 .param vddd=1.2
 * The product's thresholds (VRL and VRA of benches/harness.py), decided 1 mV either side
-.param vrl=39m vra=26m step=2m
+.param vrl=30m vra=26m step=2m
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vddd}

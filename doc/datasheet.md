@@ -40,7 +40,7 @@ simulated.
 | COARSE2..0 | in | Coarse trim, set once per part at test |
 | CAL_CLK | in | 250 MHz calibration clock |
 | VRA_P, VRA_N | in | Amplitude threshold, 26 mV differential around 0.3 V |
-| VRL_P, VRL_N | in | Lock threshold, 39 mV differential around 0.3 V |
+| VRL_P, VRL_N | in | Lock threshold, 30 mV differential around 0.3 V |
 | AMP_OK, LOCK_OK | out | Comparator decisions, made within 1.5 ns of the falling edge of CAL_CLK and held until the next one |
 | RST_N | in | Calibration reset, active low |
 | START3..0 | in | First fine code of the calibration sweep |
@@ -78,12 +78,14 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   schematic block bench for the quiet outputs, with COARSE 4 at typical and the phase shift at
   100 ohm, before the present trim and the replica bias). It stands 4.5 sigma under the running samples' mean and 14.9 sigma over the quiet
   ones.
-- VRL (39 mV) stands 5.5 sigma under the mean locked output at the band centre (115.7 mV, sigma
-  13.9 mV) and 1.9 sigma over the mean output beyond an edge (1.1 mV, sigma 19.6 mV) in those 16
-  samples. Midway between the worst locked output (81.1 mV, slow_cold) and the worst unlocked one
-  (76.9 mV, a sample's lock 1 GHz beyond the model's edge that the former single-crossing rule
-  read as unlocked) would be 79.0 mV, which leaves calibration at 58 GHz with no accepted code (model of
-  2026-12-21), so VRL is not moved. Two of the 16 samples decide wrong at 39 mV (see Open items).
+- VRL (30 mV) lies about midway between the highest output 1 GHz or less beyond a lock edge and
+  the top of the window at 58 GHz at typical. With the retrimmed replica and the detector shorted
+  until injection, the outputs beyond an edge read -25.8 to 9.1 mV at the corners and -17.2 to
+  15.5 mV in the sign-off's 16 mismatch samples, whose locked centres read 60.1 to 147.6 mV, and
+  at 58 GHz codes 8 to 13 hold 40.8 to 44.3 mV (design runs of 2026-12-24 at VRL 39 mV, extracted
+  core, other blocks schematic). So the lock comparator's untrimmed offset, -9.25 to +9.25 mV on
+  its block bench, leaves both decisions on their side. VRL was not set from another seed set
+  (see Open items).
 
 ## Calibration
 
@@ -108,7 +110,9 @@ made with the former VBE reference.
 Calibration ends 57 to 61 cycles after RST_N is released (61 when AMP_OK never rises), against
 a limit of 64. Each code is decided about 10 ns after it is applied, and the detector must settle
 within that dwell. It leaves 0.1, 3.1 and 0.7% of a step at typical, slow_cold and fast_hot
-(`track_hold`, schematic, same run as the results).
+(`track_hold`, schematic, same run as the results). While INJ_EN is low a switch in the lock detector
+shorts its outputs, so the free-running oscillator's beat against REF leaves no charge for the
+first decision after injection.
 
 ## Simulation
 
@@ -220,28 +224,30 @@ from the transistors with the core extracted:
 
 Locked swing and the oscillator tail's mean current in one lock trial at 60 GHz at every
 crossing of supply and temperature with typical, slow and fast transistors, each with the
-COARSE of its process (3, 0 and 7) and the fine code that calibration settles on at that
-process's corner (`make swing`, 2026-12-22, extracted core, other blocks schematic). The
-free-running figures are taken over the 4 ns before INJ_EN rises.
+COARSE of its process (3, 0 and 7) and the fine code that calibration around the model settles on
+at that process's corner, 7 at each (`make swing`, 2026-12-23, extracted core, other blocks
+schematic, before the lock detector's reset, which acts only while INJ_EN is low). The free-running figures are taken over the 4 ns before INJ_EN rises.
 
 | Process | VDD, V | Temperature, C | Fine code | Locked swing, mVpp | Tail locked, mA | Free running, GHz | Tail free running, mA |
 |---|---|---|---|---|---|---|---|
-| tt | 1.14 | -20 | 7 | 520 | 3.35 | 64.45 | 3.90 |
-| tt | 1.26 | -20 | 7 | 580 | 3.72 | 64.74 | 4.82 |
-| tt | 1.2 | 27 | 7 | 534 | 3.74 | 64.11 | 4.42 |
-| tt | 1.14 | 85 | 7 | 461 | 3.73 | 63.30 | 4.14 |
-| tt | 1.26 | 85 | 7 | 507 | 4.04 | 63.57 | 4.70 |
-| ss | 1.14 | -20 | 7 | 433 | 3.04 | 63.50 | 3.43 |
-| ss | 1.26 | -20 | 7 | 470 | 3.32 | 63.89 | 4.09 |
-| ss | 1.14 | 85 | 7 | 315 | 3.27 | 62.09 | 3.50 |
-| ss | 1.26 | 85 | 7 | 342 | 3.50 | 62.48 | 3.94 |
-| ff | 1.14 | -20 | 6 | 627 | 3.78 | 65.03 | 4.19 |
-| ff | 1.26 | -20 | 6 | 713 | 4.28 | 65.25 | 5.32 |
-| ff | 1.14 | 85 | 6 | 575 | 4.23 | 64.06 | 4.66 |
-| ff | 1.26 | 85 | 6 | 649 | 4.67 | 64.23 | 5.38 |
+| tt | 1.14 | -20 | 7 | 477 | 3.03 | 64.40 | 3.41 |
+| tt | 1.26 | -20 | 7 | 545 | 3.46 | 64.70 | 4.37 |
+| tt | 1.2 | 27 | 7 | 513 | 3.59 | 64.10 | 4.22 |
+| tt | 1.14 | 85 | 7 | 457 | 3.70 | 63.29 | 4.07 |
+| tt | 1.26 | 85 | 7 | 510 | 4.07 | 63.57 | 4.73 |
+| ss | 1.14 | -20 | 7 | 404 | 2.83 | 63.47 | 3.11 |
+| ss | 1.26 | -20 | 7 | 449 | 3.16 | 63.87 | 3.86 |
+| ss | 1.14 | 85 | 7 | 321 | 3.31 | 62.10 | 3.55 |
+| ss | 1.26 | 85 | 7 | 354 | 3.59 | 62.49 | 4.07 |
+| ff | 1.14 | -20 | 7 | 535 | 3.22 | 65.22 | 3.59 |
+| ff | 1.26 | -20 | 7 | 626 | 3.79 | 65.44 | 4.89 |
+| ff | 1.14 | 85 | 7 | 526 | 4.03 | 64.35 | 4.57 |
+| ff | 1.26 | 85 | 7 | 605 | 4.52 | 64.51 | 5.44 |
 
-The lowest swing, 315 mVpp, is with slow transistors at 85 C and 1.14 V. The most the tail
-averages is 5.38 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
+The lowest swing, 321 mVpp, is with slow transistors at 85 C and 1.14 V; there, with fine code 10,
+the same trial swings 299.7 mVpp (a design run of the same bench with that code; 293.1 mVpp
+with the former trim of the replica). The most the tail
+averages is 5.44 mA, free running at fast_hot. `make layout` stops when a drawn wire or via
 array of the tail, or either pair emitter's wire at half the tail, takes less than 5.5 mA under
 the kit's limits.
 
@@ -284,22 +290,12 @@ The rows not met, with their reasons, are kept in `signoff/pending` and printed 
   run whose decisions change holds one code within 9 mV of VRL, inside the model's 17 mV error.
   Every whole run ended locked.
 - `swing_slow_hot` runs in `signoff/crossings.toml` at ss_hot with a search window that
-  doubles. The clean-clone run at ba517ac found the output held from 49.78 to 66.25 GHz at fine
-  code 8 and a swing of 241.8 mVpp at the band's centre, 58.01 GHz, against 300. The locked
-  swing at 60 GHz there is 315 mVpp at code 7 (`make swing`).
-- `calibrated_58`: the whole circuit calibrating itself from power-up at 58 GHz at typical
-  accepts code 12 alone and ends beside a second tone of 0.65 of the carrier. A retrim of the
-  replica (fourteen mirror units, XMP15 17.5u, XRFO 430 ohm) accepted codes 8 to 13 and ended
-  locked on code 10, but with it mismatch sample 1 of lockdet held 75.8 mV unlocked at
-  64.233 GHz, just over its free-running frequency, and decided locked, so it is not shipped.
-  With that retrim the lock comparator's untrimmed offset (schematic block bench, 16 samples,
-  sigma 4.87 mV, `make offsets`) left two of 16 samples with no accepted code at 58 GHz (design notes).
-- A free-running oscillator within about 100 MHz of three times REF before injection charges the
-  lock detector through its low-pass. The nominal part read 86.1 mV at 64.0 GHz without a lock in
-  the detscan above, 0.1 GHz under its free-running frequency.
-- The midway rule over another seed set would put VRL at 79.0 mV, 2 mV from slow_cold's locked
-  centre, so VRL is kept at 39 mV. At 39 mV two of that set's 16 samples decide wrong. That run
-  was made before COARSE at typical and the phase shift changed.
+  doubles. With the replica retrimmed for calibration at 58 GHz it read 223.3 mVpp at the centre
+  of a 49.88 to 66.08 GHz lock band (57.98 GHz, clean-clone run at c955d05), against 241.8 mVpp
+  with the former trim. The locked swing at 60 GHz there is 321 mVpp at code 7 (`make swing`).
+- VRL is set from the sign-off's own lockdet and calibration runs. The midway rule over another
+  seed set (`make thresholds`) was last run before the detector's reset, when an output beyond an
+  edge read 76.9 mV, and has not been run again.
 - The track-and-hold gain is 0.30 at fast_hot against the project's own 0.4.
 - The comparators decide 2 of 12 decisions wrongly 1 mV either side of each threshold on their
   block bench.

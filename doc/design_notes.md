@@ -1340,8 +1340,19 @@ final extraction put through the former merge.
   64.0 GHz, where it did not lock, 0.1 GHz under the free-running 64.10 GHz. It captured from
   57.5 to 63.5 GHz and read over VRL from 58.5 to 61.5 GHz. lockdet's point above the edge lies
   at 64.176 GHz, where the nominal part read 8.6 mV, so the row does not see this.
-- Not mended. Discharging the detector when INJ_EN rises, or deciding on a second sample after
-  the first dwell, would remove the charge left by the free-running beat.
+- Why it lasts: the track-and-hold switches conduct only in a narrow window at the clock peak,
+  so the hold nodes and the low-pass move with a time constant near 10 ns in these trials, not
+  the low-pass's own 0.8 ns. In mismatch sample 1 of the clean-clone run at 875bc0f (with the
+  retrimmed replica) the part ran free 133 MHz under three times REF at 64.233 GHz, the hold
+  nodes stood at 187 mV when INJ_EN rose, and both they and the output fell to 67 mV by 20 ns
+  (ngspice run of that sample's deck with the hold nodes, VGTH and VCT2 saved, 2026-12-24).
+- Fix: a switch in the lock detector shorts LDP to LDN while INJ_EN is low (`lock_detector`,
+  RESET), so the first decision after injection starts from zero. The hold nodes are left alone,
+  so the sampling switches put no load on the secondary while the oscillator runs free. The same
+  sample's deck with the reset (a copy of the sign-off's sample 1 cells with the new detector,
+  seed 1, 2026-12-24; the added devices shift the later mismatch draws) read 136.1 mV at the
+  centre, -31.2 mV locked at 63.233 GHz and -6.8 mV at 64.233 GHz, where it had read 75.8 mV.
+  The model already took the held output to start from its offset at injection.
 
 ## Swing under 300 mVpp with slow transistors at 85 C
 
@@ -1494,17 +1505,15 @@ final extraction put through the former merge.
   moved for 58 to 62 GHz'). The droop across XRFO takes twice the share of the locked tail with
   slow transistors at 85 C that it takes at typical (attempts 6 and 7), so halving it and trimming
   the replica back holds typical and gives the weak corner 2% over the former bias.
-- Attempt 8 is not shipped. The locked tail at typical is back at 3.6 mA, and slow transistors
-  at 85 C keep 3.31 mA locked (3.27 mA before). In its first clean-clone run of `.ci/run`
-  (2026-12-23, commit c955d05) lockdet stopped at slow_cold and in mismatch sample 10 on its own
-  checks of the model's edges, though no row failed (next entry). With those checks mended, a
-  second clean-clone run (commit 875bc0f, stopped after 95 minutes for its length) showed a row
-  failing: in mismatch sample 1 the output did not lock at 64.233 GHz, 1 GHz over the model's
-  upper edge (63.233 GHz locked), yet the detector held 75.8 mV and LOCK_OK read 1, so
-  `lock_detector_mismatch` fails with attempt 8. That point lies some 130 MHz over the
-  free-running frequency (64.10 GHz at typical), where the slow beat charges the detector (see
-  'Free-running beat charged the detector in a mismatch sample'). The former trim stays, and
-  `calibrated_58` stays open.
+- Attempt 8 ships, with the lock detector shorted until injection and VRL at 30 mV. The locked
+  tail at typical is back at 3.6 mA, and slow transistors at 85 C keep 3.31 mA locked (3.27 mA
+  before). It was first held back: in its first clean-clone run of `.ci/run` (2026-12-23, commit
+  c955d05) lockdet stopped on its own checks of the model's edges (next entry), and in the
+  second (commit 875bc0f, stopped after 95 minutes for its length) mismatch sample 1 did not lock
+  at 64.233 GHz, 1 GHz over the model's upper edge, yet held 75.8 mV and read LOCK_OK 1, so
+  `lock_detector_mismatch` failed. That charge was left by the free-running beat before
+  injection, which the detector's reset now clears (see 'Free-running beat charged the detector
+  in a mismatch sample').
 - Design runs of attempt 8 (the `calibrated_58` run and the same run at 62 GHz, `signoff sim build/cal.toml cal
   --corner typical` in a scratch copy of the project with attempt 8, 2026-12-23, drawn core extracted,
   other blocks schematic): at 58 GHz codes 8 to 13 read LOCK_OK 1 (40.8 to 44.3 mV held) and
@@ -1523,16 +1532,11 @@ final extraction put through the former merge.
   held 40.8, 43.7, 44.3, 43.4, 41.9 and 40.9 mV and read LOCK_OK 1, codes 7 and 14 held 35.8 and
   33.6 mV. Calibration ended on code 10 with CAL_DONE at 230.1 ns and CAL_LOCKED high, the output
   locked with its largest other tone at 0.016 of the carrier; the row read 1.
-- Even with attempt 8 the window at 58 GHz peaks near the lower capture edge and clears VRL by
-  1.8 to 5.3 mV. The lock comparator's offset on its block bench, driven from the detector's
-  source at a common mode of 0.13 V against VRL at 0.3 V (`make offsets`, 16 samples of the
-  sign-off's seed set, schematic), spans -9.25 to +9.25 mV with a sigma of 4.87 mV. Carried
-  through the logic's rule on attempt 8's held outputs above, 14 samples end with CAL_LOCKED high on
-  code 10 (three to eight codes accepted) and two, at +6.75 and +9.25 mV, accept no code and park
-  FINE at 8 with CAL_LOCKED low. The block bench draws its mismatch apart from the whole
-  circuit's, so these are the comparator's spread, not the same samples as lockdet's. The count
-  was not made on the shipped trim's held outputs. A detector with two samplers a quarter
-  of the 60 GHz period apart, or a higher window at 58 GHz, is the next step.
+- At VRL's former 39 mV the window at 58 GHz cleared it by only 1.8 to 5.3 mV, and the lock
+  comparator's untrimmed offset (block bench driven from the detector's source, `make offsets`,
+  16 samples of the sign-off's seed set, schematic, sigma 4.87 mV, -9.25 to +9.25 mV) left two
+  samples with no accepted code and CAL_LOCKED low. VRL now sits at 30 mV (see 'VRL between the
+  outputs beyond an edge and the window at 58 GHz').
 
 ## Lockdet's checks of the model's edges failed where no row did
 
@@ -1598,3 +1602,30 @@ final extraction put through the former merge.
   300 mVpp (pending). At 60 GHz the same crossing swings 321 mVpp at code 7. Far from the
   oscillator's own band the weak pair no longer competes with the injection, so the output follows
   REF, smaller the further it is from the tank's resonance.
+
+## VRL between the outputs beyond an edge and the window at 58 GHz
+
+- Seen: with the replica retrimmed (attempt 8 of 'Calibration at 58 GHz accepted one code after
+  the replica bias') calibration at 58 GHz at typical accepted codes 8 to 13, held at 40.8 to
+  44.3 mV, only 1.8 to 5.3 mV over VRL's 39 mV. The lock comparator's untrimmed offset spans
+  -9.25 to +9.25 mV (sigma 4.87 mV) over 16 samples of its block bench, and two of them left
+  calibration there with no accepted code (`make offsets`, 2026-12-23).
+- Cause: 39 mV was kept when the outputs beyond an edge reached 77 mV through the charge that the
+  free-running beat left in the detector. Since the detector is shorted until injection, those
+  outputs stay far lower, and VRL sat nearer the window at 58 GHz than it needs to.
+- Fix: VRL at 30 mV, about midway between the highest output 1 GHz or less beyond an edge and
+  the top of the window at 58 GHz. Runs with the retrim and the reset (2026-12-24, in scratch
+  copies of the project, drawn core extracted, other blocks schematic unless named):
+  - lockdet at VRL 39 mV (`signoff sim signoff/pucora.toml lockdet`): margins 116.2, 82.6 and
+    107.9 mV at typical, slow_cold and fast_hot; outputs at the judged points beyond the edges
+    from -25.8 to 9.1 mV at the corners and from -17.2 to 15.5 mV in the 16 samples, whose
+    centres read 60.1 to 147.6 mV. Every sample decided right.
+  - The `calibrated_58` run at VRL 39 mV (`signoff sim signoff/pucora.toml startup --corner
+    typical`): codes 6 to 15 held 28.1, 35.8, 40.8, 43.7, 44.3, 43.4, 41.9, 40.9, 33.6 and
+    29.3 mV; calibration ended on code 10, locked, its largest other tone 0.016 of the carrier.
+    At 30 mV the same outputs give codes 7 to 14 and again code 10.
+  - Calibration around the model at VRL 30 mV (`signoff sim signoff/pucora.toml calibration`):
+    code 7 at 60 GHz at every corner, as the operating points, and codes 8 and 11 at 58 and
+    62 GHz at typical.
+  - The strongarm block bench at 30 mV (`signoff sim signoff/pucora.toml strongarm_block
+    --corner typical`, schematic): 2 of 12 lock decisions wrong 1 mV either side, as at 39 mV.
