@@ -11,20 +11,23 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 import model  # noqa: E402
+
+sys.path.insert(0, str(HERE.parent / "benches"))
+from harness import VRL  # noqa: E402
 SIZE = (5.0, 3.2)
 DPI = 110
 
 # TRANSISTOR BANDS
 # Capture edges in GHz as (lowest, highest) of the bracket that a run left, None where the edge
-# lay below the grid. At the code that calibration around the model settles on at 60 GHz (7, 7
-# and 6): the lockrange runs of the clean-clone run of .ci/run of 2026-12-23 at 8015901 (trap at
-# 0.5 ps with xmu 0.498, tank noise from its table, lock judged on the mean phase and a second
-# tone), each edge the middle of its last 100 MHz bracket, with the drawn core extracted and the
-# other blocks as schematics.
+# lay below the grid. At the code that calibration around the model settles on at 60 GHz (7 at
+# each corner): the lockrange runs of the clean-clone run of .ci/run of 2026-12-24 at 07f0491
+# (trap at 0.5 ps with xmu 0.498, tank noise from its table, lock judged on the mean phase and a
+# second tone), each edge the middle of its last 100 MHz bracket, with the drawn core extracted
+# and the other blocks as schematics.
 TRANSISTOR_BANDS = {
-    "typical": {7: ((57.22, 57.22), (63.52, 63.52))},
-    "slow_cold": {7: ((55.63, 55.63), (63.79, 63.79))},
-    "fast_hot": {6: ((58.77, 58.77), (62.92, 62.92))},
+    "typical": {7: ((56.95, 56.95), (63.88, 63.88))},
+    "slow_cold": {7: ((54.89, 54.89), (65.08, 65.08))},
+    "fast_hot": {7: ((58.58, 58.58), (63.40, 63.40))},
 }
 
 # MODEL BANDS
@@ -47,16 +50,19 @@ def model_bands(corner, path):
 
 # DETECTOR AND SWING
 # detscan at typical, COARSE 3, fine code 7, RC phase shift at 86 ohm, one trial a point from its
-# own supply ramp, 2026-12-21, with the former VBE reference of the oscillator tail, trap at 0.5 ps, drawn core extracted: output GHz, captured, held
-# output mV, swing mVpp.
+# own supply ramp (make detscan, 2026-12-24, at 07f0491: the retrimmed replica and the lock
+# detector shorted until injection), trap at 0.5 ps, lock judged on the mean phase and a second
+# tone, drawn core extracted, other blocks schematic: output GHz, captured, held output mV, swing
+# mVpp.
 DETSCAN = [
-    (56, 0, 6.50, 265.2), (56.5, 0, 8.70, 232.4), (57, 0, 5.40, 218.5), (57.5, 1, 13.90, 266.3),
-    (58, 1, 36.90, 336.4), (58.5, 1, 73.50, 406.5), (59, 1, 108.50, 459.4), (59.5, 1, 130.10, 495.2),
-    (60, 1, 130.90, 515.2), (60.5, 1, 115.70, 522.5), (61, 1, 92.50, 518.2), (61.5, 1, 64.90, 502.4),
-    (62, 1, 32.50, 473.4), (62.5, 1, -2.40, 422.2), (63, 1, -20.80, 327.5), (63.5, 1, -11.40, 238.4),
-    (64, 0, 86.10, 213.0), (64.5, 0, 3.20, 240.7),
+    (56, 0, 4.23, 258.0), (56.5, 0, 6.00, 227.8), (57, 1, 2.40, 216.1), (57.5, 1, 11.02, 265.3),
+    (58, 1, 32.98, 334.4), (58.5, 1, 68.73, 403.8), (59, 1, 104.09, 456.7),
+    (59.5, 1, 127.64, 492.7), (60, 1, 131.12, 513.0), (60.5, 1, 117.44, 520.3),
+    (61, 1, 94.67, 516.2), (61.5, 1, 66.83, 500.7), (62, 1, 33.74, 471.9), (62.5, 1, -2.85, 421.2),
+    (63, 1, -27.78, 328.8), (63.5, 1, -16.74, 240.0), (64, 0, -12.72, 209.6),
+    (64.5, 0, -6.75, 235.3),
 ]
-VRL_MV = 39
+VRL_MV = VRL * 1e3
 SWING_LIMIT_MVPP = 300
 
 

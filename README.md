@@ -33,29 +33,29 @@ top-level benches), which reads the free-running frequency 0.21% under a 0.25 ps
 (`ip/tank_noise.py`, which `make noise` runs into `build/` before any test or simulation). A lock trial counts as locked when the output holds its mean phase
 against three times REF and carries no other tone of a quarter of the carrier or more near it
 (datasheet, Simulation). The figures come from one run of `.ci/run` on a clean clone on
-2026-12-23 at commit 8015901. Every row not met stands in `signoff/pending` with its reason.
+2026-12-24 at commit 07f0491. Every row not met stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.30 (57.22 to 63.52, code 7) | | | met, margin 4.80 GHz |
-| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.30 | | | met |
-| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.30 | 8.17 (55.63 to 63.79, code 7) | 4.14 (58.77 to 62.92, code 6) | met, margin 3.14 GHz |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 536 | 424 | 680 | met, margin 124 mVpp |
-| swing_slow_hot (own row, `signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp | | ss_hot: 241.8 at 58.01 GHz, centre of a 49.78 to 66.25 GHz band (run at ba517ac, `signoff/pending`) | | pending |
-| calibrated_58 (own row) | `startup.calibrated_58_locked` | 1 | 0: code 12 alone accepted, second tone 0.65 of the carrier (`signoff/pending`) | | | pending |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.93 (56.95 to 63.88, code 7) | | | met, margin 5.43 GHz |
+| lock_range_stretch | `lockrange.lr_ghz` | at least 2.0 GHz | 6.93 | | | met |
+| lock_range | `lockrange.lr_ghz` | at least 1.0 GHz | 6.93 | 10.19 (54.89 to 65.08, code 7) | 4.82 (58.58 to 63.40, code 7) | met, margin 3.82 GHz |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 516 | 402 | 642 | met, margin 102 mVpp |
+| swing_slow_hot (own row, `signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp | | ss_hot: 244.8 at 58.00 GHz, centre of a 49.68 to 66.32 GHz band (`signoff/pending`) | | pending |
+| calibrated_58 (own row) | `startup.calibrated_58_locked` | 1 | 1: codes 7 to 14 accepted (33.6 to 44.3 mV), ended on code 10, other tone 0.016 of the carrier | | | met |
 | calibration_locked_60 | `calibration.locked_60` | 1 | 1 | 1 | 1 | met (model) |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 | 57 | 57 | 57 | met, margin 7 cycles (model) |
 | calibration_locked_58, cycles_58 | `calibration` | 1, at most 64 | 1, 57 | | | met (model) |
 | calibration_locked_62, cycles_62 | `calibration` | 1, at most 64 | 1, 57 | | | met (model) |
 | whole_locks_typical | `whole.locked` | 1 at typical | 1 | | | met |
 | whole_locks | `whole.locked` | 1 | 1 | 1 | 1 | met |
-| whole_decisions | `whole.decision_mismatches` | 0 | 1 | 0 | 1 | pending |
-| startup | `startup.time_ns` | at most 10 ns | 4.83 | 6.13 | 4.53 | met, margin 3.87 ns |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 2.66 | 3.91 | 2.66 | met, margin 6.09 % |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 117.2 | 82.8 | 115.6 | met, margin 42.8 mV |
-| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in all 16 samples (margins 64.6 to 148.2 mV) | | | met |
-| power | `power.total_mw` | at most 20 mW | 16.61 | | | met, margin 3.39 mW |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 17.5 (model 5.20 GHz) | | | met, margin 2.5 % |
+| whole_decisions | `whole.decision_mismatches` | 0 | 1 | 2 | 0 | pending |
+| startup | `startup.time_ns` | at most 10 ns | 5.23 | 6.52 | 4.88 | met, margin 3.48 ns |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 2.81 | 4.18 | 2.68 | met, margin 5.82 % |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 116.2 | 82.6 | 107.9 | met, margin 42.6 mV |
+| lock_detector_mismatch | `lockdet.correct` | 1 in every sample | 1 in all 16 samples (margins 57.1 to 144.8 mV) | | | met |
+| power | `power.total_mw` | at most 20 mW | 16.49 | | | met, margin 3.51 mW |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 17.3 (model 5.73 GHz) | | | met, margin 2.7 % |
 | logic_bench | `logic.failures` | 0 | 0 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | flow_routed | `flow.violations` | 0 | 0 | | | met |
@@ -64,73 +64,80 @@ against three times REF and carries no other tone of a quarter of the carrier or
 | jump_locks (own row) | `jump.locked` | 1 | 1 | 1 | 1 | met |
 | track_hold_gain (own row) | `track_hold.g` | at least 0.4 | 0.404 | 0.492 | 0.302 | pending after three attempts |
 | track_hold_clock (own row) | `track_hold.clock_peak_v` | at least 0.5 V | 0.723 | 0.685 | 0.720 | met, margin 185 mV |
-| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.30 | | | met, margin 4.80 GHz |
+| core_lock_range_typical (`signoff/core.toml`) | `lockrange.lr_ghz` | at least 1.5 GHz | 6.93 | | | met, margin 5.43 GHz |
 | core DRC, LVS | | clean, matched | 0 errors, 180 devices and 13 ports matched, 7197 um2 (layout unchanged) | | | met |
 
 Further figures:
 
 - COARSE 3 at typical and 86 ohm in the RC phase shift spread the lock detector's window over
-  58 to 62 GHz. Calibration around the model settled on codes 9, 7 and 12 at 58, 60 and 62 GHz
-  at typical, on code 7 at slow_cold and on code 6 at fast_hot.
+  58 to 62 GHz. Calibration around the model settled on codes 8, 7 and 11 at 58, 60 and 62 GHz
+  at typical, and on code 7 at slow_cold and at fast_hot.
 - The oscillator tail comes from a replica of one pair emitter whose current rises with
-  temperature (design notes, 'Swing under 300 mVpp with slow transistors at 85 C'). `make swing`
-  gives 315 to 713 mVpp locked at 60 GHz over every crossing of supply and temperature with
-  typical, slow and fast transistors (datasheet).
+  temperature, trimmed so that the locked tail at typical is 3.6 mA (design notes, 'Swing under
+  300 mVpp with slow transistors at 85 C' and 'Calibration at 58 GHz accepted one code after the
+  replica bias'). `make swing` gives 321 to 626 mVpp locked at 60 GHz over every crossing of
+  supply and temperature with typical, slow and fast transistors (datasheet).
+- The whole circuit calibrating itself from power-up at 58 GHz at typical (`calibrated_58`)
+  accepted codes 7 to 14 and ended on code 10 with CAL_DONE at 230.1 ns, CAL_LOCKED high and the
+  output locked, its largest other tone 0.016 of the carrier.
+- A switch shorts the lock detector's outputs while INJ_EN is low, so the beat of the
+  free-running oscillator against REF leaves no charge for the first decision after injection.
+  VRL is 30 mV, about midway between the highest output beyond an edge in lockdet (15.5 mV) and
+  the top of the window at 58 GHz (44.3 mV), which leaves room for the lock comparator's
+  untrimmed offset (design notes, 'VRL between the outputs beyond an edge and the window at
+  58 GHz').
 - lockdet judges at the model's code. At each corner a 1 GHz window moves from each of the
   model's capture edges until its inner end locks and its outer end does not, and judges the
   outer end, at most 1 GHz beyond the transistors' own edge; a mismatch sample is judged at the
   first point that does not lock stepping out 1 GHz at a time from 1 GHz beyond the nominal
   model's edge. It reads LOCK_OK where the logic samples it and counts a decision only when the
-  StrongARM's latch has split within 1.5 ns. Every judged decision split within 0.68 ns. The
-  centre read 125.7, 95.8 and 119.5 mV at typical, slow_cold and fast_hot, against 8.5 and
-  -36.7, 12.9 and 0.8, and 3.9 and -8.5 mV at the judged points, each 1 GHz beyond a model edge
-  that locked. Every one of the 16 mismatch samples decided right.
+  StrongARM's latch has split within 1.5 ns. Every judged decision split within 0.70 ns. The
+  centre read 122.1, 91.6 and 113.3 mV at typical, slow_cold and fast_hot, against 6.0 and
+  -10.8, 9.1 and 0.1, and 5.4 and -25.8 mV at the judged points. In the 16 mismatch samples the
+  centre read 60.1 to 147.6 mV and the judged points -17.2 to 15.5 mV, and every sample decided
+  right.
 - VRA is 26 mV, midway between the lowest running and the highest quiet amplitude-detector
   output over the corners and 16 samples of seed set 1000 (`make thresholds`, extracted core and
-  schematic blocks, run before the change of COARSE and of the phase shift). The same rule would
-  put VRL at 79.0 mV, which leaves calibration at 58 GHz with no accepted code in the model, so
-  VRL stays at 39 mV (design notes).
-- Operating points: COARSE 0, 3 and 7 at slow_cold, typical and fast_hot, fine code 7, 7 and 6
+  schematic blocks, run before the change of COARSE and of the phase shift).
+- Operating points: COARSE 0, 3 and 7 at slow_cold, typical and fast_hot, fine code 7 at each
   from calibration around the model at 60 GHz. `benches/points.py` keeps COARSE and that
   code for jump, startup, power and the model's parameter runs, and lockdet fails if the model
   settles elsewhere.
-- Whole runs are chosen where the model's own errors are least likely to flip a decision: 59.0
-  GHz from START 15 at typical, 57.75 GHz from START 1 at slow_cold and 60.0 GHz from START 15 at
-  fast_hot. Every run ended locked, with 1, 0 and 1 decisions unlike the model's. No run of the
+- Whole runs are chosen where the model's own errors are least likely to flip a decision: 61.5
+  GHz from START 3 at typical, 61.25 GHz from START 2 at slow_cold and 59.75 GHz from START 0 at
+  fast_hot. Every run ended locked, with 1, 2 and 0 decisions unlike the model's. No run of the
   grid keeps every decision more than 9 mV from VRL in the model.
 - The four planted faults were caught: the swapped track-and-hold clock phase and the tenfold
   RC phase-shift capacitor by `calibration_locked_60` through the model, the off-by-one dwell by
   `logic_bench`, and the open fine unit by LVS in the core's configuration.
-- The clean-clone run at ba517ac took 108 minutes (SIGNOFF OPEN for pucora and crossings with every
-  failure on the pending list, SIGNOFF PASS for the core); its lockdet corners and samples gave the
-  figures above.
-- The clean-clone run at 8015901 took 109 minutes (SIGNOFF OPEN for pucora with every failure on
-  the pending list, SIGNOFF PASS for the core).
+- The clean-clone run at 07f0491 took 111 minutes (SIGNOFF OPEN for pucora and crossings with
+  every failure on the pending list, SIGNOFF PASS for the core). The crossings configuration
+  alone ran 95 minutes.
 
 ### Run times
 
 Simulation CPU minutes (the ngspice processes of a bench, noted in its log) and the longest wall
-time of one run, with eight cores shared, in the clean-clone run of 2026-12-23 at commit 8015901.
+time of one run, with eight cores shared, in the clean-clone run of 2026-12-24 at commit 07f0491.
 The benches that use the model include its parameter runs.
 
 | Bench | Runs | CPU minutes | Wall minutes, longest run |
 |---|---|---|---|
-| lockrange | 3 corners and slow_cold at 85 C | 36.7 to 41.0 a corner, 31.9 at 85 C | 46.3 |
-| lockdet | 3 corners and 16 samples | 272.8 (63 trials) | 22.6 |
-| track_hold | 3 | 15.3 | 5.2 |
-| whole | 3 | 49.5 | 25.2 |
-| startup | 3 | 11.4 | 4.6 |
-| jump | 3 | 13.2 | 4.7 |
-| calibration | 3 | 18.1 | 9.1 |
-| power | 1 | 2.9 | 2.9 |
+| lockrange | 3 corners | 41.3 to 43.9 a corner | 55.2 |
+| lockrange, `signoff/crossings.toml` | ss_hot | 76.9 | 95.1 |
+| lockdet | 3 corners and 16 samples | 310.0 (84 trials) | 31.5 |
+| track_hold | 3 | 16.4 | 6.0 |
+| whole | 3 | 50.9 | 26.1 |
+| startup | 3, with the calibration run at typical | 57.5 (49.6 at typical) | 77.1 |
+| jump | 3 | 13.5 | 5.3 |
+| calibration | 3 | 18.0 | 8.1 |
+| power | 1 | 3.0 | 3.8 |
 
-The whole `.ci/run` (`make check`) took 109 minutes: the sign-off's spec checks 98 minutes and
-its faults 11, with the core's configuration beside them (its lockrange 33.1 CPU minutes). The
-lockrange run with slow_cold's process at 85 C starts after every other run and took 32 minutes
-alone, so it sets the run's length. `make typical` runs the whole bench alone at typical; in the
-sign-off run it cost 16.2 CPU minutes at typical. `make thresholds` runs lockdet at typical with
-16 samples of seed set 1000, lockdet at the other corners and the amplitude detector's block
-bench, about an hour on eight cores.
+The whole `.ci/run` (`make check`) took 111 minutes: the sign-off's spec checks 100 minutes and
+its faults 11, with the core's configuration (its lockrange 34.7 CPU minutes) and the crossings
+configuration beside them. The crossings configuration's one lockrange run at ss_hot takes most
+of the run's length alone. `make typical` runs the whole bench alone at typical. `make
+thresholds` runs lockdet at typical with 16 samples of seed set 1000, lockdet at the other
+corners and the amplitude detector's block bench, about an hour on eight cores.
 
 ## Running it
 
@@ -195,7 +202,7 @@ wire loads beside the top level in `ip/pucora.spice`.
 | COARSE2..0 | digital in | Primary coarse code, a per-part trim of the process spread set once at test (the benches use 0, 3 and 7 at slow_cold, typical and fast_hot) |
 | CAL_CLK | digital in | 250 MHz calibration clock, comparators decide on its falling edge |
 | VRA_P, VRA_N | analog in | Amplitude threshold pair (26 mV differential around 0.3 V in the benches) |
-| VRL_P, VRL_N | analog in | Lock threshold pair (39 mV differential around 0.3 V) |
+| VRL_P, VRL_N | analog in | Lock threshold pair (30 mV differential around 0.3 V) |
 | AMP_OK, LOCK_OK | digital out | Latched comparator decisions |
 | INJ_EN, FINE3..0 | digital in | From the calibration logic |
 

@@ -15,10 +15,10 @@ are read by two StrongARM comparators, whose decisions (AMP_OK, LOCK_OK) let the
 logic choose the fine code at power-up. No 60 GHz divider or counter is needed.
 
 The pair's tail current is set from IBIAS through a replica of one pair emitter at an eighth of
-its current. The idle tail rises by about 11% from 27 to 85 C and loses 4% with slow devices (DC
-runs of the schematic bias and core with the collectors at VDD), so
-the oscillator keeps its swing where the pair's gain per mA is lowest (slow transistors at
-85 C).
+its current, which rises with temperature and falls with slow PMOS. In the lock trials of
+`make swing` below, the locked tail is 3.59 mA at typical, 3.70 mA at 85 C and 1.14 V with
+typical transistors, and 3.31 mA with slow transistors at 85 C and 1.14 V, so the oscillator
+keeps its swing where the pair's gain per mA is lowest.
 
 ![Core layout](core_layout.png)
 
@@ -83,9 +83,11 @@ resistors, capacitors and HBTs) and fast_hot (ff, 1.26 V, 85 C, best-case passiv
   until injection, the outputs beyond an edge read -25.8 to 9.1 mV at the corners and -17.2 to
   15.5 mV in the sign-off's 16 mismatch samples, whose locked centres read 60.1 to 147.6 mV, and
   at 58 GHz codes 8 to 13 hold 40.8 to 44.3 mV (design runs of 2026-12-24 at VRL 39 mV, extracted
-  core, other blocks schematic). So the lock comparator's untrimmed offset, -9.25 to +9.25 mV on
-  its block bench, leaves both decisions on their side. VRL was not set from another seed set
-  (see Open items).
+  core, other blocks schematic). The lock comparator's untrimmed offset on its block bench
+  (-9.25 to +8.75 mV, sigma 4.79 mV, 16 samples, schematic, `make offsets`), carried through the
+  logic's rule on the held outputs of the sign-off's `calibrated_58` run, leaves every sample six
+  to ten accepted codes and CAL_LOCKED high at 58 GHz. VRL was not set from another seed set (see
+  Open items).
 
 ## Calibration
 
@@ -94,7 +96,7 @@ on the next rising edge. The benches read AMP_OK and LOCK_OK 20 ps before that e
 decision only when the StrongARM's latch nodes have split by 80% of VDDD within 1.5 ns of the
 falling edge, the bound of the logic's timing constraint. In the lockdet runs (extracted core,
 schematic blocks) every decision split
-within 0.68 ns in the sign-off run of 2026-12-23 and 0.82 ns in the threshold run, which was
+within 0.70 ns in the sign-off run of 2026-12-24 and 0.82 ns in the threshold run, which was
 made with the former VBE reference.
 
 | State | Cycles | Action |
@@ -139,8 +141,8 @@ crossings').
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at commit
-8015901 (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`), unless it names another
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24 at commit
+07f0491 (`signoff run` on `signoff/pucora.toml` and `signoff/core.toml`), unless it names another
 run. Transistor rows simulate the drawn core from its extraction and the
 other blocks as schematics with estimated wire loads. The calibration rows run the logic around
 the model, whose parameters come from block runs at the same corner in the same run. The table
@@ -150,49 +152,50 @@ takes the form that `doc/results.py` prints, with the figures read from that run
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.302 |  |  | extracted core, other blocks schematic | met |
-| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.302 | 8.165 | 4.141 | extracted core, other blocks schematic | met |
-| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.302 |  |  | extracted core, other blocks schematic | met |
-| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 536.1 | 424.1 | 680.4 | extracted core, other blocks schematic | met |
+| lock_range_typical | `lockrange.lr_ghz` | at least 1.5 GHz | 6.928 |  |  | extracted core, other blocks schematic | met |
+| lock_range | `lockrange.lr_ghz` | at least 1 GHz | 6.928 | 10.19 | 4.817 | extracted core, other blocks schematic | met |
+| lock_range_stretch (stretch) | `lockrange.lr_ghz` | at least 2 GHz | 6.928 |  |  | extracted core, other blocks schematic | met |
+| swing | `lockrange.swing_mvpp` | at least 300 mVpp | 516.4 | 401.7 | 642.1 | extracted core, other blocks schematic | met |
 | calibration_locked_60 | `calibration.locked_60` | at least 1 | 1 | 1 | 1 | logic around the model | met |
 | calibration_cycles_60 | `calibration.cycles_60` | at most 64 cycles | 57 | 57 | 57 | logic around the model | met |
 | calibration_locked_58 | `calibration.locked_58` | at least 1 | 1 |  |  | logic around the model | met |
 | calibration_cycles_58 | `calibration.cycles_58` | at most 64 cycles | 57 |  |  | logic around the model | met |
 | calibration_locked_62 | `calibration.locked_62` | at least 1 | 1 |  |  | logic around the model | met |
 | calibration_cycles_62 | `calibration.cycles_62` | at most 64 cycles | 57 |  |  | logic around the model | met |
-| calibrated_58 | `startup.calibrated_58_locked` | at least 1 | 0 (run at ba517ac: code 12 alone, other tone 0.647) |  |  | extracted core, other blocks schematic, with the logic | not met |
-| swing_slow_hot (`signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp |  | ss_hot: 241.8 at 58.01 GHz, the centre of a 49.78 to 66.25 GHz lock band (run at ba517ac) |  | extracted core, other blocks schematic | not met |
 | whole_locks_typical | `whole.locked` | at least 1 | 1 |  |  | extracted core, other blocks schematic | met |
 | whole_locks | `whole.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 0 | 1 | extracted core, other blocks schematic | not met |
-| startup | `startup.time_ns` | at most 10 ns | 4.826 | 6.127 | 4.532 | extracted core, other blocks schematic | met |
-| stability | `startup.locked_ripple_pct` | at most 10 % | 2.661 | 3.909 | 2.655 | extracted core, other blocks schematic | met |
-| lock_detector | `lockdet.margin_mv` | at least 40 mV | 117.2 | 82.82 | 115.6 | extracted core, other blocks schematic | met |
+| whole_decisions | `whole.decision_mismatches` | at most 0 | 1 | 2 | 0 | extracted core, other blocks schematic | not met |
+| startup | `startup.time_ns` | at most 10 ns | 5.232 | 6.516 | 4.877 | extracted core, other blocks schematic | met |
+| stability | `startup.locked_ripple_pct` | at most 10 % | 2.811 | 4.185 | 2.682 | extracted core, other blocks schematic | met |
+| lock_detector | `lockdet.margin_mv` | at least 40 mV | 116.2 | 82.57 | 107.9 | extracted core, other blocks schematic | met |
 | lock_detector_mismatch | `lockdet.correct` | at least 1 | 16 of 16 samples at 1 |  |  | extracted core, other blocks schematic | met |
-| power | `power.total_mw` | at most 20 mW | 16.61 |  |  | extracted core, other blocks schematic | met |
-| model_agreement | `lockrange.model_error_pct` | at most 20 % | 17.46 |  |  | model against the extracted core | met |
+| power | `power.total_mw` | at most 20 mW | 16.49 |  |  | extracted core, other blocks schematic | met |
+| model_agreement | `lockrange.model_error_pct` | at most 20 % | 17.32 |  |  | model against the extracted core | met |
 | logic_bench | `logic.failures` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 |  |  | RTL in Icarus and cocotb | met |
 | flow_routed | `flow.violations` | at most 0 | 0 |  |  | routed logic, OpenSTA | met |
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 ns | 0.0003 |  |  | routed logic, OpenSTA | met |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 ns | 0.1298 |  |  | routed logic, OpenSTA | met |
 | jump_locks | `jump.locked` | at least 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| track_hold_gain | `track_hold.g` | at least 0.4 | 0.4038 | 0.4921 | 0.3023 | schematic | not met |
+| calibrated_58 | `startup.calibrated_58_locked` | at least 1 | 1 (codes 7 to 14 accepted, ended on code 10, other tone 0.016) |  |  | extracted core, other blocks schematic | met |
+| swing_slow_hot (`signoff/crossings.toml`, ss_hot) | `lockrange.swing_mvpp` | at least 300 mVpp |  | ss_hot: 244.8 at 58.00 GHz, the centre of a 49.68 to 66.32 GHz lock band |  | extracted core, other blocks schematic | not met |
+| track_hold_gain | `track_hold.g` | at least 0.4 | 0.4038 | 0.4918 | 0.3023 | schematic | not met |
 | track_hold_clock | `track_hold.clock_peak_v` | at least 0.5 V | 0.7235 | 0.6851 | 0.7203 | schematic | met |
 
-lockdet judges the lock detector at the model's code (7, 7 and 6 at typical, slow_cold and
+lockdet judges the lock detector at the model's code (7 at typical, slow_cold and
 fast_hot). At each corner a 1 GHz window moves from each of the model's capture edges until its
 inner end locks and its outer end does not, and the outer end is judged, so the point lies at most
 1 GHz beyond the transistors' own edge; at each corner both model edges locked and the points
-1 GHz beyond them did not. The centre read 125.7, 95.8 and 119.5 mV and the judged points 8.5 and
--36.7, 12.9 and 0.8, and 3.9 and -8.5 mV, margins of 117.2, 82.8 and 115.6 mV. A mismatch sample
-is judged at the first point that does not lock stepping out 1 GHz at a time from 1 GHz beyond the
-nominal model's edge. All sixteen samples decided right, with margins from 64.6 mV (sample 6) to
-148.2 mV (sample 4). Every decision's latch split within 0.68 ns of the falling edge, against the
-1.5 ns bound.
+1 GHz beyond them did not, except at slow_cold's lower edge, where the window moved in once
+(55.34 GHz locked, 54.34 GHz not). The centre read 122.1, 91.6 and 113.3 mV and the judged points
+6.0 and -10.8, 9.1 and 0.1, and 5.4 and -25.8 mV, margins of 116.2, 82.6 and 107.9 mV. A mismatch
+sample is judged at the first point that does not lock stepping out 1 GHz at a time from 1 GHz
+beyond the nominal model's edge. All sixteen samples decided right, with margins from 57.1 mV
+(sample 6) to 144.8 mV (sample 4), the judged points reading -17.2 to 15.5 mV. Every decision's
+latch split within 0.70 ns of the falling edge, against the 1.5 ns bound.
 
 In the drawn core's own configuration the core passes the kit's DRC and matches its schematic in
-LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.30 GHz against 1.5 GHz.
+LVS (180 devices, 13 ports, 7197 um2), and its lock range at typical is 6.93 GHz against 1.5 GHz.
 The four planted faults were each caught by the check they aimed at: a swapped track-and-hold
 clock phase and a tenfold RC phase-shift capacitor by `calibration_locked_60` through the
 model, an off-by-one dwell in the logic by `logic_bench`, and an open fine-bank unit in the
@@ -203,18 +206,18 @@ from the transistors with the core extracted:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| COARSE, fine code at 60 GHz (calibration around the model) | 3, 7 | 0, 7 | 7, 6 |
-| Capture edges at that code, GHz | 57.22 to 63.52 | 55.63 to 63.79 | 58.77 to 62.92 |
-| Model's lock range at that code, GHz | 5.20 | 7.47 | 3.54 |
-| Model's error on the lock range | 17.5% | 8.6% | 14.5% |
-| Swing at the centre, mVpp | 540 | 429 | 685 |
-| Start-up to 90% of the final amplitude, ns | 4.83 | 6.13 | 4.53 |
-| Lock detector margin at the model's code, mV | 117.2 | 82.8 | 115.6 |
-| Model's capture edges at that code, GHz | 57.77 to 62.97 | 55.98 to 63.44 | 59.02 to 62.57 |
+| COARSE, fine code at 60 GHz (calibration around the model) | 3, 7 | 0, 7 | 7, 7 |
+| Capture edges at that code, GHz | 56.95 to 63.88 | 54.89 to 65.08 | 58.58 to 63.40 |
+| Model's lock range at that code, GHz | 5.73 | 10.59 | 4.02 |
+| Model's error on the lock range | 17.3% | 3.9% | 16.6% |
+| Swing at the centre, mVpp | 520 | 404 | 645 |
+| Start-up to 90% of the final amplitude, ns | 5.23 | 6.52 | 4.88 |
+| Lock detector margin at the model's code, mV | 116.2 | 82.6 | 107.9 |
+| Model's capture edges at that code, GHz | 57.51 to 63.23 | 54.34 to 64.93 | 58.93 to 62.95 |
 | Calibration cycles at 60 GHz (model) | 57 | 57 | 57 |
-| Calibration codes at 58, 60 and 62 GHz (model) | 9, 7 and 12 | | |
+| Calibration codes at 58, 60 and 62 GHz (model) | 8, 7 and 11 | | |
 
-- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 16.61 mW.
+- Power at typical, 1.2 V, 27 C, IBIAS counted, locked: 16.49 mW.
 - The logic routes in the stock OpenROAD flow with no violation. Its worst slack is 0.3 ps at the
   slow Liberty (setup, from AMP_OK to the INJ_EN register, with AMP_OK taken 1.5 ns after the
   falling edge, the comparator's bound) and 130 ps at the fast one (hold), both with a 5%
@@ -259,40 +262,41 @@ The curves are drawn by `doc/plots.py` from the figures of the runs named under 
 
 Capture band against fine code at each corner's COARSE. The shaded band is the model's capture
 from the supply ramp's mode, with its parameters from the block runs of the clean-clone run of
-2026-12-23 at commit 8015901. The red marks are the transistors' edges at the calibrated code (7,
-7 and 6), from the lockrange runs of the same run (drawn core extracted, bisected to 100 MHz).
+2026-12-24 at commit 07f0491. The red marks are the transistors' edges at the calibrated code (7
+at each corner), from the lockrange runs of the same run (drawn core extracted, bisected to
+100 MHz).
 
 ![Lock detector output against frequency](detector.png)
 
 Held lock-detector output 10 ns after injection against the output frequency (three times REF)
-at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`detscan`,
-2026-12-21, drawn core extracted, other blocks schematic, RC phase shift at 86 ohm). This run was
-made with the former VBE reference of the oscillator tail and was not repeated with the replica,
-whose locked tail at typical is 4% higher, and its trials were judged by the former rule on
-single crossings. The oscillator captured from 57.5 to 63.5 GHz, and the output clears VRL from
-58.5 to 61.5 GHz at this code. Around the model, calibration settles on codes 9 and 12 at 58 and
-62 GHz. On transistors it fails at 58 GHz (see Open items). At 64.0 GHz the oscillator did not lock but the output read 86.1 mV: it ran free at 64.1 GHz before
-injection, and the slow beat against three times REF charged the detector (see Open items).
+at typical, COARSE 3, fine code 7, one trial a point from its own supply ramp (`make detscan`,
+2026-12-24, at commit 07f0491, drawn core extracted, other blocks schematic). The oscillator
+captured from 57.0 to 63.5 GHz, and the output clears VRL from 58.0 to 62.0 GHz at this code.
+Calibration reaches 58 and 62 GHz at other codes: on transistors at 58 GHz it accepted codes 7
+to 14 and ended on code 10 (`calibrated_58`), and around the model it settles on codes 8 and 11
+at 58 and 62 GHz. At 64.0 and 64.5 GHz, where the oscillator did not lock, the output read -12.7
+and -6.8 mV: the detector is shorted until injection, so the free-running beat against three
+times REF leaves no charge (41.6 mV at 64.0 GHz before the reset).
 
 ![Swing across the lock range](swing.png)
 
 Differential output swing over the 4 ns before the decision across the lock range at typical,
-fine code 7, from the same detscan run with the former VBE reference. The swing row is judged
-within 250 MHz of the lock-range centre, where the clean-clone run reads 536 to 541 mVpp at
-typical. Near the edges the swing falls under 300 mVpp.
+fine code 7, from the same detscan run. The swing row is judged within 250 MHz of the lock-range
+centre, where the clean-clone run reads 516 to 520 mVpp at typical. Near the edges the swing
+falls under 300 mVpp.
 
 ## Open items
 
 The rows not met, with their reasons, are kept in `signoff/pending` and printed by every CI run.
 
-- The model's decisions in the 64 ns whole runs differ from the transistors' in 1, 0 and 1 of 3
+- The model's decisions in the 64 ns whole runs differ from the transistors' in 1, 2 and 0 of 3
   at typical, slow_cold and fast_hot. The held output moves by about 10 mV a fine code, so every
   run whose decisions change holds one code within 9 mV of VRL, inside the model's 17 mV error.
   Every whole run ended locked.
 - `swing_slow_hot` runs in `signoff/crossings.toml` at ss_hot with a search window that
-  doubles. With the replica retrimmed for calibration at 58 GHz it read 223.3 mVpp at the centre
-  of a 49.88 to 66.08 GHz lock band (57.98 GHz, clean-clone run at c955d05), against 241.8 mVpp
-  with the former trim. The locked swing at 60 GHz there is 321 mVpp at code 7 (`make swing`).
+  doubles. It read 244.8 mVpp at the centre of a 49.68 to 66.32 GHz lock band (58.00 GHz, fine
+  code 8), against 241.8 mVpp with the replica's former trim. The locked swing at 60 GHz there is
+  321 mVpp at code 7 (`make swing`).
 - VRL is set from the sign-off's own lockdet and calibration runs. The midway rule over another
   seed set (`make thresholds`) was last run before the detector's reset, when an output beyond an
   edge read 76.9 mV, and has not been run again.

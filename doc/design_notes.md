@@ -1352,7 +1352,9 @@ final extraction put through the former merge.
   sample's deck with the reset (a copy of the sign-off's sample 1 cells with the new detector,
   seed 1, 2026-12-24; the added devices shift the later mismatch draws) read 136.1 mV at the
   centre, -31.2 mV locked at 63.233 GHz and -6.8 mV at 64.233 GHz, where it had read 75.8 mV.
-  The model already took the held output to start from its offset at injection.
+  The model already took the held output to start from its offset at injection. `make detscan`
+  at 07f0491 (2026-12-24, typical, code 7) read -12.7 mV at 64.0 GHz, where it did not lock,
+  against 41.6 mV with the same retrim before the reset.
 
 ## Swing under 300 mVpp with slow transistors at 85 C
 
@@ -1577,9 +1579,11 @@ final extraction put through the former merge.
   54.50 or 67.23 GHz, against the nominal part's 57.50 to 63.23 GHz, with LOCK_OK 0 at every
   point but the centre; its margin was 112.2 mV.
 
-- With the shipped trim (clean-clone run of `.ci/run`, 2026-12-23, commit ba517ac) both model
-  edges locked at each corner and the points 1 GHz beyond them did not, so the judged points and
-  margins (117.2, 82.8 and 115.6 mV) are those of the former bench.
+- With the replica's former trim (clean-clone run of `.ci/run`, 2026-12-23, commit ba517ac) both
+  model edges locked at each corner and the points 1 GHz beyond them did not, so the judged points
+  and margins (117.2, 82.8 and 115.6 mV) were those of the former bench. With the retrim and the
+  detector's reset (clean-clone run at 07f0491) the window moved in once at slow_cold's lower edge
+  and the margins were 116.2, 82.6 and 107.9 mV.
 
 ## Lock-range search at 85 C ran out of window moves
 
@@ -1629,3 +1633,17 @@ final extraction put through the former merge.
     62 GHz at typical.
   - The strongarm block bench at 30 mV (`signoff sim signoff/pucora.toml strongarm_block
     --corner typical`, schematic): 2 of 12 lock decisions wrong 1 mV either side, as at 39 mV.
+- Result (clean-clone run of `.ci/run`, 2026-12-24, commit 07f0491, VRL 30 mV): `calibrated_58`
+  met; codes 7 to 14 read LOCK_OK 1 (33.6 to 44.3 mV held) and calibration ended on code 10 with
+  CAL_DONE at 230.1 ns, CAL_LOCKED high and the output locked, its largest other tone 0.016 of the
+  carrier. lockdet's margins were 116.2, 82.6 and 107.9 mV and all 16 samples decided right
+  (57.1 to 144.8 mV). Calibration around the model chose codes 8, 7 and 11 at 58, 60 and 62 GHz
+  at typical and code 7 at 60 GHz at slow_cold and fast_hot. The whole runs, chosen anew by the
+  model's margin against VRL, read 1, 2 and 0 decisions unlike the model's (1, 0 and 1 at 39 mV
+  before the retrim; still pending).
+- The lock comparator's untrimmed offset at VRL 30 mV (`make offsets` bench, 16 samples of its
+  block bench, schematic, 2026-12-24: -9.25 to +8.75 mV, sigma 4.79 mV), carried through the
+  logic's rule (`benches/offsets.py`) on the held outputs of the `calibrated_58` run above: every
+  sample accepts six to ten codes and ends with CAL_LOCKED high, on code 10 in 13 samples and on
+  code 11 in three. Whether those codes lock cleanly is not judged there; code 11 held 43.4 mV
+  and read LOCK_OK 1 in the run.
