@@ -53,8 +53,9 @@ XCLN LDN VSS cap_cmim w=3.6u l=3.6u
 * While INJ_EN is low the free-running oscillator beats slowly against REF near its own
 * frequency and would leave the held output anywhere when injection starts. A switch shorts
 * the outputs to each other until INJ_EN rises, so the first decision after injection reads what
-* injection made. The hold nodes are left alone: the track-and-hold refreshes them every REF
-* cycle, and a short there would load the secondary through the sampling switches.
+* injection made. The hold nodes are not shorted themselves, since a short there would load the
+* secondary through the sampling switches; the short at the outputs pulls them together through
+* the 12 kohm low-pass resistors within about 0.1 ns.
 * minimum inverter on VDD, as in the bias block, for the switches' gates
 XMRI1 RST INJ_EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRI2 RST INJ_EN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
